@@ -1,0 +1,77 @@
+"""Command line for make: layouts and schematic netlists from the design YAML."""
+import argparse
+import importlib
+import os
+import sys
+import tempfile
+
+from .design import DesignError, load
+from .tech.export import Writer
+
+# cell name, module with layout(design) and its schematic writer
+CELLS = {
+    "spiral": "galena_tank.primitives.spiral",
+    "ring_sub": "galena_tank.primitives.guard_ring",
+    "ring_nwell": "galena_tank.primitives.guard_ring",
+    "pair_n": "galena_tank.primitives.pair",
+    "pair_p": "galena_tank.primitives.pair",
+}
+
+
+def _layout(design, cell):
+    module = importlib.import_module(CELLS[cell])
+    designs = module.layout(design, cell)
+    writer = Writer()
+    for item in designs:
+        writer.add_design(item)
+    return writer
+
+
+def _write_text(path, text):
+    directory = os.path.dirname(os.path.abspath(path))
+    os.makedirs(directory, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=directory)
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(temporary, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.build")
+    parser.add_argument("view", choices=["gds", "netlist"])
+    parser.add_argument("--design", default="design/lcvco.yaml")
+    parser.add_argument("--out", required=True, help="output folder")
+    parser.add_argument("cells", nargs="*", help="default: every cell")
+    args = parser.parse_args(argv)
+
+    try:
+        design = load(args.design)
+    except DesignError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    cells = args.cells or list(CELLS)
+    for cell in cells:
+        if cell not in CELLS:
+            print(f"error: unknown cell {cell}", file=sys.stderr)
+            return 2
+
+    # everything is generated in memory first, so a failure leaves no file behind
+    outputs = {}
+    for cell in cells:
+        if args.view == "gds":
+            outputs[cell] = _layout(design, cell)
+        else:
+            from .netlist import schematic
+            outputs[cell] = schematic(design, cell)
+
+    for cell, output in outputs.items():
+        if args.view == "gds":
+            output.write(os.path.join(args.out, f"{cell}.gds"), cell)
+        else:
+            _write_text(os.path.join(args.out, f"{cell}.spice"), output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
