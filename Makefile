@@ -1,0 +1,35 @@
+# galena-tank: every view of lcvco from design/lcvco.yaml
+
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+DESIGN ?= design/lcvco.yaml
+CELLS ?= spiral ring_sub ring_nwell pair_n pair_p
+BUILD = build
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+.PHONY: all gds netlist test check pending clean
+
+all: gds netlist
+
+gds:
+	$(PYTHON) -m galena_tank.build gds --design $(DESIGN) --out $(BUILD)/gds $(CELLS)
+
+netlist:
+	$(PYTHON) -m galena_tank.build netlist --design $(DESIGN) --out $(BUILD)/netlist $(CELLS)
+
+test:
+	$(PYTHON) -m pytest -q
+
+# the pending list is printed whatever the tests and signoff say
+check: all
+	@status=0; \
+	$(PYTHON) -m pytest -q || status=1; \
+	signoff run signoff/lcvco.toml || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

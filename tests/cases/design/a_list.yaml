@@ -1,0 +1,2 @@
+- spiral
+- pair_n

@@ -1,0 +1,2 @@
+spiral: {width: 15
+  turns: [4

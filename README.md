@@ -1,0 +1,66 @@
+# galena-tank
+
+galena-tank is a Python library of laygo2 layout primitives for RF work on IHP SG13G2. Its proving block is `lcvco`, a trimmable 2.4 GHz cross-coupled LC VCO whose spiral inductor we draw and model ourselves. The only design input is `design/lcvco.yaml`, a file of primitive parameters, and `make` turns it into layouts, schematic netlists and the other views.
+
+## Set-up
+
+On a fresh machine, from the repository's root:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make
+```
+
+builds every view that exists so far from `design/lcvco.yaml` into `build/`, and
+
+```
+make check
+```
+
+runs the tests, then `signoff run signoff/lcvco.toml`, then prints `signoff/pending`. `bash .ci/run` does both from a clean clone, as CI does.
+
+## Tools
+
+The project needs these on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification over corners and mismatch |
+| KLayout and its Python module | writing GDS, the kit's DRC and LVS decks |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| ngspice | benches |
+| Python 3.11 with the packages in `pyproject.toml` | the generators, netlister and models |
+
+Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is never empty while a figure is unmet or a part is unbuilt.
+
+## Make targets
+
+| Target | Output |
+|---|---|
+| `make` | every view below that exists so far |
+| `make gds` | `build/gds/CELL.gds` for every cell |
+| `make netlist` | `build/netlist/CELL.spice`, the schematics used by LVS |
+| `make test` | pytest |
+| `make check` | `make test`, `signoff run signoff/lcvco.toml`, then the pending list |
+
+## Cells
+
+| Cell | Primitive | Drawn with |
+|---|---|---|
+| `spiral` | spiral inductor | laygo2 |
+| `ring_sub`, `ring_nwell` | guard rings | laygo2 |
+| `pair_n`, `pair_p` | cross-coupled pairs | laygo2 |
+
+Every cell is built from laygo2 objects, and `src/galena_tank/tech/export.py` writes them to GDS through klayout.db, because laygo2's own GDS writer needs gdspy and drops instance transforms.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `design/lcvco.yaml` | primitive parameters |
+| `src/galena_tank/tech/` | SG13G2 layers, rules, laygo2 templates and grids, GDS writer |
+| `src/galena_tank/primitives/` | one generator for each primitive |
+| `src/galena_tank/inductor/` | spiral geometry, recognition and model |
+| `src/galena_tank/netlist.py` | schematic netlists, written apart from the layout generators |
+| `signoff/` | `lcvco.toml`, the locked `lcvco.limits.toml` and `pending` |
+| `tests/` | pytest, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
+| `doc/` | design notes |
