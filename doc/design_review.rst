@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan of ``lcvco`` was reviewed before any design work, and a second set of cases was raised later by reading the plan and the specification. This table is our own record of every finding. Each row gives the case that fails, how serious it is, what we changed, and the test or run that covers it. A finding whose test does not exist yet names the pending row that tracks it, so it stays visible in CI.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 9 um single-stack spiral of 4 turns has Q of only 6.2 to 6.8 at 125 C once skin effect and the rise of aluminium's resistance are counted, under the limit of 7.
+     - serious
+     - The line is 15 um wide at 5 um spacing, on the single stack.
+     - The ``spiral_q`` row at every corner (pending row ``lcvco:spec:spiral_q`` until the spiral bench exists). See also C1.
+   * - R2
+     - The kit's LVS deck builds the inductor from TopMetal2 and TopMetal1 only, so a strapped spiral with a Metal5 underpass splits in two and extracts as nothing.
+     - serious
+     - ``lcvco`` uses the single stack. The strapped stack is still drawn, for the deck study and the thick-metal comparison.
+     - The deck study in the spiral notes ("Deck recognition").
+   * - R3
+     - The deck misreads a one-piece square spiral (w = 6.373 um, s = 0, d = 0, two turns for a drawn 9 um, 5 um, 100 um, four-turn spiral) and adds a substrate terminal, and signoff refuses a schematic size of zero.
+     - serious
+     - inductor2 has three pins everywhere. Drawing styles are tried against the deck, and the schematic carries sizes only if a style is read right.
+     - The deck study and ``tests/test_recognise.py``.
+   * - R4
+     - An extraction with the spiral's metal removed holds none of the capacitance that Magic finds in the spiral cell, so signoff's half-capacitance rule fails, and Magic gives no resistance for a lone wire.
+     - serious
+     - The spiral's shunt branches are written into our own extraction as plain elements, Rs comes from our own square count, and Cox is compared with Magic's capacitance of the spiral metal.
+     - The Rs and Cox tests of the model, and pex of ``spiral`` (pending row ``lcvco:pex:spiral`` until the extraction exists).
+   * - R5
+     - The first budget sized the bank from 0.89 pF of minimum capacitance while the fixed part was 0.65 pF, which puts the bottom of the band at 2.25 to 2.30 GHz, above the 2.2 GHz limit.
+     - serious
+     - Each band edge is an inequality at its own cap corner, with the fixed capacitance from probes and a fixed MIM as the knob for the top.
+     - ``band_low`` and ``band_high`` at every corner (pending rows ``lcvco:spec:band_low`` and ``lcvco:spec:band_high``).
+   * - R6
+     - Pairs of 250 um or more add 0.63 to 0.93 pF, which leaves the top of the band at exactly 2.70 GHz at ff_cold.
+     - serious
+     - Loop gain comes from tank Rp. The pairs stay near 150 um and have their own line in the budget.
+     - ``band_high`` and ``startup_time`` (pending rows).
+   * - R7
+     - cap_cmim moves by 20% between cap_bcs and cap_wcs while the varactor's large-signal range shrinks at the slow corners, so an LSB of 0.6 of the varactor range leaves only 20 to 28% overlap.
+     - serious
+     - The LSB is at most 0.45 of the typical small-signal varactor range.
+     - ``code_overlap`` and ``code_overlap_mc`` (pending rows).
+   * - R8
+     - Shorting the LSB unit moves the top of the band by only 2%, inside the margin, and a short drawn only in the GDS no longer matches the schematic, which is an error rather than a catch.
+     - serious
+     - The planted fault shorts the MSB unit's switch in both the bank generator and the netlister.
+     - The fault ``bank_unit_short`` (pending row ``plan:fault:bank_unit_short``).
+   * - R9
+     - Timing start-up to 90% of the final envelope reads a dying oscillator as an instant start, because its final envelope is near zero.
+     - serious
+     - A run whose final swing is under 400 mV prints the run length as its start-up time. The pair fault cuts width until the slow corners do not start.
+     - ``startup_time``, ``startup_time_mc`` and the fault ``pair_width_cut`` (pending rows).
+   * - R10
+     - Calibrating at VTUNE = 0.6 V puts 2.4 GHz at the edge of a code, and one table fitted at tt gives the same code at every corner.
+     - serious
+     - One table for each corner, calibration where the varactor sits at half its range, and a transistor-level run of the chosen code.
+     - The calibration study (pending row ``plan:study:calibration``).
+   * - R11
+     - Long start-up runs, 20 ns tuning windows, an unbudgeted phase-noise run and unmerged fingers push CI to 68 to 96 minutes.
+     - serious
+     - Start-up runs of 250 ns, tuning windows of 12 ns, phase noise at tt only in CI, and parallel fingers kept as one device.
+     - The pairs' schematics and layouts keep each device as one instance with its finger count. The CI time is recorded with each landing.
+   * - M1
+     - The closed form gives 3.64 nH for the 9 um probe spiral, not 3.5 nH.
+     - minor
+     - The budget takes its inductance from the drawn spiral.
+     - See C2.
+   * - M2
+     - Applying the temperature coefficient to the 2.4 GHz resistance overstates Rs at 125 C by about 9%.
+     - minor
+     - The coefficient applies to the DC part, and the skin factor is worked out at each temperature.
+     - The model tests.
+   * - M3
+     - At ss_cold the tail is in triode, so the mirror-ratio estimate of core current holds only at tt.
+     - minor
+     - The current rows are checked with the real tail at every corner.
+     - ``core_current`` (pending row).
+   * - M4
+     - The kit's LU.b rule and a latch-up check may not see a deleted guard ring in a compact layout, since another tie lies within 20 um.
+     - minor
+     - The fault is caught by the project's own guard-ring check.
+     - The fault ``guard_ring_deleted`` (pending rows ``plan:check:guard_ring`` and ``plan:fault:guard_ring_deleted``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The Rs of the plan is DC resistance times a skin factor. Current crowding between neighbouring turns grows steeply with width, and a first-order estimate multiplies the 15 um line's resistance by about 3 at 2.4 GHz, which would put Q near 6.3 while the model reads about 8.
+     - serious
+     - To be filled in from the model.
+     - To be filled in.
+   * - C2
+     - The inductance check allows 10% between the closed form and the summation, but the band keeps only 2% margin, so a closed-form Ls that is 9% low would move the top of the band to 2.64 GHz while the model still reads 2.75 GHz.
+     - serious
+     - To be filled in from the model.
+     - To be filled in.
