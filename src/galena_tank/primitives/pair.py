@@ -1,0 +1,220 @@
+"""Cross-coupled MOS pair, interleaved on one row and ringed by its tie."""
+import numpy as np
+import laygo2.object as lo
+from laygo2.object.database import Design
+
+from ..tech.grids import placement_grid
+from ..tech.rules import rule
+from ..tech.templates import GATE_PAD_HEIGHT, GRID, LIBRARY, STRIP_WIDTH, Shapes, TemplateError, mos, poly_pitch, snap, via
+
+# rails and ring of each type
+TYPES = {
+    "n": {"source": "TAIL", "rail": "VSS", "ring": "substrate", "ring_cell": "ring_sub"},
+    "p": {"source": "VDD", "rail": "VDD", "ring": "nwell", "ring_cell": "ring_nwell"},
+}
+
+# Metal2 bands wider than 0.39 um need Mn.e between them
+BAND_SPACE = 300
+# ring opening beyond the devices, past pSD.j, pSD.d and M1.e
+RING_CLEARANCE = 500
+
+
+class PairError(ValueError):
+    """Pair parameters that cannot be drawn."""
+
+
+def interleave(units):
+    """Order of two devices' units on one row, with their centroids as close as the count allows.
+
+    The right half mirrors the left with the devices swapped, so both devices get the same count.
+    Each left slot is given to whichever device keeps the centroid difference nearest zero.
+    """
+    total = 2 * units
+    left = [None] * units
+    balance = 0
+    for index in range(units):
+        weight = total - 1 - 2 * index
+        if abs(balance + weight) <= abs(balance - weight):
+            left[index], balance = "A", balance + weight
+        else:
+            left[index], balance = "B", balance - weight
+    swap = {"A": "B", "B": "A"}
+    return left + [swap[item] for item in reversed(left)]
+
+
+def centroid_offset(pattern):
+    """Centroid of A minus centroid of B, in units."""
+    positions = {name: [index for index, item in enumerate(pattern) if item == name] for name in "AB"}
+    return np.mean(positions["A"]) - np.mean(positions["B"])
+
+
+def _params(design, cell):
+    if cell not in ("pair_n", "pair_p"):
+        raise PairError(f"no pair cell {cell}")
+    pair = getattr(design, cell)
+    if pair.fingers < 1:
+        raise PairError(f"{cell}: fingers must be at least 1, got {pair.fingers}")
+    if pair.fingers % 2:
+        raise PairError(f"{cell}: fingers must be even, so that each unit of two fingers shares its drain, "
+                        f"got {pair.fingers}")
+    return {
+        "type": pair.type,
+        "finger_width": snap(pair.finger_width * 1000),
+        "length": snap(pair.length * 1000),
+        "fingers": 2 * pair.fingers,
+        "dummies": pair.dummies,
+    }
+
+
+def _ring_params(design):
+    ring = design.guard_ring
+    return snap(ring.width * 1000), snap(ring.contact_pitch * 1000)
+
+
+def core(design, cell):
+    """Devices and their wiring, without the ring."""
+    params = _params(design, cell)
+    names = TYPES[params["type"]]
+    pattern = interleave(params["fingers"] // 4)
+    params["gate_sides"] = "".join("tt" if item == "A" else "bb" for item in pattern)
+    try:
+        row = mos.generate(name="MOS", params=params)
+    except TemplateError as error:
+        raise PairError(f"{cell}: {error}") from None
+    placement_grid(params["length"]).place(row, [0, 0])
+
+    width = params["finger_width"]
+    pins = row.pins
+    strips = {name: pin.xy for name, pin in pins.items() if name.startswith("SD")}
+    gates = {name: pin.xy for name, pin in pins.items() if name.startswith("G")}
+    strip_low = min(box[0][1] for box in strips.values())
+    strip_high = max(box[1][1] for box in strips.values())
+
+    # three Metal2 bands across the row: OUTP below, the sources in the middle, OUTN above
+    third = snap((width - 2 * BAND_SPACE) / 3)
+    if third < 2 * rule("V1.c1") + rule("V1.a"):
+        raise PairError(f"{cell}: finger width {width / 1000:g} um leaves no room for three Metal2 bands")
+    gate_via = via.generate(params={"bottom": "Metal1", "top": "Metal2"})
+    reach = gate_via.bbox[1][1] + rule("Mn.c1") - GATE_PAD_HEIGHT // 2
+    low_gate = min(box[0][1] for box in gates.values())
+    high_gate = max(box[1][1] for box in gates.values())
+    left = min(box[0][0] for box in strips.values()) - STRIP_WIDTH
+    right = max(box[1][0] for box in strips.values()) + STRIP_WIDTH
+    bands = {
+        "OUTP": [[left, low_gate - reach], [right, third]],
+        names["source"]: [[left, third + BAND_SPACE], [right, width - third - BAND_SPACE]],
+        "OUTN": [[left, width - third], [right, high_gate + reach]],
+    }
+
+    shapes = Shapes()
+    vias = []
+    for name, box in strips.items():
+        column = int(name[2:])
+        if column % 2 == 0:
+            net = names["source"]
+        else:
+            net = "OUTP" if pattern[(column - 1) // 2] == "A" else "OUTN"
+        band = bands[net]
+        low = max(box[0][1], band[0][1])
+        high = min(box[1][1], band[1][1])
+        stack = via.generate(name=f"V{name}", params={"bottom": "Metal1", "top": "Metal2",
+                                                       "width": STRIP_WIDTH, "height": high - low})
+        stack.xy = np.array([(box[0][0] + box[1][0]) // 2, (low + high) // 2])
+        vias.append(stack)
+    for name, box in gates.items():
+        stack = via.generate(name=f"V{name}", params={"bottom": "Metal1", "top": "Metal2"})
+        stack.xy = np.array([(box[0][0] + box[1][0]) // 2, (box[0][1] + box[1][1]) // 2])
+        vias.append(stack)
+    for name, box in bands.items():
+        shapes.add("Metal2", box, netname=name)
+
+    return {"params": params, "names": names, "pattern": pattern, "row": row, "vias": vias,
+            "shapes": shapes, "bands": bands}
+
+
+def _extent(parts):
+    boxes = [np.array(rect.xy) + parts["row"].xy for rect in parts["row"].native_elements.values()
+             if rect.layer[0] != "NWell"]
+    boxes += [np.array(box) for box in parts["bands"].values()]
+    low = np.min([box[0] for box in boxes], axis=0)
+    high = np.max([box[1] for box in boxes], axis=0)
+    return low, high
+
+
+def ring_box(design, cell):
+    """Ring around a pair: its origin, opening and the template parameters."""
+    parts = core(design, cell)
+    low, high = _extent(parts)
+    width, contact_pitch = _ring_params(design)
+    pitch = poly_pitch(parts["params"]["length"])
+    origin = np.array([
+        (low[0] - RING_CLEARANCE - width) // pitch * pitch,
+        (low[1] - RING_CLEARANCE - width) // GRID * GRID,
+    ])
+    far = np.array([
+        -(-(high[0] + RING_CLEARANCE + width) // pitch) * pitch,
+        -(-(high[1] + RING_CLEARANCE + width) // GRID) * GRID,
+    ])
+    params = {
+        "kind": parts["names"]["ring"],
+        "width": width,
+        "contact_pitch": contact_pitch,
+        "inner_width": int(far[0] - origin[0] - 2 * width),
+        "inner_height": int(far[1] - origin[1] - 2 * width),
+        "netname": parts["names"]["rail"],
+    }
+    return origin, params, parts
+
+
+def layout(design, cell):
+    from . import guard_ring
+
+    origin, ring_params, parts = ring_box(design, cell)
+    names = parts["names"]
+    ring_design = guard_ring.ring_design(names["ring_cell"], ring_params)
+    width = ring_params["width"]
+    far = origin + np.array([ring_params["inner_width"], ring_params["inner_height"]]) + 2 * width
+
+    top = Design(name=cell, libname=LIBRARY)
+    top.append(parts["row"])
+    for stack in parts["vias"]:
+        top.append(stack)
+    for rect in parts["shapes"].elements.values():
+        top.append(rect)
+
+    ring = lo.Instance(xy=np.array([0, 0]), libname=LIBRARY, cellname=names["ring_cell"], name="RING",
+                       unit_size=far - origin)
+    pitch = poly_pitch(parts["params"]["length"])
+    placement_grid(parts["params"]["length"]).place(ring, [int(origin[0] // pitch), int(origin[1] // GRID)])
+    top.append(ring)
+
+    # dummy bars run out to the ring
+    extra = Shapes(prefix="ring_")
+    for name in ("DL", "DR"):
+        if name in parts["row"].pins:
+            bar = parts["row"].pins[name].xy
+            if name == "DL":
+                extra.add("Metal1", [[origin[0] + width // 2, bar[0][1]], [bar[0][0] + STRIP_WIDTH, bar[1][1]]])
+            else:
+                extra.add("Metal1", [[bar[1][0] - STRIP_WIDTH, bar[0][1]], [far[0] - width // 2, bar[1][1]]])
+
+    # the p pair's sources reach the ring through the middle band
+    if names["source"] == names["rail"]:
+        band = parts["bands"][names["source"]]
+        extra.add("Metal2", [[origin[0], band[0][1]], [far[0], band[1][1]]], netname=names["rail"])
+        height = band[1][1] - band[0][1]
+        for side, x in (("L", origin[0] + width // 2), ("R", far[0] - width // 2)):
+            stack = via.generate(name=f"VRING{side}", params={"bottom": "Metal1", "top": "Metal2",
+                                                              "width": width, "height": height})
+            stack.xy = np.array([x, (band[0][1] + band[1][1]) // 2])
+            top.append(stack)
+    for rect in extra.elements.values():
+        top.append(rect)
+
+    # ports
+    for net, box in parts["bands"].items():
+        if net != names["rail"]:
+            top.append(lo.Pin(xy=np.array(box), layer=["Metal2", "pin"], name=net, netname=net))
+    rail = [[origin[0], origin[1]], [far[0], origin[1] + width]]
+    top.append(lo.Pin(xy=np.array(rail), layer=["Metal1", "pin"], name=names["rail"], netname=names["rail"]))
+    return [ring_design, top]
