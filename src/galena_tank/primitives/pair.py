@@ -24,22 +24,16 @@ class PairError(ValueError):
 
 
 def interleave(units):
-    """Order of two devices' units on one row, with their centroids as close as the count allows.
+    """Order of two devices' units on one row, mirrored about the centre so the centroids meet.
 
-    The right half mirrors the left with the devices swapped, so both devices get the same count.
-    Each left slot is given to whichever device keeps the centroid difference nearest zero.
+    Pairs of places are filled from the ends inwards, alternately AA and BB. With an odd count the
+    innermost pair is split, which leaves the centroids 1/units of a unit apart.
     """
-    total = 2 * units
-    left = [None] * units
-    balance = 0
-    for index in range(units):
-        weight = total - 1 - 2 * index
-        if abs(balance + weight) <= abs(balance - weight):
-            left[index], balance = "A", balance + weight
-        else:
-            left[index], balance = "B", balance - weight
-    swap = {"A": "B", "B": "A"}
-    return left + [swap[item] for item in reversed(left)]
+    left = ["A" if index % 2 == 0 else "B" for index in range(units)]
+    right = list(reversed(left))
+    if units % 2:
+        right[0] = "B"
+    return left + right
 
 
 def centroid_offset(pattern):
