@@ -89,9 +89,9 @@ def test_ring_cells_match_the_pairs(design):
         assert set(labels(layout, ring)) == {"VSS" if ring == "ring_sub" else "VDD"}
 
 
-def test_output_bands_carry_two_milliamps(design):
+def test_bands_carry_two_milliamps(design):
     parts = pair.core(design, "pair_n")
-    for net in ("OUTP", "OUTN"):
+    for net in ("OUTP", "OUTN", "TAIL"):
         box = parts["bands"][net]
         # Metal2 is rated 2 mA/um
         assert min(box[1][0] - box[0][0], box[1][1] - box[0][1]) * 2.0 / 1000 >= 2.0

@@ -151,3 +151,9 @@ def test_routing_grids_cover_every_metal():
 def test_metal1_tracks_sit_between_gates():
     grid = routing_grid("Metal1", "Metal2")
     assert grid[[0, 0]][0] == poly_pitch(130) // 2
+
+
+def test_via_on_a_wire_may_skip_the_area_rule():
+    stack = via.generate(params={"bottom": "Metal1", "top": "Metal2", "width": 260, "height": 290, "area": False})
+    box = rects(stack, "Metal2")[0]
+    assert (box[1] - box[0] == [300, 300]).all()

@@ -81,23 +81,26 @@ def core(design, cell):
     pins = row.pins
     strips = {name: pin.xy for name, pin in pins.items() if name.startswith("SD")}
     gates = {name: pin.xy for name, pin in pins.items() if name.startswith("G")}
-    strip_low = min(box[0][1] for box in strips.values())
-    strip_high = max(box[1][1] for box in strips.values())
-
-    # three Metal2 bands across the row: OUTP below, the sources in the middle, OUTN above
-    third = snap((width - 2 * BAND_SPACE) / 3)
-    if third < 2 * rule("V1.c1") + rule("V1.a"):
-        raise PairError(f"{cell}: finger width {width / 1000:g} um leaves no room for three Metal2 bands")
     gate_via = via.generate(params={"bottom": "Metal1", "top": "Metal2"})
     reach = gate_via.bbox[1][1] + rule("Mn.c1") - GATE_PAD_HEIGHT // 2
     low_gate = min(box[0][1] for box in gates.values())
     high_gate = max(box[1][1] for box in gates.values())
+
+    # three Metal2 bands across the row: OUTP below, the sources in the middle, OUTN above.
+    # The outer bands also run over the gate contacts, so the middle one gets more of the row
+    # and all three come out about equally wide.
+    least = snap(2 * rule("V1.c1") + rule("V1.a")) + min(box[0][1] for box in strips.values())
+    room = width - 2 * BAND_SPACE
+    middle = min(snap((room + 2 * (high_gate + reach - width)) / 3), room - 2 * least)
+    if middle < least:
+        raise PairError(f"{cell}: finger width {width / 1000:g} um leaves no room for three Metal2 bands")
+    outer = (room - middle) // 2 // GRID * GRID
     left = min(box[0][0] for box in strips.values()) - STRIP_WIDTH
     right = max(box[1][0] for box in strips.values()) + STRIP_WIDTH
     bands = {
-        "OUTP": [[left, low_gate - reach], [right, third]],
-        names["source"]: [[left, third + BAND_SPACE], [right, width - third - BAND_SPACE]],
-        "OUTN": [[left, width - third], [right, high_gate + reach]],
+        "OUTP": [[left, low_gate - reach], [right, outer]],
+        names["source"]: [[left, outer + BAND_SPACE], [right, width - outer - BAND_SPACE]],
+        "OUTN": [[left, width - outer], [right, high_gate + reach]],
     }
 
     shapes = Shapes()
@@ -112,7 +115,8 @@ def core(design, cell):
         low = max(box[0][1], band[0][1])
         high = min(box[1][1], band[1][1])
         stack = via.generate(name=f"V{name}", params={"bottom": "Metal1", "top": "Metal2",
-                                                       "width": STRIP_WIDTH, "height": high - low})
+                                                       "width": STRIP_WIDTH, "height": high - low,
+                                                       "area": False})
         stack.xy = np.array([(box[0][0] + box[1][0]) // 2, (low + high) // 2])
         vias.append(stack)
     for name, box in gates.items():
@@ -199,7 +203,8 @@ def layout(design, cell):
         height = band[1][1] - band[0][1]
         for side, x in (("L", origin[0] + width // 2), ("R", far[0] - width // 2)):
             stack = via.generate(name=f"VRING{side}", params={"bottom": "Metal1", "top": "Metal2",
-                                                              "width": width, "height": height})
+                                                              "width": width, "height": height,
+                                                              "area": False})
             stack.xy = np.array([x, (band[0][1] + band[1][1]) // 2])
             top.append(stack)
     for rect in extra.elements.values():

@@ -257,6 +257,8 @@ def _via_shapes(params):
     for metal in metals:
         least, area = METAL_RULES[metal]
         pad_width = snap(max(pads[metal][0], least), 2 * GRID)
+        if not params.get("area", True):
+            area = 0
         pad_height = snap(max(pads[metal][1], least, area / pad_width if area else 0), 2 * GRID)
         box = [[-pad_width // 2, -pad_height // 2], [pad_width // 2, pad_height // 2]]
         shapes.add(metal, box)
