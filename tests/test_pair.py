@@ -8,6 +8,7 @@ from galena_tank.design import load
 from galena_tank.primitives import guard_ring, pair
 from galena_tank.tech.export import Writer
 from galena_tank.tech.layers import gds_layer
+from galena_tank.tech.rules import CURRENT_DENSITY_MA_PER_UM, CURRENT_PER_VIA_MA
 
 PORTS = {"pair_n": {"OUTP", "OUTN", "TAIL", "VSS"}, "pair_p": {"OUTP", "OUTN", "VDD"}}
 RING = {"pair_n": "ring_sub", "pair_p": "ring_nwell"}
@@ -93,8 +94,19 @@ def test_bands_carry_two_milliamps(design):
     parts = pair.core(design, "pair_n")
     for net in ("OUTP", "OUTN", "TAIL"):
         box = parts["bands"][net]
-        # Metal2 is rated 2 mA/um
-        assert min(box[1][0] - box[0][0], box[1][1] - box[0][1]) * 2.0 / 1000 >= 2.0
+        rating = CURRENT_DENSITY_MA_PER_UM["Metal2"]
+        assert min(box[1][0] - box[0][0], box[1][1] - box[0][1]) * rating / 1000 >= 2.0
+
+
+def test_output_vias_carry_two_milliamps(design):
+    parts = pair.core(design, "pair_n")
+    cuts = {"A": 0, "B": 0}
+    for stack in parts["vias"]:
+        column = int(stack.name[3:]) if stack.name.startswith("VSD") else 0
+        if column % 2:
+            device = parts["pattern"][(column - 1) // 2]
+            cuts[device] += sum(1 for rect in stack.native_elements.values() if rect.layer[0] == "Via1")
+    assert min(cuts.values()) * CURRENT_PER_VIA_MA["Via1"] >= 2.0
 
 
 def test_pattern_balances_the_two_devices():

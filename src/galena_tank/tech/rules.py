@@ -5,7 +5,7 @@ RULES = {
     "NW.a": (620, "Min. NWell width"),
     "NW.c": (310, "Min. NWell enclosure of P+Activ not inside ThickGateOx"),
     "NW.e": (240, "Min. NWell enclosure of NWell tie surrounded entirely by NWell in N+Activ"),
-    "NBL.a": (1000, "Min. nBuLay width (signoff's deck wants an ntap1 this wide)"),
+    "NBL.a": (1000, "Min. nBuLay width, also the least width of an ntap ring"),
     # Activ, section 5.5
     "Act.a": (150, "Min. Activ width"),
     "Act.b": (210, "Min. Activ space or notch"),
