@@ -28,8 +28,6 @@ def build(designs):
     writer = Writer()
     for item in designs:
         writer.add_design(item)
-    # the instance tree must be sorted before a recursive shape walk
-    writer.layout.update()
     return writer.layout
 
 

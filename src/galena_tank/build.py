@@ -42,7 +42,7 @@ def main(argv=None):
     parser.add_argument("--design", default="design/lcvco.yaml")
     parser.add_argument("--out", required=True, help="output folder")
     parser.add_argument("cells", nargs="*", help="default: every cell")
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
 
     try:
         design = load(args.design)

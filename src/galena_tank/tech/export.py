@@ -64,6 +64,7 @@ class Writer:
         cell = self.cell(name or design.cellname)
         for element in design.elements.values():
             self._add(cell, element, np.array([0, 0]), "R0")
+        self.layout.update()
         return cell
 
     def _add(self, cell, element, origin, transform):
