@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 import tempfile

@@ -1,0 +1,238 @@
+Model
+=====
+
+The spiral is modelled with the equivalent circuit of the inductor paper (Park et al., Section III-C, Fig. 12). Ls and Rs are in series between LA and LB, Cs shunts them, and each port has Cox to a substrate node that reaches ground through Csi in parallel with Rsi. Every element is worked out from the drawn GDS and the kit's stack, so nothing is fitted to measurements.
+
+The reader in ``galena_tank.inductor.segments`` takes the metal under the IND marker, groups layers that are drawn on one footprint into a strapped level, cuts each level into rectangles and follows the conductor from the LA label to the LB label through shared edges and via arrays. The result is a list of bars, each with its level, width, centre line and current direction, and the via joints with their cut counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - How it is found
+   * - Ls
+     - Partial-inductance sum over the bars read from the GDS, leads and underpass included: the self term of each bar plus the mutual term of every parallel pair, signed by current direction (Greenhouse's method with Grover's filament formula and the geometric mean distance of side-by-side tapes). The current-sheet expression is kept as a cross-check.
+   * - Rs
+     - DC part from our own square count along the path (a right-angle corner counts 0.56 squares) times the sheet resistance, with the metal's temperature coefficient, plus the vias at their kit resistance. The AC factor comes from coupled filaments (below) at each temperature and frequency.
+   * - Cs
+     - Overlap of the underpass with the turns it crosses, over the oxide between them.
+   * - Cox
+     - Half the spiral's metal area over the oxide to the silicon, plus half the edge fringe. Each edge carries half of Sakurai and Tamaru's two-edge fringe term, shared down to (2/pi) atan(g / 2h) where a neighbour lies g away, at height h.
+   * - Csi, Rsi
+     - Half the metal area over a silicon slab of resistivity 50 ohm cm. The slab depth, sqrt(pi A) / 4 for an outer area A (112 um for lcvco), is the depth at which a slab has the spreading resistance of a disc of the same area on a half-space.
+
+The current-sheet expression is Mohan's, L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2), with c1 = 1.27, c2 = 2.07, c3 = 0.18 and c4 = 0.13 for a square spiral, d_avg the mean of outer and inner diameter and rho the fill ratio.
+
+For the filaments, every bar is split into 10 strips across its width (narrower towards the edges) and 3 through each metal's thickness, 540 filaments for lcvco. The full partial-inductance matrix and the resistance vector give the impedance at each frequency, with the filaments of one bar in parallel and the bars in series. Solving each bar on its own gives skin effect alone, and solving them coupled adds current crowding between turns. The model's Rs uses the coupled result. A coarser split (6 by 2) moves the AC factor by under 2%.
+
+Stack numbers
+-------------
+
+Every number lives in ``galena_tank.inductor.stack`` with the document and section it comes from. Sheet resistances, temperature coefficients and via resistances are from the SG13G2 Process Specification, Sections 2.13 and 2.14, thicknesses and heights from Section 2.16, and permittivities from Section 1.1 (Fig. 1.1.2). The heights are taken above the silicon under field oxide. They give 3.23 aF/um2 from TopMetal2 to the substrate, which is Magic's own area capacitance for that layer, and 13.0 and 42.7 aF/um2 between TopMetal1 and TopMetal2 and between Metal5 and TopMetal1, against 13 and 42.5 in Section 2.17.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - TopMetal2 sheet resistance, thickness
+     - 11 mohm/sq, 3.0 um
+     - Section 2.13 (RSTM2), Section 2.16 (TTM2)
+   * - TopMetal1 sheet resistance, thickness
+     - 18 mohm/sq, 2.0 um
+     - Section 2.13 (RSTM1), Section 2.16 (TTM1)
+   * - Temperature coefficient
+     - 3800 ppm/K on TopMetal2, 3700 ppm/K on TopMetal1
+     - Section 2.13 (TC1RSTM2, TC1RSTM1)
+   * - TopVia2 resistance
+     - 1.1 ohm per cut
+     - Section 2.14 (RTV2)
+   * - TopMetal2 and TopMetal1 bottom above silicon
+     - 11.23 um and 6.43 um
+     - Section 2.16, TSTI added
+   * - Oxide permittivity
+     - 4.1
+     - Section 1.1, Fig. 1.1.2
+   * - Substrate resistivity
+     - 50 ohm cm
+     - Section 2.13 (RSBLK)
+
+The 3.75 um epitaxial layer of 20 ohm cm shown in Fig. 1.1.2 is not modelled separately. Q at 2.4 GHz and 125 C stays between 10.1 and 13.4 for slab depths from 5 um to 300 um at either 20 or 50 ohm cm, so the choice does not decide the result.
+
+Checks
+------
+
+The checks run on spirals drawn by ``tests/cases/model/draw_spiral.py`` with the generator's conventions (turns on TopMetal2, TopMetal1 underpass joined by TopVia2 arrays, IND over the spiral, LA and LB on the IND pin layer). The figures below come from ``PYTHONPATH=src python tests/cases/model/study.py`` and the pass or fail from ``PYTHONPATH=src python -m pytest tests/test_inductor_*.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Geometry (w, s, d, n in um)
+     - Model
+     - Reference
+     - Difference
+     - Tolerance
+   * - Current sheet against partial sum
+     - 15, 5, 90, 4 (lcvco)
+     - 3.423 nH
+     - 3.401 nH
+     - +0.6%
+     - 10%
+   * -
+     - 9, 5, 100, 4
+     - 3.641 nH
+     - 3.576 nH
+     - +1.8%
+     - 10%
+   * -
+     - 8, 10, 220, 2
+     - 2.352 nH
+     - 2.305 nH
+     - +2.0%
+     - 10%
+   * -
+     - 10, 2, 100, 8
+     - 15.55 nH
+     - 15.34 nH
+     - +1.4%
+     - 10%
+   * -
+     - 20, 5, 150, 6
+     - 13.20 nH
+     - 13.15 nH
+     - +0.4%
+     - 10%
+   * -
+     - 30, 10, 220, 12
+     - 102.6 nH
+     - 102.5 nH
+     - +0.1%
+     - 10%
+   * -
+     - 30, 2, 60, 12
+     - 57.19 nH
+     - 57.05 nH
+     - +0.3%
+     - 10%
+   * -
+     - 8, 2, 20, 2
+     - 0.193 nH
+     - 0.193 nH
+     - -0.1%
+     - 10%
+   * - Rs at DC, square count against centre-line sum
+     - 15, 5, 90, 4
+     - 2.038 ohm
+     - 2.115 ohm
+     - -3.6%
+     - 5%
+   * -
+     - 9, 5, 100, 4
+     - 3.187 ohm
+     - 3.264 ohm
+     - -2.4%
+     - 5%
+   * -
+     - 8, 2, 60, 6
+     - 4.124 ohm
+     - 4.240 ohm
+     - -2.7%
+     - 5%
+   * - Cox with fringe, both sides, against Magic
+     - 15, 5, 90, 4
+     - 212.1 fF
+     - 217.3 fF
+     - -2.4%
+     - 20%
+   * -
+     - 9, 5, 100, 4
+     - 143.9 fF
+     - 146.4 fF
+     - -1.7%
+     - 20%
+   * -
+     - 8, 2, 60, 6
+     - 126.3 fF
+     - 129.8 fF
+     - -2.7%
+     - 20%
+   * - Q at 2.4 GHz, scikit-rf against ngspice AC
+     - 15, 5, 90, 4 at 27 C
+     - 14.84
+     - 14.84
+     - under 0.1%
+     - 2%
+   * -
+     - 15, 5, 90, 4 at 125 C
+     - 12.11
+     - 12.11
+     - under 0.1%
+     - 2%
+
+The centre-line sum counts each corner as a full square, so the square count sits 2 to 4% under it. Magic was run as ``magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`` with ``extract all`` and ``ext2spice cthresh 0`` (``tests/cases/model/magic_cap.py``), and takes under a second, so the test runs it live.
+
+The closed form and the sum agree within 2% on every geometry tried, once the leads are short against the turns. The lcvco tank is sized from the sum, 3.40 nH, which is 0.02 nH under the closed form.
+
+The trends of the inductor paper (Sections III-A1 to III-A3) are held by sweeps of the model. L rises with turns (0.93 to 16.1 nH over 2 to 8 turns) and with inner diameter (1.71 to 8.20 nH over 40 to 220 um). L moves by 21% while the width goes from 8 to 30 um at a fixed inner diameter, because the outer size grows with it, against a factor of 17 over the turn sweep. Q at 0.9 GHz rises with width (5.5 to 11.8), spacing from 2 to 10 um moves Q at 2 GHz by 3%, and Q of lcvco peaks at 16.3 near 4 GHz and falls through zero at self-resonance near 16.4 GHz.
+
+Q of lcvco
+----------
+
+Q is Im/Re of the input impedance at LA with LB grounded, from the two-port that scikit-rf builds out of the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At 2.4 GHz
+     - 27 C
+     - 125 C
+   * - Rs at DC
+     - 2.038 ohm
+     - 2.779 ohm
+   * - Rs with skin effect only
+     - 2.479 ohm
+     - 3.191 ohm
+   * - Rs with skin effect and crowding (model)
+     - 2.711 ohm
+     - 3.470 ohm
+   * - Rs from Kuhn and Ibrahim's estimate
+     - 10.00 ohm
+     - 8.55 ohm
+   * - Q without crowding
+     - 15.94
+     - 12.99
+   * - Q with crowding (model)
+     - 14.84
+     - 12.11
+
+Crowding between turns adds 9% to Rs at 2.4 GHz and costs about 7% of Q. The first-order estimate Reff = Rdc (1 + 0.1 (w / wc)^2) with wc = 3.1 (W + S) Rsheet / (mu0 W^2) puts the critical frequency of 15 um TopMetal2 at 384 MHz (27 C), so 2.4 GHz is 6.3 times past it. The quadratic term is a low-frequency expansion and gives nearly four times the filament result there, so it is reported and not used. Q at 125 C with crowding is 12.1, well above 7 at 15 um width. With TopMetal2 and TopMetal1 at their maximum sheet resistance in Section 2.13, it is 10.1.
+
+The Q and L plots, ``build/model/spiral_q.png`` and ``build/model/spiral_l.png``, are made by ``make model`` and not committed.
+
+Thick metal
+-----------
+
+The inductor paper found 1.7 times the Q with 2 um metal in place of 1.1 um (Section III-B). The same geometry on the strapped stack (TopMetal2 and TopMetal1 in parallel, Metal5 and Metal4 underpass) gives Q of 15.06 at 2 GHz against 13.71 on the single stack, a ratio of 1.10. TopMetal2 is already 3 um thick, so strapping lowers the sheet resistance only to 6.8 mohm/sq, crowding and skin effect take back part of that, the Metal5 underpass is worse than TopMetal1, and Cox grows as the turns come closer to the substrate. The ratio gates nothing.
+
+Views
+-----
+
+``PYTHONPATH=src python -m galena_tank.inductor.model --gds build/gds/spiral.gds --out build/model --design design/lcvco.yaml`` writes these files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``inductor2.lib``
+     - ``.subckt inductor2 LA LB SUB`` with L1 (Ls), R1 (Rs at 2.4 GHz with tc1 and tc2 fitted at -40, 27 and 125 C) and C1 (Cs). SUB is a pin only.
+   * - ``spiral_shunt.spice``
+     - Cox, Csi and Rsi at each port as plain elements, from ``shunt_elements()``, for the project's extraction and the spiral bench
+   * - ``spiral.s2p``
+     - the whole model from 0.1 to 20 GHz at 27 C
+   * - ``spiral_q.png``, ``spiral_l.png``
+     - Q at 27 and 125 C with and without crowding, and L with port 2 grounded
+
+The fitted resistor is exact at 2.4 GHz and the three temperatures, and is a fit at one frequency, so the subcircuit is meant for runs near the tank's frequency.
