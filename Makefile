@@ -6,15 +6,22 @@ CELLS ?= spiral ring_sub ring_nwell pair_n pair_p
 BUILD = build
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all gds netlist test check pending clean
+# numpy's threads would spread one solve over every core
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 
-all: gds netlist
+.PHONY: all gds netlist model test check pending clean
+
+all: gds netlist model
 
 gds:
 	$(PYTHON) -m galena_tank.build gds --design $(DESIGN) --out $(BUILD)/gds $(CELLS)
 
 netlist:
 	$(PYTHON) -m galena_tank.build netlist --design $(DESIGN) --out $(BUILD)/netlist $(CELLS)
+
+model: gds
+	$(PYTHON) -m galena_tank.inductor.model --gds $(BUILD)/gds/spiral.gds --out $(BUILD)/model --design $(DESIGN)
 
 test:
 	$(PYTHON) -m pytest -q
