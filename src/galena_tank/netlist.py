@@ -19,8 +19,12 @@ def _subckt(cell, ports, body, title):
 
 
 def spiral(design):
+    # the kit's deck reads the bridged style's sizes right, so LVS compares them
+    geometry = design.spiral
+    sizes = (f"w={_um(geometry.width)} s={_um(geometry.spacing)} d={_um(geometry.inner_diameter)} "
+             f"nr_r={geometry.turns}")
     # the substrate under the marker is the inductor's third terminal
-    return _subckt("spiral", ["LA", "LB", "VSS"], ["XL1 LA LB VSS inductor2"], "spiral inductor")
+    return _subckt("spiral", ["LA", "LB", "VSS"], [f"XL1 LA LB VSS inductor2 {sizes}"], "spiral inductor")
 
 
 def pair(design, cell):

@@ -13,6 +13,10 @@ TOPMETAL2_MIN_WIDTH = 2000
 TOPMETAL2_MIN_SPACE = 2000
 TOPMETAL1_MIN_SPACE = 1640
 
+# substrate tie in nm
+TIE_SIZE = 2000
+PSD_ENCLOSURE = 200
+
 # spiral outline in nm
 MARKER_MARGIN = 5000
 PIN_LENGTH = 2000
@@ -35,6 +39,7 @@ class Via:
 TOPVIA2 = Via("TopVia2", 900, 1060, 500)
 TOPVIA1 = Via("TopVia1", 420, 420, 420)
 VIA4 = Via("Via4", 190, 290, 50)
+CONTACT = Via("Cont", 160, 200, 100)
 
 STRAP_LAYERS = ("TopMetal2", "TopMetal1")
 UNDERPASS = {"single": ("TopMetal1",), "strapped": ("Metal5", "Metal4")}
@@ -209,7 +214,7 @@ class Drawing:
                                       name=f"R{index}"))
                 index += 1
         for layer, points in self.vias.items():
-            size = {via.layer: via.size for via in (TOPVIA2, TOPVIA1, VIA4)}[layer]
+            size = {via.layer: via.size for via in (TOPVIA2, TOPVIA1, VIA4, CONTACT)}[layer]
             for x, y in sorted(points):
                 design.append(lo.Rect(xy=[[x, y], [x + size, y + size]], layer=laygo_layer(layer), name=f"R{index}"))
                 index += 1
@@ -282,6 +287,14 @@ def draw(spiral, cell="spiral", underpass=None):
     inner_pad = Box(x, -shape.lead_length, x + w, -shape.lead_length + w)
     _stack(drawing, inner_pad, stack_layers)
 
+    # substrate tie for the third terminal, between the leads outside the marker
+    middle = (shape.lead_x + w + x) // 2
+    tie = Box(middle - TIE_SIZE // 2, -shape.lead_length, middle + TIE_SIZE // 2, -shape.lead_length + TIE_SIZE)
+    drawing.add("Activ", tie)
+    drawing.add("pSD", tie.grown(PSD_ENCLOSURE))
+    drawing.add("Metal1", tie)
+    drawing.fill(CONTACT, tie)
+
     # marker, ports and labels
     marker = shape.marker
     drawing.add("IND", marker)
@@ -291,6 +304,8 @@ def draw(spiral, cell="spiral", underpass=None):
                              name=f"{name}_ind"))
         design.append(lo.Pin(xy=[[x0, -shape.lead_length], [x0 + w, -shape.lead_length + PIN_LENGTH]],
                              layer=laygo_layer("TopMetal2.pin"), netname=name, name=name))
+    design.append(lo.Pin(xy=[[tie.x0, tie.y0], [tie.x1, tie.y1]], layer=laygo_layer("Metal1.pin"), netname="VSS",
+                         name="VSS"))
     centre = [shape.outer // 2, shape.bottom + shape.outer // 2]
     design.append(lo.Text(xy=centre, layer=laygo_layer("TEXT"), text="inductor2", name="device"))
     return design
