@@ -9,6 +9,7 @@ from ..tech.layers import laygo_layer
 NM_PER_UM = 1000
 
 # kit rules in nm
+GRID = 5
 TOPMETAL2_MIN_WIDTH = 2000
 TOPMETAL2_MIN_SPACE = 2000
 TOPMETAL1_MIN_SPACE = 1640
@@ -82,6 +83,10 @@ def _nm(value_um):
     return int(round(value_um * NM_PER_UM))
 
 
+def _snap(value):
+    return value - value % GRID
+
+
 @dataclass(frozen=True)
 class Outline:
     """Spiral dimensions in nm, with the spiral's outer box from (0, margin)."""
@@ -114,7 +119,7 @@ class Outline:
     def lead_x(self):
         """Outer lead as near the middle as the jogs allow, and never on the spiral's outer edge."""
         centred = (self.outer - self.width - self.turns * self.pitch) // 2
-        centred -= centred % 10
+        centred = _snap(centred)
         return min(max(centred, self.pitch), self.inner_diameter - self.pitch)
 
     def jog_x(self, turn):
@@ -129,6 +134,9 @@ def outline(spiral):
     width = _nm(spiral.width)
     spacing = _nm(spiral.spacing)
     inner = _nm(spiral.inner_diameter)
+    for name, value in (("width", width), ("spacing", spacing), ("inner_diameter", inner)):
+        if value % GRID:
+            raise DesignError(f"spiral.{name}: {value / NM_PER_UM} um is off the {GRID} nm grid")
     if width < TOPMETAL2_MIN_WIDTH:
         raise DesignError(f"spiral.width: {spiral.width} um is under the TopMetal2 minimum of "
                           f"{TOPMETAL2_MIN_WIDTH / NM_PER_UM} um")
@@ -168,16 +176,16 @@ def bridge_gap(shape):
 
 def bridge_landing(shape):
     """Twice the width keeps a bridge's via arrays to about 20 mohm over the plain line, within the inner turn's side."""
-    return min(2 * shape.width, (shape.inner_diameter - bridge_gap(shape)) // 2)
+    return _snap(min(2 * shape.width, (shape.inner_diameter - bridge_gap(shape)) // 2))
 
 
 def split_left_side(box, shape):
     """Cut a turn's left side at mid height, giving the two TopMetal2 ends and the TopMetal1 bridge under them."""
-    middle = shape.bottom + shape.outer // 2
+    middle = _snap(shape.bottom + shape.outer // 2)
     gap = bridge_gap(shape)
     landing = bridge_landing(shape)
-    low = Box(box.x0, box.y0, box.x1, middle - gap // 2)
-    high = Box(box.x0, middle - gap // 2 + gap, box.x1, box.y1)
+    low = Box(box.x0, box.y0, box.x1, middle - _snap(gap // 2))
+    high = Box(box.x0, low.y1 + gap, box.x1, box.y1)
     bridge = Box(box.x0, low.y1 - landing, box.x1, high.y0 + landing)
     landings = [Box(box.x0, bridge.y0, box.x1, low.y1), Box(box.x0, high.y0, box.x1, bridge.y1)]
     return low, high, bridge, landings
@@ -288,7 +296,7 @@ def draw(spiral, cell="spiral", underpass=None):
     _stack(drawing, inner_pad, stack_layers)
 
     # substrate tie for the third terminal, between the leads outside the marker
-    middle = (shape.lead_x + w + x) // 2
+    middle = _snap((shape.lead_x + w + x) // 2)
     tie = Box(middle - TIE_SIZE // 2, -shape.lead_length, middle + TIE_SIZE // 2, -shape.lead_length + TIE_SIZE)
     drawing.add("Activ", tie)
     drawing.add("pSD", tie.grown(PSD_ENCLOSURE))
