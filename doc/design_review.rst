@@ -19,7 +19,7 @@ Plan review
      - A 9 um single-stack spiral of 4 turns has Q of only 6.2 to 6.8 at 125 C once skin effect and the rise of aluminium's resistance are counted, under the limit of 7.
      - serious
      - The line is 15 um wide at 5 um spacing, on the single stack.
-     - ``tests/test_inductor_q.py`` and the spiral notes (Model), which give Q of 12.1 at 2.4 GHz and 125 C for the drawn geometry, and the ``spiral_q`` row at every corner (pending row ``lcvco:spec:spiral_q`` until the spiral bench exists). See also C1.
+     - ``tests/test_inductor_q.py`` and the spiral notes (Model), which give Q of 11.8 at 2.4 GHz and 125 C for the drawn spiral, and the ``spiral_q`` row at every corner (pending row ``lcvco:spec:spiral_q`` until the spiral bench exists). See also C1.
    * - R2
      - The kit's LVS deck builds the inductor from TopMetal2 and TopMetal1 only, so a strapped spiral with a Metal5 underpass splits in two and extracts as nothing.
      - serious
@@ -106,10 +106,10 @@ Second review
    * - C1
      - The Rs of the plan is DC resistance times a skin factor. Current crowding between neighbouring turns grows steeply with width, and a first-order estimate multiplies the 15 um line's resistance by about 3 at 2.4 GHz, which would put Q near 6.3 while the model reads about 8.
      - serious
-     - Rs is now solved from coupled filaments, 10 across each line's width and 3 through each metal's thickness, at each temperature and frequency. Crowding adds 9% to the skin-effect resistance of the 15 um line at 2.4 GHz, and Q at 125 C is 12.1 with it and 13.0 without. The first-order estimate of the case is about 3.7 times the filament figure here, because 2.4 GHz lies 6.3 times above its critical frequency, far outside the range where its quadratic term holds. The width stays at 15 um.
+     - Rs is now solved from coupled filaments, 10 across each line's width and 3 through each metal's thickness, at each temperature and frequency. Crowding adds 9% to the skin-effect resistance of the 15 um line at 2.4 GHz, and Q of the drawn spiral at 125 C is 11.8 with it and 12.8 without. The first-order estimate of the case is about 3.7 times the filament figure here, because 2.4 GHz lies 6.3 times above its critical frequency, far outside the range where its quadratic term holds. The width stays at 15 um.
      - ``tests/test_inductor_resistance.py`` (crowding adds to skin effect, the filament split has converged, the estimate is compared) and the spiral notes (Model).
    * - C2
      - The inductance check allows 10% between the closed form and the summation, but the band keeps only 2% margin, so a closed-form Ls that is 9% low would move the top of the band to 2.64 GHz while the model still reads 2.75 GHz.
      - serious
-     - The model's Ls is the partial-inductance sum over the bars read from the GDS, leads and underpass included (3.401 nH for lcvco), and the closed form (3.423 nH) is kept as the cross-check. The tank is sized from the sum.
-     - ``tests/test_inductor_inductance.py`` and the spiral notes (Model).
+     - The model's Ls is the partial-inductance sum over the bars read from the GDS, leads and underpass included, and the closed form is kept as the cross-check. For the drawn bridged spiral of lcvco the sum is 3.246 nH and the closed form 3.423 nH, 5.4% higher, so the tank is sized from 3.25 nH.
+     - ``tests/test_inductor_inductance.py``, ``tests/test_inductor_drawn.py`` and the spiral notes (Model).

@@ -165,6 +165,29 @@ Every number lives in ``galena_tank.inductor.stack`` with the document and secti
 
 The 3.75 um epitaxial layer of 20 ohm cm shown in Fig. 1.1.2 is not modelled separately. Q at 2.4 GHz and 125 C stays between 10.1 and 13.4 for slab depths from 5 um to 300 um at either 20 or 50 ohm cm, so the choice does not decide the result.
 
+The drawn spiral
+----------------
+
+``make model`` runs the model on ``build/gds/spiral.gds``, the bridged single-stack spiral of ``design/lcvco.yaml``. Its bridges and jogs make it differ a little from the plain spirals of the checks below. The figures are from ``python -m galena_tank.inductor.model --gds build/gds/spiral.gds --out build/model --design design/lcvco.yaml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Ls, partial-inductance sum over 38 bars
+     - 3.246 nH
+   * - Ls, current-sheet expression
+     - 3.423 nH (5.4% above the sum)
+   * - Rs at DC, 27 C and 125 C
+     - 2.035 ohm and 2.758 ohm
+   * - Cs, and Cox, Csi, Rsi on each side
+     - 8.75 fF, and 107.3 fF, 19.6 fF, 2693 ohm
+   * - Q at 2.4 GHz, 27 C, with and without crowding
+     - 14.46 and 15.68
+   * - Q at 2.4 GHz, 125 C, with and without crowding
+     - 11.83 and 12.77
+
 Checks
 ------
 
