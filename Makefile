@@ -10,9 +10,12 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all gds netlist model test check pending clean
+pex: gds netlist model
+	$(PYTHON) -m galena_tank.inductor.extract --gds $(BUILD)/gds/spiral.gds --schematic $(BUILD)/netlist/spiral.spice --out $(BUILD)/pex/spiral.spice spiral
 
-all: gds netlist model
+.PHONY: all gds netlist model pex test check pending clean
+
+all: gds netlist model pex
 
 gds:
 	$(PYTHON) -m galena_tank.build gds --design $(DESIGN) --out $(BUILD)/gds $(CELLS)

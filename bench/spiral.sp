@@ -7,6 +7,6 @@ Vin la 0 dc 0 ac 1
 set num_threads=1
 ac lin 201 0.1e9 10.1e9
 let zin = -1/i(vin)
-wrdata $SIGNOFF_DIR/zin.txt real(zin) imag(zin)
+wrdata zin.txt real(zin) imag(zin)
 .endc
 .end

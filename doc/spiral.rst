@@ -364,3 +364,45 @@ Views
      - Q at 27 and 125 C with and without crowding, and L with port 2 grounded
 
 The fitted resistor is exact at 2.4 GHz and the three temperatures, and is a fit at one frequency, so the subcircuit is meant for runs near the tank's frequency.
+
+Sign-off
+========
+
+Extraction
+----------
+
+Magic cannot extract the inductor, so cells that hold the spiral are signed off on our own extraction, ``make pex``, which runs ``python -m galena_tank.inductor.extract``. It flattens the cell, removes the spiral's metal and vias under the IND marker, and lets Magic extract what is left, which keeps the leads, the ports and the substrate tie. The inductor2 instance is then copied from the schematic, and the spiral's shunt branches (Cox, Csi and Rsi on each side) are written beside it as plain elements returned to the instance's third terminal. The model's ``build/model/inductor2.lib`` holds only the series branch, so the capacitance of the spiral is counted once.
+
+For the ``spiral`` cell the netlist holds 9.2 fF of lead capacitance from Magic and the shunt branches, and signoff's pex reports 262.9 fF of wiring in it, above half of what Magic finds in the whole cell. LVS of the spiral uses the kit's KLayout deck, which reads the bridged spiral as w = 15u, s = 5u, d = 90u and nr_r = 4, and the schematic carries the same sizes.
+
+Spiral bench
+------------
+
+``bench/spiral.sp`` drives LA with LB and the substrate grounded and writes the input impedance from 0.1 to 10.1 GHz. Its post script, ``galena_tank.inductor.q_post``, builds a one-port network with scikit-rf and prints Q as Im/Re and L as Im/omega at 2.4 GHz. The figures below come from ``signoff run signoff/lcvco.toml`` on the extraction above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - q_2g4
+     - l_nh
+   * - tt, sf, fs
+     - 27 C
+     - 14.42
+     - 3.32
+   * - ss_hot, ff_hot
+     - 125 C
+     - 11.80
+     - 3.32
+   * - ss_cold, ff_cold
+     - -40 C
+     - 17.13
+     - 3.32
+
+The limit is 7, so ``spiral_q`` holds at every corner with the least margin at 125 C. The model alone gives 14.46 at 27 C and 11.83 at 125 C, and the small gap is Magic's lead capacitance and the fitted temperature coefficient of the model's resistor. The fault ``spiral_width_cut`` narrows the line to 5 um, and signoff reads 5.62 at ss_hot, so the row catches it.
+
+Simulation cost
+---------------
+
+The spiral bench is one AC sweep of 201 points, and one run of its deck at tt took 0.05 s of wall time. For the transient cost, ``tests/cases/spiral/pairs_transient_probe.sp`` runs ``pair_n``, ``pair_p`` and the extracted spiral with an ideal 1.5 mA tail and 1 pF on each side, for 20 ns at a 10 ps step. With signoff's pex netlists of the pairs, where Magic writes each of the 64 fingers of a pair as its own device, the run took 4.0 to 5.0 s of wall time, about 0.2 to 0.25 s for each simulated nanosecond. The same run with the schematic's merged devices (w = 150u, ng = 30) took 0.47 s, about 0.024 s a nanosecond, so the unmerged fingers cost about ten times. The architecture's budget assumed 0.1 s a nanosecond, which the unmerged netlists exceed, so the block's transient benches will need an extraction that keeps the fingers merged.

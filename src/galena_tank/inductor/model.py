@@ -235,12 +235,17 @@ def _value(number):
     return f"{number:.6g}"
 
 
-def subcircuit(model, frequency=F_DESIGN, name="inductor2"):
+def subcircuit(model, frequency=F_DESIGN, name="inductor2", spiral=None):
     r0, tc1, tc2 = fit_temperature(model, frequency)
+    # LVS compares the sizes on each instance; the elements below hold the drawn spiral alone
+    sizes = ""
+    if spiral is not None:
+        sizes = (f" w={spiral.width:g}u s={spiral.spacing:g}u d={spiral.inner_diameter:g}u"
+                 f" nr_r={spiral.turns}")
     return "\n".join([
         f"* {name}: series branch of the spiral, resistance fitted at {frequency / 1e9:g} GHz",
         f"* Ls from the partial-inductance sum, Rs from the square count with the filament AC factor",
-        f".subckt {name} LA LB SUB",
+        f".subckt {name} LA LB SUB{sizes}",
         f"L1 LA mid {_value(model.inductance)}",
         f"R1 mid LB {_value(r0)} tc1={_value(tc1)} tc2={_value(tc2)}",
         f"C1 LA LB {_value(model.capacitance_series)}",
@@ -363,7 +368,7 @@ def main(argv=None):
     model = build(geometry, design=spiral)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "inductor2.lib").write_text(subcircuit(model))
+    (out / "inductor2.lib").write_text(subcircuit(model, spiral=spiral))
     (out / "spiral_shunt.spice").write_text("\n".join(shunt_elements(model)) + "\n")
     frequencies = np.linspace(0.1e9, 20e9, 200)
     model.network(frequencies).write_touchstone(str(out / "spiral"))

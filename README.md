@@ -39,6 +39,8 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `make` | every view below that exists so far |
 | `make gds` | `build/gds/CELL.gds` for every cell |
 | `make netlist` | `build/netlist/CELL.spice`, the schematics used by LVS |
+| `make model` | `build/model/inductor2.lib`, the spiral's shunt branches, `build/model/spiral.s2p` and plots of Q and L |
+| `make pex` | `build/pex/spiral.spice`, our own extraction of the spiral cell |
 | `make test` | pytest |
 | `make check` | `make test`, `signoff run signoff/lcvco.toml`, then the pending list |
 
