@@ -405,4 +405,4 @@ The limit is 7, so ``spiral_q`` holds at every corner with the least margin at 1
 Simulation cost
 ---------------
 
-The spiral bench is one AC sweep of 201 points, and one run of its deck at tt took 0.05 s of wall time. For the transient cost, ``tests/cases/spiral/pairs_transient_probe.sp`` runs ``pair_n``, ``pair_p`` and the extracted spiral with an ideal 1.5 mA tail and 1 pF on each side, for 20 ns at a 10 ps step. With signoff's pex netlists of the pairs, where Magic writes each of the 64 fingers of a pair as its own device, the run took 4.0 to 5.0 s of wall time, about 0.2 to 0.25 s for each simulated nanosecond. The same run with the schematic's merged devices (w = 150u, ng = 30) took 0.47 s, about 0.024 s a nanosecond, so the unmerged fingers cost about ten times. The architecture's budget assumed 0.1 s a nanosecond, which the unmerged netlists exceed, so the block's transient benches will need an extraction that keeps the fingers merged.
+The spiral bench is one AC sweep of 201 points, and one run of its deck at tt took 0.28 s of wall time. For the transient cost, ``tests/cases/spiral/pairs_transient_probe.sp`` runs ``pair_n``, ``pair_p`` and the extracted spiral with an ideal 1.5 mA tail and 1 pF on each side, for 20 ns at a 10 ps step. With signoff's pex netlists of the pairs, where Magic writes each of the 64 fingers of a pair as its own device, the run took 4.0 to 5.0 s of wall time, about 0.2 to 0.25 s for each simulated nanosecond. The same run with the schematic's merged devices (w = 150u, ng = 30) took 0.47 s, about 0.024 s a nanosecond, so the unmerged fingers cost about ten times. The architecture's budget assumed 0.1 s a nanosecond, which the unmerged netlists exceed, so the block's transient benches will need an extraction that keeps the fingers merged.
