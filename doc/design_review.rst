@@ -69,7 +69,7 @@ Plan review
      - Long start-up runs, 20 ns tuning windows, an unbudgeted phase-noise run and unmerged fingers push CI to 68 to 96 minutes.
      - serious
      - Start-up runs of 250 ns, tuning windows of 12 ns, phase noise at tt only in CI, and parallel fingers kept as one device.
-     - The pairs' schematics and layouts keep each device as one instance with its finger count. The CI time is recorded with each landing.
+     - The pairs' schematics keep each device as one instance with its finger count. Signoff's Magic netlist of the pairs still writes every finger as its own device, and a 20 ns probe ran about ten times slower on it than on merged devices (spiral notes, Simulation cost), so the block's transient benches need an extraction that keeps fingers merged (pending row ``plan:cell:lcvco``). The CI time is recorded with each landing.
    * - M1
      - The closed form gives 3.64 nH for the 9 um probe spiral, not 3.5 nH.
      - minor
