@@ -146,3 +146,74 @@ def test_bad_design_writes_nothing(tmp_path, data, view):
     assert result.returncode == 2
     assert "unknown stack" in result.stderr
     assert not out.exists()
+
+
+def test_bank_and_varactor_load():
+    design = load(DESIGN)
+    assert design.cap_bank.bits == 4
+    assert design.varactor.gate_area > 0
+
+
+@pytest.mark.parametrize("bits", [3, 5])
+def test_bank_bits_other_than_four(data, bits):
+    data["cap_bank"]["bits"] = bits
+    with pytest.raises(DesignError, match="exactly 4 bits"):
+        parse(data)
+
+
+@pytest.mark.parametrize("key", ["unit_width", "unit_length", "fixed_width", "fixed_length"])
+def test_mim_just_under_minimum_width(data, key):
+    data["cap_bank"][key] = 1.13
+    with pytest.raises(DesignError, match=f"cap_bank.{key}: 1.13 um is under the kit's minimum MIM width"):
+        parse(data)
+
+
+def test_mim_at_minimum_width(data):
+    data["cap_bank"]["unit_width"] = 1.14
+    data["cap_bank"]["unit_length"] = 1.15
+    assert parse(data).cap_bank.unit_width == 1.14
+
+
+def test_mim_under_minimum_area(data):
+    data["cap_bank"]["unit_width"] = 1.14
+    data["cap_bank"]["unit_length"] = 1.14
+    with pytest.raises(DesignError, match="minimum MIM area"):
+        parse(data)
+
+
+def test_bias_resistor_under_minimum_width(data):
+    data["cap_bank"]["bias_width"] = 0.49
+    with pytest.raises(DesignError, match="minimum rppd width"):
+        parse(data)
+
+
+@pytest.mark.parametrize("key", ["finger_width", "fingers", "length"])
+def test_varactor_without_area(data, key):
+    data["varactor"][key] = 0
+    with pytest.raises(DesignError, match=f"varactor.{key}: is 0, so the varactor has no gate area"):
+        parse(data)
+
+
+def test_varactor_fractional_fingers(data):
+    data["varactor"]["fingers"] = 10.5
+    with pytest.raises(DesignError, match="whole number"):
+        parse(data)
+
+
+@pytest.mark.parametrize("section,key,value,message", [
+    ("cap_bank", "bits", 5, "exactly 4 bits"),
+    ("cap_bank", "unit_width", 1.0, "minimum MIM width"),
+    ("varactor", "length", 0, "no gate area"),
+])
+def test_bad_bank_or_varactor_writes_nothing(tmp_path, data, section, key, value, message):
+    data[section][key] = value
+    bad = tmp_path / "bad.yaml"
+    bad.write_text(yaml.safe_dump(data))
+    out = tmp_path / "out"
+    result = subprocess.run(
+        [sys.executable, "-m", "galena_tank.build", "gds", "--design", str(bad), "--out", str(out)],
+        capture_output=True, text=True, env={**os.environ, "PYTHONPATH": os.path.join(ROOT, "src")},
+    )
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not out.exists()

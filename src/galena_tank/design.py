@@ -11,6 +11,13 @@ MOS_TYPES = ("n", "p")
 TOPMETAL2_WIDE_LINE_UM = 5.0
 TOPMETAL2_WIDE_SPACE_UM = 5.0
 
+# kit layout rules MIM.a, MIM.f and Rppd.a
+MIM_MIN_WIDTH_UM = 1.14
+MIM_MIN_AREA_UM2 = 1.30
+RPPD_MIN_WIDTH_UM = 0.5
+
+BANK_BITS = 4
+
 
 class DesignError(ValueError):
     """The design YAML cannot be built."""
@@ -50,11 +57,46 @@ class GuardRing:
 
 
 @dataclass(frozen=True)
+class CapBank:
+    bits: int
+    unit_width: float
+    unit_length: float
+    switch_finger_width: float
+    switch_fingers: int
+    switch_length: float
+    bias_width: float
+    bias_length: float
+    fixed_width: float
+    fixed_length: float
+
+    @property
+    def switch_width(self):
+        return self.switch_finger_width * self.switch_fingers
+
+
+@dataclass(frozen=True)
+class Varactor:
+    finger_width: float
+    fingers: int
+    length: float
+
+    @property
+    def total_width(self):
+        return self.finger_width * self.fingers
+
+    @property
+    def gate_area(self):
+        return self.total_width * self.length
+
+
+@dataclass(frozen=True)
 class Design:
     spiral: Spiral
     pair_n: Pair
     pair_p: Pair
     guard_ring: GuardRing
+    cap_bank: CapBank
+    varactor: Varactor
 
 
 def _section(data, name, kind, positive=(), whole=(), non_negative=()):
@@ -114,7 +156,46 @@ def parse(data):
         raise DesignError("pair_n must be of type n and pair_p of type p")
 
     ring = _section(data, "guard_ring", GuardRing, positive=("width", "contact_pitch"))
-    return Design(spiral=spiral, guard_ring=ring, **pairs)
+    bank = _cap_bank(data)
+    varactor = _varactor(data)
+    return Design(spiral=spiral, guard_ring=ring, cap_bank=bank, varactor=varactor, **pairs)
+
+
+def _mim(name, width, length):
+    for key, value in ((f"{name}_width", width), (f"{name}_length", length)):
+        if value < MIM_MIN_WIDTH_UM:
+            raise DesignError(
+                f"cap_bank.{key}: {value} um is under the kit's minimum MIM width of {MIM_MIN_WIDTH_UM} um (MIM.a)")
+    if width * length < MIM_MIN_AREA_UM2:
+        raise DesignError(
+            f"cap_bank.{name}: {width * length:.3g} um2 is under the kit's minimum MIM area of "
+            f"{MIM_MIN_AREA_UM2} um2 (MIM.f)")
+
+
+def _cap_bank(data):
+    bank = _section(data, "cap_bank", CapBank,
+                    positive=("unit_width", "unit_length", "switch_finger_width", "switch_length",
+                              "bias_width", "bias_length", "fixed_width", "fixed_length"),
+                    whole=("bits", "switch_fingers"))
+    if bank.bits != BANK_BITS:
+        raise DesignError(f"cap_bank.bits: the bank has exactly {BANK_BITS} bits (B0 to B3), got {bank.bits}")
+    _mim("unit", bank.unit_width, bank.unit_length)
+    _mim("fixed", bank.fixed_width, bank.fixed_length)
+    if bank.bias_width < RPPD_MIN_WIDTH_UM:
+        raise DesignError(
+            f"cap_bank.bias_width: {bank.bias_width} um is under the kit's minimum rppd width of "
+            f"{RPPD_MIN_WIDTH_UM} um (Rppd.a)")
+    return bank
+
+
+def _varactor(data):
+    # zero sizes named before the generic check
+    section = data.get("varactor")
+    if isinstance(section, dict):
+        for key in ("finger_width", "fingers", "length"):
+            if section.get(key) == 0 and not isinstance(section.get(key), bool):
+                raise DesignError(f"varactor.{key}: is 0, so the varactor has no gate area")
+    return _section(data, "varactor", Varactor, positive=("finger_width", "fingers", "length"), whole=("fingers",))
 
 
 def load(path):
