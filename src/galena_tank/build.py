@@ -15,6 +15,8 @@ CELLS = {
     "ring_nwell": "galena_tank.primitives.guard_ring",
     "pair_n": "galena_tank.primitives.pair",
     "pair_p": "galena_tank.primitives.pair",
+    "cap_bank": "galena_tank.primitives.cap_bank",
+    "varactor": "galena_tank.primitives.varactor",
 }
 
 

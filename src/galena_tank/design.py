@@ -18,6 +18,11 @@ RPPD_MIN_WIDTH_UM = 0.5
 
 BANK_BITS = 4
 
+# bank bit inverters, fixed sizes in um
+INVERTER_N_WIDTH_UM = 1.0
+INVERTER_P_WIDTH_UM = 2.0
+INVERTER_LENGTH_UM = 0.13
+
 
 class DesignError(ValueError):
     """The design YAML cannot be built."""

@@ -1,0 +1,438 @@
+"""Characterisation of the bank, the varactor and the pairs, and the tank budget worked from them."""
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from .. import netlist
+from ..design import DesignError, load
+
+BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))),
+                     "bench")
+
+KIT = "ihp-sg13g2"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+SLOW_CORNERS = ("ss_hot", "ss_cold")
+VTUNE = [round(0.1 * step, 2) for step in range(13)]
+
+COMMON_MODE_V = 0.6
+SWING_PEAK_V = 0.4
+TAIL_CURRENT_A = 1.5e-3
+F_TANK = 2.4e9
+F_Q = 2.7e9
+UNIT_Q_MIN = 30.0
+
+# band edges, with 2% margin
+F_TOP = 2.75e9
+F_BOTTOM = 2.15e9
+LSB_SHARE_MAX = 0.45
+INDUCTANCE_H = 3.4e-9
+
+# not probed here: the 20 fF loads a side, and the plan's estimate of spiral and wiring until extraction
+LOADS_F = 10e-15
+SPIRAL_AND_WIRING_F = 70e-15
+
+# the large-signal deck runs 12 cycles
+FOURIER_CYCLES = 8
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CharacteriseError(RuntimeError):
+    """A run failed or its output cannot be read."""
+
+
+def corners(limits_path, cap=None):
+    """The spec's corners by name, each with its process, temperature and res and cap libraries."""
+    with open(limits_path, "rb") as handle:
+        table = tomllib.load(handle)
+    found = {}
+    for corner in table.get("corner", []):
+        found[corner["name"]] = {
+            "name": corner["name"],
+            "process": corner["process"],
+            "vdd": corner["vdd"],
+            "temp": corner["temp"],
+            "res": corner.get("res", "typ"),
+            "cap": cap or corner.get("cap", "typ"),
+        }
+    missing = [name for name in CORNERS if name not in found]
+    if missing:
+        raise CharacteriseError(f"{limits_path}: no corner {missing[0]}")
+    return found
+
+
+# runs
+
+def models(corner):
+    root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT, "libs.tech", "ngspice", "models")
+    return "\n".join([
+        f".lib {root}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {root}/cornerCAP.lib cap_{corner['cap']}",
+        f".lib {root}/cornerRES.lib res_{corner['res']}",
+        f".temp {corner['temp']}",
+    ])
+
+
+def deck(bench, values):
+    with open(bench) as handle:
+        text = handle.read()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise CharacteriseError(f"{bench}: no value for {left[0]}")
+    return text
+
+
+def run(folder, text):
+    """One ngspice run in its own folder, beside a copy of the kit's .spiceinit."""
+    os.makedirs(folder, exist_ok=True)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    shutil.copy(os.path.join(pdk_root, KIT, "libs.tech", "ngspice", ".spiceinit"), os.path.join(folder, ".spiceinit"))
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write(text)
+    env = {**os.environ, "PDK_ROOT": pdk_root, "PDK": KIT, "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise CharacteriseError(f"{folder}: ngspice exited with {result.returncode}")
+    return log
+
+
+def parse_admittances(log, tags, points):
+    """Complex admittance of each probe at each frequency point, from the deck's re_ and im_ lines."""
+    error = re.search(r"^\s*(?:Error|ERROR)\b.*$", log, re.MULTILINE)
+    if error:
+        raise CharacteriseError(f"ngspice: {error.group(0).strip()}")
+    values = {}
+    for match in re.finditer(r"^(re|im)_(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+        text = match.group(3)
+        if not re.fullmatch(NUMBER, text):
+            raise CharacteriseError(f"{match.group(1)}_{match.group(2)} is not a number: {text!r}")
+        values[(match.group(1), match.group(2))] = float(text)
+    result = {}
+    for tag in tags:
+        row = []
+        for point in range(points):
+            name = f"{tag}_{point}"
+            if ("re", name) not in values or ("im", name) not in values:
+                raise CharacteriseError(f"no admittance {name} in the ngspice output")
+            value = complex(values[("re", name)], values[("im", name)])
+            if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+                raise CharacteriseError(f"admittance {name} is not finite")
+            row.append(value)
+        result[tag] = row
+    return result
+
+
+def capacitance(admittance, frequency):
+    return admittance.imag / (2 * math.pi * frequency)
+
+
+def quality(admittance):
+    if admittance.real <= 0:
+        raise CharacteriseError(f"no loss in admittance {admittance}, so Q cannot be read")
+    return admittance.imag / admittance.real
+
+
+def read_currents(path, count):
+    """Time and currents from wrdata with a single time column."""
+    if not os.path.exists(path):
+        raise CharacteriseError(f"no ngspice output {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise CharacteriseError(f"{path} cannot be read: {error}") from None
+    if table.shape[1] != count + 1 or table.shape[0] < 2:
+        raise CharacteriseError(f"{path}: expected time and {count} currents, got shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise CharacteriseError(f"{path}: values that are not finite")
+    return table[:, 0], table[:, 1:]
+
+
+def fundamental(time, signal, frequency, cycles):
+    """Complex amplitude at frequency over the last whole cycles, as a cos + b sin -> a - jb."""
+    period = 1 / frequency
+    start = time[-1] - cycles * period
+    if start < time[0] - 1e-15:
+        raise CharacteriseError(f"run too short for {cycles} cycles")
+    window = time >= start - 1e-15
+    t = time[window]
+    x = signal[window]
+    if len(t) < 16 * cycles:
+        raise CharacteriseError(f"too few points for {cycles} cycles")
+    omega = 2 * math.pi * frequency
+    span = t[-1] - t[0]
+    cosine = 2 / span * np.trapezoid(x * np.cos(omega * t), t)
+    sine = 2 / span * np.trapezoid(x * np.sin(omega * t), t)
+    return complex(cosine, -sine)
+
+
+def large_signal_capacitance(current_amplitude, frequency, differential_peak):
+    # drive is sin, so a capacitor's current is the cos term
+    return current_amplitude.real / (2 * math.pi * frequency * differential_peak)
+
+
+# judgements
+
+def unit_q_misses(qualities, limit=UNIT_Q_MIN):
+    """Bits whose on-state Q is under the limit."""
+    return [bit for bit, value in sorted(qualities.items()) if value < limit]
+
+
+def least(values):
+    """Name and value of the least entry."""
+    if not values:
+        raise CharacteriseError("nothing to compare")
+    name = min(values, key=lambda key: (values[key], key))
+    return name, values[name]
+
+
+def greatest(values):
+    if not values:
+        raise CharacteriseError("nothing to compare")
+    name = max(values, key=lambda key: (values[key], key))
+    return name, values[name]
+
+
+def tank_capacitance(frequency, inductance=INDUCTANCE_H):
+    return 1 / ((2 * math.pi * frequency) ** 2 * inductance)
+
+
+def budget(pairs, bank, varactor_small, varactor_large, inductance=INDUCTANCE_H,
+           extra_fixed=LOADS_F + SPIRAL_AND_WIRING_F):
+    """Both band edges and the LSB share, every figure in F.
+
+    pairs: corner -> differential C of the pairs. bank: (corner, cap) -> dict with code0, code15,
+    step (bit -> C on minus off). varactor_*: corner -> list of C over VTUNE. extra_fixed holds the
+    spiral, wiring and loads, which no probe here covers. Each edge takes the varactor figure, small or
+    large signal, that is worse for it.
+    """
+    top_limit = tank_capacitance(F_TOP, inductance)
+    bottom_limit = tank_capacitance(F_BOTTOM, inductance)
+    top, bottom = {}, {}
+    for corner in pairs:
+        small = varactor_small[corner]
+        large = varactor_large[corner]
+        var_min = max(min(small), min(large))
+        var_max = min(max(small), max(large))
+        top[corner] = pairs[corner] + var_min + bank[(corner, "wcs")]["code0"] + extra_fixed
+        bottom[corner] = pairs[corner] + var_max + bank[(corner, "bcs")]["code15"] + extra_fixed
+    top_corner, top_value = greatest(top)
+    bottom_corner, bottom_value = least(bottom)
+    tt_range = max(varactor_small["tt"]) - min(varactor_small["tt"])
+    lsb = {corner: bank[(corner, "wcs")]["step"][0] for corner in SLOW_CORNERS if corner in pairs}
+    lsb_corner, lsb_value = greatest(lsb)
+    share = lsb_value / tt_range if tt_range > 0 else math.inf
+    return {
+        "top": {"limit": top_limit, "by_corner": top, "worst": top_corner, "value": top_value,
+                "met": top_value <= top_limit},
+        "bottom": {"limit": bottom_limit, "by_corner": bottom, "worst": bottom_corner, "value": bottom_value,
+                   "met": bottom_value >= bottom_limit},
+        "lsb": {"by_corner": lsb, "worst": lsb_corner, "value": lsb_value, "tt_range": tt_range,
+                "share": share, "limit": LSB_SHARE_MAX, "met": share <= LSB_SHARE_MAX},
+    }
+
+
+def frequency(capacitance_value, inductance=INDUCTANCE_H):
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance_value))
+
+
+# study
+
+def _values(corner, **paths):
+    values = {"MODELS": models(corner), "VDD": corner["vdd"]}
+    values.update({key.upper(): os.path.abspath(path) for key, path in paths.items()})
+    return values
+
+
+def _bank_study(corner, folder, netlists, bits):
+    log = run(os.path.join(folder, "cell"), deck(os.path.join(BENCH, "char_bank.sp"),
+                                                 _values(corner, netlist=netlists["cap_bank"])))
+    cell = parse_admittances(log, ["c0", "c15"] + [f"c{2 ** bit}" for bit in range(bits)], 2)
+    log = run(os.path.join(folder, "bits"), deck(os.path.join(BENCH, "char_bank_bit.sp"),
+                                                 _values(corner, bits=netlists["bank_bits"])))
+    single = parse_admittances(log, [f"b{bit}{state}" for bit in range(bits) for state in ("on", "off")], 2)
+    result = {"code0": capacitance(cell["c0"][0], F_TANK), "code15": capacitance(cell["c15"][0], F_TANK),
+              "on": {}, "off": {}, "step": {}, "q_on": {}, "cell_step": {}}
+    for bit in range(bits):
+        on = capacitance(single[f"b{bit}on"][0], F_TANK)
+        off = capacitance(single[f"b{bit}off"][0], F_TANK)
+        result["on"][bit] = on
+        result["off"][bit] = off
+        result["step"][bit] = on - off
+        result["q_on"][bit] = quality(single[f"b{bit}on"][1])
+        result["cell_step"][bit] = capacitance(cell[f"c{2 ** bit}"][0], F_TANK) - result["code0"]
+    return result
+
+
+def _varactor_study(corner, folder, netlists):
+    values = _values(corner, netlist=netlists["varactor"])
+    log = run(os.path.join(folder, "small"), deck(os.path.join(BENCH, "char_varactor.sp"), values))
+    table = parse_admittances(log, [f"v{index}" for index in range(len(VTUNE))], 1)
+    small = [capacitance(table[f"v{index}"][0], F_TANK) for index in range(len(VTUNE))]
+    tran_folder = os.path.join(folder, "large")
+    run(tran_folder, deck(os.path.join(BENCH, "char_varactor_tran.sp"), values))
+    time, currents = read_currents(os.path.join(tran_folder, "currents.txt"), len(VTUNE))
+    # wrdata holds the source currents, which flow out of the cell
+    large = [large_signal_capacitance(fundamental(time, -currents[:, index], F_TANK, FOURIER_CYCLES),
+                                      F_TANK, 2 * SWING_PEAK_V) for index in range(len(VTUNE))]
+    return {"small": small, "large": large}
+
+
+def _pairs_study(corner, folder, netlists):
+    log = run(folder, deck(os.path.join(BENCH, "char_pairs.sp"),
+                           _values(corner, pair_n=netlists["pair_n"], pair_p=netlists["pair_p"])))
+    return capacitance(parse_admittances(log, ["pair"], 1)["pair"][0], F_TANK)
+
+
+def write_netlists(design, folder, cells_from=None):
+    """Schematic netlists for the benches, or the cells' own files where cells_from is given."""
+    os.makedirs(folder, exist_ok=True)
+    paths = {}
+    texts = {
+        "cap_bank": netlist.cap_bank(design),
+        "varactor": netlist.varactor(design),
+        "pair_n": netlist.pair(design, "pair_n"),
+        "pair_p": netlist.pair(design, "pair_p"),
+        "bank_bits": "\n".join(netlist.cap_bank(design, bits=[bit], fixed=False, cell=f"bank_bit{bit}")
+                               for bit in range(design.cap_bank.bits)),
+    }
+    for name, text in texts.items():
+        paths[name] = os.path.join(folder, f"{name}.spice")
+        with open(paths[name], "w") as handle:
+            handle.write(text)
+    for name in cells_from or {}:
+        if not os.path.exists(cells_from[name]):
+            raise CharacteriseError(f"no netlist {cells_from[name]}")
+        paths[name] = cells_from[name]
+    return paths
+
+
+def study(design, limits_path, out, jobs=2, cells_from=None):
+    by_name = corners(limits_path)
+    netlists = write_netlists(design, os.path.join(out, "netlist"), cells_from)
+    bits = design.cap_bank.bits
+    tasks = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for name in CORNERS:
+            for cap in ("typ", "bcs", "wcs"):
+                corner = dict(by_name[name], cap=cap)
+                tasks[("bank", name, cap)] = pool.submit(
+                    _bank_study, corner, os.path.join(out, "runs", f"bank_{name}_{cap}"), netlists, bits)
+            tasks[("varactor", name)] = pool.submit(
+                _varactor_study, by_name[name], os.path.join(out, "runs", f"varactor_{name}"), netlists)
+            tasks[("pairs", name)] = pool.submit(
+                _pairs_study, by_name[name], os.path.join(out, "runs", f"pairs_{name}"), netlists)
+        results = {key: task.result() for key, task in tasks.items()}
+
+    bank = {(name, cap): results[("bank", name, cap)] for name in CORNERS for cap in ("typ", "bcs", "wcs")}
+    own_cap = {name: by_name[name]["cap"] for name in CORNERS}
+    varactor = {name: results[("varactor", name)] for name in CORNERS}
+    pairs = {name: results[("pairs", name)] for name in CORNERS}
+    tank = budget(pairs, bank, {name: varactor[name]["small"] for name in CORNERS},
+                  {name: varactor[name]["large"] for name in CORNERS})
+    return {"bank": bank, "own_cap": own_cap, "varactor": varactor, "pairs": pairs, "budget": tank}
+
+
+# reports
+
+def _ff(value):
+    return f"{value * 1e15:.1f}"
+
+
+def report(results, design):
+    bits = design.cap_bank.bits
+    lines = ["Bank, differential C in fF at 2.4 GHz and unit Q at 2.7 GHz, each corner with its own cap library", ""]
+    lines.append("corner,cap," + ",".join(f"b{bit}_off,b{bit}_on,b{bit}_q" for bit in range(bits)) + ",code0,code15")
+    for name in CORNERS:
+        for cap in ("typ", "bcs", "wcs"):
+            entry = results["bank"][(name, cap)]
+            row = [name, cap]
+            for bit in range(bits):
+                row += [_ff(entry["off"][bit]), _ff(entry["on"][bit]), f"{entry['q_on'][bit]:.1f}"]
+            row += [_ff(entry["code0"]), _ff(entry["code15"])]
+            lines.append(",".join(row))
+    bank_text = "\n".join(lines) + "\n"
+
+    lines = ["vtune_v," + ",".join(f"{name}_small,{name}_large" for name in CORNERS)]
+    for index, vtune in enumerate(VTUNE):
+        row = [f"{vtune:.1f}"]
+        for name in CORNERS:
+            row += [_ff(results["varactor"][name]["small"][index]), _ff(results["varactor"][name]["large"][index])]
+        lines.append(",".join(row))
+    varactor_text = "\n".join(lines) + "\n"
+
+    tank = results["budget"]
+    lines = [f"L = {INDUCTANCE_H * 1e9:.2f} nH, common mode {COMMON_MODE_V} V, pairs fed {TAIL_CURRENT_A * 1e3} mA, "
+             f"loads {_ff(LOADS_F)} fF and spiral with wiring {_ff(SPIRAL_AND_WIRING_F)} fF added"]
+    lines.append("corner,pairs_fF,top_fF,f_top_GHz,bottom_fF,f_bottom_GHz")
+    for name in CORNERS:
+        top = tank["top"]["by_corner"][name]
+        bottom = tank["bottom"]["by_corner"][name]
+        lines.append(f"{name},{_ff(results['pairs'][name])},{_ff(top)},{frequency(top) / 1e9:.3f},"
+                     f"{_ff(bottom)},{frequency(bottom) / 1e9:.3f}")
+    for edge, sign in (("top", "<="), ("bottom", ">=")):
+        entry = tank[edge]
+        lines.append(f"{edge}: worst {entry['worst']} {_ff(entry['value'])} fF {sign} {_ff(entry['limit'])} fF: "
+                     f"{'met' if entry['met'] else 'MISSED'}")
+    lsb = tank["lsb"]
+    lines.append(f"lsb: worst {lsb['worst']} {_ff(lsb['value'])} fF, tt small-signal range {_ff(lsb['tt_range'])} fF, "
+                 f"share {lsb['share']:.3f} <= {lsb['limit']}: {'met' if lsb['met'] else 'MISSED'}")
+    misses = {}
+    for name in CORNERS:
+        entry = results["bank"][(name, results["own_cap"][name])]
+        for bit in unit_q_misses(entry["q_on"]):
+            misses[f"{name} bit {bit}"] = entry["q_on"][bit]
+    for key, value in misses.items():
+        lines.append(f"unit Q under {UNIT_Q_MIN}: {key} {value:.1f} MISSED")
+    budget_text = "\n".join(lines) + "\n"
+    return bank_text, varactor_text, budget_text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.characterise")
+    parser.add_argument("--design", default="design/lcvco.yaml")
+    parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
+    parser.add_argument("--out", default="build/characterise")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--extracted", help="folder of extracted cap_bank.spice and varactor.spice to run instead")
+    args = parser.parse_args(argv)
+    cells_from = None
+    if args.extracted:
+        cells_from = {cell: os.path.join(args.extracted, f"{cell}.spice") for cell in ("cap_bank", "varactor")}
+    try:
+        design = load(args.design)
+        results = study(design, args.limits, args.out, args.jobs, cells_from)
+    except (DesignError, CharacteriseError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    bank_text, varactor_text, budget_text = report(results, design)
+    for name, text in (("bank.csv", bank_text), ("varactor.csv", varactor_text), ("budget.txt", budget_text)):
+        with open(os.path.join(args.out, name), "w") as handle:
+            handle.write(text)
+    serial = {
+        "bank": {f"{name}/{cap}": value for (name, cap), value in results["bank"].items()},
+        "varactor": results["varactor"], "pairs": results["pairs"], "budget": results["budget"],
+    }
+    with open(os.path.join(args.out, "results.json"), "w") as handle:
+        json.dump(serial, handle, indent=1)
+    print(budget_text, end="")
+    failed = not (results["budget"]["top"]["met"] and results["budget"]["bottom"]["met"]
+                  and results["budget"]["lsb"]["met"]) or "unit Q under" in budget_text
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
