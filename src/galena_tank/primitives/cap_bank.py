@@ -5,6 +5,7 @@ import numpy as np
 import laygo2.object as lo
 from laygo2.object.database import Design
 
+from ..design import INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM
 from ..tech.rules import rule
 from ..tech.templates import LIBRARY, STRIP_WIDTH, mos, snap, via
 from .guard_ring import ring_design
@@ -36,6 +37,8 @@ class Canvas:
 
     def rect(self, layer, area, net=None):
         area = box(*np.asarray(area).flatten())
+        if np.any(area % 5):
+            raise ValueError(f"{layer} {area.tolist()} is off the 5 nm grid")
         self.design.append(lo.Rect(xy=area, layer=[layer, "drawing"], name=self._name("R"), netname=net))
         return area
 
@@ -44,9 +47,11 @@ class Canvas:
         self.design.append(lo.Pin(xy=area, layer=[layer, "pin"], name=net, netname=net))
 
     def via(self, bottom, top, centre, width=0, height=0):
+        # centres on 10 nm and even sizes keep every cut and pad on the 5 nm grid
         stack = via.generate(name=self._name("V"), params={"bottom": bottom, "top": top,
-                                                           "width": int(width), "height": int(height)})
-        stack.xy = np.array(centre, dtype=int)
+                                                           "width": int(width) // 20 * 20,
+                                                           "height": int(height) // 20 * 20})
+        stack.xy = np.array(centre, dtype=int) // 10 * 10
         self.design.append(stack)
         return stack
 
@@ -75,5 +80,307 @@ class Canvas:
         return list(self.subcells.values()) + [self.design]
 
 
+
+
+# bank floorplan, nm
+TRACK_WIDTH = 300
+TRACK_PITCH = 600
+LINK_WIDTH = 600
+GATE_REACH = 1000
+PLATE_ENCLOSURE = 600
+VMIM = 420
+VMIM_SPACE = 840
+VMIM_ENCLOSURE = 360
+BUS_HEIGHT = 3000
+BAR_PITCH = 1000
+BAR_MAX = 11000
+GAP = 600
+HEAD = 430
+
+
+def bars(bank):
+    """Bias resistor bars: an even count, so both ends of each resistor sit by the switch."""
+    count = 2 * math.ceil(bank.bias_length / (2 * BAR_MAX / 1000))
+    return count, snap(bank.bias_length * 1000 / count)
+
+
+def cmim(canvas, x0, y0, width, length):
+    """MIM over its Metal5 plate, with the Vmim array up to the TopMetal1 top plate; returns plate and top."""
+    mim = canvas.rect("MIM", box(x0, y0, x0 + width, y0 + length))
+    plate = canvas.rect("Metal5", box(x0 - PLATE_ENCLOSURE, y0 - PLATE_ENCLOSURE,
+                                      x0 + width + PLATE_ENCLOSURE, y0 + length + PLATE_ENCLOSURE))
+    counts = []
+    for size in (width, length):
+        count = (size - 2 * VMIM_ENCLOSURE + VMIM_SPACE) // (VMIM + VMIM_SPACE)
+        # keep the TopMetal1 enclosure of the cuts inside the MIM
+        while count > 1 and (size - (count * (VMIM + VMIM_SPACE) - VMIM_SPACE)) // 2 < rule("TV1.d"):
+            count -= 1
+        counts.append(int(count))
+    span = [count * (VMIM + VMIM_SPACE) - VMIM_SPACE for count in counts]
+    start = [x0 + (width - span[0]) // 2 // 10 * 10, y0 + (length - span[1]) // 2 // 10 * 10]
+    for column in range(counts[0]):
+        for row in range(counts[1]):
+            x = start[0] + column * (VMIM + VMIM_SPACE)
+            y = start[1] + row * (VMIM + VMIM_SPACE)
+            canvas.rect("Vmim", box(x, y, x + VMIM, y + VMIM))
+    enclosure = rule("TV1.d")
+    top = box(start[0] - enclosure, start[1] - enclosure, start[0] + span[0] + enclosure, start[1] + span[1] + enclosure)
+    canvas.rect("TopMetal1", top)
+    return mim, plate, top
+
+
+def rppd(canvas, x0, y0, width, length, count, up=True):
+    """Bars of rppd from y0 upwards (or downwards), joined in series; the two end heads' Metal1."""
+    sign = 1 if up else -1
+    cont = rule("Cnt.a")
+    salblock_to_cont = 200
+    head = salblock_to_cont + cont + rule("Cnt.d")
+    ends = []
+    right = x0 + (count - 1) * BAR_PITCH + width
+    far = y0 + sign * length
+
+    def span(a, b):
+        return min(a, b), max(a, b)
+
+    low, high = span(y0 - sign * (head + 180), far + sign * (head + 180))
+    canvas.rect("pSD", box(x0 - 180, low, right + 180, high))
+    canvas.rect("EXTBlock", box(x0 - 180, low, right + 180, high))
+    low, high = span(y0, far)
+    canvas.rect("SalBlock", box(x0 - 200, low, right + 200, high))
+    heads = []
+    for index in range(count):
+        x = x0 + index * BAR_PITCH
+        canvas.rect("PolyRes", box(x, y0, x + width, far))
+        pair = []
+        for base, direction in ((y0, -sign), (far, sign)):
+            canvas.rect("GatPoly", box(x, base, x + width, base + direction * head))
+            near = base + direction * salblock_to_cont
+            centre = x + width // 2
+            cut = box(centre - cont // 2, near, centre + cont // 2, near + direction * cont)
+            canvas.rect("Cont", cut)
+            metal = box(cut[0][0] - 50, cut[0][1] - 50, cut[1][0] + 50, cut[1][1] + 50)
+            pair.append(metal)
+        heads.append(pair)
+    # series joins alternate between the far and near ends
+    for index in range(count - 1):
+        end = 1 if index % 2 == 0 else 0
+        left, right_head = heads[index][end], heads[index + 1][end]
+        canvas.rect("Metal1", box(left[0][0], left[0][1], right_head[1][0], right_head[1][1]))
+    for index in (0, count - 1):
+        canvas.rect("Metal1", heads[index][0])
+    for index in range(1, count - 1):
+        pass
+    return heads[0][0], heads[-1][0]
+
+
+def _tracks(bits):
+    """Metal4 track centres: B0..B3 then NB0..NB3."""
+    names = [f"B{bit}" for bit in range(bits)] + [f"NB{bit}" for bit in range(bits)]
+    first = -(len(names) - 1) * TRACK_PITCH // 2
+    return {name: first + index * TRACK_PITCH for index, name in enumerate(names)}
+
+
+def _to_track(canvas, x, y_from, track_y, net, bottom="Metal1"):
+    """Metal3 from a Metal1 point down or up to a Metal4 track."""
+    canvas.via(bottom, "Metal3", (x, y_from), TRACK_WIDTH, TRACK_WIDTH + 100)
+    canvas.rect("Metal3", box(x - TRACK_WIDTH // 2, min(y_from, track_y) - 150,
+                              x + TRACK_WIDTH // 2, max(y_from, track_y) + 150), net)
+    canvas.via("Metal3", "Metal4", (x, track_y), 500, TRACK_WIDTH)
+
+
+def unit(canvas, design, x0, bit, tracks, ring_cell):
+    """One differential unit; returns its ring's outer box and x extent."""
+    bank = design.cap_bank
+    width, pitch = ring_size(design)
+    finger = snap(bank.switch_finger_width * 1000)
+    params = {"type": "n", "finger_width": finger, "length": snap(bank.switch_length * 1000),
+              "fingers": bank.switch_fingers}
+    row_x = x0 + width + RING_CLEARANCE + GATE_REACH + 400
+    pins = canvas.mos(params, (row_x, -finger // 2))
+    strips = sorted((area for name, area in pins.items() if name.startswith("SD")), key=lambda area: area[0][0])
+    gates = [area for name, area in pins.items() if name.startswith("G")]
+
+    # gate bar out to the left, then down to the bit's track
+    gate_low, gate_high = gates[0][0][1], gates[0][1][1]
+    gate_left = strips[0][0][0] - GATE_REACH
+    canvas.rect("Metal1", box(gate_left, gate_low, max(area[1][0] for area in gates), gate_high), f"B{bit}")
+    gate_x = gate_left + TRACK_WIDTH // 2 + 100
+    _to_track(canvas, gate_x, (gate_low + gate_high) // 2, tracks[f"B{bit}"], f"B{bit}")
+
+    # ring, symmetric about the row's centre line
+    top = max(gate_high, max(area[1][1] for area in strips))
+    reach = top + RING_CLEARANCE
+    opening = box(gate_left - 400 - RING_CLEARANCE + 400, -reach, strips[-1][1][0] + RING_CLEARANCE, reach)
+    opening[0][0] = x0 + width
+    outer = canvas.ring(ring_cell, "substrate", opening, width, pitch, "VSS")
+
+    # source and drain bands, SP over the upper half of the strips and SN over the lower
+    strip_low, strip_high = strips[0][0][1], strips[0][1][1]
+    band = snap((strip_high - 2 * 100) // 2 - 150)
+    link_x = outer[1][0] + GAP
+    bands = {"SP": box(strips[0][0][0], 200, link_x + LINK_WIDTH, 200 + band),
+             "SN": box(strips[0][0][0], -200 - band, link_x + LINK_WIDTH, -200)}
+    for index, area in enumerate(strips):
+        name = "SP" if index % 2 == 0 else "SN"
+        target = bands[name]
+        canvas.via("Metal1", "Metal2", ((area[0][0] + area[1][0]) // 2, (target[0][1] + target[1][1]) // 2),
+                   area[1][0] - area[0][0], target[1][1] - target[0][1])
+    for name, area in bands.items():
+        canvas.rect("Metal2", area, f"{name}{bit}")
+
+    # each half: cap, link, resistor, mirrored about y = 0
+    count, bar_length = bars(bank)
+    resistor_x = link_x + LINK_WIDTH + GAP + 400
+    unit_width = snap(bank.unit_width * 1000)
+    unit_length = snap(bank.unit_length * 1000)
+    bias_width = snap(bank.bias_width * 1000)
+    plate_y = outer[1][1] + 900
+    bar_y = outer[1][1] + 900
+    ends = {}
+    for sign, node, out in ((1, "SP", "OUTP"), (-1, "SN", "OUTN")):
+        mim_x = x0 + PLATE_ENCLOSURE
+        mim_y = plate_y + PLATE_ENCLOSURE if sign > 0 else -plate_y - PLATE_ENCLOSURE - unit_length
+        mim, plate, top_plate = cmim(canvas, mim_x, mim_y, unit_width, unit_length)
+        near = plate[0][1] if sign > 0 else plate[1][1]
+        tab = box(plate[1][0] - 100, near, link_x + LINK_WIDTH + 100, near + sign * 1400)
+        canvas.rect("Metal5", tab)
+        stack_y = near + sign * 700
+        canvas.via("Metal2", "Metal5", (link_x + LINK_WIDTH // 2, stack_y), LINK_WIDTH, 1200)
+        band_area = bands[node]
+        band_edge = band_area[0][1] if sign > 0 else band_area[1][1]
+        canvas.rect("Metal2", box(link_x, band_edge, link_x + LINK_WIDTH, stack_y + sign * 600), f"{node}{bit}")
+
+        start = bar_y if sign > 0 else -bar_y
+        first, last = rppd(canvas, resistor_x, start, bias_width, bar_length, count, up=sign > 0)
+        head_y = (first[0][1] + first[1][1]) // 2
+        canvas.via("Metal1", "Metal2", ((first[0][0] + first[1][0]) // 2, head_y), 260, 400)
+        canvas.rect("Metal2", box(link_x, head_y - 200, (first[0][0] + first[1][0]) // 2 + 150, head_y + 200),
+                    f"{node}{bit}")
+        ends[sign] = (last, head_y)
+
+        ends[(sign, "top")] = (top_plate, out)
+
+    # both resistors' far ends on one Metal3 line through the NB track
+    (last, head_y), (_, low_y) = ends[1], ends[-1]
+    x = (last[0][0] + last[1][0]) // 2
+    for y in (head_y, low_y):
+        canvas.via("Metal1", "Metal3", (x, y), TRACK_WIDTH, TRACK_WIDTH + 100)
+    canvas.rect("Metal3", box(x - TRACK_WIDTH // 2, low_y - 200, x + TRACK_WIDTH // 2, head_y + 200), f"NB{bit}")
+    canvas.via("Metal3", "Metal4", (x, tracks[f"NB{bit}"]), 500, TRACK_WIDTH)
+
+    right = resistor_x + (count - 1) * BAR_PITCH + bias_width + 180 + GAP
+    return outer, right, [ends[(1, "top")], ends[(-1, "top")]]
+
+
+def inverters(canvas, design, x0, kind, tracks, ring_cell):
+    """The four bit inverters' NMOS or PMOS in one ring; returns the ring's outer box."""
+    bank = design.cap_bank
+    width, pitch = ring_size(design)
+    device_width = snap((INVERTER_N_WIDTH_UM if kind == "n" else INVERTER_P_WIDTH_UM) * 1000)
+    params = {"type": kind, "finger_width": device_width, "length": snap(INVERTER_LENGTH_UM * 1000), "fingers": 1}
+    rail = "VSS" if kind == "n" else "VDD"
+    step = GATE_REACH + 2400
+    x = x0 + width + RING_CLEARANCE + GATE_REACH + 600
+    strips_low = []
+    rows = []
+    for bit in range(bank.bits):
+        pins = canvas.mos(params, (x, -device_width // 2))
+        source, drain = sorted((pins["SD0"], pins["SD1"]), key=lambda area: area[0][0])
+        gate = pins["G0"]
+        rows.append((bit, source, drain, gate))
+        x = drain[1][0] + step
+    top = max(max(gate[1][1], drain[1][1]) for _, _, drain, gate in rows)
+    left = rows[0][1][0][0] - GATE_REACH - 600
+    opening = box(left - RING_CLEARANCE, -top - RING_CLEARANCE, rows[-1][2][1][0] + RING_CLEARANCE,
+                  top + RING_CLEARANCE)
+    opening[0][0] = x0 + width
+    outer = canvas.ring(ring_cell, "substrate" if kind == "n" else "nwell", opening, width, pitch, rail)
+    for bit, source, drain, gate in rows:
+        # source down to the ring
+        canvas.rect("Metal1", box(source[0][0], opening[0][1] - width // 2, source[1][0], source[1][1]), rail)
+        gate_left = source[0][0] - GATE_REACH
+        canvas.rect("Metal1", box(gate_left, gate[0][1], gate[1][0], gate[1][1]), f"B{bit}")
+        gate_x = gate_left + TRACK_WIDTH // 2 + 100
+        _to_track(canvas, gate_x, (gate[0][1] + gate[1][1]) // 2, tracks[f"B{bit}"], f"B{bit}")
+        drain_x = (drain[0][0] + drain[1][0]) // 2
+        _to_track(canvas, drain_x, (drain[0][1] + drain[1][1]) // 2, tracks[f"NB{bit}"], f"NB{bit}")
+    return outer
+
+
+def fixed(canvas, design, x0, plate_y, outp_bus, outn_bus):
+    """The fixed MIM in two halves, one each way round; returns the right edge."""
+    bank = design.cap_bank
+    fixed_width = snap(bank.fixed_width * 1000)
+    fixed_length = snap(bank.fixed_length * 1000)
+    strap = 1800
+    left_strap = x0
+    mim_x = x0 + strap + 1200 + PLATE_ENCLOSURE
+    right_strap = mim_x + fixed_width + PLATE_ENCLOSURE + 1200
+    tops = []
+    for sign, strap_x in ((1, right_strap), (-1, left_strap)):
+        mim_y = plate_y + PLATE_ENCLOSURE if sign > 0 else -plate_y - PLATE_ENCLOSURE - fixed_length
+        mim, plate, top_plate = cmim(canvas, mim_x, mim_y, fixed_width, fixed_length)
+        tops.append((top_plate, "OUTP" if sign > 0 else "OUTN"))
+        # bottom plate across to the other side's bus
+        far_bus = outn_bus if sign > 0 else outp_bus
+        near = plate[1][1] if sign > 0 else plate[0][1]
+        canvas.rect("Metal5", box(min(plate[1][0], strap_x), near - sign * 1800, max(plate[0][0], strap_x + strap), near))
+        bus_y = (far_bus[0][1] + far_bus[1][1]) // 2
+        canvas.rect("Metal5", box(strap_x, near, strap_x + strap, bus_y))
+        canvas.via("Metal5", "TopMetal2", (strap_x + strap // 2, bus_y), strap, far_bus[1][1] - far_bus[0][1])
+    return right_strap + strap, tops
+
+
 def layout(design, cell="cap_bank"):
-    raise NotImplementedError
+    bank = design.cap_bank
+    canvas = Canvas(cell)
+    tracks = _tracks(bank.bits)
+    width, _ = ring_size(design)
+
+    p_ring = inverters(canvas, design, 0, "p", tracks, f"{cell}_ring_p")
+    n_ring = inverters(canvas, design, p_ring[1][0] + 2000, "n", tracks, f"{cell}_ring_n")
+    rings = [n_ring]
+    tops = []
+    x = n_ring[1][0] + GAP
+    for bit in reversed(range(bank.bits)):
+        for _ in range(2 ** bit):
+            outer, x, plates = unit(canvas, design, x, bit, tracks, f"{cell}_ring_switch")
+            rings.append(outer)
+            tops += plates
+
+    # substrate rings joined on Metal1 along the centre line
+    for left, right in zip(rings, rings[1:]):
+        canvas.rect("Metal1", box(left[1][0] - width // 2, -300, right[0][0] + width // 2, 300), "VSS")
+
+    # buses above and below everything
+    extent_y = max(area[1][1] for area, _ in tops) + 1400
+    unit_length = snap(bank.unit_length * 1000)
+    plate_y = rings[1][1][1] + 900
+    fixed_right = x + snap(bank.fixed_width * 1000) + 8000
+    buses = {"OUTP": box(0, extent_y + 2000, fixed_right, extent_y + 2000 + BUS_HEIGHT),
+             "OUTN": box(0, -extent_y - 2000 - BUS_HEIGHT, fixed_right, -extent_y - 2000)}
+    right, fixed_tops = fixed(canvas, design, x + 1000, plate_y, buses["OUTP"], buses["OUTN"])
+    tops += fixed_tops
+    for net, area in buses.items():
+        area[1][0] = right
+        canvas.rect("TopMetal2", area, net)
+        canvas.pin(net, "TopMetal2", box(area[0][0], area[0][1], area[0][0] + 3000, area[1][1]))
+
+    # top plates up to their bus
+    for plate, net in tops:
+        canvas.via("TopMetal1", "TopMetal2", ((plate[0][0] + plate[1][0]) // 2, (plate[0][1] + plate[1][1]) // 2),
+                   plate[1][0] - plate[0][0], plate[1][1] - plate[0][1])
+        bus = buses[net]
+        low = min(plate[0][1], bus[0][1])
+        high = max(plate[1][1], bus[1][1])
+        canvas.rect("TopMetal2", box(plate[0][0], low, plate[1][0], high), net)
+
+    # bit tracks from the left edge over every unit
+    for name, y in tracks.items():
+        canvas.rect("Metal4", box(0, y - TRACK_WIDTH // 2, x, y + TRACK_WIDTH // 2), name)
+        if not name.startswith("NB"):
+            canvas.pin(name, "Metal4", box(0, y - TRACK_WIDTH // 2, 1000, y + TRACK_WIDTH // 2))
+
+    for ring, net in ((p_ring, "VDD"), (n_ring, "VSS")):
+        canvas.pin(net, "Metal1", box(ring[0][0], ring[0][1], ring[1][0], ring[0][1] + width))
+    return canvas.designs()
