@@ -207,26 +207,27 @@ def unit(canvas, design, x0, bit, tracks, ring_cell):
     gate_x = gate_left + TRACK_WIDTH // 2 + 100
     _to_track(canvas, gate_x, (gate_low + gate_high) // 2, tracks[f"B{bit}"], f"B{bit}")
 
-    # ring, symmetric about the row's centre line
-    top = max(gate_high, max(area[1][1] for area in strips))
-    reach = top + RING_CLEARANCE
-    opening = box(gate_left - 400 - RING_CLEARANCE + 400, -reach, strips[-1][1][0] + RING_CLEARANCE, reach)
-    opening[0][0] = x0 + width
+    # SP strips rise to a bar above the gates and SN strips drop to a bar below, so that no
+    # wire of one node runs over the other's strips
+    strip_low, strip_high = strips[0][0][1], strips[0][1][1]
+    bar_low = gate_high + 300
+    levels = {"SP": (bar_low, bar_low + 400, strip_high - 200), "SN": (-bar_low - 400, -bar_low, strip_low + 200)}
+
+    top = bar_low + 400
+    opening = box(x0 + width, -top - RING_CLEARANCE, strips[-1][1][0] + RING_CLEARANCE, top + RING_CLEARANCE)
     outer = canvas.ring(ring_cell, "substrate", opening, width, pitch, "VSS")
 
-    # source and drain bands, SP over the upper half of the strips and SN over the lower
-    strip_low, strip_high = strips[0][0][1], strips[0][1][1]
-    band = snap((strip_high - 2 * 100) // 2 - 150)
     link_x = outer[1][0] + GAP
-    bands = {"SP": box(strips[0][0][0], 200, link_x + LINK_WIDTH, 200 + band),
-             "SN": box(strips[0][0][0], -200 - band, link_x + LINK_WIDTH, -200)}
+    bands = {}
+    for name, (low, high, via_y) in levels.items():
+        bands[name] = canvas.rect("Metal2", box(strips[0][0][0], low, link_x + LINK_WIDTH, high), f"{name}{bit}")
     for index, area in enumerate(strips):
         name = "SP" if index % 2 == 0 else "SN"
-        target = bands[name]
-        canvas.via("Metal1", "Metal2", ((area[0][0] + area[1][0]) // 2, (target[0][1] + target[1][1]) // 2),
-                   area[1][0] - area[0][0], target[1][1] - target[0][1])
-    for name, area in bands.items():
-        canvas.rect("Metal2", area, f"{name}{bit}")
+        low, high, via_y = levels[name]
+        centre = (area[0][0] + area[1][0]) // 2
+        canvas.via("Metal1", "Metal2", (centre, via_y), STRIP_WIDTH, 400)
+        canvas.rect("Metal2", box(centre - STRIP_WIDTH // 2, via_y, centre + STRIP_WIDTH // 2,
+                                  high if name == "SP" else low), f"{name}{bit}")
 
     # each half: cap, link, resistor, mirrored about y = 0
     count, bar_length = bars(bank)
