@@ -71,3 +71,110 @@ def test_cmim_hand_check(tmp_path):
     simulated = admittance.imag / (2 * math.pi * 100e6)
     assert simulated == pytest.approx(expected, rel=0.005)
     assert expected == pytest.approx(CMIM_AREA_F_PER_UM2 * width * length, rel=0.02)
+
+
+# layout
+
+import klayout.db as kdb
+
+from galena_tank.primitives import cap_bank as bank_layout
+from galena_tank.tech.export import Writer
+from galena_tank.tech.layers import gds_layer
+
+
+def build(designs):
+    writer = Writer()
+    for item in designs:
+        writer.add_design(item)
+    writer.layout.update()
+    return writer.layout
+
+
+def flat(layout, cell, layer):
+    return kdb.Region(layout.cell(cell).begin_shapes_rec(layout.layer(*gds_layer(layer)))).merged()
+
+
+def labels(layout, cell):
+    found = {}
+    top = layout.cell(cell)
+    for metal in ("Metal1", "Metal2", "Metal4", "TopMetal2"):
+        for text in top.shapes(layout.layer(*gds_layer(f"{metal}.text"))).each():
+            point = kdb.Region(kdb.Box(text.text.trans.disp.x - 1, text.text.trans.disp.y - 1,
+                                       text.text.trans.disp.x + 1, text.text.trans.disp.y + 1))
+            found[text.text.string] = not flat(layout, cell, metal).interacting(point).is_empty()
+    return found
+
+
+def ring_openings(layout, cell):
+    """Openings of every closed Activ ring, split by whether NWell covers the ring."""
+    nwell = flat(layout, cell, "NWell")
+    openings = {"substrate": kdb.Region(), "nwell": kdb.Region()}
+    for polygon in flat(layout, cell, "Activ").each():
+        if polygon.holes():
+            ring = kdb.Region(polygon)
+            inside = kdb.Region(kdb.Polygon(list(polygon.each_point_hull()))) - ring
+            kind = "nwell" if (ring - nwell).is_empty() else "substrate"
+            openings[kind] += inside
+    return openings
+
+
+def transistors(layout, cell):
+    """Gate areas, split into NMOS and PMOS by NWell."""
+    gates = flat(layout, cell, "GatPoly") & flat(layout, cell, "Activ")
+    nwell = flat(layout, cell, "NWell")
+    return gates - nwell, gates & nwell
+
+
+@pytest.fixture(scope="module")
+def bank():
+    designs = bank_layout.layout(DESIGN, "cap_bank")
+    return build(designs)
+
+
+def test_bank_ports_on_metal(bank):
+    found = labels(bank, "cap_bank")
+    assert set(found) == {"OUTP", "OUTN", "B0", "B1", "B2", "B3", "VDD", "VSS"}
+    assert all(found.values())
+
+
+def test_every_transistor_is_ringed(bank):
+    openings = ring_openings(bank, "cap_bank")
+    nmos, pmos = transistors(bank, "cap_bank")
+    assert nmos.count() > 0 and pmos.count() > 0
+    assert (nmos - openings["substrate"]).is_empty()
+    assert (pmos - openings["nwell"]).is_empty()
+
+
+def test_mim_count_and_size(bank):
+    mims = flat(bank, "cap_bank", "MIM")
+    assert mims.count() == 2 * 15 + 2
+    unit = (round(DESIGN.cap_bank.unit_width * 1000), round(DESIGN.cap_bank.unit_length * 1000))
+    sizes = sorted((polygon.bbox().width(), polygon.bbox().height()) for polygon in mims.each())
+    assert sizes.count(unit) == 30
+
+
+def test_vmim_enclosed_by_mim(bank):
+    mims = flat(bank, "cap_bank", "MIM")
+    cuts = flat(bank, "cap_bank", "Vmim")
+    assert cuts.count() > 0
+    assert (cuts - mims.sized(-360)).is_empty()
+
+
+def test_bias_resistor_bars(bank):
+    count, length = bank_layout.bars(DESIGN.cap_bank)
+    assert count % 2 == 0
+    bars = flat(bank, "cap_bank", "PolyRes")
+    assert bars.count() == 2 * 15 * count
+    assert count * length == pytest.approx(DESIGN.cap_bank.bias_length * 1000, abs=10 * count)
+    assert (bars - flat(bank, "cap_bank", "SalBlock")).is_empty()
+    assert (bars - flat(bank, "cap_bank", "EXTBlock")).is_empty()
+    assert (bars - flat(bank, "cap_bank", "pSD")).is_empty()
+
+
+def test_bank_halves_mirror(bank):
+    # the unit cells' MIMs sit in mirrored rows about y = 0
+    mims = [polygon.bbox() for polygon in flat(bank, "cap_bank", "MIM").each()]
+    upper = sorted((item.left, item.bottom, item.top) for item in mims if item.bottom > 0)
+    lower = sorted((item.left, -item.top, -item.bottom) for item in mims if item.top < 0)
+    assert len(upper) == len(lower) == 16
+    assert [row[0] for row in upper] == [row[0] for row in lower]
