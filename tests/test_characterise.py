@@ -47,8 +47,8 @@ def _budget(top_total, bottom_total, lsb=40e-15, tt_range=100e-15, other=None):
     bank = {}
     for name in pairs:
         top = other.get(name, top_total) if other else top_total
-        bank[(name, "wcs")] = {"code0": top, "step": {0: lsb}}
-        bank[(name, "bcs")] = {"code15": bottom_total - tt_range, "step": {0: lsb}}
+        bank[(name, "wcs")] = {"code0": top, "cell_step": {0: lsb}}
+        bank[(name, "bcs")] = {"code15": bottom_total - tt_range, "cell_step": {0: lsb}}
     return ch.budget(pairs, bank, small, large, extra_fixed=0.0)
 
 
@@ -79,17 +79,17 @@ def test_lsb_takes_the_greater_slow_corner():
     pairs = {"tt": 0.0, "ss_hot": 0.0, "ss_cold": 0.0}
     curves = {name: [0.0, 100e-15] for name in pairs}
     for first, second, worst in ((40e-15, 41e-15, "ss_cold"), (41e-15, 40e-15, "ss_hot")):
-        bank = {(name, cap): {"code0": 0.0, "code15": 2e-12, "step": {0: 30e-15}}
+        bank = {(name, cap): {"code0": 0.0, "code15": 2e-12, "cell_step": {0: 30e-15}}
                 for name in pairs for cap in ("bcs", "wcs")}
-        bank[("ss_hot", "wcs")]["step"] = {0: first}
-        bank[("ss_cold", "wcs")]["step"] = {0: second}
+        bank[("ss_hot", "wcs")]["cell_step"] = {0: first}
+        bank[("ss_cold", "wcs")]["cell_step"] = {0: second}
         assert ch.budget(pairs, bank, curves, curves, extra_fixed=0.0)["lsb"]["worst"] == worst
 
 
 def test_varactor_edge_takes_the_worse_curve():
     names = ("tt", "ss_hot", "ss_cold")
     pairs = {name: 0.0 for name in names}
-    bank = {(name, cap): {"code0": 0.0, "code15": 0.0, "step": {0: 1e-15}} for name in names for cap in ("bcs", "wcs")}
+    bank = {(name, cap): {"code0": 0.0, "code15": 0.0, "cell_step": {0: 1e-15}} for name in names for cap in ("bcs", "wcs")}
     small = {name: [30e-15, 170e-15] for name in names}
     large = {name: [32e-15, 160e-15] for name in names}
     for first, second in ((small, large), (large, small)):
@@ -99,7 +99,7 @@ def test_varactor_edge_takes_the_worse_curve():
 
 
 def test_budget_without_slow_corners_fails():
-    bank = {("tt", cap): {"code0": 0.0, "code15": 0.0, "step": {0: 1e-15}} for cap in ("bcs", "wcs")}
+    bank = {("tt", cap): {"code0": 0.0, "code15": 0.0, "cell_step": {0: 1e-15}} for cap in ("bcs", "wcs")}
     with pytest.raises(CharacteriseError, match="nothing to compare"):
         ch.budget({"tt": 0.0}, bank, {"tt": [0.0, 1e-13]}, {"tt": [0.0, 1e-13]})
 
@@ -179,3 +179,35 @@ def test_missing_corner_fails(tmp_path):
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
     with pytest.raises(CharacteriseError, match="no corner ss_hot"):
         ch.corners(str(limits))
+
+
+def _shares(steps):
+    curve = [0.0, 60e-15]
+    return ch.overlap_min(500e-15, steps, curve)
+
+
+def test_overlap_of_steps_smaller_than_the_range():
+    codes, share = _shares({0: 30e-15, 1: 60e-15, 2: 120e-15, 3: 240e-15})
+    assert 0.4 < share < 0.6
+
+
+def test_overlap_gone_when_step_passes_the_range():
+    _, share = _shares({0: 30e-15, 1: 61e-15, 2: 120e-15, 3: 240e-15})
+    _, wide = _shares({0: 30e-15, 1: 59e-15, 2: 120e-15, 3: 240e-15})
+    assert share < 0.5 and wide < 0.5
+    _, gap = _shares({0: 61e-15, 1: 122e-15, 2: 244e-15, 3: 488e-15})
+    assert gap < 0
+
+
+def test_overlap_names_the_worst_pair():
+    # codes 1 and 2 are 60 fF apart here, every other neighbour 30 fF
+    codes, _ = _shares({0: 30e-15, 1: 90e-15})
+    assert codes == (2, 1)
+    # and here codes 1 and 2 are the closest, 20 fF against 50 fF
+    codes, _ = _shares({0: 50e-15, 1: 70e-15})
+    assert codes in ((3, 2), (1, 0))
+
+
+def test_overlap_without_curve_fails():
+    with pytest.raises(CharacteriseError):
+        ch.overlap_min(500e-15, {0: 1e-15}, [])

@@ -95,7 +95,9 @@ BUS_HEIGHT = 3000
 BAR_PITCH = 1000
 BAR_MAX = 11000
 GAP = 600
-HEAD = 430
+# SalBlock to Cont, exactly (Rppd.c); pSD and EXTBlock around GatPoly (Rppd.b, Rppd.d)
+SALBLOCK_TO_CONT = 200
+RPPD_ENCLOSURE = 180
 
 
 def bars(bank):
@@ -133,18 +135,17 @@ def rppd(canvas, x0, y0, width, length, count, up=True):
     """Bars of rppd from y0 upwards (or downwards), joined in series; the two end heads' Metal1."""
     sign = 1 if up else -1
     cont = rule("Cnt.a")
-    salblock_to_cont = 200
-    head = salblock_to_cont + cont + rule("Cnt.d")
-    ends = []
+    head = SALBLOCK_TO_CONT + cont + rule("Cnt.d")
     right = x0 + (count - 1) * BAR_PITCH + width
     far = y0 + sign * length
 
     def span(a, b):
         return min(a, b), max(a, b)
 
-    low, high = span(y0 - sign * (head + 180), far + sign * (head + 180))
-    canvas.rect("pSD", box(x0 - 180, low, right + 180, high))
-    canvas.rect("EXTBlock", box(x0 - 180, low, right + 180, high))
+    grow = RPPD_ENCLOSURE
+    low, high = span(y0 - sign * (head + grow), far + sign * (head + grow))
+    canvas.rect("pSD", box(x0 - grow, low, right + grow, high))
+    canvas.rect("EXTBlock", box(x0 - grow, low, right + grow, high))
     low, high = span(y0, far)
     canvas.rect("SalBlock", box(x0 - 200, low, right + 200, high))
     heads = []
@@ -154,7 +155,7 @@ def rppd(canvas, x0, y0, width, length, count, up=True):
         pair = []
         for base, direction in ((y0, -sign), (far, sign)):
             canvas.rect("GatPoly", box(x, base, x + width, base + direction * head))
-            near = base + direction * salblock_to_cont
+            near = base + direction * SALBLOCK_TO_CONT
             centre = x + width // 2
             cut = box(centre - cont // 2, near, centre + cont // 2, near + direction * cont)
             canvas.rect("Cont", cut)
@@ -168,8 +169,6 @@ def rppd(canvas, x0, y0, width, length, count, up=True):
         canvas.rect("Metal1", box(left[0][0], left[0][1], right_head[1][0], right_head[1][1]))
     for index in (0, count - 1):
         canvas.rect("Metal1", heads[index][0])
-    for index in range(1, count - 1):
-        pass
     return heads[0][0], heads[-1][0]
 
 
@@ -236,12 +235,11 @@ def unit(canvas, design, x0, bit, tracks, ring_cell):
     unit_length = snap(bank.unit_length * 1000)
     bias_width = snap(bank.bias_width * 1000)
     plate_y = outer[1][1] + 900
-    bar_y = outer[1][1] + 900
     ends = {}
     for sign, node, out in ((1, "SP", "OUTP"), (-1, "SN", "OUTN")):
         mim_x = x0 + PLATE_ENCLOSURE
         mim_y = plate_y + PLATE_ENCLOSURE if sign > 0 else -plate_y - PLATE_ENCLOSURE - unit_length
-        mim, plate, top_plate = cmim(canvas, mim_x, mim_y, unit_width, unit_length)
+        _, plate, top_plate = cmim(canvas, mim_x, mim_y, unit_width, unit_length)
         near = plate[0][1] if sign > 0 else plate[1][1]
         tab = box(plate[1][0] - 100, near, link_x + LINK_WIDTH + 100, near + sign * 1400)
         canvas.rect("Metal5", tab)
@@ -251,14 +249,13 @@ def unit(canvas, design, x0, bit, tracks, ring_cell):
         band_edge = band_area[0][1] if sign > 0 else band_area[1][1]
         canvas.rect("Metal2", box(link_x, band_edge, link_x + LINK_WIDTH, stack_y + sign * 600), f"{node}{bit}")
 
-        start = bar_y if sign > 0 else -bar_y
+        start = plate_y if sign > 0 else -plate_y
         first, last = rppd(canvas, resistor_x, start, bias_width, bar_length, count, up=sign > 0)
         head_y = (first[0][1] + first[1][1]) // 2
         canvas.via("Metal1", "Metal2", ((first[0][0] + first[1][0]) // 2, head_y), 260, 400)
         canvas.rect("Metal2", box(link_x, head_y - 200, (first[0][0] + first[1][0]) // 2 + 150, head_y + 200),
                     f"{node}{bit}")
         ends[sign] = (last, head_y)
-
         ends[(sign, "top")] = (top_plate, out)
 
     # both resistors' far ends on one Metal3 line through the NB track
@@ -282,7 +279,6 @@ def inverters(canvas, design, x0, kind, tracks, ring_cell):
     rail = "VSS" if kind == "n" else "VDD"
     step = GATE_REACH + 2400
     x = x0 + width + RING_CLEARANCE + GATE_REACH + 600
-    strips_low = []
     rows = []
     for bit in range(bank.bits):
         pins = canvas.mos(params, (x, -device_width // 2))
@@ -291,10 +287,7 @@ def inverters(canvas, design, x0, kind, tracks, ring_cell):
         rows.append((bit, source, drain, gate))
         x = drain[1][0] + step
     top = max(max(gate[1][1], drain[1][1]) for _, _, drain, gate in rows)
-    left = rows[0][1][0][0] - GATE_REACH - 600
-    opening = box(left - RING_CLEARANCE, -top - RING_CLEARANCE, rows[-1][2][1][0] + RING_CLEARANCE,
-                  top + RING_CLEARANCE)
-    opening[0][0] = x0 + width
+    opening = box(x0 + width, -top - RING_CLEARANCE, rows[-1][2][1][0] + RING_CLEARANCE, top + RING_CLEARANCE)
     outer = canvas.ring(ring_cell, "substrate" if kind == "n" else "nwell", opening, width, pitch, rail)
     for bit, source, drain, gate in rows:
         # source down to the ring
@@ -309,7 +302,7 @@ def inverters(canvas, design, x0, kind, tracks, ring_cell):
 
 
 def fixed(canvas, design, x0, plate_y, outp_bus, outn_bus):
-    """The fixed MIM in two halves, one each way round; returns the right edge."""
+    """The fixed MIM in two halves, one each way round; returns the right edge and the top plates."""
     bank = design.cap_bank
     fixed_width = snap(bank.fixed_width * 1000)
     fixed_length = snap(bank.fixed_length * 1000)
@@ -320,7 +313,7 @@ def fixed(canvas, design, x0, plate_y, outp_bus, outn_bus):
     tops = []
     for sign, strap_x in ((1, right_strap), (-1, left_strap)):
         mim_y = plate_y + PLATE_ENCLOSURE if sign > 0 else -plate_y - PLATE_ENCLOSURE - fixed_length
-        mim, plate, top_plate = cmim(canvas, mim_x, mim_y, fixed_width, fixed_length)
+        _, plate, top_plate = cmim(canvas, mim_x, mim_y, fixed_width, fixed_length)
         tops.append((top_plate, "OUTP" if sign > 0 else "OUTN"))
         # bottom plate across to the other side's bus
         far_bus = outn_bus if sign > 0 else outp_bus
@@ -355,11 +348,10 @@ def layout(design, cell="cap_bank"):
 
     # buses above and below everything
     extent_y = max(area[1][1] for area, _ in tops) + 1400
-    unit_length = snap(bank.unit_length * 1000)
     plate_y = rings[1][1][1] + 900
-    fixed_right = x + snap(bank.fixed_width * 1000) + 8000
-    buses = {"OUTP": box(0, extent_y + 2000, fixed_right, extent_y + 2000 + BUS_HEIGHT),
-             "OUTN": box(0, -extent_y - 2000 - BUS_HEIGHT, fixed_right, -extent_y - 2000)}
+    first = rings[1][0][0]
+    buses = {"OUTP": box(first, extent_y + 2000, first, extent_y + 2000 + BUS_HEIGHT),
+             "OUTN": box(first, -extent_y - 2000 - BUS_HEIGHT, first, -extent_y - 2000)}
     right, fixed_tops = fixed(canvas, design, x + 1000, plate_y, buses["OUTP"], buses["OUTN"])
     tops += fixed_tops
     for net, area in buses.items():

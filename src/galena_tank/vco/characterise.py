@@ -215,27 +215,32 @@ def budget(pairs, bank, varactor_small, varactor_large, inductance=INDUCTANCE_H,
     """Both band edges and the LSB share, every figure in F.
 
     pairs: corner -> differential C of the pairs. bank: (corner, cap) -> dict with code0, code15,
-    step (bit -> C on minus off). varactor_*: corner -> list of C over VTUNE. extra_fixed holds the
+    cell_step (bit -> the cell's C at that bit's code minus at code 0). varactor_*: corner -> list of C over VTUNE. extra_fixed holds the
     spiral, wiring and loads, which no probe here covers. Each edge takes the varactor figure, small or
     large signal, that is worse for it.
     """
     top_limit = tank_capacitance(F_TOP, inductance)
     bottom_limit = tank_capacitance(F_BOTTOM, inductance)
-    top, bottom = {}, {}
+    top, bottom, parts = {}, {}, {}
     for corner in pairs:
         small = varactor_small[corner]
         large = varactor_large[corner]
         var_min = max(min(small), min(large))
         var_max = min(max(small), max(large))
-        top[corner] = pairs[corner] + var_min + bank[(corner, "wcs")]["code0"] + extra_fixed
-        bottom[corner] = pairs[corner] + var_max + bank[(corner, "bcs")]["code15"] + extra_fixed
+        code0 = bank[(corner, "wcs")]["code0"]
+        code15 = bank[(corner, "bcs")]["code15"]
+        top[corner] = pairs[corner] + var_min + code0 + extra_fixed
+        bottom[corner] = pairs[corner] + var_max + code15 + extra_fixed
+        parts[corner] = {"pairs": pairs[corner], "varactor_min": var_min, "varactor_max": var_max,
+                         "code0_wcs": code0, "code15_bcs": code15, "other": extra_fixed}
     top_corner, top_value = greatest(top)
     bottom_corner, bottom_value = least(bottom)
     tt_range = max(varactor_small["tt"]) - min(varactor_small["tt"])
-    lsb = {corner: bank[(corner, "wcs")]["step"][0] for corner in SLOW_CORNERS if corner in pairs}
+    lsb = {corner: bank[(corner, "wcs")]["cell_step"][0] for corner in SLOW_CORNERS if corner in pairs}
     lsb_corner, lsb_value = greatest(lsb)
     share = lsb_value / tt_range if tt_range > 0 else math.inf
     return {
+        "parts": parts,
         "top": {"limit": top_limit, "by_corner": top, "worst": top_corner, "value": top_value,
                 "met": top_value <= top_limit},
         "bottom": {"limit": bottom_limit, "by_corner": bottom, "worst": bottom_corner, "value": bottom_value,
@@ -247,6 +252,25 @@ def budget(pairs, bank, varactor_small, varactor_large, inductance=INDUCTANCE_H,
 
 def frequency(capacitance_value, inductance=INDUCTANCE_H):
     return 1 / (2 * math.pi * math.sqrt(inductance * capacitance_value))
+
+
+def overlap_min(fixed, steps, curve, inductance=INDUCTANCE_H):
+    """Least overlap of neighbouring codes in frequency, as a share of the smaller range.
+
+    fixed: C at code 0 without the varactor. steps: bit -> C added by that bit. curve: varactor C over VTUNE.
+    Returns ((code, next code), share).
+    """
+    if not curve or not steps:
+        raise CharacteriseError("no varactor curve or bank steps")
+    ranges = []
+    for code in range(2 ** len(steps)):
+        base = fixed + sum(step for bit, step in steps.items() if code >> bit & 1)
+        ranges.append((frequency(base + max(curve), inductance), frequency(base + min(curve), inductance), code))
+    ranges.sort()
+    shares = {}
+    for (low, high, code), (next_low, next_high, next_code) in zip(ranges, ranges[1:]):
+        shares[(code, next_code)] = (high - next_low) / min(high - low, next_high - next_low)
+    return least(shares)
 
 
 # study
@@ -343,6 +367,17 @@ def study(design, limits_path, out, jobs=2, cells_from=None):
     pairs = {name: results[("pairs", name)] for name in CORNERS}
     tank = budget(pairs, bank, {name: varactor[name]["small"] for name in CORNERS},
                   {name: varactor[name]["large"] for name in CORNERS})
+    tank["overlap"] = {}
+    for name in CORNERS:
+        curve = varactor[name]["large"]
+        for cap in ("bcs", "wcs"):
+            entry = bank[(name, cap)]
+            fixed = pairs[name] + entry["code0"] + LOADS_F + SPIRAL_AND_WIRING_F
+            codes, share = overlap_min(fixed, entry["cell_step"], curve)
+            full = fixed + sum(entry["cell_step"].values())
+            tank["overlap"][(name, cap)] = {"codes": codes, "share": share,
+                                            "f_min": frequency(full + max(curve)),
+                                            "f_max": frequency(fixed + min(curve))}
     return {"bank": bank, "own_cap": own_cap, "varactor": varactor, "pairs": pairs, "budget": tank}
 
 
@@ -354,14 +389,15 @@ def _ff(value):
 
 def report(results, design):
     bits = design.cap_bank.bits
-    lines = ["Bank, differential C in fF at 2.4 GHz and unit Q at 2.7 GHz, each corner with its own cap library", ""]
-    lines.append("corner,cap," + ",".join(f"b{bit}_off,b{bit}_on,b{bit}_q" for bit in range(bits)) + ",code0,code15")
+    lines = ["corner,cap," + ",".join(f"b{bit}_off,b{bit}_on,b{bit}_q,b{bit}_step" for bit in range(bits))
+             + ",code0,code15"]
     for name in CORNERS:
         for cap in ("typ", "bcs", "wcs"):
             entry = results["bank"][(name, cap)]
             row = [name, cap]
             for bit in range(bits):
-                row += [_ff(entry["off"][bit]), _ff(entry["on"][bit]), f"{entry['q_on'][bit]:.1f}"]
+                row += [_ff(entry["off"][bit]), _ff(entry["on"][bit]), f"{entry['q_on'][bit]:.1f}",
+                        _ff(entry["cell_step"][bit])]
             row += [_ff(entry["code0"]), _ff(entry["code15"])]
             lines.append(",".join(row))
     bank_text = "\n".join(lines) + "\n"
@@ -377,12 +413,15 @@ def report(results, design):
     tank = results["budget"]
     lines = [f"L = {INDUCTANCE_H * 1e9:.2f} nH, common mode {COMMON_MODE_V} V, pairs fed {TAIL_CURRENT_A * 1e3} mA, "
              f"loads {_ff(LOADS_F)} fF and spiral with wiring {_ff(SPIRAL_AND_WIRING_F)} fF added"]
-    lines.append("corner,pairs_fF,top_fF,f_top_GHz,bottom_fF,f_bottom_GHz")
+    lines.append("corner,pairs_fF,varactor_min_fF,code0_wcs_fF,top_fF,f_top_GHz,"
+                 "varactor_max_fF,code15_bcs_fF,bottom_fF,f_bottom_GHz")
     for name in CORNERS:
         top = tank["top"]["by_corner"][name]
         bottom = tank["bottom"]["by_corner"][name]
-        lines.append(f"{name},{_ff(results['pairs'][name])},{_ff(top)},{frequency(top) / 1e9:.3f},"
-                     f"{_ff(bottom)},{frequency(bottom) / 1e9:.3f}")
+        part = tank["parts"][name]
+        lines.append(f"{name},{_ff(part['pairs'])},{_ff(part['varactor_min'])},{_ff(part['code0_wcs'])},"
+                     f"{_ff(top)},{frequency(top) / 1e9:.3f},{_ff(part['varactor_max'])},"
+                     f"{_ff(part['code15_bcs'])},{_ff(bottom)},{frequency(bottom) / 1e9:.3f}")
     for edge, sign in (("top", "<="), ("bottom", ">=")):
         entry = tank[edge]
         lines.append(f"{edge}: worst {entry['worst']} {_ff(entry['value'])} fF {sign} {_ff(entry['limit'])} fF: "
@@ -390,11 +429,22 @@ def report(results, design):
     lsb = tank["lsb"]
     lines.append(f"lsb: worst {lsb['worst']} {_ff(lsb['value'])} fF, tt small-signal range {_ff(lsb['tt_range'])} fF, "
                  f"share {lsb['share']:.3f} <= {lsb['limit']}: {'met' if lsb['met'] else 'MISSED'}")
+    lines.append("corner,cap,f_min_GHz,f_max_GHz,overlap_min_pct,codes")
+    for name in CORNERS:
+        for cap in ("bcs", "wcs"):
+            entry = tank["overlap"][(name, cap)]
+            lines.append(f"{name},{cap},{entry['f_min'] / 1e9:.3f},{entry['f_max'] / 1e9:.3f},"
+                         f"{100 * entry['share']:.1f},{entry['codes'][0]}-{entry['codes'][1]}")
     misses = {}
+    least_q = {}
     for name in CORNERS:
         entry = results["bank"][(name, results["own_cap"][name])]
         for bit in unit_q_misses(entry["q_on"]):
             misses[f"{name} bit {bit}"] = entry["q_on"][bit]
+        for bit, value in entry["q_on"].items():
+            least_q[f"{name} bit {bit}"] = value
+    where, value = least(least_q)
+    lines.append(f"unit Q at 2.7 GHz: least {value:.1f} at {where}, limit {UNIT_Q_MIN}")
     for key, value in misses.items():
         lines.append(f"unit Q under {UNIT_Q_MIN}: {key} {value:.1f} MISSED")
     budget_text = "\n".join(lines) + "\n"
@@ -424,7 +474,9 @@ def main(argv=None):
             handle.write(text)
     serial = {
         "bank": {f"{name}/{cap}": value for (name, cap), value in results["bank"].items()},
-        "varactor": results["varactor"], "pairs": results["pairs"], "budget": results["budget"],
+        "varactor": results["varactor"], "pairs": results["pairs"],
+        "budget": {key: value for key, value in results["budget"].items() if key != "overlap"},
+        "overlap": {f"{name}/{cap}": value for (name, cap), value in results["budget"]["overlap"].items()},
     }
     with open(os.path.join(args.out, "results.json"), "w") as handle:
         json.dump(serial, handle, indent=1)
