@@ -1,0 +1,267 @@
+Tank: bank and varactor
+=======================
+
+The tank capacitance of lcvco is set in two steps. A 4-bit binary-weighted bank of MIM units (``cap_bank``) picks the band, and a pair of NMOS varactors (``varactor``) tunes inside it. Both cells are drawn from the kit's layers with our MOS template and guard ring, and their schematics are written by ``galena_tank.netlist`` apart from the layout generators.
+
+Bank
+----
+
+Each differential unit is a cap_cmim, an sg13_lv_nmos switch and a second cap_cmim in series from OUTP to OUTN. The cmim's top plate (PLUS) is on the tank node and its Metal5 bottom plate on the switch. Bit k is 2^k identical units, so the MSB is eight units. A set bit drives the switch gates high, and its inverter pulls the bias resistors of that bit to VSS, so the switch is on with source and drain at 0 V. A clear bit leaves the gates at 0 V and the bias at VDD, so source and drain sit at 1.2 V and the switch stays off under a 0.4 V peak swing. Every switch node has its own rppd to the bit's inverted level.
+
+The fixed MIM of the budget is split in two halves between OUTP and OUTN, one each way round, so that each node carries one bottom plate.
+
+.. list-table:: Ports of cap_bank
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - OUTP, OUTN
+     - tank nodes, on TopMetal2
+   * - B0 to B3
+     - bank code, B3 is the MSB, high switches the bit in (Metal4)
+   * - VDD
+     - 1.2 V, the inverters' n-well ring
+   * - VSS
+     - ground and substrate, the substrate rings
+
+.. list-table:: Sizes in design/lcvco.yaml
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Differential value (tt)
+   * - unit cmim, each of two
+     - 9.5 x 9.5 um
+     - 136.9 fF each, 68.4 fF for the unit when on
+   * - switch, one per unit
+     - 8 fingers of 4 um, L = 0.13 um
+     - 8.6 fF for the unit when off
+   * - bias rppd, two per unit
+     - w = 0.5 um, 66 um in six bars of 11 um
+     - about 35 kohm
+   * - fixed MIM, each half
+     - 5.7 x 5.7 um
+     - 49.6 fF each, 99 fF for both
+   * - bit inverters
+     - NMOS 1 um, PMOS 2 um, L = 0.13 um
+     -
+
+The loader refuses a bit count other than 4, a unit or fixed MIM under the kit's minimum width of 1.14 um or area of 1.30 um2 (MIM.a, MIM.f), and a bias resistor under 0.5 um wide (Rppd.a).
+
+The layout is one row. The four PMOS and the four NMOS of the inverters sit in an n-well ring and a substrate ring at the left end, then come the units from the MSB to the LSB, and the fixed MIM halves close the row. Each unit is mirrored about the row's centre line, with its OUTP cap and resistor above the switch and its OUTN cap and resistor below. Every switch has a substrate ring of its own, and the rings are joined on Metal1 along the centre line. The bit and inverted-bit lines run the length of the row as eight Metal4 tracks over the switches, and OUTP and OUTN run as TopMetal2 buses along the top and bottom edges. Source strips rise to a Metal2 bar above the gates and drain strips drop to one below, so that no wire of one switch node runs over the other's strips.
+
+Each bias resistor is drawn as an even number of straight bars joined in series by Metal1, so both of its ends sit beside the switch. Each bar is PolyRes over a GatPoly body with GatPoly heads, inside pSD, EXTBlock and SalBlock, with single contacts (no contact bars) 0.2 um from the SalBlock edge. LVS merges the bars into one resistor and does not compare resistor bodies. Each MIM is MIM over a Metal5 plate 0.6 um larger, with a Vmim array under a TopMetal1 top plate, then a TopVia2 array up to TopMetal2.
+
+Varactor
+--------
+
+Each side is one sg13_lv_nmos with its gate on the tank node and source and drain on VTUNE, bulk on VSS, drawn as one row of 19 fingers of 4 um at L = 0.5 um (38 um2 of gate a side). The two sides sit in their own substrate rings, mirrored about the cell's centre, and the schematic keeps each side as one device with w = 76 um and ng = 19. VTUNE joins the two rows on Metal2 across the rings. The loader refuses a varactor of zero finger width, fingers or length.
+
+.. list-table:: Ports of varactor
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - OUTP, OUTN
+     - tank nodes, the gates (Metal1)
+   * - VTUNE
+     - tuning voltage, 0 to 1.2 V (Metal2)
+   * - VSS
+     - substrate ring
+
+Sign-off of the cells
+---------------------
+
+Both cells pass the kit's DRC and LVS in signoff::
+
+    PYTHONPATH=src python -m galena_tank.build gds cap_bank varactor --out build/gds
+    PYTHONPATH=src python -m galena_tank.build netlist cap_bank varactor --out build/netlist
+    signoff run signoff/lcvco.toml --only drc,lvs
+
+LVS reports 85 devices and 8 ports matched for cap_bank and 2 devices and 4 ports for varactor. signoff gives 13685 um2 for cap_bank and 331 um2 for varactor. Magic's extraction splits every finger into its own device.
+
+Characterisation
+----------------
+
+The benches are ``bench/char_*.sp``, run by::
+
+    PYTHONPATH=src python -m galena_tank.vco.characterise
+    PYTHONPATH=src python -m galena_tank.vco.characterise --extracted build/extracted --out build/characterise/extracted
+
+The first runs on the schematic netlists and the second on ``signoff extract signoff/lcvco.toml cap_bank varactor``. Each ngspice run has its own folder under ``build/characterise/runs`` with the kit's ``.spiceinit`` and one thread, and two runs go at a time. The corners are tt, ss_hot, ss_cold, ff_hot and ff_cold of the specification, with mos_tt, mos_ss or mos_ff, the corner's res library, and the cap library named in each table. The tables go to ``build/characterise/bank.csv``, ``varactor.csv`` and ``budget.txt``.
+
+Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase about 0.6 V. We take 0.6 V as the tank's common mode at every corner. Unit Q is Im(Y)/Re(Y) at 2.7 GHz of a bank with only that bit. The on and off figures of each bit come from a bank with only that bit, built by the same netlister, and the step is the whole cell's capacitance at code 2^k minus code 0.
+
+.. list-table:: Bank on the schematic, fF at 2.4 GHz, each corner with its own cap library
+   :header-rows: 1
+
+   * - Corner
+     - LSB off / on
+     - LSB step
+     - MSB step
+     - Unit Q
+     - Code 0
+     - Code 15
+   * - tt, typ
+     - 8.6 / 68.4
+     - 59.8
+     - 478.6
+     - 43.3
+     - 228.0
+     - 1125.5
+   * - ss_hot, wcs
+     - 8.8 / 75.2
+     - 66.4
+     - 531.1
+     - 31.0
+     - 240.9
+     - 1236.6
+   * - ss_cold, wcs
+     - 8.7 / 75.2
+     - 66.4
+     - 531.4
+     - 41.9
+     - 240.0
+     - 1236.4
+   * - ff_hot, bcs
+     - 8.4 / 61.7
+     - 53.2
+     - 425.9
+     - 39.5
+     - 216.0
+     - 1014.5
+   * - ff_cold, bcs
+     - 8.4 / 61.6
+     - 53.3
+     - 426.1
+     - 53.7
+     - 215.3
+     - 1014.2
+
+Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. On the extracted cell, code 0 rises to 343 fF at tt (328 to 359 fF over the corners) and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. The bank's differential loss is 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell at tt, against about 2.2 mS for a 450 ohm tank.
+
+.. list-table:: Varactor, differential fF at 2.4 GHz, small signal / 0.4 V peak a side
+   :header-rows: 1
+
+   * - VTUNE (V)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - 0
+     - 217.7 / 204.2
+     - 204.2 / 194.0
+     - 210.4 / 185.6
+     - 224.7 / 218.9
+     - 232.7 / 218.8
+   * - 0.3
+     - 104.9 / 122.5
+     - 116.8 / 120.6
+     - 54.6 / 100.7
+     - 172.9 / 152.0
+     - 114.8 / 131.8
+   * - 0.6
+     - 51.9 / 57.4
+     - 50.6 / 58.5
+     - 50.7 / 51.2
+     - 53.7 / 74.7
+     - 53.5 / 59.6
+   * - 1.2
+     - 48.9 / 49.0
+     - 48.0 / 48.2
+     - 47.8 / 47.9
+     - 50.0 / 50.2
+     - 49.9 / 50.0
+
+The large-signal figure is the fundamental of the OUTP current over the last eight of twelve cycles of a 2.4 GHz drive, divided by omega and the 0.8 V differential peak. The tt small-signal range is 168.9 fF on the schematic and 159.7 fF on the extraction, which adds 10.6 fF at 1.2 V but only 1.5 fF at 0 V.
+
+The cross-coupled pairs (150 um a side for both types, 30 fingers of 5 um, L = 0.13 um) were probed on the schematic by the same AC method at 0.6 V common mode with a 1.5 mA tail, ``bench/char_pairs.sp``. They give 392.8 fF at tt, 374.7 fF at ss_hot, 387.5 fF at ss_cold, 399.0 fF at ff_hot and 414.7 fF at ff_cold.
+
+A cmim of 9.5 x 9.5 um from the kit's cap_carea of 1.5 fF/um2 and its 0.04 fF/um of perimeter is 136.9 fF, and the simulated value at tt is 136.9 fF (``tests/test_bank.py``).
+
+Tank budget
+-----------
+
+The inductance is 3.40 nH, the partial-inductance value of the model for the drawn spiral. The top edge needs at most 985 fF (2.75 GHz) with code 0, the varactor at its least and the bank at cap_wcs, and the bottom edge needs at least 1612 fF (2.15 GHz) with code 15, the varactor at its most and the bank at cap_bcs. Each edge takes the devices at every corner with the cap library of the edge, and the varactor figure, small or large signal, that is worse for that edge. Beside the probes, we add 10 fF for the 20 fF loads and 70 fF for the spiral and the block's wiring, which is the plan's estimate until the block is extracted.
+
+.. list-table:: Band edges, fF, on the extracted bank and varactor
+   :header-rows: 1
+
+   * - Corner
+     - Pairs
+     - Varactor least / most
+     - Code 0 wcs
+     - Top
+     - Code 15 bcs
+     - Bottom
+   * - tt
+     - 392.8
+     - 59.7 / 206.3
+     - 357.2
+     - 889.7 (2.894 GHz)
+     - 1047.7
+     - 1726.8 (2.077 GHz)
+   * - ss_hot
+     - 374.7
+     - 59.1 / 197.0
+     - 359.4
+     - 873.2 (2.921 GHz)
+     - 1047.9
+     - 1699.5 (2.094 GHz)
+   * - ss_cold
+     - 387.5
+     - 58.8 / 188.8
+     - 358.3
+     - 884.6 (2.902 GHz)
+     - 1047.6
+     - 1703.8 (2.091 GHz)
+   * - ff_hot
+     - 399.0
+     - 60.7 / 220.1
+     - 356.3
+     - 896.0 (2.884 GHz)
+     - 1047.9
+     - 1747.0 (2.065 GHz)
+   * - ff_cold
+     - 414.7
+     - 60.4 / 219.7
+     - 355.4
+     - 910.5 (2.861 GHz)
+     - 1047.6
+     - 1762.0 (2.056 GHz)
+
+Both edges are met on the extraction. The top is worst at ff_cold, 74.6 fF under its limit, and the bottom at ss_hot, 87.8 fF over. On the schematic the same edges are 782.6 fF at ff_cold (202.5 fF of margin) and 1663.1 fF at ss_hot (51.4 fF of margin), so the fixed MIM was sized on the extraction, where the two margins are close.
+
+The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 66.4 fF on the schematic, 0.393 of 168.9 fF, and 60.8 fF on the extraction, 0.381 of 159.7 fF.
+
+The overlap of neighbouring codes is worked in frequency from the code 0 capacitance, the steps of each bit and the large-signal varactor curve, as the share of the smaller range. The least is always between codes 15 and 14.
+
+.. list-table:: Least code overlap and band on the extraction
+   :header-rows: 1
+
+   * - Corner
+     - cap_bcs: band (GHz), overlap
+     - cap_wcs: band (GHz), overlap
+   * - tt
+     - 2.077 to 2.941, 68.7%
+     - 1.955 to 2.894, 59.9%
+   * - ss_hot
+     - 2.094 to 2.970, 66.7%
+     - 1.969 to 2.921, 57.3%
+   * - ss_cold
+     - 2.091 to 2.950, 64.6%
+     - 1.967 to 2.902, 54.6%
+   * - ff_hot
+     - 2.065 to 2.930, 71.4%
+     - 1.945 to 2.884, 63.3%
+   * - ff_cold
+     - 2.056 to 2.906, 71.3%
+     - 1.938 to 2.861, 63.2%
+
+The least overlap, 54.6% at ss_cold with cap_wcs, leaves 24.6 points over the 30% limit before mismatch.
+
+Limits of these figures
+-----------------------
+
+The 70 fF for the spiral and wiring is an estimate. The spiral model gives 212 fF of Cox with fringe over both sides, so the spiral's share may be larger than the 20 fF in the estimate. Each 10 fF more takes 10 fF off the top margin. The 0.6 V common mode is an assumption at every corner, and the varactor curve moves with it. The per-bit on, off and Q figures always come from the schematic, because only the whole cell is extracted.
