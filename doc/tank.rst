@@ -138,7 +138,7 @@ Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase 
      - 215.3
      - 1014.2
 
-Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. On the extracted cell, code 0 rises to 343 fF at tt (328 to 359 fF over the corners) and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. The bank's differential loss is 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell at tt, against about 2.2 mS for a 450 ohm tank.
+Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. On the extracted cell, code 0 rises to 343 fF at tt (328 to 359 fF over the corners) and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the schematic bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss is 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell at tt, against about 2.2 mS for a 450 ohm tank.
 
 .. list-table:: Varactor, differential fF at 2.4 GHz, small signal / 0.4 V peak a side
    :header-rows: 1

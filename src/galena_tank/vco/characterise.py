@@ -288,7 +288,13 @@ def _bank_study(corner, folder, netlists, bits):
     log = run(os.path.join(folder, "bits"), deck(os.path.join(BENCH, "char_bank_bit.sp"),
                                                  _values(corner, bits=netlists["bank_bits"])))
     single = parse_admittances(log, [f"b{bit}{state}" for bit in range(bits) for state in ("on", "off")], 2)
+    tran_folder = os.path.join(folder, "large")
+    run(tran_folder, deck(os.path.join(BENCH, "char_bank_tran.sp"), _values(corner, netlist=netlists["cap_bank"])))
+    time, currents = read_currents(os.path.join(tran_folder, "currents.txt"), 2)
+    large = [large_signal_capacitance(fundamental(time, -currents[:, index], F_TANK, FOURIER_CYCLES),
+                                      F_TANK, 2 * SWING_PEAK_V) for index in range(2)]
     result = {"code0": capacitance(cell["c0"][0], F_TANK), "code15": capacitance(cell["c15"][0], F_TANK),
+              "code0_large": large[0], "code15_large": large[1],
               "on": {}, "off": {}, "step": {}, "q_on": {}, "cell_step": {}}
     for bit in range(bits):
         on = capacitance(single[f"b{bit}on"][0], F_TANK)
@@ -390,7 +396,7 @@ def _ff(value):
 def report(results, design):
     bits = design.cap_bank.bits
     lines = ["corner,cap," + ",".join(f"b{bit}_off,b{bit}_on,b{bit}_q,b{bit}_step" for bit in range(bits))
-             + ",code0,code15"]
+             + ",code0,code15,code0_large,code15_large"]
     for name in CORNERS:
         for cap in ("typ", "bcs", "wcs"):
             entry = results["bank"][(name, cap)]
@@ -398,7 +404,7 @@ def report(results, design):
             for bit in range(bits):
                 row += [_ff(entry["off"][bit]), _ff(entry["on"][bit]), f"{entry['q_on'][bit]:.1f}",
                         _ff(entry["cell_step"][bit])]
-            row += [_ff(entry["code0"]), _ff(entry["code15"])]
+            row += [_ff(entry["code0"]), _ff(entry["code15"]), _ff(entry["code0_large"]), _ff(entry["code15_large"])]
             lines.append(",".join(row))
     bank_text = "\n".join(lines) + "\n"
 
