@@ -88,7 +88,7 @@ The benches are ``bench/char_*.sp``, run by::
     PYTHONPATH=src python -m galena_tank.vco.characterise
     PYTHONPATH=src python -m galena_tank.vco.characterise --extracted build/extracted --out build/characterise/extracted
 
-The first runs on the schematic netlists and the second on ``signoff extract signoff/lcvco.toml cap_bank varactor``. Each ngspice run has its own folder under ``build/characterise/runs`` with the kit's ``.spiceinit`` and one thread, and two runs go at a time. The corners are tt, ss_hot, ss_cold, ff_hot and ff_cold of the specification, with mos_tt, mos_ss or mos_ff, the corner's res library, and the cap library named in each table. The tables go to ``build/characterise/bank.csv``, ``varactor.csv`` and ``budget.txt``.
+The first runs on the schematic netlists and the second on ``signoff extract signoff/lcvco.toml cap_bank varactor``. On the extraction each bank transient took about 3 minutes, and the second command ran for about 40 minutes with two runs at a time. Each ngspice run has its own folder under ``build/characterise/runs`` with the kit's ``.spiceinit`` and one thread, and two runs go at a time. The corners are tt, ss_hot, ss_cold, ff_hot and ff_cold of the specification, with mos_tt, mos_ss or mos_ff, the corner's res library, and the cap library named in each table. The tables go to ``build/characterise/bank.csv``, ``varactor.csv`` and ``budget.txt``.
 
 Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase about 0.6 V. We take 0.6 V as the tank's common mode at every corner. Unit Q is Im(Y)/Re(Y) at 2.7 GHz of a bank with only that bit. The on and off figures of each bit come from a bank with only that bit, built by the same netlister, and the step is the whole cell's capacitance at code 2^k minus code 0.
 
@@ -138,7 +138,7 @@ Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase 
      - 215.3
      - 1014.2
 
-Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. On the extracted cell, code 0 rises to 343 fF at tt (328 to 359 fF over the corners) and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the schematic bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss is 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell at tt, against about 2.2 mS for a 450 ohm tank.
+Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. On the extracted cell, code 0 rises to 343 fF at tt (328 to 359 fF over the corners) and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss is 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell at tt, against about 2.2 mS for a 450 ohm tank.
 
 .. list-table:: Varactor, differential fF at 2.4 GHz, small signal / 0.4 V peak a side
    :header-rows: 1
