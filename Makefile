@@ -2,7 +2,7 @@
 
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 DESIGN ?= design/lcvco.yaml
-CELLS ?= spiral ring_sub ring_nwell pair_n pair_p
+CELLS ?= spiral ring_sub ring_nwell pair_n pair_p cap_bank varactor
 BUILD = build
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
@@ -13,7 +13,7 @@ export OPENBLAS_NUM_THREADS := 1
 pex: gds netlist model
 	$(PYTHON) -m galena_tank.inductor.extract --gds $(BUILD)/gds/spiral.gds --schematic $(BUILD)/netlist/spiral.spice --out $(BUILD)/pex/spiral.spice spiral
 
-.PHONY: all gds netlist model pex test check pending clean
+.PHONY: all gds netlist model pex test check characterise pending clean
 
 all: gds netlist model pex
 
@@ -28,6 +28,12 @@ model: gds
 
 test:
 	$(PYTHON) -m pytest -q
+
+# the long studies, outside CI
+characterise: netlist model
+	$(PYTHON) -m galena_tank.vco.characterise --out $(BUILD)/characterise
+	signoff extract signoff/lcvco.toml cap_bank varactor
+	$(PYTHON) -m galena_tank.vco.characterise --extracted $(BUILD)/extracted --out $(BUILD)/characterise/extracted
 
 # the pending list is printed whatever the tests and signoff say
 check: all

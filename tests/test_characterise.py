@@ -105,24 +105,24 @@ def test_budget_without_slow_corners_fails():
 
 
 def test_admittances_read():
-    table = ch.parse_admittances(_log("good.log"), ["b0on"], 2)
+    table = ch.parse_admittances(_log("ngspice_good.txt"), ["b0on"], 2)
     assert table["b0on"][1] == complex(1.2e-4, 9e-4)
     assert ch.quality(table["b0on"][0]) == pytest.approx(8.0)
 
 
 def test_missing_admittance_fails():
     with pytest.raises(CharacteriseError, match="no admittance b1on_0"):
-        ch.parse_admittances(_log("good.log"), ["b0on", "b1on"], 2)
+        ch.parse_admittances(_log("ngspice_good.txt"), ["b0on", "b1on"], 2)
 
 
 def test_garbled_admittance_fails():
     with pytest.raises(CharacteriseError, match="not a number"):
-        ch.parse_admittances(_log("garbled.log"), ["b0on"], 2)
+        ch.parse_admittances(_log("ngspice_garbled.txt"), ["b0on"], 2)
 
 
 def test_ngspice_error_fails():
     with pytest.raises(CharacteriseError, match="unknown subckt"):
-        ch.parse_admittances(_log("error.log"), ["b0on"], 1)
+        ch.parse_admittances(_log("ngspice_error.txt"), ["b0on"], 1)
 
 
 def test_empty_output_fails():
@@ -211,3 +211,33 @@ def test_overlap_names_the_worst_pair():
 def test_overlap_without_curve_fails():
     with pytest.raises(CharacteriseError):
         ch.overlap_min(500e-15, {0: 1e-15}, [])
+
+
+def test_model_inductance_read(tmp_path):
+    path = tmp_path / "inductor2.lib"
+    path.write_text(".subckt inductor2 LA LB SUB w=15u\nL1 LA mid 3.24608e-09\nR1 mid LB 2.7 tc1=0.003\n.ends\n")
+    assert ch.model_inductance(str(path)) == pytest.approx(3.24608e-9)
+
+
+def test_model_inductance_missing(tmp_path):
+    with pytest.raises(CharacteriseError, match="cannot read the spiral model"):
+        ch.model_inductance(str(tmp_path / "inductor2.lib"))
+
+
+def test_model_inductance_garbled(tmp_path):
+    path = tmp_path / "inductor2.lib"
+    path.write_text(".subckt inductor2 LA LB SUB\nL1 LA mid three\n.ends\n")
+    with pytest.raises(CharacteriseError, match="expected one inductor line"):
+        ch.model_inductance(str(path))
+
+
+def test_model_inductance_out_of_range(tmp_path):
+    path = tmp_path / "inductor2.lib"
+    path.write_text("L1 LA mid 3.2\n")
+    with pytest.raises(CharacteriseError, match="is not a spiral's"):
+        ch.model_inductance(str(path))
+
+
+def test_smaller_inductance_needs_more_capacitance():
+    assert ch.tank_capacitance(2.15e9, 3.246e-9) == pytest.approx(1688.2e-15, rel=1e-3)
+    assert ch.tank_capacitance(2.15e9, 3.4e-9) == pytest.approx(1611.7e-15, rel=1e-3)

@@ -206,6 +206,22 @@ def greatest(values):
     return name, values[name]
 
 
+def model_inductance(path):
+    """Ls of the spiral model's series branch, in H."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the spiral model {path}: {error.strerror}") from None
+    found = re.findall(r"^L\S*\s+\S+\s+\S+\s+([0-9.eE+-]+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise CharacteriseError(f"{path}: expected one inductor line in the model, found {len(found)}")
+    value = float(found[0])
+    if not 0 < value < 1e-6:
+        raise CharacteriseError(f"{path}: inductance {value} H is not a spiral's")
+    return value
+
+
 def tank_capacitance(frequency, inductance=INDUCTANCE_H):
     return 1 / ((2 * math.pi * frequency) ** 2 * inductance)
 
@@ -350,7 +366,7 @@ def write_netlists(design, folder, cells_from=None):
     return paths
 
 
-def study(design, limits_path, out, jobs=2, cells_from=None):
+def study(design, limits_path, out, jobs=2, cells_from=None, inductance=INDUCTANCE_H):
     by_name = corners(limits_path)
     netlists = write_netlists(design, os.path.join(out, "netlist"), cells_from)
     bits = design.cap_bank.bits
@@ -372,18 +388,19 @@ def study(design, limits_path, out, jobs=2, cells_from=None):
     varactor = {name: results[("varactor", name)] for name in CORNERS}
     pairs = {name: results[("pairs", name)] for name in CORNERS}
     tank = budget(pairs, bank, {name: varactor[name]["small"] for name in CORNERS},
-                  {name: varactor[name]["large"] for name in CORNERS})
+                  {name: varactor[name]["large"] for name in CORNERS}, inductance)
+    tank["inductance"] = inductance
     tank["overlap"] = {}
     for name in CORNERS:
         curve = varactor[name]["large"]
         for cap in ("bcs", "wcs"):
             entry = bank[(name, cap)]
             fixed = pairs[name] + entry["code0"] + LOADS_F + SPIRAL_AND_WIRING_F
-            codes, share = overlap_min(fixed, entry["cell_step"], curve)
+            codes, share = overlap_min(fixed, entry["cell_step"], curve, inductance)
             full = fixed + sum(entry["cell_step"].values())
             tank["overlap"][(name, cap)] = {"codes": codes, "share": share,
-                                            "f_min": frequency(full + max(curve)),
-                                            "f_max": frequency(fixed + min(curve))}
+                                            "f_min": frequency(full + max(curve), inductance),
+                                            "f_max": frequency(fixed + min(curve), inductance)}
     return {"bank": bank, "own_cap": own_cap, "varactor": varactor, "pairs": pairs, "budget": tank}
 
 
@@ -417,7 +434,8 @@ def report(results, design):
     varactor_text = "\n".join(lines) + "\n"
 
     tank = results["budget"]
-    lines = [f"L = {INDUCTANCE_H * 1e9:.2f} nH, common mode {COMMON_MODE_V} V, pairs fed {TAIL_CURRENT_A * 1e3} mA, "
+    inductance = tank["inductance"]
+    lines = [f"L = {inductance * 1e9:.3f} nH, common mode {COMMON_MODE_V} V, pairs fed {TAIL_CURRENT_A * 1e3} mA, "
              f"loads {_ff(LOADS_F)} fF and spiral with wiring {_ff(SPIRAL_AND_WIRING_F)} fF added"]
     lines.append("corner,pairs_fF,varactor_min_fF,code0_wcs_fF,top_fF,f_top_GHz,"
                  "varactor_max_fF,code15_bcs_fF,bottom_fF,f_bottom_GHz")
@@ -426,8 +444,8 @@ def report(results, design):
         bottom = tank["bottom"]["by_corner"][name]
         part = tank["parts"][name]
         lines.append(f"{name},{_ff(part['pairs'])},{_ff(part['varactor_min'])},{_ff(part['code0_wcs'])},"
-                     f"{_ff(top)},{frequency(top) / 1e9:.3f},{_ff(part['varactor_max'])},"
-                     f"{_ff(part['code15_bcs'])},{_ff(bottom)},{frequency(bottom) / 1e9:.3f}")
+                     f"{_ff(top)},{frequency(top, inductance) / 1e9:.3f},{_ff(part['varactor_max'])},"
+                     f"{_ff(part['code15_bcs'])},{_ff(bottom)},{frequency(bottom, inductance) / 1e9:.3f}")
     for edge, sign in (("top", "<="), ("bottom", ">=")):
         entry = tank[edge]
         lines.append(f"{edge}: worst {entry['worst']} {_ff(entry['value'])} fF {sign} {_ff(entry['limit'])} fF: "
@@ -464,13 +482,15 @@ def main(argv=None):
     parser.add_argument("--out", default="build/characterise")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--extracted", help="folder of extracted cap_bank.spice and varactor.spice to run instead")
+    parser.add_argument("--model", default="build/model/inductor2.lib", help="spiral model whose Ls sizes the tank")
     args = parser.parse_args(argv)
     cells_from = None
     if args.extracted:
         cells_from = {cell: os.path.join(args.extracted, f"{cell}.spice") for cell in ("cap_bank", "varactor")}
     try:
         design = load(args.design)
-        results = study(design, args.limits, args.out, args.jobs, cells_from)
+        inductance = model_inductance(args.model)
+        results = study(design, args.limits, args.out, args.jobs, cells_from, inductance)
     except (DesignError, CharacteriseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -42,6 +42,7 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `make model` | `build/model/inductor2.lib`, the spiral's shunt branches, `build/model/spiral.s2p` and plots of Q and L |
 | `make pex` | `build/pex/spiral.spice`, our own extraction of the spiral cell |
 | `make test` | pytest |
+| `make characterise` | the tank studies of `doc/tank.rst`, on the schematics and on signoff's extraction, into `build/characterise/` |
 | `make check` | `make test`, `signoff run signoff/lcvco.toml`, then the pending list |
 
 ## Cells
@@ -51,6 +52,8 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `spiral` | spiral inductor | laygo2 |
 | `ring_sub`, `ring_nwell` | guard rings | laygo2 |
 | `pair_n`, `pair_p` | cross-coupled pairs | laygo2 |
+| `cap_bank` | 4-bit binary-weighted cap_cmim bank with NMOS switches, rppd bias and bit inverters | laygo2 |
+| `varactor` | sg13_lv_nmos varactor pair | laygo2 |
 
 Every cell is built from laygo2 objects, and `src/galena_tank/tech/export.py` writes them to GDS through klayout.db, because laygo2's own GDS writer needs gdspy and drops instance transforms.
 
