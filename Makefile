@@ -4,6 +4,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 DESIGN ?= design/lcvco.yaml
 CELLS ?= spiral ring_sub ring_nwell pair_n pair_p cap_bank varactor
 BUILD = build
+JOBS ?= 2
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # numpy's threads would spread one solve over every core
@@ -29,11 +30,14 @@ model: gds
 test:
 	$(PYTHON) -m pytest -q
 
-# the long studies, outside CI
+# the long studies, outside CI; both runs are made even when the first misses its budget
 characterise: netlist model
-	$(PYTHON) -m galena_tank.vco.characterise --out $(BUILD)/characterise
-	signoff extract signoff/lcvco.toml cap_bank varactor
-	$(PYTHON) -m galena_tank.vco.characterise --extracted $(BUILD)/extracted --out $(BUILD)/characterise/extracted
+	@status=0; \
+	$(PYTHON) -m galena_tank.vco.characterise --jobs $(JOBS) --out $(BUILD)/characterise || status=1; \
+	signoff extract signoff/lcvco.toml cap_bank varactor || status=1; \
+	$(PYTHON) -m galena_tank.vco.characterise --jobs $(JOBS) --extracted $(BUILD)/extracted \
+		--out $(BUILD)/characterise/extracted || status=1; \
+	exit $$status
 
 # the pending list is printed whatever the tests and signoff say
 check: all

@@ -39,17 +39,17 @@ Plan review
      - The first budget sized the bank from 0.89 pF of minimum capacitance while the fixed part was 0.65 pF, which puts the bottom of the band at 2.25 to 2.30 GHz, above the 2.2 GHz limit.
      - serious
      - Each band edge is an inequality at its own cap corner, with the fixed capacitance from probes and a fixed MIM as the knob for the top.
-     - ``band_low`` and ``band_high`` at every corner (pending rows ``lcvco:spec:band_low`` and ``lcvco:spec:band_high``).
+     - Both inequalities worked from probes of the drawn cells in the tank notes (Tank budget), and ``band_low`` and ``band_high`` at every corner once the block exists (pending rows ``lcvco:spec:band_low`` and ``lcvco:spec:band_high``).
    * - R6
      - Pairs of 250 um or more add 0.63 to 0.93 pF, which leaves the top of the band at exactly 2.70 GHz at ff_cold.
      - serious
      - Loop gain comes from tank Rp. The pairs stay near 150 um and have their own line in the budget.
-     - ``band_high`` and ``startup_time`` (pending rows).
+     - The pairs' own line in the tank notes (Tank budget), then ``band_high`` and ``startup_time`` (pending rows).
    * - R7
      - cap_cmim moves by 20% between cap_bcs and cap_wcs while the varactor's large-signal range shrinks at the slow corners, so an LSB of 0.6 of the varactor range leaves only 20 to 28% overlap.
      - serious
      - The LSB is at most 0.45 of the typical small-signal varactor range.
-     - ``code_overlap`` and ``code_overlap_mc`` (pending rows).
+     - The LSB share and the overlap of the tank notes (Tank budget), then ``code_overlap`` and ``code_overlap_mc`` (pending rows).
    * - R8
      - Shorting the LSB unit moves the top of the band by only 2%, inside the margin, and a short drawn only in the GDS no longer matches the schematic, which is an error rather than a catch.
      - serious
