@@ -40,8 +40,8 @@ The fixed MIM of the budget is split in two halves between OUTP and OUTN, one ea
      - w = 0.5 um, 66 um in six bars of 11 um
      - about 35 kohm
    * - fixed MIM, each half
-     - 5.7 x 5.7 um
-     - 49.6 fF each, 99 fF for both
+     - 7.0 x 7.0 um
+     - 74.6 fF each, 149 fF for both
    * - bit inverters
      - NMOS 1 um, PMOS 2 um, L = 0.13 um
      -
@@ -107,38 +107,38 @@ Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase 
      - 59.8
      - 478.6
      - 43.3
-     - 228.0
-     - 1125.5
+     - 278.0
+     - 1175.4
    * - ss_hot, wcs
      - 8.8 / 75.2
      - 66.4
      - 531.1
      - 31.0
-     - 240.9
-     - 1236.6
+     - 295.8
+     - 1291.6
    * - ss_cold, wcs
      - 8.7 / 75.2
      - 66.4
      - 531.4
      - 41.9
-     - 240.0
-     - 1236.4
+     - 294.9
+     - 1291.3
    * - ff_hot, bcs
      - 8.4 / 61.7
      - 53.2
      - 425.9
      - 39.5
-     - 216.0
-     - 1014.5
+     - 261.0
+     - 1059.5
    * - ff_cold, bcs
      - 8.4 / 61.6
      - 53.3
      - 426.1
      - 53.7
-     - 215.3
-     - 1014.2
+     - 260.3
+     - 1059.2
 
-Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. On the extracted cell, code 0 rises to 343 fF at tt (328 to 359 fF over the corners) and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss is 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell at tt, against about 2.2 mS for a 450 ohm tank.
+Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. On the extracted cell, code 0 rises to 393.9 fF at tt (392.1 to 396.0 fF over the corners) and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss is 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell at tt, against about 2.2 mS for a 450 ohm tank.
 
 .. list-table:: Varactor, differential fF at 2.4 GHz, small signal / 0.4 V peak a side
    :header-rows: 1
@@ -183,7 +183,7 @@ A cmim of 9.5 x 9.5 um from the kit's cap_carea of 1.5 fF/um2 and its 0.04 fF/um
 Tank budget
 -----------
 
-The inductance is 3.40 nH, the partial-inductance value of the model for the drawn spiral. The top edge needs at most 985 fF (2.75 GHz) with code 0, the varactor at its least and the bank at cap_wcs, and the bottom edge needs at least 1612 fF (2.15 GHz) with code 15, the varactor at its most and the bank at cap_bcs. Each edge takes the devices at every corner with the cap library of the edge, and the varactor figure, small or large signal, that is worse for that edge. Beside the probes, we add 10 fF for the 20 fF loads and 70 fF for the spiral and the block's wiring, which is the plan's estimate until the block is extracted.
+The inductance is 3.246 nH, the partial-inductance sum of the model for the drawn spiral, which ``make characterise`` reads from ``build/model/inductor2.lib``. The top edge needs at most 1031.8 fF (2.75 GHz) with code 0, the varactor at its least and the bank at cap_wcs, and the bottom edge needs at least 1688.1 fF (2.15 GHz) with code 15, the varactor at its most and the bank at cap_bcs. Each edge takes the devices at every corner with the cap library of the edge, and the varactor figure, small or large signal, that is worse for that edge. Beside the probes, we add 10 fF for the 20 fF loads and 70 fF for the spiral and the block's wiring, which is the plan's estimate until the block is extracted.
 
 .. list-table:: Band edges, fF, on the extracted bank and varactor
    :header-rows: 1
@@ -198,40 +198,40 @@ The inductance is 3.40 nH, the partial-inductance value of the model for the dra
    * - tt
      - 392.8
      - 59.7 / 206.3
-     - 357.2
-     - 889.7 (2.894 GHz)
-     - 1047.7
-     - 1726.8 (2.077 GHz)
+     - 412.7
+     - 945.2 (2.873 GHz)
+     - 1093.3
+     - 1772.4 (2.098 GHz)
    * - ss_hot
      - 374.7
      - 59.1 / 197.0
-     - 359.4
-     - 873.2 (2.921 GHz)
-     - 1047.9
-     - 1699.5 (2.094 GHz)
+     - 414.9
+     - 928.7 (2.899 GHz)
+     - 1093.5
+     - 1745.1 (2.115 GHz)
    * - ss_cold
      - 387.5
      - 58.8 / 188.8
-     - 358.3
-     - 884.6 (2.902 GHz)
-     - 1047.6
-     - 1703.8 (2.091 GHz)
+     - 413.8
+     - 940.1 (2.881 GHz)
+     - 1093.1
+     - 1749.4 (2.112 GHz)
    * - ff_hot
      - 399.0
      - 60.7 / 220.1
-     - 356.3
-     - 896.0 (2.884 GHz)
-     - 1047.9
-     - 1747.0 (2.065 GHz)
+     - 411.8
+     - 951.5 (2.864 GHz)
+     - 1093.5
+     - 1792.6 (2.086 GHz)
    * - ff_cold
      - 414.7
      - 60.4 / 219.7
-     - 355.4
-     - 910.5 (2.861 GHz)
-     - 1047.6
-     - 1762.0 (2.056 GHz)
+     - 410.9
+     - 966.0 (2.842 GHz)
+     - 1093.2
+     - 1807.6 (2.078 GHz)
 
-Both edges are met on the extraction. The top is worst at ff_cold, 74.6 fF under its limit, and the bottom at ss_hot, 87.8 fF over. On the schematic the same edges are 782.6 fF at ff_cold (202.5 fF of margin) and 1663.1 fF at ss_hot (51.4 fF of margin), so the fixed MIM was sized on the extraction, where the two margins are close.
+Both edges are met on the extraction. The top is worst at ff_cold, 65.8 fF under its limit, and the bottom at ss_hot, 57.0 fF over. On the schematic the same edges are 837.5 fF at ff_cold (194.3 fF of margin) and 1708.1 fF at ss_hot (20.0 fF of margin). With the 3.40 nH of the first model figure the fixed MIM halves were 5.7 um square, and the bottom edge then missed by 25 fF on the schematic once the drawn spiral's 3.246 nH was used, so the halves were raised to 7.0 um square. These figures come from ``make characterise JOBS=6``.
 
 The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 66.4 fF on the schematic, 0.393 of 168.9 fF, and 60.8 fF on the extraction, 0.381 of 159.7 fF.
 
@@ -244,24 +244,24 @@ The overlap of neighbouring codes is worked in frequency from the code 0 capacit
      - cap_bcs: band (GHz), overlap
      - cap_wcs: band (GHz), overlap
    * - tt
-     - 2.077 to 2.941, 68.7%
-     - 1.955 to 2.894, 59.9%
+     - 2.098 to 2.933, 68.7%
+     - 1.973 to 2.873, 59.9%
    * - ss_hot
-     - 2.094 to 2.970, 66.7%
-     - 1.969 to 2.921, 57.3%
+     - 2.115 to 2.961, 66.7%
+     - 1.987 to 2.899, 57.3%
    * - ss_cold
-     - 2.091 to 2.950, 64.6%
-     - 1.967 to 2.902, 54.6%
+     - 2.112 to 2.942, 64.5%
+     - 1.984 to 2.881, 54.5%
    * - ff_hot
-     - 2.065 to 2.930, 71.4%
-     - 1.945 to 2.884, 63.3%
+     - 2.086 to 2.923, 71.3%
+     - 1.963 to 2.864, 63.2%
    * - ff_cold
-     - 2.056 to 2.906, 71.3%
-     - 1.938 to 2.861, 63.2%
+     - 2.078 to 2.900, 71.3%
+     - 1.956 to 2.842, 63.2%
 
-The least overlap, 54.6% at ss_cold with cap_wcs, leaves 24.6 points over the 30% limit before mismatch.
+The least overlap, 54.5% at ss_cold with cap_wcs, leaves 24.5 points over the 30% limit before mismatch.
 
 Limits of these figures
 -----------------------
 
-The 70 fF for the spiral and wiring is an estimate. The spiral model gives 212 fF of Cox with fringe over both sides, so the spiral's share may be larger than the 20 fF in the estimate. Each 10 fF more takes 10 fF off the top margin. The 0.6 V common mode is an assumption at every corner, and the varactor curve moves with it. The per-bit on, off and Q figures always come from the schematic, because only the whole cell is extracted.
+The 70 fF for the spiral and wiring is an estimate. The spiral model gives 107 fF of Cox with fringe on each side, but it reaches ground through the substrate's 2.7 kohm, and the spiral bench reads 3.32 nH at 2.4 GHz against 3.246 nH of Ls, which is about 30 fF across one port with the other grounded. Its share in the differential tank has not been simulated yet, and each 10 fF more than the 20 fF in the estimate takes 10 fF off the top margin. The 0.6 V common mode is an assumption at every corner, and the varactor curve moves with it. The per-bit on, off and Q figures always come from the schematic, because only the whole cell is extracted.
