@@ -28,7 +28,7 @@ Plan review
    * - R3
      - The deck misreads a one-piece square spiral (w = 6.373 um, s = 0, d = 0, two turns for a drawn 9 um, 5 um, 100 um, four-turn spiral) and adds a substrate terminal, and signoff refuses a schematic size of zero.
      - serious
-     - inductor2 has three pins everywhere. Drawing styles are tried against the deck, and the schematic carries sizes only if a style is read right.
+     - inductor2 has three pins everywhere. Drawing styles were tried against the deck, and the bridged style, with every turn its own TopMetal2 piece joined by a TopMetal1 bridge, is read as w = 15u, s = 5u, d = 90u and nr_r = 4. ``lcvco`` uses it, and the schematic carries the sizes that LVS compares.
      - The deck study and ``tests/test_recognise.py``.
    * - R4
      - An extraction with the spiral's metal removed holds none of the capacitance that Magic finds in the spiral cell, so signoff's half-capacitance rule fails, and Magic gives no resistance for a lone wire.

@@ -48,7 +48,7 @@ the spiral's side edges. Our first draft ran the outer lead down the spiral's le
 left edge and, through it, the top edge. That draft of the one-piece single spiral read as w = 15u, s = 5u, d = 0u
 and nr_r = 1.
 
-Each row below was made from the worktree root with the two commands shown under the table, CASE being the row's
+Each row below was made from the repository root with the two commands shown under the table, CASE being the row's
 name. Every case has the starting geometry (w = 15 um, s = 5 um, inner diameter 90 um, 4 turns) except the probe
 row, which has the first probe's geometry (9 um, 5 um, 100 um, 4 turns). Every case was clean in the kit's DRC
 deck (``run_drc.py --no_density``, 0 errors).
