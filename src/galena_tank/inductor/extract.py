@@ -16,9 +16,7 @@ import klayout.db as kdb
 
 from ..tech.layers import LAYERS
 from . import model, segments
-
-# every layer a spiral of either stack may draw under its marker
-SPIRAL_LAYERS = ["TopMetal2", "TopVia2", "TopMetal1", "TopVia1", "Metal5", "Via4", "Metal4"]
+from .recognise import SPIRAL_LAYERS
 MAGIC_STEPS = 1000
 MAGIC_SCRIPT = """gds read {gds}
 load {cell}

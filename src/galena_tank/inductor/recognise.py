@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from ..tech import gds
 from ..tech.layers import gds_layer
 
 SPIRAL_LAYERS = ["TopMetal2", "TopMetal1", "TopVia2", "TopVia1", "Metal5", "Via4", "Metal4"]
@@ -27,14 +28,6 @@ class Recognised:
     pieces: int
 
 
-def _region(layout, cell, name):
-    number, datatype = gds_layer(name)
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index))
-
-
 def _top_cell(layout, path, top):
     if top is not None:
         cell = layout.cell(top)
@@ -48,18 +41,9 @@ def _top_cell(layout, path, top):
 
 
 def _labels(layout, cell, name):
-    number, datatype = gds_layer(name)
-    index = layout.find_layer(number, datatype)
     found = {}
-    if index is None:
-        return found
-    iterator = cell.begin_shapes_rec(index)
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if shape.is_text():
-            text = shape.text.transformed(iterator.trans())
-            found.setdefault(text.string, []).append(kdb.Point(text.x, text.y))
-        iterator.next()
+    for string, point in gds.texts(layout, cell, name):
+        found.setdefault(string, []).append(point)
     return found
 
 
@@ -106,12 +90,12 @@ def recognise(path, top=None):
     cell = _top_cell(layout, path, top)
 
     # marker and what lies under it
-    marker = _region(layout, cell, "IND").merged()
+    marker = gds.region(layout, cell, "IND").merged()
     if marker.is_empty():
         raise RecognitionError(f"{path}: no IND marker (27/0) in {cell.name}")
     if marker.count() > 1:
         raise RecognitionError(f"{path}: {marker.count()} IND markers in {cell.name}, expected one spiral")
-    top_metal = _region(layout, cell, "TopMetal2") & marker
+    top_metal = gds.region(layout, cell, "TopMetal2") & marker
     if top_metal.is_empty():
         raise RecognitionError(f"{path}: no TopMetal2 spiral under the IND marker")
     foreign = sorted(f"{info.layer}/{info.datatype}" for index in layout.layer_indexes()
@@ -130,7 +114,7 @@ def recognise(path, top=None):
         raise RecognitionError(f"{path}: the spiral is broken, LA and LB are not connected through its metal")
 
     # rays from the centre across the turns
-    lower_metal = _region(layout, cell, "TopMetal1") & marker
+    lower_metal = gds.region(layout, cell, "TopMetal1") & marker
     conductor = (top_metal + lower_metal).merged()
     outline = top_metal.bbox()
     outer = outline.width()
@@ -155,7 +139,7 @@ def recognise(path, top=None):
 
     # stack and style
     strapped = lower_metal.area() >= top_metal.area() / 2
-    underpass = "Metal5" if not (_region(layout, cell, "Metal5") & marker).is_empty() else "TopMetal1"
+    underpass = "Metal5" if not (gds.region(layout, cell, "Metal5") & marker).is_empty() else "TopMetal1"
     pieces = top_metal.merged().count()
     return Recognised(width=width / 1000, spacing=spacing / 1000, inner_diameter=inner / 1000, turns=turns,
                       stack="strapped" if strapped else "single", style="one_piece" if pieces == 1 else "bridged",

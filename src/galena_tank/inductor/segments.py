@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from ..tech.layers import LAYERS
+from ..tech import gds
 from . import stack
 
 STACK_ORDER = ["TopMetal2", "TopMetal1", "Metal5", "Metal4", "Metal3", "Metal2", "Metal1"]
@@ -143,30 +143,6 @@ class _Piece:
     @property
     def centre(self):
         return ((self.box.left + self.box.right) / 2, (self.box.bottom + self.box.top) / 2)
-
-
-def _region(layout, cell, name):
-    number, datatype = LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def _texts(layout, cell, name):
-    number, datatype = LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return []
-    found = []
-    iterator = cell.begin_shapes_rec(index)
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if shape.is_text():
-            text = shape.text.transformed(iterator.trans())
-            found.append((text.string, (text.x, text.y)))
-        iterator.next()
-    return found
 
 
 def _levels(metals):
@@ -374,10 +350,10 @@ def read(path, cell_name=None):
             raise GeometryError(f"{path}: {len(tops)} top cells, name the spiral's cell")
         cell = tops[0]
 
-    marker = _region(layout, cell, "IND")
+    marker = gds.region(layout, cell, "IND").merged()
     if marker.is_empty():
         raise GeometryError(f"{path}: no IND marker (27/0) in cell {cell.name}")
-    metals = {name: _region(layout, cell, name) & marker for name in STACK_ORDER}
+    metals = {name: gds.region(layout, cell, name) & marker for name in STACK_ORDER}
     levels = _levels(metals)
     if not levels:
         raise GeometryError(f"{path}: no metal under the IND marker")
@@ -389,14 +365,13 @@ def read(path, cell_name=None):
         for name in level.layers:
             region += metals[name]
         footprints.append(region.merged())
-    vias = {name: _region(layout, cell, name) & marker for name in set(VIA_LAYERS.values())}
+    vias = {name: gds.region(layout, cell, name) & marker for name in set(VIA_LAYERS.values())}
 
     ports = {}
-    pins = _region(layout, cell, "IND.pin")
+    pins = gds.region(layout, cell, "IND.pin").merged()
     for layer in ("IND.pin", "IND.text"):
-        for text, (x, y) in _texts(layout, cell, layer):
+        for text, point in gds.texts(layout, cell, layer):
             if text in PORT_NAMES and text not in ports:
-                point = kdb.Point(x, y)
                 holder = [polygon.bbox() for polygon in pins.each() if polygon.bbox().contains(point)]
                 ports[text] = holder[0].center() if holder else point
     for name in PORT_NAMES:
