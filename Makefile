@@ -2,7 +2,7 @@
 
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 DESIGN ?= design/lcvco.yaml
-CELLS ?= spiral ring_sub ring_nwell pair_n pair_p cap_bank varactor
+CELLS ?= spiral ring_sub ring_nwell pair_n pair_p cap_bank varactor tail_mirror lcvco_core lcvco
 BUILD = build
 JOBS ?= 2
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
@@ -11,10 +11,17 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
+# own extractions: the spiral alone, and the block and its core with parallel fingers merged
+MERGED ?= lcvco_core lcvco
+
 pex: gds netlist model
 	$(PYTHON) -m galena_tank.inductor.extract --gds $(BUILD)/gds/spiral.gds --schematic $(BUILD)/netlist/spiral.spice --out $(BUILD)/pex/spiral.spice spiral
+	for cell in $(MERGED); do \
+		$(PYTHON) -m galena_tank.merged --gds $(BUILD)/gds/$$cell.gds --schematic $(BUILD)/netlist/$$cell.spice \
+			--out $(BUILD)/merged/$$cell.spice $$cell || exit 1; \
+	done
 
-.PHONY: all gds netlist model pex test check characterise pending clean
+.PHONY: all gds netlist model pex test checks check characterise pending clean
 
 all: gds netlist model pex
 
@@ -30,19 +37,29 @@ model: gds
 test:
 	$(PYTHON) -m pytest -q
 
+# own layout checks beside the kit's deck: latch-up, wide-line spacing, guard rings
+checks: gds
+	$(PYTHON) -m galena_tank.checks all --gds $(BUILD)/gds $(CELLS)
+
 # the long studies, outside CI; both runs are made even when the first misses its budget
-characterise: netlist model
+characterise: netlist model pex
 	@status=0; \
 	$(PYTHON) -m galena_tank.vco.characterise --jobs $(JOBS) --out $(BUILD)/characterise || status=1; \
-	signoff extract signoff/lcvco.toml cap_bank varactor || status=1; \
+	$(PYTHON) -m galena_tank.vco.tail --jobs $(JOBS) --out $(BUILD)/characterise/tail || status=1; \
+	signoff extract signoff/lcvco.toml cap_bank varactor tail_mirror || status=1; \
 	$(PYTHON) -m galena_tank.vco.characterise --jobs $(JOBS) --extracted $(BUILD)/extracted \
 		--out $(BUILD)/characterise/extracted || status=1; \
+	$(PYTHON) -m galena_tank.vco.tail --jobs $(JOBS) --extracted $(BUILD)/extracted/tail_mirror.spice \
+		--out $(BUILD)/characterise/extracted/tail || status=1; \
+	$(PYTHON) -m galena_tank.vco.cost --jobs $(JOBS) --out $(BUILD)/characterise/cost || status=1; \
+	$(PYTHON) -m galena_tank.vco.block_study --jobs $(JOBS) --out $(BUILD)/characterise/block || status=1; \
 	exit $$status
 
 # the pending list is printed whatever the tests and signoff say
 check: all
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
+	$(MAKE) --no-print-directory checks || status=1; \
 	signoff run signoff/lcvco.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

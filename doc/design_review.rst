@@ -113,3 +113,38 @@ Second review
      - serious
      - The model's Ls is the partial-inductance sum over the bars read from the GDS, leads and underpass included, and the closed form is kept as the cross-check. For the drawn bridged spiral of lcvco the sum is 3.246 nH and the closed form 3.423 nH, 5.4% higher, so the tank is sized from 3.25 nH.
      - ``tests/test_inductor_inductance.py``, ``tests/test_inductor_drawn.py`` and the spiral notes (Model).
+
+Block review
+------------
+
+The third set of cases came from working the block's bias, extraction and budget through by hand and with small ngspice probes of the kit's models. B1 and B2 are met only on the benches of the extracted block, which do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - In oscillation the pairs load the tank more than their small-signal capacitance. With 150 um pairs, a 10:1 tail and an ideal 3.246 nH coil the ff_cold top-edge tank oscillated at 2.715 to 2.740 GHz instead of the 2.842 GHz that the budget gives, because the pairs act as 489 to 507 fF instead of 415 fF. At the bottom edge they act 22 to 50 fF smaller, so the fixed MIM alone cannot keep 2% at both edges.
+     - serious
+     - The pairs' share of the budget is taken from a transient at each corner's own swing, the tuning range is widened until both edges keep 2% at every corner, and the fixed MIM re-centres the band. Holding the fast-corner current down keeps the pairs out of deep triode.
+     - Not covered yet. The tank notes still take the pairs' small-signal figure, and no large-signal run of the pairs exists. ``band_low`` and ``band_high`` on the extracted block will hold it (pending rows ``lcvco:spec:band_low`` and ``lcvco:spec:band_high``).
+   * - B2
+     - A start-up run that stops once its envelope has settled lets a dead oscillator pass. With loop gain 0.8 at ss_cold the seed decays in about 5 ns, the envelope reads flat after 25 ns, and the run would stop near 35 ns and print that as its start-up time.
+     - serious
+     - A run whose final swing is under 400 mV prints the full run length of 255 ns wherever it stopped, and a run stops early only once its envelope has settled above 400 mV.
+     - A bench test on a dead case and the fault ``pair_width_cut`` (pending rows ``lcvco:spec:startup_time`` and ``plan:fault:pair_width_cut``).
+   * - B3
+     - Signoff's extraction of the bank ran about 90 times slower than its schematic (about 3 minutes for 5 ns), which puts the tuning, start-up and fault runs at about 4.4 hours on 2 cores.
+     - serious
+     - The cost per simulated ns of a merged own extraction of the bank and of the pairs is measured before the block is laid out. If the wiring network is the cost, small coupling capacitances are folded into each net's ground capacitance, keeping at least half of Magic's total, and the frequency is shown to move by under 0.5%.
+     - Measured before the block was drawn (simulation cost notes). The wiring was not the cost: signoff's 1e15 ohm ties to floating nodes were, and our merged extraction runs the bank at 3.3 times its schematic and the pairs at about their schematic, so no capacitance was folded. The block notes give 0.25 CPU s per simulated ns for ``lcvco`` and the CI budget worked from it, which needs the plan's early stop and shorter tuning windows.
+   * - B4
+     - Magic sees the spiral's metal as wiring, so any capacitive extraction of a cell that holds the spiral shorts OUTP to OUTN, and the merged extraction cannot be compared with signoff's on the whole block.
+     - minor
+     - ``lcvco`` is drawn as the spiral beside a core cell, and the two extractions are compared on the core with the same inductor2 and shunt branches added in the bench.
+     - The block notes (Extraction): at tt the merged and signoff's extractions of the core agree within 0.61% in frequency, 0.73% in swing and 0.11% in current, and 0.49% at one tuning code.

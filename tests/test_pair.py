@@ -5,7 +5,7 @@ import pytest
 
 from galena_tank import netlist
 from galena_tank.design import load
-from galena_tank.primitives import guard_ring, pair
+from galena_tank.primitives import pair
 from galena_tank.tech.export import Writer
 from galena_tank.tech.layers import gds_layer
 from galena_tank.tech.rules import CURRENT_DENSITY_MA_PER_UM, CURRENT_PER_VIA_MA
@@ -80,7 +80,7 @@ def test_pair_is_ringed(design, cell):
 
 def test_ring_cells_match_the_pairs(design):
     for cell, ring in RING.items():
-        alone = guard_ring.layout(design, ring)
+        alone = pair.layout(design, ring)
         assert [item.name for item in alone] == [ring]
         inside = pair.layout(design, cell)[0]
         assert alone[0].elements["RING"].params == inside.elements["RING"].params
@@ -148,5 +148,5 @@ def test_pair_refuses_bad_parameters(design, changes, words):
 def test_unknown_cells_fail(design):
     with pytest.raises(pair.PairError, match="no pair cell"):
         pair.layout(design, "pair_x")
-    with pytest.raises(ValueError, match="no guard ring cell"):
-        guard_ring.layout(design, "ring_x")
+    with pytest.raises(pair.PairError, match="no guard ring cell"):
+        pair.ring_layout(design, "ring_x")

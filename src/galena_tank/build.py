@@ -11,12 +11,15 @@ from .tech.export import Writer
 # cell name, module with layout(design) and its schematic writer
 CELLS = {
     "spiral": "galena_tank.primitives.spiral",
-    "ring_sub": "galena_tank.primitives.guard_ring",
-    "ring_nwell": "galena_tank.primitives.guard_ring",
+    "ring_sub": "galena_tank.primitives.pair",
+    "ring_nwell": "galena_tank.primitives.pair",
     "pair_n": "galena_tank.primitives.pair",
     "pair_p": "galena_tank.primitives.pair",
     "cap_bank": "galena_tank.primitives.cap_bank",
     "varactor": "galena_tank.primitives.varactor",
+    "tail_mirror": "galena_tank.primitives.tail_mirror",
+    "lcvco_core": "galena_tank.vco.block",
+    "lcvco": "galena_tank.vco.block",
 }
 
 

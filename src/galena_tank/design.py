@@ -23,6 +23,15 @@ INVERTER_N_WIDTH_UM = 1.0
 INVERTER_P_WIDTH_UM = 2.0
 INVERTER_LENGTH_UM = 0.13
 
+# tail mirror: EN inverter and mirror-gate pulldown, fixed sizes in um
+PULLDOWN_WIDTH_UM = 1.0
+PULLDOWN_LENGTH_UM = 0.13
+SWITCH_LENGTH_UM = 0.13
+
+# the tail's output resistance and matching must not rest on the shortest channel
+MIRROR_MIN_LENGTH_UM = 0.5
+MIRROR_UNITS = ("T", "R")
+
 
 class DesignError(ValueError):
     """The design YAML cannot be built."""
@@ -95,6 +104,33 @@ class Varactor:
 
 
 @dataclass(frozen=True)
+class TailMirror:
+    unit_finger_width: float
+    unit_fingers: int
+    length: float
+    ratio: float
+    pattern: str
+    dummies: int
+    resistor_width: float
+    resistor_length: float
+    switch_finger_width: float
+    switch_fingers: int
+
+    def units(self, kind):
+        return self.pattern.count(kind)
+
+    def width(self, kind):
+        return self.unit_finger_width * self.unit_fingers * self.units(kind)
+
+    def fingers(self, kind):
+        return self.unit_fingers * self.units(kind)
+
+    @property
+    def switch_width(self):
+        return self.switch_finger_width * self.switch_fingers
+
+
+@dataclass(frozen=True)
 class Design:
     spiral: Spiral
     pair_n: Pair
@@ -102,6 +138,7 @@ class Design:
     guard_ring: GuardRing
     cap_bank: CapBank
     varactor: Varactor
+    tail_mirror: TailMirror
 
 
 def _section(data, name, kind, positive=(), whole=(), non_negative=()):
@@ -163,7 +200,8 @@ def parse(data):
     ring = _section(data, "guard_ring", GuardRing, positive=("width", "contact_pitch"))
     bank = _cap_bank(data)
     varactor = _varactor(data)
-    return Design(spiral=spiral, guard_ring=ring, cap_bank=bank, varactor=varactor, **pairs)
+    mirror = _tail_mirror(data)
+    return Design(spiral=spiral, guard_ring=ring, cap_bank=bank, varactor=varactor, tail_mirror=mirror, **pairs)
 
 
 def _mim(name, width, length):
@@ -201,6 +239,56 @@ def _varactor(data):
             if section.get(key) == 0 and not isinstance(section.get(key), bool):
                 raise DesignError(f"varactor.{key}: is 0, so the varactor has no gate area")
     return _section(data, "varactor", Varactor, positive=("finger_width", "fingers", "length"), whole=("fingers",))
+
+
+def centroid_offset(pattern, first="T", second="R"):
+    """Centroid of one unit kind minus that of the other, in unit places."""
+    places = {kind: [index for index, item in enumerate(pattern) if item == kind] for kind in (first, second)}
+    return sum(places[first]) / len(places[first]) - sum(places[second]) / len(places[second])
+
+
+def _tail_mirror(data):
+    section = data.get("tail_mirror")
+    if isinstance(section, dict):
+        for key in ("unit_fingers", "switch_fingers"):
+            if section.get(key) == 0 and not isinstance(section.get(key), bool):
+                raise DesignError(f"tail_mirror.{key}: is 0, so the device has no channel")
+        if "dummies" in section and isinstance(section["dummies"], (int, float)) and section["dummies"] < 1:
+            raise DesignError(f"tail_mirror.dummies: {section['dummies']} a side, the array needs at least one "
+                              f"dummy at each end")
+    mirror = _section(data, "tail_mirror", TailMirror,
+                      positive=("unit_finger_width", "length", "ratio", "resistor_width", "resistor_length",
+                                "switch_finger_width", "unit_fingers", "switch_fingers", "dummies"),
+                      whole=("unit_fingers", "switch_fingers", "dummies"))
+    if mirror.unit_fingers % 2:
+        raise DesignError(f"tail_mirror.unit_fingers: {mirror.unit_fingers} is odd, but each unit must begin and "
+                          f"end on a source so that neighbouring units share it")
+    if mirror.length < MIRROR_MIN_LENGTH_UM:
+        raise DesignError(f"tail_mirror.length: {mirror.length} um is under {MIRROR_MIN_LENGTH_UM} um")
+
+    pattern = mirror.pattern
+    if not isinstance(pattern, str) or not pattern or set(pattern) - set(MIRROR_UNITS):
+        raise DesignError(f"tail_mirror.pattern: expected a string of T (tail) and R (reference) units, "
+                          f"got {pattern!r}")
+    tail, reference = mirror.units("T"), mirror.units("R")
+    if not tail or not reference:
+        raise DesignError(f"tail_mirror.pattern: {pattern!r} needs at least one T and one R unit")
+    wanted = mirror.ratio * reference
+    if abs(wanted - round(wanted)) > 1e-9:
+        raise DesignError(f"tail_mirror.ratio: {mirror.ratio} times {reference} reference units is "
+                          f"{wanted:g}, no whole number of tail units")
+    if round(wanted) != tail:
+        raise DesignError(f"tail_mirror.ratio: {mirror.ratio} times {reference} reference units is "
+                          f"{round(wanted)} tail units, but the pattern holds {tail}")
+    offset = centroid_offset(pattern)
+    if abs(offset) > 1e-9:
+        raise DesignError(f"tail_mirror.pattern: the centroids of T and R are {offset:+.3g} units apart, "
+                          f"so the pattern is not common-centroid")
+    if mirror.resistor_width < RPPD_MIN_WIDTH_UM:
+        raise DesignError(
+            f"tail_mirror.resistor_width: {mirror.resistor_width} um is under the kit's minimum rppd width of "
+            f"{RPPD_MIN_WIDTH_UM} um (Rppd.a)")
+    return mirror
 
 
 def load(path):

@@ -1,5 +1,6 @@
 """Schematic netlists of every cell, written from the design YAML apart from the layout generators."""
-from .design import INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM
+from .design import (INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM, PULLDOWN_LENGTH_UM,
+                     PULLDOWN_WIDTH_UM, SWITCH_LENGTH_UM)
 
 
 def _um(value):
@@ -112,6 +113,49 @@ def varactor(design):
     return _subckt("varactor", ["OUTP", "OUTN", "VTUNE", "VSS"], body, "NMOS varactor pair")
 
 
+def tail_mirror(design):
+    """Tail mirror with its rppd reference. EN high closes the switch, EN low pulls the mirror gate to VSS."""
+    mirror = design.tail_mirror
+    body = [
+        _device("T", "TAIL", "BIAS", "VSS", "VSS", "sg13_lv_nmos",
+                mirror.width("T"), mirror.length, mirror.fingers("T")),
+        _device("R", "BIAS", "BIAS", "VSS", "VSS", "sg13_lv_nmos",
+                mirror.width("R"), mirror.length, mirror.fingers("R")),
+        _device("SW", "TOP", "ENB", "VDD", "VDD", "sg13_lv_pmos",
+                mirror.switch_width, SWITCH_LENGTH_UM, mirror.switch_fingers),
+        f"XRREF TOP BIAS VSS rppd w={_um(mirror.resistor_width)} l={_um(mirror.resistor_length)} b=0",
+        _device("PD", "BIAS", "ENB", "VSS", "VSS", "sg13_lv_nmos", PULLDOWN_WIDTH_UM, PULLDOWN_LENGTH_UM, 1),
+        _device("IN", "ENB", "EN", "VSS", "VSS", "sg13_lv_nmos", INVERTER_N_WIDTH_UM, INVERTER_LENGTH_UM, 1),
+        _device("IP", "ENB", "EN", "VDD", "VDD", "sg13_lv_pmos", INVERTER_P_WIDTH_UM, INVERTER_LENGTH_UM, 1),
+    ]
+    return _subckt("tail_mirror", ["TAIL", "EN", "VDD", "VSS"], body, "tail mirror with reference and enable")
+
+
+CORE_PORTS = ["OUTP", "OUTN", "VTUNE", "EN", "B0", "B1", "B2", "B3", "VDD", "VSS"]
+BLOCK_PORTS = ["VDD", "VSS", "EN", "VTUNE", "B0", "B1", "B2", "B3", "OUTP", "OUTN"]
+
+
+def core_instances():
+    return [
+        "XPP OUTP OUTN VDD pair_p",
+        "XPN OUTP OUTN TAIL VSS pair_n",
+        "XTM TAIL EN VDD VSS tail_mirror",
+        "XVAR OUTP OUTN VTUNE VSS varactor",
+        "XBANK OUTP OUTN B0 B1 B2 B3 VDD VSS cap_bank",
+    ]
+
+
+def lcvco_core(design):
+    """Everything of the block but the spiral, with the primitives as subcircuits."""
+    parts = [pair(design, "pair_p"), pair(design, "pair_n"), tail_mirror(design), varactor(design), cap_bank(design)]
+    return "\n".join(parts + [_subckt("lcvco_core", CORE_PORTS, core_instances(), "VCO core")])
+
+
+def lcvco(design):
+    body = [f"XCORE {' '.join(CORE_PORTS)} lcvco_core", "XL OUTP OUTN VSS spiral"]
+    return "\n".join([lcvco_core(design), spiral(design), _subckt("lcvco", BLOCK_PORTS, body, "LC VCO")])
+
+
 def schematic(design, cell):
     if cell == "spiral":
         return spiral(design)
@@ -123,4 +167,10 @@ def schematic(design, cell):
         return cap_bank(design)
     if cell == "varactor":
         return varactor(design)
+    if cell == "tail_mirror":
+        return tail_mirror(design)
+    if cell == "lcvco_core":
+        return lcvco_core(design)
+    if cell == "lcvco":
+        return lcvco(design)
     raise KeyError(f"no schematic for cell {cell}")

@@ -8,18 +8,12 @@ from laygo2.object.database import Design
 from ..design import INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM
 from ..tech.rules import rule
 from ..tech.templates import LIBRARY, STRIP_WIDTH, mos, snap, via
-from .guard_ring import ring_design
-
-# ring opening beyond the devices, as the pairs use
-RING_CLEARANCE = 500
+from .guard_ring import RING_CLEARANCE, ring_design
+from .guard_ring import size as ring_size
 
 
 def box(x0, y0, x1, y1):
     return np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]], dtype=int)
-
-
-def ring_size(design):
-    return snap(design.guard_ring.width * 1000), snap(design.guard_ring.contact_pitch * 1000)
 
 
 class Canvas:
@@ -131,12 +125,12 @@ def cmim(canvas, x0, y0, width, length):
     return mim, plate, top
 
 
-def rppd(canvas, x0, y0, width, length, count, up=True):
+def rppd(canvas, x0, y0, width, length, count, up=True, pitch=BAR_PITCH):
     """Bars of rppd from y0 upwards (or downwards), joined in series; the two end heads' Metal1."""
     sign = 1 if up else -1
     cont = rule("Cnt.a")
     head = SALBLOCK_TO_CONT + cont + rule("Cnt.d")
-    right = x0 + (count - 1) * BAR_PITCH + width
+    right = x0 + (count - 1) * pitch + width
     far = y0 + sign * length
 
     def span(a, b):
@@ -150,7 +144,7 @@ def rppd(canvas, x0, y0, width, length, count, up=True):
     canvas.rect("SalBlock", box(x0 - 200, low, right + 200, high))
     heads = []
     for index in range(count):
-        x = x0 + index * BAR_PITCH
+        x = x0 + index * pitch
         canvas.rect("PolyRes", box(x, y0, x + width, far))
         pair = []
         for base, direction in ((y0, -sign), (far, sign)):

@@ -3,10 +3,38 @@ import numpy as np
 import laygo2.object as lo
 from laygo2.object.database import Design
 
-from ..tech.templates import LIBRARY, guard_ring
+from ..tech.templates import GRID, LIBRARY, guard_ring, snap
 
-# each ring cell is sized for the pair it encloses
-RINGS = {"ring_sub": ("pair_n", "VSS"), "ring_nwell": ("pair_p", "VDD")}
+# ring opening beyond the devices, past pSD.j, pSD.d and M1.e
+RING_CLEARANCE = 500
+
+
+def size(design):
+    """Ring width and contact pitch from the design, in nm."""
+    ring = design.guard_ring
+    return snap(ring.width * 1000), snap(ring.contact_pitch * 1000)
+
+
+def around(design, low, high, pitch, kind, net):
+    """Origin and template parameters of a ring around the box low..high, its x on the placement pitch."""
+    width, contact_pitch = size(design)
+    origin = np.array([
+        (low[0] - RING_CLEARANCE - width) // pitch * pitch,
+        (low[1] - RING_CLEARANCE - width) // GRID * GRID,
+    ])
+    far = np.array([
+        -(-(high[0] + RING_CLEARANCE + width) // pitch) * pitch,
+        -(-(high[1] + RING_CLEARANCE + width) // GRID) * GRID,
+    ])
+    params = {
+        "kind": kind,
+        "width": width,
+        "contact_pitch": contact_pitch,
+        "inner_width": int(far[0] - origin[0] - 2 * width),
+        "inner_height": int(far[1] - origin[1] - 2 * width),
+        "netname": net,
+    }
+    return origin, params
 
 
 def ring_design(cell, params):
@@ -17,13 +45,3 @@ def ring_design(cell, params):
     box = ring.pins["RING"].xy
     design.append(lo.Pin(xy=np.array(box), layer=["Metal1", "pin"], name=net, netname=net))
     return design
-
-
-def layout(design, cell):
-    from .pair import ring_box
-
-    if cell not in RINGS:
-        raise ValueError(f"no guard ring cell {cell}")
-    pair, _ = RINGS[cell]
-    _, params, _ = ring_box(design, pair)
-    return [ring_design(cell, params)]

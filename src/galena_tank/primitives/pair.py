@@ -3,9 +3,13 @@ import numpy as np
 import laygo2.object as lo
 from laygo2.object.database import Design
 
+from ..design import centroid_offset as design_centroid_offset
 from ..tech.grids import placement_grid
 from ..tech.rules import rule
 from ..tech.templates import GATE_PAD_HEIGHT, GRID, LIBRARY, STRIP_WIDTH, Shapes, TemplateError, mos, poly_pitch, snap, via
+from . import guard_ring
+
+PAIR_CELLS = ("pair_n", "pair_p")
 
 # rails and ring of each type
 TYPES = {
@@ -13,10 +17,11 @@ TYPES = {
     "p": {"source": "VDD", "rail": "VDD", "ring": "nwell", "ring_cell": "ring_nwell"},
 }
 
+# each ring cell is sized for the pair it encloses
+RINGS = {"ring_sub": "pair_n", "ring_nwell": "pair_p"}
+
 # Metal2 bands wider than 0.39 um need Mn.e between them
 BAND_SPACE = 300
-# ring opening beyond the devices, past pSD.j, pSD.d and M1.e
-RING_CLEARANCE = 500
 
 
 class PairError(ValueError):
@@ -38,12 +43,11 @@ def interleave(units):
 
 def centroid_offset(pattern):
     """Centroid of A minus centroid of B, in units."""
-    positions = {name: [index for index, item in enumerate(pattern) if item == name] for name in "AB"}
-    return np.mean(positions["A"]) - np.mean(positions["B"])
+    return design_centroid_offset(pattern, "A", "B")
 
 
 def _params(design, cell):
-    if cell not in ("pair_n", "pair_p"):
+    if cell not in PAIR_CELLS:
         raise PairError(f"no pair cell {cell}")
     pair = getattr(design, cell)
     if pair.fingers < 1:
@@ -60,21 +64,13 @@ def _params(design, cell):
     }
 
 
-def _ring_params(design):
-    ring = design.guard_ring
-    return snap(ring.width * 1000), snap(ring.contact_pitch * 1000)
+def banded_row(params, bands_nets, strip_net):
+    """A MOS row under three Metal2 bands: low, middle and high.
 
-
-def core(design, cell):
-    """Devices and their wiring, without the ring."""
-    params = _params(design, cell)
-    names = TYPES[params["type"]]
-    pattern = interleave(params["fingers"] // 4)
-    params["gate_sides"] = "".join("tt" if item == "A" else "bb" for item in pattern)
-    try:
-        row = mos.generate(name="MOS", params=params)
-    except TemplateError as error:
-        raise PairError(f"{cell}: {error}") from None
+    strip_net(column) names the net of each source/drain column. A gate drawn on top ('t' in
+    gate_sides) lands on the high band and one drawn below on the low band.
+    """
+    row = mos.generate(name="MOS", params=params)
     placement_grid(params["length"]).place(row, [0, 0])
 
     width = params["finger_width"]
@@ -83,35 +79,33 @@ def core(design, cell):
     gates = {name: pin.xy for name, pin in pins.items() if name.startswith("G")}
     gate_via = via.generate(params={"bottom": "Metal1", "top": "Metal2"})
     reach = gate_via.bbox[1][1] + rule("Mn.c1") - GATE_PAD_HEIGHT // 2
-    low_gate = min(box[0][1] for box in gates.values())
-    high_gate = max(box[1][1] for box in gates.values())
+    # a band with no gate beneath it stops at the strips
+    strip_low = min(box[0][1] for box in strips.values())
+    strip_high = max(box[1][1] for box in strips.values())
+    low_gate = min([box[0][1] for box in gates.values() if box[1][1] <= 0] or [strip_low + reach])
+    high_gate = max([box[1][1] for box in gates.values() if box[0][1] >= width] or [strip_high - reach])
 
-    # three Metal2 bands across the row: OUTP below, the sources in the middle, OUTN above.
     # The outer bands also run over the gate contacts, so the middle one gets more of the row
     # and all three come out about equally wide.
     least = snap(2 * rule("V1.c1") + rule("V1.a")) + min(box[0][1] for box in strips.values())
     room = width - 2 * BAND_SPACE
     middle = min(snap((room + 2 * (high_gate + reach - width)) / 3), room - 2 * least)
     if middle < least:
-        raise PairError(f"{cell}: finger width {width / 1000:g} um leaves no room for three Metal2 bands")
+        raise TemplateError(f"finger width {width / 1000:g} um leaves no room for three Metal2 bands")
     outer = (room - middle) // 2 // GRID * GRID
     left = min(box[0][0] for box in strips.values()) - STRIP_WIDTH
     right = max(box[1][0] for box in strips.values()) + STRIP_WIDTH
+    low_net, middle_net, high_net = bands_nets
     bands = {
-        "OUTP": [[left, low_gate - reach], [right, outer]],
-        names["source"]: [[left, outer + BAND_SPACE], [right, width - outer - BAND_SPACE]],
-        "OUTN": [[left, width - outer], [right, high_gate + reach]],
+        low_net: [[left, low_gate - reach], [right, outer]],
+        middle_net: [[left, outer + BAND_SPACE], [right, width - outer - BAND_SPACE]],
+        high_net: [[left, width - outer], [right, high_gate + reach]],
     }
 
     shapes = Shapes()
     vias = []
     for name, box in strips.items():
-        column = int(name[2:])
-        if column % 2 == 0:
-            net = names["source"]
-        else:
-            net = "OUTP" if pattern[(column - 1) // 2] == "A" else "OUTN"
-        band = bands[net]
+        band = bands[strip_net(int(name[2:]))]
         low = max(box[0][1], band[0][1])
         high = min(box[1][1], band[1][1])
         stack = via.generate(name=f"V{name}", params={"bottom": "Metal1", "top": "Metal2",
@@ -125,12 +119,31 @@ def core(design, cell):
         vias.append(stack)
     for name, box in bands.items():
         shapes.add("Metal2", box, netname=name)
-
-    return {"params": params, "names": names, "pattern": pattern, "row": row, "vias": vias,
-            "shapes": shapes, "bands": bands}
+    return {"row": row, "vias": vias, "shapes": shapes, "bands": bands}
 
 
-def _extent(parts):
+def core(design, cell):
+    """Devices and their wiring, without the ring."""
+    params = _params(design, cell)
+    names = TYPES[params["type"]]
+    pattern = interleave(params["fingers"] // 4)
+    params["gate_sides"] = "".join("tt" if item == "A" else "bb" for item in pattern)
+
+    # OUTP below, the sources in the middle, OUTN above
+    def strip_net(column):
+        if column % 2 == 0:
+            return names["source"]
+        return "OUTP" if pattern[(column - 1) // 2] == "A" else "OUTN"
+
+    try:
+        parts = banded_row(params, ("OUTP", names["source"], "OUTN"), strip_net)
+    except TemplateError as error:
+        raise PairError(f"{cell}: {error}") from None
+    return {"params": params, "names": names, "pattern": pattern, **parts}
+
+
+def extent(parts):
+    """Box of a banded row and its bands, without the NWell."""
     boxes = [np.array(rect.xy) + parts["row"].xy for rect in parts["row"].native_elements.values()
              if rect.layer[0] != "NWell"]
     boxes += [np.array(box) for box in parts["bands"].values()]
@@ -142,31 +155,23 @@ def _extent(parts):
 def ring_box(design, cell):
     """Ring around a pair: its origin, opening and the template parameters."""
     parts = core(design, cell)
-    low, high = _extent(parts)
-    width, contact_pitch = _ring_params(design)
-    pitch = poly_pitch(parts["params"]["length"])
-    origin = np.array([
-        (low[0] - RING_CLEARANCE - width) // pitch * pitch,
-        (low[1] - RING_CLEARANCE - width) // GRID * GRID,
-    ])
-    far = np.array([
-        -(-(high[0] + RING_CLEARANCE + width) // pitch) * pitch,
-        -(-(high[1] + RING_CLEARANCE + width) // GRID) * GRID,
-    ])
-    params = {
-        "kind": parts["names"]["ring"],
-        "width": width,
-        "contact_pitch": contact_pitch,
-        "inner_width": int(far[0] - origin[0] - 2 * width),
-        "inner_height": int(far[1] - origin[1] - 2 * width),
-        "netname": parts["names"]["rail"],
-    }
+    low, high = extent(parts)
+    origin, params = guard_ring.around(design, low, high, poly_pitch(parts["params"]["length"]),
+                                       parts["names"]["ring"], parts["names"]["rail"])
     return origin, params, parts
 
 
-def layout(design, cell):
-    from . import guard_ring
+def ring_layout(design, cell):
+    """A ring cell alone, sized for the pair it encloses."""
+    if cell not in RINGS:
+        raise PairError(f"no guard ring cell {cell}")
+    _, params, _ = ring_box(design, RINGS[cell])
+    return [guard_ring.ring_design(cell, params)]
 
+
+def layout(design, cell):
+    if cell in RINGS:
+        return ring_layout(design, cell)
     origin, ring_params, parts = ring_box(design, cell)
     names = parts["names"]
     ring_design = guard_ring.ring_design(names["ring_cell"], ring_params)

@@ -1,0 +1,148 @@
+"""Start-up figures of the VCO from one transient: start-up time, swing, core current and frequency."""
+import os
+import sys
+
+import numpy as np
+
+RUN_NS = 255.0
+WINDOW_NS = 25.0
+STARTED_MV = 400.0
+SETTLED_SHARE = 0.9
+# frequency from whole cycles inside the last window
+LEAST_CYCLES = 20
+
+COLUMNS = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(en)")
+
+
+class BenchError(RuntimeError):
+    """The bench's output cannot be read or measured."""
+
+
+def read_waveform(path, columns=len(COLUMNS)):
+    """wrdata output with one time column: time and the vectors in COLUMNS' order."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds no waveform")
+    values = []
+    for number, row in enumerate(rows, 1):
+        if len(row) != columns:
+            raise BenchError(f"{path}:{number}: expected {columns} columns, got {len(row)}")
+        parsed = _numbers(row)
+        if parsed is None:
+            raise BenchError(f"{path}:{number}: not a number in {' '.join(row)}")
+        values.append(parsed)
+    data = np.array(values)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: time does not rise")
+    return data
+
+
+def _numbers(row):
+    try:
+        return [float(item) for item in row]
+    except ValueError:
+        return None
+
+
+def crossings(time, signal, rising_only=False):
+    """Times where signal crosses zero, linearly interpolated."""
+    sign = np.signbit(signal)
+    index = np.nonzero(sign[:-1] != sign[1:])[0]
+    if rising_only:
+        index = index[sign[index] & ~sign[index + 1]]
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 - s0 * (t1 - t0) / (s1 - s0)
+
+
+def envelope(time, difference):
+    """Peak of |difference| in every half cycle, at the time of the peak.
+
+    Where the signal never crosses zero (a kick that dies), every sample is its own envelope point.
+    """
+    sign = np.signbit(difference)
+    edges = np.nonzero(sign[:-1] != sign[1:])[0] + 1
+    if len(edges) < 2:
+        return time, np.abs(difference)
+    bounds = np.concatenate(([0], edges, [len(time)]))
+    peaks_t, peaks_v = [], []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        if stop <= start:
+            continue
+        part = np.abs(difference[start:stop])
+        where = start + int(np.argmax(part))
+        peaks_t.append(time[where])
+        peaks_v.append(part[where - start])
+    return np.array(peaks_t), np.array(peaks_v)
+
+
+def enable_time(time, enable, vdd):
+    rising = crossings(time, enable - vdd / 2, rising_only=True)
+    if not len(rising):
+        raise BenchError("EN never crosses half supply")
+    return rising[0]
+
+
+def measure(data, vdd, run_ns=RUN_NS, window_ns=WINDOW_NS):
+    """startup_ns, swing_mv, i_core_ma and f_ghz from one run's columns."""
+    time = data[:, 0]
+    difference = data[:, 1] - data[:, 2]
+    supply = -data[:, 3]
+    window = window_ns * 1e-9
+    if time[-1] - time[0] < window * 1.0001:
+        raise BenchError(f"the run is {(time[-1] - time[0]) * 1e9:.3g} ns, shorter than the {window_ns} ns window")
+    start = enable_time(time, data[:, 4], vdd)
+    last = time >= time[-1] - window
+
+    swing = np.max(np.abs(difference[last])) * 1e3
+    current = np.trapezoid(supply[last], time[last]) / (time[last][-1] - time[last][0]) * 1e3
+    figures = {"swing_mv": swing, "i_core_ma": current, "startup_ns": run_ns, "f_ghz": float("nan")}
+
+    # a run that never started, or that latched without oscillating, reads as the whole run
+    cycles = len(crossings(time[last], difference[last], rising_only=True)) - 1
+    if swing < STARTED_MV or cycles < LEAST_CYCLES:
+        return figures
+
+    peaks_t, peaks_v = envelope(time, difference)
+    final = np.mean(peaks_v[peaks_t >= time[-1] - window])
+    reached = np.nonzero((peaks_t >= start) & (peaks_v >= SETTLED_SHARE * final))[0]
+    if not len(reached):
+        raise BenchError("the envelope never reaches 90% of its final value after EN")
+    figures["startup_ns"] = (peaks_t[reached[0]] - start) * 1e9
+    figures["f_ghz"] = frequency(time[last], difference[last]) / 1e9
+    return figures
+
+
+def frequency(time, difference, least=LEAST_CYCLES):
+    rising = crossings(time, difference, rising_only=True)
+    if len(rising) < least + 1:
+        raise BenchError(f"{max(len(rising) - 1, 0)} whole cycles in the window, {least} needed for the frequency")
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("error: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(read_waveform(os.path.join(folder, "startup.txt")), vdd)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"startup_ns = {figures['startup_ns']:.4f}")
+    print(f"swing_mv = {figures['swing_mv']:.3f}")
+    print(f"i_core_ma = {figures['i_core_ma']:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

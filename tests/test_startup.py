@@ -1,0 +1,140 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from galena_tank.vco import startup
+from galena_tank.vco.startup import BenchError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "startup")
+
+VDD = 1.2
+F = 2.4e9
+STEP = 5e-12
+EN_AT = 5.1e-9
+
+
+def _run(amplitude, stop=255e-9, frequency=F, current=2e-3, offset=0.0):
+    """Columns of a bench run: time, OUTP, OUTN, I(VDD), EN, with a differential amplitude(t)."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    envelope = np.array([amplitude(t) for t in time])
+    difference = envelope * np.sin(2 * math.pi * frequency * time) + offset
+    enable = np.clip((time - 5e-9) / 100e-12, 0, 1) * VDD
+    supply = np.where(time > EN_AT, -current, -1e-9)
+    return np.column_stack([time, 0.6 + difference / 2, 0.6 - difference / 2, supply, enable])
+
+
+def _growth(final, tau, start=EN_AT, seed=60e-6):
+    def amplitude(t):
+        if t < start:
+            return seed
+        grown = seed * math.exp((t - start) / tau)
+        return final * grown / math.sqrt(final ** 2 + grown ** 2)
+    return amplitude
+
+
+def test_started_oscillator():
+    figures = startup.measure(_run(_growth(0.8, 2e-9)), VDD)
+    # 60 uV to 90% of 0.8 V at 2 ns a decade of e: ln(0.72 / 60e-6 / sqrt(1 - 0.81)) * 2 ns
+    expected = math.log(0.9 * 0.8 / 60e-6 / math.sqrt(1 - 0.81)) * 2
+    assert figures["startup_ns"] == pytest.approx(expected, abs=0.3)
+    assert figures["swing_mv"] == pytest.approx(800, rel=0.01)
+    assert figures["i_core_ma"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["f_ghz"] == pytest.approx(2.4, rel=1e-4)
+
+
+def test_dead_oscillator_reads_the_whole_run():
+    decaying = _growth(0.8, -2e-9)
+    figures = startup.measure(_run(decaying), VDD)
+    assert figures["startup_ns"] == 255.0
+    assert figures["swing_mv"] < 1
+
+
+def test_dead_run_stopped_early_still_reads_the_whole_run():
+    figures = startup.measure(_run(_growth(0.8, -2e-9), stop=40e-9), VDD)
+    assert figures["startup_ns"] == 255.0
+
+
+@pytest.mark.parametrize("final, started", [(0.399, False), (0.401, True)])
+def test_either_side_of_400_mv(final, started):
+    figures = startup.measure(_run(_growth(final, 2e-9)), VDD)
+    assert (figures["startup_ns"] < 255.0) == started
+
+
+def test_latched_pair_is_not_a_start():
+    figures = startup.measure(_run(lambda t: 0.0, offset=0.9), VDD)
+    assert figures["swing_mv"] > 400
+    assert figures["startup_ns"] == 255.0
+
+
+def test_envelope_that_settles_late():
+    # stalls at half amplitude for 100 ns, then grows again to 0.8 V
+    def amplitude(t):
+        first = _growth(0.4, 2e-9)(t)
+        if t < 130e-9:
+            return first
+        return _growth(0.8, 2e-9, start=130e-9, seed=0.4)(t)
+    figures = startup.measure(_run(amplitude), VDD)
+    assert figures["startup_ns"] > 120
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_crossing_of_90_percent_counts(order):
+    # two runs growing at different rates give start-up times in the order of their rates
+    slow = startup.measure(_run(_growth(0.8, 4e-9)), VDD)["startup_ns"]
+    fast = startup.measure(_run(_growth(0.8, 2e-9)), VDD)["startup_ns"]
+    pair = [slow, fast][::order]
+    assert max(pair) == slow and min(pair) == fast
+
+
+def test_run_shorter_than_the_window_fails():
+    with pytest.raises(BenchError, match="shorter than the 25"):
+        startup.measure(_run(_growth(0.8, 2e-9), stop=20e-9), VDD)
+
+
+def test_en_that_never_rises_fails():
+    data = _run(_growth(0.8, 2e-9))
+    data[:, 4] = 0
+    with pytest.raises(BenchError, match="EN never crosses"):
+        startup.measure(data, VDD)
+
+
+def test_too_few_cycles_for_frequency_fails():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(BenchError, match="whole cycles"):
+        startup.frequency(time, np.sin(2 * math.pi * F * time))
+
+
+@pytest.mark.parametrize("name, words", [
+    ("missing.txt", "cannot read"),
+    ("garbled.txt", "not a number"),
+    ("short_row.txt", "expected 5 columns"),
+    ("empty.txt", "holds no waveform"),
+])
+def test_bad_output_fails(name, words):
+    with pytest.raises(BenchError, match=words):
+        startup.read_waveform(os.path.join(CASES, name))
+
+
+def test_post_script_prints_the_figures(tmp_path):
+    data = _run(_growth(0.8, 2e-9))
+    np.savetxt(tmp_path / "startup.txt", data)
+    result = subprocess.run([sys.executable, "-m", "galena_tank.vco.startup"], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
+                                 "PYTHONPATH": os.path.join(ROOT, "src")})
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["startup_ns", "swing_mv", "i_core_ma"]
+
+
+def test_post_script_fails_on_garbled_output(tmp_path):
+    (tmp_path / "startup.txt").write_text("0 1 2 3 x\n1 2 3 4 5\n")
+    result = subprocess.run([sys.executable, "-m", "galena_tank.vco.startup"], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
+                                 "PYTHONPATH": os.path.join(ROOT, "src")})
+    assert result.returncode != 0
+    assert "not a number" in result.stderr

@@ -16,7 +16,7 @@ builds every view that exists so far from `design/lcvco.yaml` into `build/`, and
 make check
 ```
 
-runs the tests, then `signoff run signoff/lcvco.toml`, then prints `signoff/pending`. `bash .ci/run` does both from a clean clone, as CI does.
+runs the tests, then our own layout checks, then `signoff run signoff/lcvco.toml`, then prints `signoff/pending`. `bash .ci/run` does both from a clean clone, as CI does.
 
 ## Tools
 
@@ -40,10 +40,11 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `make gds` | `build/gds/CELL.gds` for every cell |
 | `make netlist` | `build/netlist/CELL.spice`, the schematics used by LVS |
 | `make model` | `build/model/inductor2.lib`, the spiral's shunt branches, `build/model/spiral.s2p` and plots of Q and L |
-| `make pex` | `build/pex/spiral.spice`, our own extraction of the spiral cell |
+| `make pex` | `build/pex/spiral.spice`, our own extraction of the spiral cell, and `build/merged/CELL.spice`, our merged extraction of `lcvco_core` and `lcvco` |
 | `make test` | pytest |
-| `make characterise` | the tank studies of `doc/tank.rst`, on the schematics and on signoff's extraction, into `build/characterise/` |
-| `make check` | `make test`, `signoff run signoff/lcvco.toml`, then the pending list |
+| `make checks` | our own layout checks (latch-up, wide-line spacing, guard rings) on every built GDS |
+| `make characterise` | the tank studies of `doc/tank.rst`, the tail study of `doc/tail.rst`, the cost study of `doc/cost.rst` and the block study of `doc/lcvco.rst`, into `build/characterise/` |
+| `make check` | `make test`, `make checks`, `signoff run signoff/lcvco.toml`, then the pending list |
 
 ## Cells
 
@@ -54,6 +55,9 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `pair_n`, `pair_p` | cross-coupled pairs | laygo2 |
 | `cap_bank` | 4-bit binary-weighted cap_cmim bank with NMOS switches, rppd bias and bit inverters | laygo2 |
 | `varactor` | sg13_lv_nmos varactor pair | laygo2 |
+| `tail_mirror` | common-centroid NMOS tail mirror with its rppd reference, PMOS switch, EN inverter and gate pulldown | laygo2 |
+| `lcvco_core` | the pairs, tail mirror, varactor and bank placed on the spiral's axis, with the tank trunks, tail straps and supplies | laygo2 instances, wires as laygo2 rectangles placed by the generator (no laygo2 router) |
+| `lcvco` | the spiral beside `lcvco_core`, with the leads mirrored about the axis | laygo2 instances and rectangles |
 
 Every cell is built from laygo2 objects, and `src/galena_tank/tech/export.py` writes them to GDS through klayout.db, because laygo2's own GDS writer needs gdspy and drops instance transforms.
 
@@ -66,6 +70,9 @@ Every cell is built from laygo2 objects, and `src/galena_tank/tech/export.py` wr
 | `src/galena_tank/primitives/` | one generator for each primitive |
 | `src/galena_tank/inductor/` | spiral geometry, recognition and model |
 | `src/galena_tank/netlist.py` | schematic netlists, written apart from the layout generators |
+| `src/galena_tank/checks/` | own layout checks, in KLayout Python |
+| `src/galena_tank/vco/` | block assembly, start-up measurement and the characterisation studies |
+| `src/galena_tank/merged.py` | our merged extraction, parallel fingers as one device |
 | `signoff/` | `lcvco.toml`, the locked `lcvco.limits.toml` and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
 | `doc/` | design notes |
