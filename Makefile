@@ -53,6 +53,8 @@ characterise: netlist model pex
 		--out $(BUILD)/characterise/extracted/tail || status=1; \
 	$(PYTHON) -m galena_tank.vco.cost --jobs $(JOBS) --out $(BUILD)/characterise/cost || status=1; \
 	$(PYTHON) -m galena_tank.vco.block_study --jobs $(JOBS) --out $(BUILD)/characterise/block || status=1; \
+	$(PYTHON) -m galena_tank.vco.hand --out $(BUILD)/characterise/hand || status=1; \
+	$(PYTHON) -m galena_tank.vco.frequency_hand --jobs $(JOBS) --out $(BUILD)/characterise/frequency || status=1; \
 	exit $$status
 
 # the pending list is printed whatever the tests and signoff say

@@ -19,7 +19,7 @@ Plan review
      - A 9 um single-stack spiral of 4 turns has Q of only 6.2 to 6.8 at 125 C once skin effect and the rise of aluminium's resistance are counted, under the limit of 7.
      - serious
      - The line is 15 um wide at 5 um spacing, on the single stack.
-     - ``tests/test_inductor_q.py`` and the spiral notes (Model), which give Q of 11.8 at 2.4 GHz and 125 C for the drawn spiral, and the ``spiral_q`` row at every corner (pending row ``lcvco:spec:spiral_q`` until the spiral bench exists). See also C1.
+     - ``tests/test_inductor_q.py`` and the spiral notes (Model), which give Q of 11.8 at 2.4 GHz and 125 C for the drawn spiral, and the ``spiral_q`` row at every corner (least 11.80 at ss_hot). See also C1.
    * - R2
      - The kit's LVS deck builds the inductor from TopMetal2 and TopMetal1 only, so a strapped spiral with a Metal5 underpass splits in two and extracts as nothing.
      - serious
@@ -34,32 +34,32 @@ Plan review
      - An extraction with the spiral's metal removed holds none of the capacitance that Magic finds in the spiral cell, so signoff's half-capacitance rule fails, and Magic gives no resistance for a lone wire.
      - serious
      - The spiral's shunt branches are written into our own extraction as plain elements, Rs comes from our own square count, and Cox is compared with Magic's capacitance of the spiral metal.
-     - ``tests/test_inductor_resistance.py`` and ``tests/test_inductor_capacitance.py``, and pex of ``spiral`` once our own extraction exists (pending row ``plan:view:spiral_model`` until then).
+     - ``tests/test_inductor_resistance.py`` and ``tests/test_inductor_capacitance.py``, and pex of ``spiral`` and ``lcvco`` on our own extractions.
    * - R5
      - The first budget sized the bank from 0.89 pF of minimum capacitance while the fixed part was 0.65 pF, which puts the bottom of the band at 2.25 to 2.30 GHz, above the 2.2 GHz limit.
      - serious
      - Each band edge is an inequality at its own cap corner, with the fixed capacitance from probes and a fixed MIM as the knob for the top.
-     - Both inequalities worked from probes of the drawn cells in the tank notes (Tank budget), and ``band_low`` and ``band_high`` at every corner once the block exists (pending rows ``lcvco:spec:band_low`` and ``lcvco:spec:band_high``).
+     - Both inequalities worked from probes of the drawn cells in the tank notes (Tank budget), then ``band_low`` and ``band_high`` on the extraction at every corner: the bottom is 2.037 GHz at ff_hot and the top 2.758 GHz at ff_cold (block notes, Tuning).
    * - R6
      - Pairs of 250 um or more add 0.63 to 0.93 pF, which leaves the top of the band at exactly 2.70 GHz at ff_cold.
      - serious
      - Loop gain comes from tank Rp. The pairs stay near 150 um and have their own line in the budget.
-     - The pairs' own line in the tank notes (Tank budget), then ``band_high`` and ``startup_time`` (pending rows).
+     - The pairs' own line in the tank notes (Tank budget), then ``band_high`` (2.1% over its limit at ff_cold) and ``startup_time`` (94% margin).
    * - R7
      - cap_cmim moves by 20% between cap_bcs and cap_wcs while the varactor's large-signal range shrinks at the slow corners, so an LSB of 0.6 of the varactor range leaves only 20 to 28% overlap.
      - serious
      - The LSB is at most 0.45 of the typical small-signal varactor range.
-     - The LSB share and the overlap of the tank notes (Tank budget), then ``code_overlap`` and ``code_overlap_mc`` (pending rows).
+     - The LSB share and the overlap of the tank notes (Tank budget), then ``code_overlap`` on the extraction (least 56.9% at ss_cold) and ``code_overlap_mc`` on 30 samples.
    * - R8
      - Shorting the LSB unit moves the top of the band by only 2%, inside the margin, and a short drawn only in the GDS no longer matches the schematic, which is an error rather than a catch.
      - serious
      - The planted fault shorts the MSB unit's switch in both the bank generator and the netlister.
-     - The fault ``bank_unit_short`` (pending row ``plan:fault:bank_unit_short``).
+     - The fault ``bank_unit_short``, which pulls the top of the band to 2.348 GHz at ff_cold while the extraction still matches its schematic.
    * - R9
      - Timing start-up to 90% of the final envelope reads a dying oscillator as an instant start, because its final envelope is near zero.
      - serious
      - A run whose final swing is under 400 mV prints the run length as its start-up time. The pair fault cuts width until the slow corners do not start.
-     - ``startup_time``, ``startup_time_mc`` and the fault ``pair_width_cut`` (pending rows).
+     - ``startup_time`` and ``startup_time_mc`` on the extraction, ``tests/test_startup.py`` and the fault ``pair_width_cut``.
    * - R10
      - Calibrating at VTUNE = 0.6 V puts 2.4 GHz at the edge of a code, and one table fitted at tt gives the same code at every corner.
      - serious
@@ -69,7 +69,7 @@ Plan review
      - Long start-up runs, 20 ns tuning windows, an unbudgeted phase-noise run and unmerged fingers push CI to 68 to 96 minutes.
      - serious
      - Start-up runs of 250 ns, tuning windows of 12 ns, phase noise at tt only in CI, and parallel fingers kept as one device.
-     - The pairs' schematics keep each device as one instance with its finger count. Signoff's Magic netlist of the pairs still writes every finger as its own device, and a 20 ns probe ran about ten times slower on it than on merged devices (spiral notes, Simulation cost), so the block's transient benches need an extraction that keeps fingers merged (pending row ``plan:cell:lcvco``). The CI time is recorded with each landing.
+     - The pairs' schematics keep each device as one instance with its finger count. Signoff's Magic netlist of the pairs still writes every finger as its own device, and a 20 ns probe ran about ten times slower on it than on merged devices (spiral notes, Simulation cost), so the block's benches run on our merged extraction, which keeps fingers merged. The CI budget is in the block notes, worked from the measured cost.
    * - M1
      - The closed form gives 3.64 nH for the 9 um probe spiral, not 3.5 nH.
      - minor
@@ -84,12 +84,12 @@ Plan review
      - At ss_cold the tail is in triode, so the mirror-ratio estimate of core current holds only at tt.
      - minor
      - The current rows are checked with the real tail at every corner.
-     - ``core_current`` (pending row).
+     - ``core_current`` on the extraction at every corner, worst 2.00 mA at ff_hot.
    * - M4
      - The kit's LU.b rule and a latch-up check may not see a deleted guard ring in a compact layout, since another tie lies within 20 um.
      - minor
      - The fault is caught by the project's own guard-ring check.
-     - The fault ``guard_ring_deleted`` (pending rows ``plan:check:guard_ring`` and ``plan:fault:guard_ring_deleted``).
+     - The fault ``guard_ring_deleted``, caught by ``make checks CELLS=pair_n``. Under it our latch-up check and the kit's LU.b flag the lone pair_n but pass lcvco_core and lcvco, where the nearest other tie is 9.4 um away.
 
 Second review
 -------------
@@ -117,7 +117,7 @@ Second review
 Block review
 ------------
 
-The third set of cases came from working the block's bias, extraction and budget through by hand and with small ngspice probes of the kit's models. B1 and B2 are met only on the benches of the extracted block, which do not exist yet.
+The third set of cases came from working the block's bias, extraction and budget through by hand and with small ngspice probes of the kit's models. B1 and B2 are met on the benches of the extracted block.
 
 .. list-table::
    :header-rows: 1
@@ -132,12 +132,12 @@ The third set of cases came from working the block's bias, extraction and budget
      - In oscillation the pairs load the tank more than their small-signal capacitance. With 150 um pairs, a 10:1 tail and an ideal 3.246 nH coil the ff_cold top-edge tank oscillated at 2.715 to 2.740 GHz instead of the 2.842 GHz that the budget gives, because the pairs act as 489 to 507 fF instead of 415 fF. At the bottom edge they act 22 to 50 fF smaller, so the fixed MIM alone cannot keep 2% at both edges.
      - serious
      - The pairs' share of the budget is taken from a transient at each corner's own swing, the tuning range is widened until both edges keep 2% at every corner, and the fixed MIM re-centres the band. Holding the fast-corner current down keeps the pairs out of deep triode.
-     - Not covered yet. The tank notes still take the pairs' small-signal figure, and no large-signal run of the pairs exists. ``band_low`` and ``band_high`` on the extracted block will hold it (pending rows ``lcvco:spec:band_low`` and ``lcvco:spec:band_high``).
+     - ``band_high`` on the extraction, which the first layout met by only 1.4% at ff_cold. The fixed MIM halves were cut from 7.0 to 6.6 um, which left 2.1% at the top and 7.4% at the bottom (tank notes). The frequency hand check of the block notes puts the pairs' large-signal excess at tt at 22 to 56 fF.
    * - B2
      - A start-up run that stops once its envelope has settled lets a dead oscillator pass. With loop gain 0.8 at ss_cold the seed decays in about 5 ns, the envelope reads flat after 25 ns, and the run would stop near 35 ns and print that as its start-up time.
      - serious
      - A run whose final swing is under 400 mV prints the full run length of 255 ns wherever it stopped, and a run stops early only once its envelope has settled above 400 mV.
-     - A bench test on a dead case and the fault ``pair_width_cut`` (pending rows ``lcvco:spec:startup_time`` and ``plan:fault:pair_width_cut``).
+     - ``tests/test_startup.py`` (a dead run, a dead run stopped at 40 ns and a latched pair all print 255 ns) and the fault ``pair_width_cut``, whose 10 um pairs do not start at tt or the slow corners.
    * - B3
      - Signoff's extraction of the bank ran about 90 times slower than its schematic (about 3 minutes for 5 ns), which puts the tuning, start-up and fault runs at about 4.4 hours on 2 cores.
      - serious

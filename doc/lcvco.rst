@@ -87,6 +87,182 @@ The figures of this section and the one before come from::
 
 with ngspice 45 on this machine, one thread a run. ``make characterise`` runs the same study.
 
+Start-up
+--------
+
+The start-up bench (``bench/startup.sp``) runs ``lcvco``'s own extraction at code 15 and VTUNE = 0, the most capacitance and the lowest tank resistance. EN rises at 5 ns, a 90 aC kick (about 46 uV on the tank's 1.95 pF) lands across the tank as EN crosses half supply, and the run may last 255 ns at a 10 ps maximum step. Its control section checks every 5 ns from 35 ns on and stops the run once the peaks of the older and the newer half of the last 25 ns both exceed 400 mV and agree within 1%. The post script (``galena_tank.vco.startup``) then reads the waveform.
+
+.. list-table:: Figures of the start-up bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - startup_ns
+     - from EN crossing half supply to the first half-cycle peak of V(OUTP) - V(OUTN) that reaches 90% of the mean peak over the last 25 ns
+   * - swing_mv
+     - the largest abs(V(OUTP) - V(OUTN)) over the last 25 ns
+   * - i_core_ma
+     - the mean current from VDD over the last 25 ns, everything the block draws
+
+A run whose swing is under 400 mV, or that shows fewer than 20 whole cycles in the last 25 ns (a latched pair), has not started and prints 255 ns wherever it stopped.
+
+.. list-table:: Start-up rows on the extraction (``make check``, ``signoff run signoff/lcvco.toml``)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+   * - core_current
+     - at most 4 mA
+     - 1.998 mA
+     - ff_hot
+     - 50%
+   * - swing
+     - at least 400 mV
+     - 739.7 mV
+     - ss_hot
+     - 85%
+   * - startup_time
+     - at most 200 ns
+     - 10.98 ns
+     - ss_hot
+     - 95%
+   * - startup_time_mc, 30 samples at ss_hot and at ss_cold
+     - at most 200 ns
+     - 11.37 ns
+     - ss_cold, sample 9
+     - 94%
+
+The swing and current at each corner are in the tank notes, beside the pairs' large-signal loading.
+
+Second opinions
+---------------
+
+``python -m galena_tank.vco.hand`` (a step of ``make characterise``) works the three figures by hand at tt and sets them against the bench's own arithmetic on one run of the extraction. The operating point (EN high, code 15, VTUNE = 0) comes from the schematic. The tank's conductance at the oscillation frequency comes from an AC run of the spiral's extraction, the bank and the varactor across OUTP and OUTN at the operating point's common mode.
+
+.. list-table:: Hand figures at tt
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - By hand
+     - Difference
+     - Limit
+   * - swing (mV)
+     - 926.4
+     - 769.0
+     - -17.0%
+     - 20%
+   * - start-up time (ns)
+     - 9.00
+     - 7.61
+     - -15.5%
+     - 33%
+   * - core current (mA)
+     - 1.611
+     - 1.740
+     - +8.0%
+     - 20%
+
+The swing by hand is (4/pi) I Rp. I is the mirror ratio times the reference current, 1.582 mA. Rp is 382 ohm, from the passive tank's 1.953 mS and the pairs' output conductance at the balanced operating point, (0.806 + 0.525) / 2 mS. In oscillation each pair transistor is cut off for about half the cycle, so that figure overstates the loss. With half of it Rp is 437 ohm and the swing 881 mV, 5% under the bench.
+
+The start-up time by hand is the 2.07 ns that BIAS takes to settle after EN (tail notes), plus the time to grow from the seed to 90% of the hand swing at the small-signal rate (gm - G) / 2C. The pairs' gm of 10.97 and 9.15 mS give a loop gain of 3.84 and a growth of 1.93 per ns. The seed is the 46 uV kick after it has decayed for those 2.07 ns in the passive tank, 16 uV. The bench is slower because gm rises with the tail current as BIAS settles, and the last stretch to 90% is no longer small-signal.
+
+The core current by hand is the mirror ratio plus one, times the reference (VDD - V(BIAS)) / R, with R = 4951 ohm from the kit's rppd formula. It is 8% high because the tail's drain sits lower in oscillation than the diode's 0.417 V, and the switch drops about 20 mV that the formula leaves out.
+
+Tuning
+------
+
+The tuning bench (``bench/tune.sp``) runs every code at VTUNE = 0 and 1.2 V in one ngspice run, 32 transients of ``lcvco``'s own extraction with EN high from the start. Each starts from a 10 mA, 90 ps kick (about 0.5 V across the tank, near the final swing) and runs 8.5 ns at a 10 ps maximum step. Its frequency is 10 over the time between the first and the eleventh rising zero crossing of V(OUTP) - V(OUTN) after 2 ns, which 8.5 ns holds down to 1.8 GHz. The post script (``galena_tank.vco.tune``) works the four figures.
+
+.. list-table:: Figures of the tuning bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - f_min_ghz, f_max_ghz
+     - the least and greatest frequency over every code and both ends of VTUNE
+   * - overlap_min_pct
+     - with each code's range [f_lo, f_hi] over VTUNE and the codes ordered by rising f_lo, the overlap of a code with the next one up is f_hi of the lower minus f_lo of the upper, as a share of the smaller of the two ranges, and the figure is the least of the 15 shares
+   * - f_center_ghz
+     - code 7 at the tank capacitance halfway between its two ends of VTUNE, 1 / sqrt((1 / f_lo^2 + 1 / f_hi^2) / 2), which is where the varactor sits at half its range
+
+.. list-table:: Tuning figures on the extraction, each corner (``signoff sim signoff/lcvco.toml tune --samples 0``)
+   :header-rows: 1
+
+   * - Corner
+     - f_min (GHz)
+     - f_max (GHz)
+     - Least overlap (%)
+     - f_center (GHz)
+   * - tt
+     - 2.0115
+     - 2.8188
+     - 66.0
+     - 2.3404
+   * - ss_hot
+     - 1.9845
+     - 2.8673
+     - 63.2
+     - 2.3375
+   * - ss_cold
+     - 1.9808
+     - 2.8477
+     - 56.9
+     - 2.3288
+   * - ff_hot
+     - 2.0374
+     - 2.7728
+     - 73.3
+     - 2.3433
+   * - ff_cold
+     - 2.0276
+     - 2.7580
+     - 70.0
+     - 2.3307
+   * - sf
+     - 2.0157
+     - 2.8200
+     - 65.4
+     - 2.3444
+   * - fs
+     - 2.0070
+     - 2.8167
+     - 66.7
+     - 2.3360
+
+band_low holds with 7.4% of margin at ff_hot and band_high with 2.1% at ff_cold, where the pairs load the tank most (finding B1). The first layout had fixed MIM halves of 7.0 um and left the top at ff_cold 1.4% over 2.7 GHz, so the halves were cut to 6.6 um, as the tank notes record. The least overlap, 56.9% at ss_cold, is far over 30%.
+
+The frequency against 1/(2 pi sqrt(L C)) at tt and VTUNE = 0 is worked by ``python -m galena_tank.vco.frequency_hand`` (a step of ``make characterise``). L is the model's 3.246 nH. C is Im(Y) / omega of an AC run at the oscillation frequency of the merged core at its operating point, with the spiral's shunt branches, its series capacitance and the 20 fF loads, and a 1 H inductor that holds OUTP and OUTN together at DC only. That sums every capacitance of the extraction with the devices' operating-point capacitances.
+
+.. list-table:: Transient frequency against 1/(2 pi sqrt(L C)), tt, VTUNE = 0
+   :header-rows: 1
+
+   * - Code
+     - Transient (GHz)
+     - C (pF)
+     - 1/(2 pi sqrt(L C)) (GHz)
+     - Difference
+   * - 0
+     - 2.6381
+     - 1.0641
+     - 2.7080
+     - +2.65%
+   * - 7
+     - 2.2876
+     - 1.4525
+     - 2.3178
+     - +1.32%
+   * - 15
+     - 2.0170
+     - 1.8960
+     - 2.0287
+     - +0.58%
+
+Every code is within the 5% limit. The LC figure is high because the pairs' capacitance at the operating point is their small-signal value, while at a swing near 0.9 V they load the tank with more, as finding B1 found. Worked back from the transient frequency, the extra capacitance is about 56 fF at code 0 and 22 fF at code 15, and it is a larger share of the smaller tank, so the difference grows from code 15 to code 0.
+
 Simulation cost and the CI budget
 ---------------------------------
 
@@ -106,40 +282,36 @@ Simulation cost and the CI budget
      - 4.46
      - 4.68
 
-signoff's extraction is 18 times dearer than ours, most of it from the 1e15 ohm ties to floating nodes that the cost notes trace, so every bench runs on the merged extraction. The CI budget below is worked from 0.25 CPU s per simulated ns, halved for a machine of 2 cores. The slow and fast corners were not timed yet, and the start-up and tuning benches will give their own figures.
+signoff's extraction is 18 times dearer than ours, most of it from the 1e15 ohm ties to floating nodes that the cost notes trace, so every bench runs on the merged extraction.
+
+The whole of ``make check`` (build, pytest, own checks, then ``signoff run`` with every bench, sample and fault) took 4,897 CPU seconds on this machine, 16.7 minutes of wall time on 8 cores (``/usr/bin/time -v make check``). Halved for a machine of 2 cores that is 40.8 minutes, and the virtual environment's install adds under a minute. The split below is worked from the cost of one run of each bench in ``signoff sim``, 80 CPU s for a tuning run and 9.7 CPU s for a start-up run.
 
 .. list-table:: CI budget on 2 cores
    :header-rows: 1
 
    * - Step
      - Runs
-     - Simulated time per run
-     - As planned (min)
-     - With the plan's levers (min)
-   * - start-up, 7 corners and 60 samples
+     - Without the levers (min)
+     - As run (min)
+   * - start-up, 7 corners and 60 samples, each stopped once settled (about 35 ns)
      - 67
-     - 255 ns, or about 60 ns when stopped once settled above 400 mV for 25 ns
      - 35.6
-     - 8.4
-   * - tuning, 7 corners and 30 samples
+     - 5.4
+   * - tuning, 7 corners and 30 samples, 32 points of 8.5 ns each (of 12 ns without the lever)
      - 37
-     - 32 points of 12 ns, or of about 6.2 ns with 10 cycles after 2 ns of settling
-     - 29.6
-     - 15.3
-   * - faults on the spec rows: band_high at 7 corners, startup_time at 7 corners on a dead oscillator
-     - 14
-     - as above, the dead runs at the full 255 ns
-     - 9.3
-     - 6.6
-   * - install, build, tests, own checks, DRC, LVS, pex and the layout faults
+     - 34.8
+     - 24.7
+   * - faults: band_high at 7 corners, startup_time at 7 corners on an oscillator that does not start, the spiral and guard-ring faults, each with its own build
+     - 14, and a build of the layout for each fault
+     - 11.6
+     - 8.8
+   * - build, pytest, own checks, DRC, LVS and pex
      -
+     - 2.5
+     - 2.5
+   * - Total, against 40.8 measured
      -
-     - 8
-     - 8
-   * - Total
-     -
-     -
-     - 82.5
-     - 38.3
+     - 84.5
+     - 41.4
 
-Without the levers CI would pass 60 minutes, so the start-up bench stops a run once its envelope has settled above 400 mV for 25 ns (a run that never starts still prints 255 ns), and the tuning bench reads each point over 10 cycles after 2 ns. No corner or sample is cut. The install and test line is the plan's estimate until a CI run on a clean clone is timed.
+Without the levers CI would pass 60 minutes, so the start-up bench stops a run once its envelope has settled above 400 mV for 25 ns (a run that never starts still runs to 255 ns and prints 255 ns). The tuning points are 8.5 ns long rather than the plan's 12 ns, which still holds 10 whole cycles after 2 ns of settling down to 1.8 GHz. No corner or sample is cut. The tuning runs are now the largest share. Stopping each point after its eleventh crossing, rather than at a fixed length, would take off about a fifth of it if a later machine needs the room.

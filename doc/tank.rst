@@ -40,8 +40,8 @@ The fixed MIM of the budget is split in two halves between OUTP and OUTN, one ea
      - w = 0.5 um, 66 um in six bars of 11 um
      - about 35 kohm
    * - fixed MIM, each half
-     - 7.0 x 7.0 um
-     - 74.6 fF each, 149 fF for both
+     - 6.6 x 6.6 um (7.0 x 7.0 um in the budget below)
+     - 66.4 fF each, 133 fF for both, from the cmim's 1.5 fF/um2 and 0.04 fF/um at tt
    * - bit inverters
      - NMOS 1 um, PMOS 2 um, L = 0.13 um
      -
@@ -233,6 +233,8 @@ The inductance is 3.246 nH, the partial-inductance sum of the model for the draw
 
 Both edges are met on the extraction. The top is worst at ff_cold, 65.8 fF under its limit, and the bottom at ss_hot, 57.0 fF over. On the schematic the same edges are 837.5 fF at ff_cold (194.3 fF of margin) and 1708.1 fF at ss_hot (20.0 fF of margin). With the 3.40 nH of the first model figure the fixed MIM halves were 5.7 um square, and the bottom edge then missed by 25 fF on the schematic once the drawn spiral's 3.246 nH was used, so the halves were raised to 7.0 um square. These figures come from ``make characterise JOBS=6``.
 
+The block's own tuning bench then found what finding B1 predicted. With the 7.0 um halves the top of the band at ff_cold was 2.7386 GHz, only 1.4% over the limit, while the bottom kept 7.7% at ff_hot. The halves were cut to 6.6 um square, which took about 16 fF off the tank and moved the top to 2.758 GHz (2.1%) and the bottom to 2.037 GHz (7.4%). The budget tables of this section were not worked again for 6.6 um, and the block notes give the band as the tuning bench measures it.
+
 The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 66.4 fF on the schematic, 0.393 of 168.9 fF, and 60.8 fF on the extraction, 0.381 of 159.7 fF.
 
 The overlap of neighbouring codes is worked in frequency from the code 0 capacitance, the steps of each bit and the large-signal varactor curve, as the share of the smaller range. The least is always between codes 15 and 14.
@@ -260,6 +262,41 @@ The overlap of neighbouring codes is worked in frequency from the code 0 capacit
      - 1.956 to 2.842, 63.2%
 
 The least overlap, 54.5% at ss_cold with cap_wcs, leaves 24.5 points over the 30% limit before mismatch.
+
+Swing of the block at each corner
+---------------------------------
+
+The start-up bench on ``lcvco``'s own extraction gives the tank's swing at code 15 and VTUNE = 0, the most capacitance. These are the swings at which the pairs' large-signal loading of finding B1 should be taken for the tuning work. The figures come from ``make check`` (``signoff run signoff/lcvco.toml``) with the 6.6 um fixed MIM halves, each corner with its own cap and res libraries.
+
+.. list-table:: Peak differential swing and supply current, code 15, VTUNE = 0
+   :header-rows: 1
+
+   * - Corner
+     - Swing (mV)
+     - I(VDD) (mA)
+   * - tt
+     - 926.1
+     - 1.594
+   * - ss_hot
+     - 739.7
+     - 1.435
+   * - ss_cold
+     - 942.8
+     - 1.251
+   * - ff_hot
+     - 863.2
+     - 1.998
+   * - ff_cold
+     - 1074.1
+     - 1.787
+   * - sf
+     - 895.3
+     - 1.543
+   * - fs
+     - 956.4
+     - 1.644
+
+The swing passes 1.1 V only at ff_cold, which is where B1 found the pairs loading the tank as 489 to 507 fF. The other corners sit between 0.74 and 0.96 V, and only ss_hot is under the 0.8 V drive of the large-signal varactor figures above.
 
 Limits of these figures
 -----------------------

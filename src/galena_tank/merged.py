@@ -1,16 +1,15 @@
 """Our own flat extraction, with each group of parallel fingers written as one device."""
-import argparse
 import os
 import re
 import sys
-import tempfile
 from collections import Counter
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
 from .inductor import model, segments
-from .inductor.extract import ExtractionError, _rename, magic_body, run_magic, schematic_parts, strip_spiral
+from .inductor.extract import (ExtractionError, _rename, command, magic_body, run_magic, schematic_parts,
+                                strip_spiral)
 from .tech.layers import LAYERS
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -295,26 +294,7 @@ def extract(gds, schematic, cell, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.merged")
-    parser.add_argument("--gds", required=True)
-    parser.add_argument("--schematic", required=True)
-    parser.add_argument("--out", required=True, help="output netlist")
-    parser.add_argument("cell")
-    args = parser.parse_args(argv)
-
-    directory = os.path.dirname(os.path.abspath(args.out))
-    os.makedirs(directory, exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=directory) as folder:
-        try:
-            text = extract(args.gds, args.schematic, args.cell, folder)
-        except (ExtractionError, segments.GeometryError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        temporary = os.path.join(folder, "out.spice")
-        with open(temporary, "w") as handle:
-            handle.write(text)
-        os.replace(temporary, args.out)
-    return 0
+    return command(argv, "python -m galena_tank.merged", extract)
 
 
 if __name__ == "__main__":

@@ -134,8 +134,9 @@ def _rename(line, names):
     return " ".join(names.get(word.lower(), word) for word in line.split())
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.inductor.extract")
+def command(argv, prog, extractor):
+    """Command line shared by our extractions: the netlist is written whole or not at all."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--gds", required=True)
     parser.add_argument("--schematic", required=True)
     parser.add_argument("--out", required=True, help="output netlist")
@@ -146,7 +147,7 @@ def main(argv=None):
     os.makedirs(directory, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=directory) as folder:
         try:
-            text = extract(args.gds, args.schematic, args.cell, folder)
+            text = extractor(args.gds, args.schematic, args.cell, folder)
         except (ExtractionError, segments.GeometryError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
@@ -155,6 +156,10 @@ def main(argv=None):
             handle.write(text)
         os.replace(temporary, args.out)
     return 0
+
+
+def main(argv=None):
+    return command(argv, "python -m galena_tank.inductor.extract", extract)
 
 
 if __name__ == "__main__":

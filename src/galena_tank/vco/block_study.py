@@ -28,6 +28,18 @@ TUNE_CYCLES = 10
 KICK_SMALL_A = 1e-6
 KICK_LARGE_A = 10e-3
 
+# admittance across OUTP and OUTN of a deck driven by IAC outn outp, read as re_tank_0 and im_tank_0
+TANK_ADMITTANCE = """.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+let re_tank_0 = real(1 / (v(outp) - v(outn)))
+let im_tank_0 = imag(1 / (v(outp) - v(outn)))
+print re_tank_0 im_tank_0
+quit
+.endc
+.end
+"""
+
 DUTS = {
     "lcvco": "Xdut vdd 0 en vtune b0 b1 b2 b3 outp outn lcvco",
     "lcvco_core": "Xdut outp outn vtune en b0 b1 b2 b3 vdd 0 lcvco_core\nXL outp outn 0 spiral",

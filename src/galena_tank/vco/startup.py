@@ -126,14 +126,18 @@ def frequency(time, difference, least=LEAST_CYCLES):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+def run_supply():
+    """The folder and supply of the signoff run that called a post script."""
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
-        print("error: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 1
+        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+    return os.environ.get("SIGNOFF_DIR", "."), vdd
+
+
+def main():
     try:
+        folder, vdd = run_supply()
         figures = measure(read_waveform(os.path.join(folder, "startup.txt")), vdd)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,0 +1,41 @@
+lcvco start-up: EN rises at 5 ns, code 15 and VTUNE = 0, the slowest start and least swing
+VDD vdd 0 {vdd}
+VEN en 0 pulse(0 {vdd} 5n 100p 100p 1 2)
+VTUNE vtune 0 0
+VB0 b0 0 {vdd}
+VB1 b1 0 {vdd}
+VB2 b2 0 {vdd}
+VB3 b3 0 {vdd}
+Xdut vdd 0 en vtune b0 b1 b2 b3 outp outn lcvco
+CLP outp 0 20f
+CLN outn 0 20f
+
+* 90 aC across the tank as EN crosses half supply, under 60 uV on the tank's 1.9 pF
+IKICK outn outp pulse(0 1u 5.05n 10p 10p 80p 1)
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* The run stops early only once the envelope has held above 400 mV, within 1%, over the last 25 ns.
+* Each check compares the peak of the older and the newer half of that window.
+stop when time > 35n
+tran 10p 255n 0 10p
+let es_check = 35n
+while es_check < 250n
+  let es_mid = es_check - 12.5n
+  let es_old = es_check - 25n
+  let es_diff = v(outp) - v(outn)
+  meas tran es_peak_old max es_diff from=$&es_old to=$&es_mid
+  meas tran es_peak_new max es_diff from=$&es_mid to=$&es_check
+  if es_peak_old > 0.4 & es_peak_new > 0.4 & abs(es_peak_new - es_peak_old) < 0.01 * es_peak_new
+    break
+  end
+  let es_check = es_check + 5n
+  delete all
+  stop when time > $&es_check
+  resume
+end
+wrdata startup.txt v(outp) v(outn) i(vdd) v(en)
+.endc
+.end
