@@ -90,7 +90,7 @@ a missing or unreadable GDS or a missing cell raises ``CheckError``.
 
 On the seven primitive cells (``spiral``, ``ring_sub``, ``ring_nwell``, ``pair_n``, ``pair_p``, ``cap_bank``,
 ``varactor``) a run of ``all`` printed no violation and took 1.9 s. The farthest N+ point lies 3.85 um
-from a tie in ``pair_n``, 3.475 um in ``cap_bank`` and 3.105 um in ``varactor``.
+from a tie in ``pair_n``, 3.475 um in ``cap_bank`` and 3.105 um in ``varactor``. ``make checks`` runs the same on every built cell, ``tail_mirror``, ``lcvco_core`` and ``lcvco`` among them, and it printed no violation on any (3.9 s for the two block cells).
 
 Kit deck as a second opinion
 ----------------------------

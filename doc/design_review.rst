@@ -142,9 +142,9 @@ The third set of cases came from working the block's bias, extraction and budget
      - Signoff's extraction of the bank ran about 90 times slower than its schematic (about 3 minutes for 5 ns), which puts the tuning, start-up and fault runs at about 4.4 hours on 2 cores.
      - serious
      - The cost per simulated ns of a merged own extraction of the bank and of the pairs is measured before the block is laid out. If the wiring network is the cost, small coupling capacitances are folded into each net's ground capacitance, keeping at least half of Magic's total, and the frequency is shown to move by under 0.5%.
-     - Measured before the block was drawn (simulation cost notes). The wiring was not the cost: signoff's 1e15 ohm ties to floating nodes were, and our merged extraction runs the bank at 3.3 times its schematic and the pairs at about their schematic, so no capacitance was folded. The block notes give 0.25 CPU s per simulated ns for ``lcvco`` and the CI budget worked from it, which needs the plan's early stop and shorter tuning windows.
+     - Measured before the block was drawn (simulation cost notes). The wiring was not the cost: signoff's 1e15 ohm ties to floating nodes were, and our merged extraction runs the bank at 3.3 times its schematic and the pairs at about their schematic, so no capacitance was folded. The block notes give 0.20 to 0.25 CPU s per simulated ns for ``lcvco`` and the CI budget worked from it, which needs the plan's early stop and shorter tuning windows.
    * - B4
      - Magic sees the spiral's metal as wiring, so any capacitive extraction of a cell that holds the spiral shorts OUTP to OUTN, and the merged extraction cannot be compared with signoff's on the whole block.
      - minor
      - ``lcvco`` is drawn as the spiral beside a core cell, and the two extractions are compared on the core with the same inductor2 and shunt branches added in the bench.
-     - The block notes (Extraction): at tt the merged and signoff's extractions of the core agree within 0.61% in frequency, 0.73% in swing and 0.11% in current, and 0.49% at one tuning code.
+     - The block notes (Extraction): at tt the merged and signoff's extractions of the core agree within 0.62% in frequency, 0.74% in swing and 0.22% in current, and 0.50% at one tuning code.

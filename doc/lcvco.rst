@@ -35,7 +35,7 @@ The spiral takes the top of the block, with both leads leaving its bottom edge 8
 
 The tail current leaves the NMOS pair's source band on three Metal3 straps to the mirror's output band. VSS runs down the left on Metal1 and joins each substrate ring. VDD runs beside it on Metal2 to the PMOS pair's n-well ring and the mirror's n-well ring. Both continue on rails above the bank to its inverter rings at the bank's left end. The spiral's substrate tie is joined to VSS by Metal1 that stays at least 20 um from the inductor marker.
 
-Nothing but the spiral's own metal lies within 20 um of the IND marker, and the core starts 35 um below it. The block measures 316.5 um by 400 um (126,580 um2 in signoff's area figure), which is 5% over the stretch goal of 120,000 um2. The bank's 316 um length sets the width.
+Nothing but the spiral's own metal lies within 20 um of the IND marker, and the core starts 35 um below it. The block measures 316.1 um by 400.0 um (126,425 um2 in signoff's area figure), which is 5.4% over the stretch goal of 120,000 um2. The bank's 316 um length sets the width.
 
 The cells are placed as laygo2 instances and every wire is a laygo2 rectangle whose coordinates the generator works out from the placed cells' pins. No laygo2 router is used for the block.
 
@@ -44,7 +44,7 @@ Extraction
 
 signoff checks both cells on our own merged extraction (``make pex``, ``galena_tank.merged``). Magic extracts the flat cell with every wiring capacitance, each group of parallel fingers becomes one device with w, l and ng as in the schematic, and shorted dummies are dropped. For ``lcvco`` the spiral's metal is removed before Magic runs, and inductor2 and the spiral's shunt branches are put back on OUTP, OUTN and VSS. Nodes that only capacitors reach (the bodies of the rppd bars) are tied to ground through 1 Gohm, so that ngspice has a DC path, as the cost notes explain. DRC, LVS and pex of ``lcvco`` and ``lcvco_core`` pass in ``signoff run`` with these netlists.
 
-The merged extraction of the core was compared at tt with signoff's own Magic extraction of the core (``signoff extract``, every finger its own device). Each bench adds the same spiral extraction (inductor2 and its shunt branches) across OUTP and OUTN. The start-up run is code 15 at VTUNE = 0 from a 1 uA, 90 fC kick as EN rises at 5 ns, run to 255 ns. The tuning run is code 7 at VTUNE = 0.6 V from a 10 mA kick, read over 10 cycles after 2 ns.
+The merged extraction of the core was compared at tt with signoff's own Magic extraction of the core (``signoff extract``, every finger its own device). Each bench adds the same spiral extraction (inductor2 and its shunt branches) across OUTP and OUTN. The start-up run is code 15 at VTUNE = 0 from a 1 uA, 90 aC kick as EN rises at 5 ns, run to 255 ns. The tuning run is code 7 at VTUNE = 0.6 V from a 10 mA kick, read over 10 cycles after 2 ns.
 
 .. list-table:: Merged against signoff's extraction of the core, tt
    :header-rows: 1
@@ -55,30 +55,30 @@ The merged extraction of the core was compared at tt with signoff's own Magic ex
      - Difference
      - Limit
    * - start-up frequency (GHz)
-     - 2.0015
-     - 2.0138
-     - -0.61%
+     - 2.0097
+     - 2.0222
+     - -0.62%
      - 1%
    * - swing, peak differential (mV)
-     - 923.8
-     - 930.6
-     - -0.73%
+     - 926.3
+     - 933.2
+     - -0.74%
      - 3%
    * - supply current (mA)
-     - 1.6124
-     - 1.6106
-     - +0.11%
+     - 1.6118
+     - 1.6083
+     - +0.22%
      - 3%
    * - tuning frequency, code 7 at 0.6 V (GHz)
-     - 2.3764
-     - 2.3882
-     - -0.49%
+     - 2.3901
+     - 2.4021
+     - -0.50%
      - 1%
 
 First oscillation
 -----------------
 
-The same start-up run on ``lcvco``'s own extraction at tt (code 15, VTUNE = 0) oscillates at 2.0016 GHz with 924.0 mV of peak differential swing and 1.612 mA from VDD. It reaches 90% of its final envelope 9.04 ns after EN crosses half supply. This is an early look at one corner, and the rows of the specification come with the start-up and tuning benches.
+The same start-up run on ``lcvco``'s own extraction at tt (code 15, VTUNE = 0) oscillates at 2.0098 GHz with 926.5 mV of peak differential swing and 1.612 mA from VDD. It reaches 90% of its final envelope 8.75 ns after EN crosses half supply. The rows of the specification over every corner are in the sections below.
 
 The figures of this section and the one before come from::
 
@@ -273,18 +273,18 @@ Simulation cost and the CI budget
      - Start-up run
      - Tuning run
    * - ``lcvco``, own merged extraction
-     - 0.248
+     - 0.203
      -
    * - ``lcvco_core``, merged, with the spiral
-     - 0.247
-     - 0.297
+     - 0.201
+     - 0.220
    * - ``lcvco_core``, signoff's, with the spiral
-     - 4.46
-     - 4.68
+     - 3.61
+     - 4.25
 
-signoff's extraction is 18 times dearer than ours, most of it from the 1e15 ohm ties to floating nodes that the cost notes trace, so every bench runs on the merged extraction.
+signoff's extraction is about 18 times dearer than ours, most of it from the 1e15 ohm ties to floating nodes that the cost notes trace, so every bench runs on the merged extraction.
 
-The whole of ``make check`` (build, pytest, own checks, then ``signoff run`` with every bench, sample and fault) took 4,897 CPU seconds on this machine, 16.7 minutes of wall time on 8 cores (``/usr/bin/time -v make check``). Halved for a machine of 2 cores that is 40.8 minutes, and the virtual environment's install adds under a minute. The split below is worked from the cost of one run of each bench in ``signoff sim``, 80 CPU s for a tuning run and 9.7 CPU s for a start-up run.
+The whole of ``make check`` (build, pytest, own checks, then ``signoff run`` with every bench, sample and fault) took 4,897 CPU seconds on this machine, 16.7 minutes of wall time on 8 cores (``/usr/bin/time -v make check``), while other runs shared the machine. ``bash .ci/run`` on a clean clone, install included, then took 3,901 CPU seconds and 14.5 minutes of wall time on a machine otherwise idle. Halved for a machine of 2 cores these are 40.8 and 32.5 minutes. The split below is worked from the cost of one run of each bench in ``signoff sim``, 80 CPU s for a tuning run and 9.7 CPU s for a start-up run, and from 0.25 CPU s per simulated ns for a start-up run of the full 255 ns.
 
 .. list-table:: CI budget on 2 cores
    :header-rows: 1
@@ -314,4 +314,4 @@ The whole of ``make check`` (build, pytest, own checks, then ``signoff run`` wit
      - 84.5
      - 41.4
 
-Without the levers CI would pass 60 minutes, so the start-up bench stops a run once its envelope has settled above 400 mV for 25 ns (a run that never starts still runs to 255 ns and prints 255 ns). The tuning points are 8.5 ns long rather than the plan's 12 ns, which still holds 10 whole cycles after 2 ns of settling down to 1.8 GHz. No corner or sample is cut. The tuning runs are now the largest share. Stopping each point after its eleventh crossing, rather than at a fixed length, would take off about a fifth of it if a later machine needs the room.
+Without the levers CI would pass 60 minutes, so the start-up bench stops a run once its envelope has settled above 400 mV for 25 ns (a run that never starts still runs to 255 ns and prints 255 ns). The tuning points are 8.5 ns long rather than the plan's 12 ns, which still holds 10 whole cycles after 2 ns of settling down to 1.8 GHz. No corner or sample is cut. The tuning runs are now the largest share. By our estimate, stopping each point after its eleventh crossing rather than at a fixed length would take off about a fifth of it, if a later machine needs the room.
