@@ -32,13 +32,13 @@ Rules
      - TopMetal2
      - 5 um or more beside a line wider than 5 um over a parallel run above 50 um
    * - ``guard_ring``
-     - Activ, GatPoly, pSD, NWell
-     - Every Activ island that holds an NMOS gate lies in a hole of one merged ptap polygon, and every island that
-       holds a PMOS gate lies in a hole of one merged ntap polygon.
+     - Activ, GatPoly, pSD, NWell, Cont
+     - Every Activ island that holds an NMOS gate lies in a hole of one merged ptap polygon that holds a Cont, and every island that
+       holds a PMOS gate lies in a hole of one merged ntap polygon that holds a Cont.
 
 An NMOS gate is GatPoly over Activ outside NWell and pSD, and a PMOS gate is GatPoly over Activ inside NWell and
-under pSD. A ptap is Activ under pSD outside NWell and an ntap is Activ inside NWell outside pSD, with or without
-Cont.
+under pSD. A ptap is Activ under pSD outside NWell and an ntap is Activ inside NWell outside pSD, and a ring
+counts only where it holds at least one Cont, as the latch-up check's ties do.
 
 For latch-up we grow the ties by a round reach of 20 um, built from a band along every tie edge and a 512-sided
 polygon at every corner, and subtract it from the N+ Activ. Any N+ area with something left fails. Its farthest

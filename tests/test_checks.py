@@ -217,6 +217,14 @@ def test_guard_ring_reads_subcells(tmp_path):
     assert not run(tmp_path, "guard_ring", device).passed
 
 
+@pytest.mark.parametrize("device, kind", [("NMOS", "ptap"), ("PMOS", "ntap")])
+def test_guard_ring_without_a_contact_is_no_tie(tmp_path, device, kind):
+    tied = draw.transistor(device, 0.0, 0.0) + draw.ring(kind)
+    bare = draw.transistor(device, 0.0, 0.0) + draw.ring(kind, contact=False)
+    assert run(tmp_path, "guard_ring", tied).passed
+    assert not run(tmp_path, "guard_ring", bare).passed
+
+
 def test_guard_ring_with_no_transistor(tmp_path):
     result = run(tmp_path, "guard_ring", draw.narrow_only())
     assert result.lines() == ["case: guard_ring: no NMOS or PMOS gate, nothing to check"]

@@ -19,10 +19,14 @@ def check(source):
     gatpoly = source.region("GatPoly")
     psd = source.region("pSD")
     nwell = source.region("NWell")
+    contacts = source.region("Cont")
 
+    # a ring of diffusion that no contact ties is no tie
     kinds = [
-        ("NMOS", gatpoly & (activ - nwell - psd), (activ & psd) - nwell, "a ptap ring"),
-        ("PMOS", gatpoly & (activ & nwell & psd), (activ & nwell) - psd, "an ntap ring"),
+        ("NMOS", gatpoly & (activ - nwell - psd), ((activ & psd) - nwell).merged().interacting(contacts),
+         "a ptap ring"),
+        ("PMOS", gatpoly & (activ & nwell & psd), ((activ & nwell) - psd).merged().interacting(contacts),
+         "an ntap ring"),
     ]
     if all(gates.is_empty() for _, gates, _, _ in kinds):
         return Result(source.name, NAME, [], "no NMOS or PMOS gate", checked=False)

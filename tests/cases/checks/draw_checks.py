@@ -125,11 +125,12 @@ def transistor(kind, x, y):
     return shapes
 
 
-def ring(kind="ptap", gap=0.0, x=0.0):
+def ring(kind="ptap", gap=0.0, x=0.0, contact=True):
     """A 1 um ring of the given kind around a transistor at (x, 0)."""
     box = (x - 3.0, -3.0, x + 8.0, 5.0)
     shapes = [("Activ", side) for side in frame(*box, 1.0, gap)]
-    shapes.append(("Cont", (x + 2.42, -2.58, x + 2.58, -2.42)))
+    if contact:
+        shapes.append(("Cont", (x + 2.42, -2.58, x + 2.58, -2.42)))
     if kind == "ptap":
         shapes += [("pSD", side) for side in frame(box[0] - 0.03, box[1] - 0.03, box[2] + 0.03, box[3] + 0.03, 1.06)]
     else:
