@@ -117,7 +117,7 @@ Second review
 Block review
 ------------
 
-The third set of cases came from working the block's bias, extraction and budget through by hand and with small ngspice probes of the kit's models. B1 and B2 are met on the benches of the extracted block.
+The third set of cases comes from hand calculations and small ngspice probes of the kit's models, applied to the block's bias, extraction and budget. B1 and B2 are met on the benches of the extracted block.
 
 .. list-table::
    :header-rows: 1

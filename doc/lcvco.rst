@@ -140,14 +140,14 @@ The swing and current at each corner are in the tank notes, beside the pairs' la
 Second opinions
 ---------------
 
-``python -m galena_tank.vco.hand`` (a step of ``make characterise``) works the three figures by hand at tt and sets them against the bench's own arithmetic on one run of the extraction. The operating point (EN high, code 15, VTUNE = 0) comes from the schematic. The tank's conductance at the oscillation frequency comes from an AC run of the spiral's extraction, the bank and the varactor across OUTP and OUTN at the operating point's common mode.
+``python -m galena_tank.vco.hand`` (a step of ``make characterise``) works out hand-calculation figures for all three at tt and sets them against the bench's own arithmetic on one run of the extraction. The operating point (EN high, code 15, VTUNE = 0) comes from the schematic. The tank's conductance at the oscillation frequency comes from an AC run of the spiral's extraction, the bank and the varactor across OUTP and OUTN at the operating point's common mode.
 
 .. list-table:: Hand figures at tt
    :header-rows: 1
 
    * - Figure
      - Bench
-     - By hand
+     - Hand calculation
      - Difference
      - Limit
    * - swing (mV)
@@ -166,11 +166,11 @@ Second opinions
      - +8.0%
      - 20%
 
-The swing by hand is (4/pi) I Rp. I is the mirror ratio times the reference current, 1.582 mA. Rp is 382 ohm, from the passive tank's 1.953 mS and the pairs' output conductance at the balanced operating point, (0.806 + 0.525) / 2 mS. In oscillation each pair transistor is cut off for about half the cycle, so that figure overstates the loss. With half of it Rp is 437 ohm and the swing 881 mV, 5% under the bench.
+The swing's hand calculation is (4/pi) I Rp. I is the mirror ratio times the reference current, 1.582 mA. Rp is 382 ohm, from the passive tank's 1.953 mS and the pairs' output conductance at the balanced operating point, (0.806 + 0.525) / 2 mS. In oscillation each pair transistor is cut off for about half the cycle, so that figure overstates the loss. With half of it Rp is 437 ohm and the swing 881 mV, 5% under the bench.
 
-The start-up time by hand is the 2.07 ns that BIAS takes to settle after EN (tail notes), plus the time to grow from the seed to 90% of the hand swing at the small-signal rate (gm - G) / 2C. The pairs' gm of 10.97 and 9.15 mS give a loop gain of 3.84 and a growth of 1.93 per ns. The seed is the 46 uV kick after it has decayed for those 2.07 ns in the passive tank, 16 uV. The bench is slower because gm rises with the tail current as BIAS settles, and the last stretch to 90% is no longer small-signal.
+The start-up time's hand calculation is the 2.07 ns that BIAS takes to settle after EN (tail notes), plus the time to grow from the seed to 90% of the hand swing at the small-signal rate (gm - G) / 2C. The pairs' gm of 10.97 and 9.15 mS give a loop gain of 3.84 and a growth of 1.93 per ns. The seed is the 46 uV kick after it has decayed for those 2.07 ns in the passive tank, 16 uV. The bench is slower because gm rises with the tail current as BIAS settles, and the last stretch to 90% is no longer small-signal.
 
-The core current by hand is the mirror ratio plus one, times the reference (VDD - V(BIAS)) / R, with R = 4951 ohm from the kit's rppd formula. It is 8% high because the tail's drain sits lower in oscillation than the diode's 0.417 V, and the switch drops about 20 mV that the formula leaves out.
+The core current's hand calculation is the mirror ratio plus one, times the reference (VDD - V(BIAS)) / R, with R = 4951 ohm from the kit's rppd formula. It is 8% high because the tail's drain sits lower in oscillation than the diode's 0.417 V, and the switch drops about 20 mV that the formula leaves out.
 
 Tuning
 ------

@@ -161,7 +161,7 @@ def test_vmim_enclosed_by_mim(bank):
 
 
 def test_bias_resistor_bars(bank):
-    count, length = bank_layout.bars(DESIGN.cap_bank)
+    count, length = bank_layout.bars(DESIGN.cap_bank.bias_length)
     assert count % 2 == 0
     bars = flat(bank, "cap_bank", "PolyRes")
     assert bars.count() == 2 * 15 * count

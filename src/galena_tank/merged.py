@@ -103,10 +103,10 @@ def parse(line):
 
 
 def schematic_ports(text, cell):
-    header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if header is None:
+    found = subcircuits(text)
+    if cell not in found:
         raise ExtractionError(f"the schematic has no subcircuit {cell}")
-    return header.group(1).split()
+    return found[cell][0]
 
 
 def schematic_devices(text):

@@ -94,10 +94,10 @@ SALBLOCK_TO_CONT = 200
 RPPD_ENCLOSURE = 180
 
 
-def bars(bank):
-    """Bias resistor bars: an even count, so both ends of each resistor sit by the switch."""
-    count = 2 * math.ceil(bank.bias_length / (2 * BAR_MAX / 1000))
-    return count, snap(bank.bias_length * 1000 / count)
+def bars(length):
+    """Bars of an rppd of length um: an even count, so both ends of the resistor sit on one side."""
+    count = 2 * math.ceil(length / (2 * BAR_MAX / 1000))
+    return count, snap(length * 1000 / count)
 
 
 def cmim(canvas, x0, y0, width, length):
@@ -223,7 +223,7 @@ def unit(canvas, design, x0, bit, tracks, ring_cell):
                                   high if name == "SP" else low), f"{name}{bit}")
 
     # each half: cap, link, resistor, mirrored about y = 0
-    count, bar_length = bars(bank)
+    count, bar_length = bars(bank.bias_length)
     resistor_x = link_x + LINK_WIDTH + GAP + 400
     unit_width = snap(bank.unit_width * 1000)
     unit_length = snap(bank.unit_length * 1000)

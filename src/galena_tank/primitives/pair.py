@@ -79,17 +79,17 @@ def banded_row(params, bands_nets, strip_net):
     gates = {name: pin.xy for name, pin in pins.items() if name.startswith("G")}
     gate_via = via.generate(params={"bottom": "Metal1", "top": "Metal2"})
     reach = gate_via.bbox[1][1] + rule("Mn.c1") - GATE_PAD_HEIGHT // 2
-    # a band with no gate beneath it stops at the strips
-    strip_low = min(box[0][1] for box in strips.values())
-    strip_high = max(box[1][1] for box in strips.values())
-    low_gate = min([box[0][1] for box in gates.values() if box[1][1] <= 0] or [strip_low + reach])
-    high_gate = max([box[1][1] for box in gates.values() if box[0][1] >= width] or [strip_high - reach])
+    # an outer band reaches over the gate contacts on its side, or stops at the strips where there are none
+    below = [box[0][1] for box in gates.values() if box[1][1] <= 0]
+    above = [box[1][1] for box in gates.values() if box[0][1] >= width]
+    low_edge = min(below) - reach if below else min(box[0][1] for box in strips.values())
+    high_edge = max(above) + reach if above else max(box[1][1] for box in strips.values())
 
     # The outer bands also run over the gate contacts, so the middle one gets more of the row
     # and all three come out about equally wide.
     least = snap(2 * rule("V1.c1") + rule("V1.a")) + min(box[0][1] for box in strips.values())
     room = width - 2 * BAND_SPACE
-    middle = min(snap((room + 2 * (high_gate + reach - width)) / 3), room - 2 * least)
+    middle = min(snap((room + 2 * (high_edge - width)) / 3), room - 2 * least)
     if middle < least:
         raise TemplateError(f"finger width {width / 1000:g} um leaves no room for three Metal2 bands")
     outer = (room - middle) // 2 // GRID * GRID
@@ -97,9 +97,9 @@ def banded_row(params, bands_nets, strip_net):
     right = max(box[1][0] for box in strips.values()) + STRIP_WIDTH
     low_net, middle_net, high_net = bands_nets
     bands = {
-        low_net: [[left, low_gate - reach], [right, outer]],
+        low_net: [[left, low_edge], [right, outer]],
         middle_net: [[left, outer + BAND_SPACE], [right, width - outer - BAND_SPACE]],
-        high_net: [[left, width - outer], [right, high_gate + reach]],
+        high_net: [[left, width - outer], [right, high_edge]],
     }
 
     shapes = Shapes()

@@ -1,13 +1,11 @@
 """Tail mirror: tail and diode units in one common-centroid array, with the rppd reference and its enable."""
-import math
-
 import numpy as np
 
 from ..design import INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM, PULLDOWN_LENGTH_UM, \
     PULLDOWN_WIDTH_UM, SWITCH_LENGTH_UM
 from ..tech.templates import STRIP_WIDTH, TemplateError, poly_pitch, snap
 from . import guard_ring
-from .cap_bank import BAR_MAX, Canvas, box, rppd
+from .cap_bank import Canvas, bars, box, rppd
 from .pair import banded_row, extent
 
 # floorplan, nm
@@ -179,8 +177,7 @@ def layout(design, cell="tail_mirror"):
 
     # reference resistor right of the n-well ring, heads on top
     resistor_width = snap(mirror.resistor_width * 1000)
-    count = 2 * math.ceil(mirror.resistor_length * 1000 / (2 * BAR_MAX))
-    bar_length = snap(mirror.resistor_length * 1000 / count)
+    count, bar_length = bars(mirror.resistor_length)
     resistor_x = p_ring[1][0] + RING_GAP + RESISTOR_MARGIN
     head_y = base + RESISTOR_MARGIN + bar_length
     first, last = rppd(canvas, resistor_x, head_y, resistor_width, bar_length, count, up=False,

@@ -5,6 +5,7 @@ import laygo2.object as lo
 
 from ..primitives import cap_bank, pair, spiral, tail_mirror, varactor
 from ..primitives.cap_bank import Canvas, box
+from ..tech import gds
 from ..tech.export import Writer
 from ..tech.templates import LIBRARY
 
@@ -60,10 +61,7 @@ class Cell:
             self.rings.setdefault(instance.cell.name, []).append(instance.bbox())
 
     def region(self, layer):
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(self.layout.cell(self.name).begin_shapes_rec(index)).merged()
+        return gds.region(self.layout, self.layout.cell(self.name), layer).merged()
 
     def pin(self, net, layer=None):
         found = [area for number, area in self.pins.get(net, []) if layer is None or number == layer]
@@ -145,23 +143,30 @@ def core(design, cell=CORE):
     _tail(canvas, placed)
     _power(canvas, placed)
 
-    # ports
-    pp, mirror, var, bank_place = (placed[name] for name in ("pair_p", "tail_mirror", "varactor", "cap_bank"))
-    trunk_top = -ROW_GAP // 2
-    for net, x in (("OUTP", -TRUNK_X), ("OUTN", TRUNK_X)):
-        area = box(x - TRUNK_WIDTH // 2, trunk_top - 2000, x + TRUNK_WIDTH // 2, trunk_top)
-        canvas.pin(net, "TopMetal2", area)
-    canvas.pin("VTUNE", "Metal2", var.pin("VTUNE"))
-    canvas.pin("EN", "Metal2", mirror.pin("EN"))
-    for bit in range(design.cap_bank.bits):
-        canvas.pin(f"B{bit}", "Metal4", bank_place.pin(f"B{bit}"))
-    canvas.pin("VDD", "Metal2", box(VDD_X - POWER_WIDTH // 2, pp.bbox[0][1], VDD_X + POWER_WIDTH // 2, pp.bbox[1][1]))
-    canvas.pin("VSS", "Metal1", box(VSS_X - POWER_WIDTH // 2, pp.bbox[0][1], VSS_X + POWER_WIDTH // 2, pp.bbox[1][1]))
+    ports = core_ports(design, placed)
+    for net, (layer, area) in ports.items():
+        canvas.pin(net, layer, area)
 
     designs = []
     for item in cells.values():
         designs += item.designs
-    return designs + [canvas.design], placed
+    return designs + [canvas.design], ports
+
+
+def core_ports(design, placed):
+    """Layer and box of every port of the core, in the core's coordinates."""
+    pp = placed["pair_p"]
+    trunk_top = -ROW_GAP // 2
+    ports = {}
+    for net, x in (("OUTP", -TRUNK_X), ("OUTN", TRUNK_X)):
+        ports[net] = ("TopMetal2", box(x - TRUNK_WIDTH // 2, trunk_top - 2000, x + TRUNK_WIDTH // 2, trunk_top))
+    ports["VTUNE"] = ("Metal2", placed["varactor"].pin("VTUNE"))
+    ports["EN"] = ("Metal2", placed["tail_mirror"].pin("EN"))
+    for bit in range(design.cap_bank.bits):
+        ports[f"B{bit}"] = ("Metal4", placed["cap_bank"].pin(f"B{bit}"))
+    ports["VDD"] = ("Metal2", box(VDD_X - POWER_WIDTH // 2, pp.bbox[0][1], VDD_X + POWER_WIDTH // 2, pp.bbox[1][1]))
+    ports["VSS"] = ("Metal1", box(VSS_X - POWER_WIDTH // 2, pp.bbox[0][1], VSS_X + POWER_WIDTH // 2, pp.bbox[1][1]))
+    return ports
 
 
 def _tank(canvas, placed):
@@ -179,7 +184,7 @@ def _tank(canvas, placed):
     canvas.rect("TopMetal1", box(TRUNK_X - half, outn_bus[0][1], TRUNK_X + half, crossing_y + half), "OUTN")
     for y in (crossing_y, (outn_bus[0][1] + outn_bus[1][1]) // 2):
         canvas.via("TopMetal1", "TopMetal2", (TRUNK_X, y), CROSSING_WIDTH, CROSSING_WIDTH)
-    bank_tm1 = bank.cell.region((126, 0))
+    bank_tm1 = bank.cell.region("TopMetal1")
     crossing = _kbox(TRUNK_X - half - 1640 - bank.xy[0], outn_bus[0][1] - bank.xy[1],
                      TRUNK_X + half + 1640 - bank.xy[0], outp_bus[1][1] - bank.xy[1])
     if not (bank_tm1 & kdb.Region(crossing)).is_empty():
@@ -199,7 +204,7 @@ def _tail(canvas, placed):
     band = placed["pair_n"].map(source.pin("TAIL"))
     mirror = placed["tail_mirror"]
     output = mirror.pin("TAIL")
-    metal3 = mirror.cell.region((30, 0))
+    metal3 = mirror.cell.region("Metal3")
     for x in TAIL_STRAPS:
         half = TAIL_STRAP_WIDTH // 2
         # the strap's run over the mirror, in the mirror's own coordinates
@@ -267,11 +272,11 @@ def _power(canvas, placed):
 
 
 def block(design, cell="lcvco"):
-    core_designs, placed = core(design)
+    core_designs, ports = core(design)
     coil = Cell(spiral.layout(design, "spiral"), "spiral")
     la, lb = coil.pin("LA", 134), coil.pin("LB", 134)
     axis = (la.left + lb.right) // 2
-    marker = coil.region((27, 0)).bbox()
+    marker = coil.region("IND").bbox()
     lead_end = la.bottom
 
     canvas = Canvas(cell)
@@ -300,18 +305,11 @@ def block(design, cell="lcvco"):
     canvas.rect("Metal1", box(axis + VSS_X - POWER_WIDTH // 2, trunk_top - 2000, axis + VSS_X + POWER_WIDTH // 2,
                               below + 2000), "VSS")
 
-    # ports, each labelled over metal of the top cell
+    # ports, each labelled over metal of the top cell; OUTP and OUTN on the spiral's leads
     shift = np.array([axis, core_y])
-    labels = {"OUTP": ("TopMetal2", box(la.left, lead_end - 2000, la.right, lead_end)),
-              "OUTN": ("TopMetal2", box(lb.left, lead_end - 2000, lb.right, lead_end))}
-    core_place = placed
-    pp = core_place["pair_p"]
-    labels["VDD"] = ("Metal2", box(VDD_X - POWER_WIDTH // 2, pp.bbox[0][1], VDD_X + POWER_WIDTH // 2, pp.bbox[1][1]) + shift)
-    labels["VSS"] = ("Metal1", box(VSS_X - POWER_WIDTH // 2, pp.bbox[0][1], VSS_X + POWER_WIDTH // 2, pp.bbox[1][1]) + shift)
-    labels["VTUNE"] = ("Metal2", core_place["varactor"].pin("VTUNE") + shift)
-    labels["EN"] = ("Metal2", core_place["tail_mirror"].pin("EN") + shift)
-    for bit in range(design.cap_bank.bits):
-        labels[f"B{bit}"] = ("Metal4", core_place["cap_bank"].pin(f"B{bit}") + shift)
+    labels = {net: (layer, area + shift) for net, (layer, area) in ports.items()}
+    labels["OUTP"] = ("TopMetal2", box(la.left, lead_end - 2000, la.right, lead_end))
+    labels["OUTN"] = ("TopMetal2", box(lb.left, lead_end - 2000, lb.right, lead_end))
     for net, (layer, area) in labels.items():
         canvas.rect(layer, area, net)
         canvas.pin(net, layer, area)

@@ -59,31 +59,13 @@ def deck(cell, netlist, code, vtune, kick, stop_ns, corner, vdd=1.2):
 
 
 def run(folder, text):
-    """One ngspice run in its own folder; returns its log and the CPU seconds it took."""
-    os.makedirs(folder, exist_ok=True)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(os.path.join(pdk_root, characterise.KIT, "libs.tech", "ngspice", ".spiceinit"),
-                os.path.join(folder, ".spiceinit"))
-    with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(text)
+    """One ngspice run that writes wave.txt; the path of that file and the CPU seconds the run took."""
     output = os.path.join(folder, "wave.txt")
     if os.path.exists(output):
         os.remove(output)
-    env = {**os.environ, "PDK_ROOT": pdk_root, "PDK": characterise.KIT, "OMP_NUM_THREADS": "1"}
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    with open(os.path.join(folder, "run.log")) as handle:
-        text = handle.read()
-    if process.returncode != 0:
-        raise CharacteriseError(f"{folder}: ngspice exited with {process.returncode}")
-    if "error" in text.lower().replace("reltol", ""):
-        for line in text.splitlines():
-            if line.lower().lstrip().startswith("error"):
-                raise CharacteriseError(f"{folder}: {line.strip()}")
-    return output, usage.ru_utime + usage.ru_stime
+    log, seconds = characterise.run_timed(folder, text)
+    characterise.check_log(log)
+    return output, seconds
 
 
 def tuning_frequency(data, settle_ns=TUNE_SETTLE_NS, cycles=TUNE_CYCLES):

@@ -93,21 +93,35 @@ def deck(bench, values):
     return text
 
 
-def run(folder, text):
-    """One ngspice run in its own folder, beside a copy of the kit's .spiceinit."""
+def run_timed(folder, text):
+    """One ngspice run in its own folder, beside a copy of the kit's .spiceinit; its log and CPU seconds."""
     os.makedirs(folder, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     shutil.copy(os.path.join(pdk_root, KIT, "libs.tech", "ngspice", ".spiceinit"), os.path.join(folder, ".spiceinit"))
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(text)
     env = {**os.environ, "PDK_ROOT": pdk_root, "PDK": KIT, "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise CharacteriseError(f"{folder}: ngspice exited with {result.returncode}")
-    return log
+    path = os.path.join(folder, "run.log")
+    with open(path, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    with open(path) as handle:
+        log = handle.read()
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise CharacteriseError(f"{folder}: ngspice exited with {code}")
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def run(folder, text):
+    return run_timed(folder, text)[0]
+
+
+def check_log(log):
+    found = re.search(r"^.*(?:\bError\b|\bERROR\b|Timestep too small|aborted).*$", log, re.MULTILINE)
+    if found:
+        raise CharacteriseError(f"ngspice: {found.group(0).strip()}")
 
 
 def parse_admittances(log, tags, points):

@@ -3,7 +3,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import tempfile
@@ -213,15 +212,9 @@ def cases(paths):
 # runs
 
 def measured_run(folder, text):
-    """Log and CPU seconds (user and system) of one ngspice run.
-
-    Each worker process runs one job at a time, so its children's resource usage grows by this run's alone.
-    """
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = characterise.run(folder, text)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Log and CPU seconds (user and system) of one ngspice run."""
+    log, cpu = characterise.run_timed(folder, text)
     check_log(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return log, cpu
 
 

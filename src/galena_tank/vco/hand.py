@@ -86,7 +86,7 @@ def operating_point(log):
 
 
 def hand(op, tank_conductance, frequency, inductance, resistance, ratio, vdd, bias_settling):
-    """Swing, start-up time and core current worked by hand.
+    """Hand-calculation figures for swing, start-up time and core current.
 
     The tail current is the mirror ratio times the reference, and the pairs' output conductance is taken
     at the balanced operating point. Growth starts once BIAS has settled after EN, the seed having
@@ -178,7 +178,7 @@ def report(simulated, op, tank, worked, rows, command):
              f"tail {worked['i_tail_ma']:.4f} mA, loop gain {worked['loop_gain']:.3f}, growth "
              f"{worked['growth_per_ns']:.4f} /ns from {worked['seed_uv']:.1f} uV after BIAS settles in "
              f"{worked['bias_settling_ns']:.2f} ns.", "",
-             "| Figure | Simulated | By hand | Difference | Limit | Met |", "|---|---|---|---|---|---|"]
+             "| Figure | Simulated | Hand calculation | Difference | Limit | Met |", "|---|---|---|---|---|---|"]
     for name, first, second, difference, tolerance, met in rows:
         lines.append(f"| {name} | {first:.4g} | {second:.4g} | {difference * 100:+.1f}% | {tolerance * 100:.0f}% | "
                      f"{'yes' if met else 'no'} |")

@@ -11,7 +11,7 @@ import numpy as np
 from .. import netlist
 from ..design import DesignError, load
 from . import characterise
-from .characterise import BENCH, CORNERS, KIT, NUMBER, CharacteriseError
+from .characterise import BENCH, CORNERS, KIT, NUMBER, CharacteriseError, check_log
 
 PORTS = ("TAIL", "EN", "VDD", "VSS")
 TAIL_VOLTAGES = (0.2, 0.3, 0.4, 0.5, 0.6)
@@ -32,12 +32,6 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 # ngspice output
-
-def check_log(log):
-    found = re.search(r"^.*(?:\bError\b|\bERROR\b|Timestep too small|aborted).*$", log, re.MULTILINE)
-    if found:
-        raise CharacteriseError(f"ngspice: {found.group(0).strip()}")
-
 
 def ngspice_version(log):
     found = re.search(r"ngspice-(\S+) done", log)
