@@ -21,7 +21,8 @@ pex: gds netlist model
 			--out $(BUILD)/merged/$$cell.spice $$cell || exit 1; \
 	done
 
-.PHONY: all gds netlist model pex test checks check characterise pending clean
+.PHONY: all gds netlist model pex test checks check characterise tables veriloga calibrate pending clean
+.DELETE_ON_ERROR:
 
 all: gds netlist model pex
 
@@ -41,6 +42,26 @@ test:
 checks: gds
 	$(PYTHON) -m galena_tank.checks all --gds $(BUILD)/gds $(CELLS)
 
+# frequency against code and VTUNE at every corner, from VTUNE ramps on our own extraction of lcvco
+TABLES = $(BUILD)/calibration/tables/swing.csv
+
+$(TABLES): $(BUILD)/merged/lcvco.spice bench/tune_table.sp bench/startup.sp
+	$(PYTHON) -m galena_tank.vco.tables --jobs $(JOBS) --out $(BUILD)/calibration/tables
+
+$(BUILD)/merged/lcvco.spice:
+	@echo "error: no $@; run make pex first" >&2; exit 1
+
+tables: $(TABLES)
+
+# behavioural model from the tables, for ngspice through OpenVAF
+veriloga: $(TABLES)
+	$(PYTHON) -m galena_tank.vco.veriloga --tables $(BUILD)/calibration/tables --limits signoff/lcvco.limits.toml \
+		--out $(BUILD)/va/lcvco.va --osdi $(BUILD)/va/lcvco.osdi
+
+# the code for 2.4 GHz at each corner, then that code over VTUNE at transistor level
+calibrate: $(TABLES)
+	$(PYTHON) -m galena_tank.vco.calibration --jobs $(JOBS) --tables $(BUILD)/calibration/tables --out $(BUILD)/calibration
+
 # the long studies, outside CI; both runs are made even when the first misses its budget
 characterise: netlist model pex
 	@status=0; \
@@ -55,13 +76,16 @@ characterise: netlist model pex
 	$(PYTHON) -m galena_tank.vco.block_study --jobs $(JOBS) --out $(BUILD)/characterise/block || status=1; \
 	$(PYTHON) -m galena_tank.vco.hand --out $(BUILD)/characterise/hand || status=1; \
 	$(PYTHON) -m galena_tank.vco.frequency_hand --jobs $(JOBS) --out $(BUILD)/characterise/frequency || status=1; \
+	$(MAKE) --no-print-directory veriloga calibrate || status=1; \
 	exit $$status
 
 # the pending list is printed whatever the tests and signoff say
 check: all
 	@status=0; \
+	$(MAKE) --no-print-directory veriloga || status=1; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory checks || status=1; \
+	$(MAKE) --no-print-directory calibrate || status=1; \
 	signoff run signoff/lcvco.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -64,7 +64,7 @@ Plan review
      - Calibrating at VTUNE = 0.6 V puts 2.4 GHz at the edge of a code, and one table fitted at tt gives the same code at every corner.
      - serious
      - One table for each corner, calibration where the varactor sits at half its range, and a transistor-level run of the chosen code.
-     - The calibration study (pending row ``plan:study:calibration``).
+     - ``make calibrate`` in CI, which fails unless 2.4 GHz lies inside the chosen code's transistor-level range at every corner, and ``tests/test_calibration.py``. The table is in the calibration notes. ff_cold takes code 5 and the other corners code 6.
    * - R11
      - Long start-up runs, 20 ns tuning windows, an unbudgeted phase-noise run and unmerged fingers push CI to 68 to 96 minutes.
      - serious

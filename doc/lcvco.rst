@@ -309,6 +309,10 @@ The whole of ``make check`` (build, pytest, own checks, then ``signoff run`` wit
      -
      - 2.5
      - 2.5
+   * - frequency tables at 7 corners, the Verilog-A model, its test and the calibration (calibration notes, Cost)
+     - 7 ramp runs, 7 start-up runs, 30 fixed points
+     - 8.8
+     - 8.8
    * - Total, against 40.8 measured
      -
      - 84.5

@@ -1,0 +1,262 @@
+Calibration and the behavioural model
+=====================================
+
+A user of ``lcvco`` picks the bank code once at power-up and then locks with VTUNE. The code that puts 2.4 GHz in the middle of the varactor's range differs from corner to corner, so we keep one table of frequency against code and VTUNE for every corner of the specification. The tables feed two things: the Verilog-A model, and a binary search over the code that is then checked at transistor level. Nothing in this page is committed output. ``make tables``, ``make veriloga`` and ``make calibrate`` rebuild all of it from the extraction, and ``make check`` runs all three in CI.
+
+The figures below come from the runs on commit c0495bb's layout (the design did not change in this work) with ngspice 45 and signoff 1.6c, on 2026-12-24. The commands that made them are named with each table.
+
+Frequency tables
+----------------
+
+Each corner gets one ngspice run on our merged extraction of ``lcvco`` (``bench/tune_table.sp``). For each code the tank is kicked near its final swing, settles for 2 ns with VTUNE at 0 V, and VTUNE is then held for 4 ns, ramped to 1.2 V over 30 ns and held for another 4 ns. Every whole cycle on the ramp gives one frequency at the VTUNE of its middle, and the two holds give the ends.
+
+A table point inside the range is a straight-line fit through the 6 cycles nearest it in VTUNE. The grid starts at 0.1 V steps and a step is halved wherever a straight line between its ends misses the ramp at its middle by more than 0.05%, down to 12.5 mV. The points therefore gather where the varactor moves (0.2 to 0.9 V at tt) and stay 0.1 V apart where it has saturated. A table whose straight lines still miss by more than 0.2% is refused.
+
+A ramp is faster than a run per point because the tank never restarts, and 30 ns is slow enough to follow. To check this, the table build also runs nine fixed points at tt between the grid's points, read like the tuning bench (10 cycles after 2 ns at a fixed VTUNE). The table reads at most 0.093% low, at the steepest part of the curve, where the ramp's lag shows.
+
+.. list-table:: ``python -m galena_tank.vco.tables --jobs 2 --out build/calibration/tables``
+   :header-rows: 1
+
+   * - Corner
+     - Points
+     - Worst straight-line miss
+     - Code 15 at 0 V (GHz)
+     - Code 0 at 1.2 V (GHz)
+     - Start-up swing (mV)
+   * - tt
+     - 212
+     - 0.056%
+     - 2.0119
+     - 2.8181
+     - 926.1
+   * - ss_hot
+     - 208
+     - 0.035%
+     - 1.9847
+     - 2.8677
+     - 739.7
+   * - ss_cold
+     - 209
+     - 0.050%
+     - 1.9813
+     - 2.8486
+     - 942.8
+   * - ff_hot
+     - 208
+     - 0.045%
+     - 2.0378
+     - 2.7712
+     - 863.2
+   * - ff_cold
+     - 215
+     - 0.051%
+     - 2.0283
+     - 2.7574
+     - 1074.1
+   * - sf
+     - 215
+     - 0.056%
+     - 2.0161
+     - 2.8194
+     - 895.3
+   * - fs
+     - 211
+     - 0.056%
+     - 2.0074
+     - 2.8163
+     - 956.4
+
+The swing column is the start-up bench (``bench/startup.sp``, code 15 at VTUNE = 0) run by the table build at each corner on the same netlist. At ss_hot it gives 739.7 mV, the same as signoff's swing row.
+
+The Verilog-A model
+-------------------
+
+``make veriloga`` writes ``build/va/lcvco.va`` from the tables and compiles it with OpenVAF to ``build/va/lcvco.osdi``. The module has the block's ports in the block's order (VDD VSS EN VTUNE B0 B1 B2 B3 OUTP OUTN).
+
+The model decodes the code from B3 to B0 at half supply and interpolates that code's frequency linearly in VTUNE between the table's points, holding the end values outside 0 to 1.2 V. It integrates the frequency into a phase, in cycles, on an internal node through ``ddt``, because OpenVAF compiles the compact-model subset of Verilog-A and has no ``idt``. The phase node is tied to zero at the operating point. OUTP and OUTN sit at half supply and, while EN is high, carry a sine whose differential peak is the corner's start-up swing, each through ``rout`` (100 ohm by default). The model parameter ``corner`` picks the corner by its place in the specification's corner list (0 tt, 1 ss_hot, 2 ss_cold, 3 ff_hot, 4 ff_cold, 5 sf, 6 fs).
+
+In ngspice the model is loaded and placed like this::
+
+    .model vco lcvco corner=4
+    N1 vdd vss en vtune b0 b1 b2 b3 outp outn vco
+    .control
+    pre_osdi build/va/lcvco.osdi
+    ...
+
+The model draws no supply current, has no start-up envelope, no supply pushing and no noise, and gives one swing for every code at a corner. Its inputs only sense voltage, so each one must be driven.
+
+The test ``tests/test_veriloga_block.py`` runs the model and the extraction at codes 0, 7 and 15 and VTUNE 0 and 1.2 V, at tt and at ff_cold, where the band's top lies. The extraction's points are fixed-VTUNE runs read like the tuning bench, so they are independent of the ramps behind the tables. Every point must agree within 1%.
+
+.. list-table:: ``python -m galena_tank.vco.model_check``
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - VTUNE (V)
+     - Model (GHz)
+     - Extraction (GHz)
+     - Difference
+   * - tt
+     - 0
+     - 0
+     - 2.62977
+     - 2.62952
+     - +0.009%
+   * - tt
+     - 0
+     - 1.2
+     - 2.81811
+     - 2.81852
+     - -0.015%
+   * - tt
+     - 7
+     - 0
+     - 2.27936
+     - 2.27884
+     - +0.023%
+   * - tt
+     - 7
+     - 1.2
+     - 2.40551
+     - 2.40646
+     - -0.039%
+   * - tt
+     - 15
+     - 0
+     - 2.01188
+     - 2.01112
+     - +0.038%
+   * - tt
+     - 15
+     - 1.2
+     - 2.09985
+     - 2.10111
+     - -0.060%
+   * - ff_cold
+     - 0
+     - 0
+     - 2.57561
+     - 2.57543
+     - +0.007%
+   * - ff_cold
+     - 0
+     - 1.2
+     - 2.75742
+     - 2.75776
+     - -0.012%
+   * - ff_cold
+     - 7
+     - 0
+     - 2.27040
+     - 2.26970
+     - +0.031%
+   * - ff_cold
+     - 7
+     - 1.2
+     - 2.39437
+     - 2.39579
+     - -0.059%
+   * - ff_cold
+     - 15
+     - 0
+     - 2.02826
+     - 2.02734
+     - +0.045%
+   * - ff_cold
+     - 15
+     - 1.2
+     - 2.11711
+     - 2.11919
+     - -0.098%
+
+The model reads slightly high at VTUNE = 0 and slightly low at 1.2 V. The end holds of the table runs last 4 ns, and the tank is still settling a little from the kick and from the end of the ramp.
+
+Calibration
+-----------
+
+At each corner the search first finds the VTUNE where the varactor sits at half its range. This is where, on code 7, 1/f² is midway between its values at 0 and 1.2 V, the same definition as the tuning bench's centre frequency. Each code's frequency there is its range centre. A binary search over the 16 codes then finds the two neighbouring codes whose centres bracket 2.4 GHz and takes the one whose centre is nearer. On equal distances it takes the lower code number. A target outside the band (least to greatest frequency in the whole table) is an error. The search takes 4 or 5 probes.
+
+The chosen code is then run again on the extraction at VTUNE 0, 0.3, 0.6, 0.9 and 1.2 V, read like the tuning bench, and 2.4 GHz must lie between the least and greatest of the five. The last column places 2.4 GHz in that range, from 0% at its low end to 100% at its high end.
+
+.. list-table:: ``python -m galena_tank.vco.calibration --jobs 2 --tables build/calibration/tables --out build/calibration``
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Codes probed
+     - VTUNE at half range (V)
+     - Table range (GHz)
+     - Simulated range (GHz)
+     - 2.4 GHz in the range
+   * - tt
+     - 6
+     - 8 4 6 5
+     - 0.375
+     - 2.3210 to 2.4536
+     - 2.3204 to 2.4545
+     - 59%
+   * - ss_hot
+     - 6
+     - 8 4 6 5
+     - 0.410
+     - 2.3224 to 2.4568
+     - 2.3222 to 2.4570
+     - 58%
+   * - ss_cold
+     - 6
+     - 8 4 6 5
+     - 0.332
+     - 2.3203 to 2.4394
+     - 2.3199 to 2.4402
+     - 67%
+   * - ff_hot
+     - 6
+     - 8 4 6 5
+     - 0.462
+     - 2.3143 to 2.4560
+     - 2.3137 to 2.4572
+     - 60%
+   * - ff_cold
+     - 5
+     - 8 4 6 5
+     - 0.358
+     - 2.3460 to 2.4830
+     - 2.3455 to 2.4842
+     - 39%
+   * - sf
+     - 6
+     - 8 4 6 5
+     - 0.368
+     - 2.3259 to 2.4565
+     - 2.3254 to 2.4574
+     - 57%
+   * - fs
+     - 6
+     - 8 4 6 5
+     - 0.382
+     - 2.3154 to 2.4503
+     - 2.3150 to 2.4512
+     - 62%
+
+2.4 GHz lies inside the chosen code's simulated range at every corner, between 39% and 67% of the way up. ff_cold takes code 5 and every other corner code 6, so a single table fitted at tt would have given ff_cold a code one step from the nearest centre. Mismatch samples are not calibrated, since the specification's calibration is by corner.
+
+Cost
+----
+
+.. list-table:: CPU seconds on one ngspice thread each
+   :header-rows: 1
+
+   * - Step
+     - CPU (s)
+   * - tables: 7 ramp runs of 16 codes by 40 ns and 7 start-up runs
+     - 950
+   * - tables: 9 fixed points at tt
+     - 23
+   * - ``make veriloga`` (writing and OpenVAF)
+     - 1.3
+   * - ``make calibrate``: 7 runs of 5 fixed points
+     - 61
+   * - ``tests/test_veriloga_block.py``: 12 fixed points and 12 model runs
+     - 22
+
+Together this adds about 8.8 minutes to CI on a machine of 2 cores.

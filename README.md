@@ -16,7 +16,7 @@ builds every view that exists so far from `design/lcvco.yaml` into `build/`, and
 make check
 ```
 
-runs the tests, then our own layout checks, then `signoff run signoff/lcvco.toml`, then prints `signoff/pending`. `bash .ci/run` does both from a clean clone, as CI does.
+builds the frequency tables and the Verilog-A model, runs the tests, our own layout checks and the calibration, then `signoff run signoff/lcvco.toml`, then prints `signoff/pending`. `bash .ci/run` does both from a clean clone, as CI does.
 
 ## Tools
 
@@ -27,7 +27,8 @@ The project needs these on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification over corners and mismatch |
 | KLayout and its Python module | writing GDS, the kit's DRC and LVS decks |
 | Magic and Netgen | extraction and LVS inside `signoff` |
-| ngspice | benches |
+| ngspice | benches, and the behavioural model through OSDI |
+| OpenVAF (`openvaf`) | compiling the Verilog-A model to `build/va/lcvco.osdi`; `make veriloga` stops with an error naming OpenVAF where it is missing |
 | Python 3.11 with the packages in `pyproject.toml` | the generators, netlister and models |
 
 Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is never empty while a figure is unmet or a part is unbuilt.
@@ -41,10 +42,13 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `make netlist` | `build/netlist/CELL.spice`, the schematics used by LVS |
 | `make model` | `build/model/inductor2.lib`, the spiral's shunt branches, `build/model/spiral.s2p` and plots of Q and L |
 | `make pex` | `build/pex/spiral.spice`, our own extraction of the spiral cell, and `build/merged/CELL.spice`, our merged extraction of `lcvco_core` and `lcvco` |
-| `make test` | pytest |
+| `make tables` | `build/calibration/tables/CORNER.csv`, frequency against code and VTUNE at every corner of the specification from VTUNE ramps on `build/merged/lcvco.spice`, and `swing.csv`, the start-up bench's swing at each corner |
+| `make veriloga` | `build/va/lcvco.va`, the behavioural model written from the tables, and `build/va/lcvco.osdi`, compiled by OpenVAF |
+| `make calibrate` | `build/calibration/calibration.md`, the code for 2.4 GHz at each corner by binary search on the tables, with that code run again over VTUNE at transistor level |
+| `make test` | pytest (the model's test needs `make veriloga` first) |
 | `make checks` | our own layout checks (latch-up, wide-line spacing, guard rings) on every built GDS |
-| `make characterise` | the tank studies of `doc/tank.rst`, the tail study of `doc/tail.rst`, the cost study of `doc/cost.rst` and the block study of `doc/lcvco.rst`, into `build/characterise/` |
-| `make check` | `make test`, `make checks`, `signoff run signoff/lcvco.toml`, then the pending list |
+| `make characterise` | the tank studies of `doc/tank.rst`, the tail study of `doc/tail.rst`, the cost study of `doc/cost.rst` and the block study of `doc/lcvco.rst`, into `build/characterise/`, then `make veriloga calibrate` |
+| `make check` | `make veriloga`, `make test`, `make checks`, `make calibrate`, `signoff run signoff/lcvco.toml`, then the pending list |
 
 ## Cells
 
