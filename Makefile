@@ -21,16 +21,25 @@ pex: gds netlist model
 			--out $(BUILD)/merged/$$cell.spice $$cell || exit 1; \
 	done
 
-.PHONY: all gds netlist model pex test checks check characterise tables veriloga calibrate pending clean
+.PHONY: all gds netlist model pex lef symbol test checks check characterise tables veriloga calibrate datasheet pending clean
 .DELETE_ON_ERROR:
 
-all: gds netlist model pex
+all: gds netlist model pex lef symbol
 
 gds:
 	$(PYTHON) -m galena_tank.build gds --design $(DESIGN) --out $(BUILD)/gds $(CELLS)
 
 netlist:
 	$(PYTHON) -m galena_tank.build netlist --design $(DESIGN) --out $(BUILD)/netlist $(CELLS)
+
+# the block's abstract, from its GDS with the port order of its schematic
+lef: gds netlist
+	$(PYTHON) -m galena_tank.views.lef --gds $(BUILD)/gds/lcvco.gds --cell lcvco \
+		--netlist $(BUILD)/netlist/lcvco.spice --out $(BUILD)/lef/lcvco.lef
+
+# xschem symbol of the block, calling the subcircuit in the schematic netlist
+symbol: netlist
+	$(PYTHON) -m galena_tank.views.symbol --netlist $(BUILD)/netlist/lcvco.spice --cell lcvco --out $(BUILD)/xschem/lcvco.sym
 
 model: gds
 	$(PYTHON) -m galena_tank.inductor.model --gds $(BUILD)/gds/spiral.gds --out $(BUILD)/model --design $(DESIGN)
@@ -62,6 +71,10 @@ veriloga: $(TABLES)
 calibrate: $(TABLES)
 	$(PYTHON) -m galena_tank.vco.calibration --jobs $(JOBS) --tables $(BUILD)/calibration/tables --out $(BUILD)/calibration
 
+# the datasheet from signoff's last run, the tables and the spiral bench
+datasheet: $(TABLES)
+	$(PYTHON) -m galena_tank.views.datasheet --out $(BUILD)/doc
+
 # the long studies, outside CI; both runs are made even when the first misses its budget
 characterise: netlist model pex
 	@status=0; \
@@ -87,6 +100,7 @@ check: all
 	$(MAKE) --no-print-directory checks || status=1; \
 	$(MAKE) --no-print-directory calibrate || status=1; \
 	signoff run signoff/lcvco.toml || status=1; \
+	$(MAKE) --no-print-directory datasheet || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -1,0 +1,3 @@
+* the block with its port list lost
+.subckt lcvco
+.ends lcvco

@@ -1,0 +1,3 @@
+* the core alone, without the block
+.subckt lcvco_core OUTP OUTN VTUNE EN B0 B1 B2 B3 VDD VSS
+.ends

@@ -10,13 +10,13 @@ On a fresh machine, from the repository's root:
 python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make
 ```
 
-builds every view that exists so far from `design/lcvco.yaml` into `build/`, and
+builds the layouts, schematic netlists, spiral model, our own extractions, the LEF abstract and the xschem symbol from `design/lcvco.yaml` into `build/`. `make veriloga` then adds the frequency tables and the Verilog-A model, and `make datasheet` the datasheet, which needs a finished `signoff run`. Finally
 
 ```
 make check
 ```
 
-builds the frequency tables and the Verilog-A model, runs the tests, our own layout checks and the calibration, then `signoff run signoff/lcvco.toml`, then prints `signoff/pending`. `bash .ci/run` does both from a clean clone, as CI does.
+builds the frequency tables and the Verilog-A model, runs the tests, our own layout checks and the calibration, then `signoff run signoff/lcvco.toml`, writes the datasheet and prints `signoff/pending`. `bash .ci/run` does both from a clean clone, as CI does.
 
 ## Tools
 
@@ -28,6 +28,7 @@ The project needs these on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
 | KLayout and its Python module | writing GDS, the kit's DRC and LVS decks |
 | Magic and Netgen | extraction and LVS inside `signoff` |
 | ngspice | benches, and the behavioural model through OSDI |
+| xschem | the symbol's testbench, netlisted in batch mode by the tests, which fail where xschem is missing |
 | OpenVAF (`openvaf`) | compiling the Verilog-A model to `build/va/lcvco.osdi`; `make veriloga` stops with an error naming OpenVAF where it is missing |
 | Python 3.11 with the packages in `pyproject.toml` | the generators, netlister and models |
 
@@ -37,7 +38,7 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 
 | Target | Output |
 |---|---|
-| `make` | every view below that exists so far |
+| `make` | GDS, netlists, spiral model, extractions, LEF and symbol |
 | `make gds` | `build/gds/CELL.gds` for every cell |
 | `make netlist` | `build/netlist/CELL.spice`, the schematics used by LVS |
 | `make model` | `build/model/inductor2.lib`, the spiral's shunt branches, `build/model/spiral.s2p` and plots of Q and L |
@@ -45,10 +46,13 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `make tables` | `build/calibration/tables/CORNER.csv`, frequency against code and VTUNE at every corner of the specification from VTUNE ramps on `build/merged/lcvco.spice`, and `swing.csv`, the start-up bench's swing at each corner |
 | `make veriloga` | `build/va/lcvco.va`, the behavioural model written from the tables, and `build/va/lcvco.osdi`, compiled by OpenVAF |
 | `make calibrate` | `build/calibration/calibration.md`, the code for 2.4 GHz at each corner by binary search on the tables, with that code run again over VTUNE at transistor level |
+| `make lef` | `build/lef/lcvco.lef`, the block's LEF abstract with a pin on each port's labelled metal and every other metal as obstruction |
+| `make symbol` | `build/xschem/lcvco.sym`, the xschem symbol of lcvco, which includes `build/netlist/lcvco.spice` |
+| `make datasheet` | `build/doc/datasheet.md` and its plots, from signoff's last run, the frequency tables and the spiral bench |
 | `make test` | pytest (the model's test needs `make veriloga` first) |
 | `make checks` | our own layout checks (latch-up, wide-line spacing, guard rings) on every built GDS |
 | `make characterise` | the tank studies of `doc/tank.rst`, the tail study of `doc/tail.rst`, the cost study of `doc/cost.rst` and the block study of `doc/lcvco.rst`, into `build/characterise/`, then `make veriloga calibrate` |
-| `make check` | `make veriloga`, `make test`, `make checks`, `make calibrate`, `signoff run signoff/lcvco.toml`, then the pending list |
+| `make check` | `make veriloga`, `make test`, `make checks`, `make calibrate`, `signoff run signoff/lcvco.toml`, `make datasheet`, then the pending list |
 
 ## Cells
 
@@ -63,6 +67,8 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `lcvco_core` | the pairs, tail mirror, varactor and bank placed on the spiral's axis, with the tank trunks, tail straps and supplies | laygo2 instances, wires as laygo2 rectangles placed by the generator (no laygo2 router) |
 | `lcvco` | the spiral beside `lcvco_core`, with the leads mirrored about the axis | laygo2 instances and rectangles |
 
+Besides its GDS, schematic netlist and extraction, `lcvco` has the views a user of the block places and simulates it with: the LEF abstract (`make lef`), the xschem symbol (`make symbol`), the Verilog-A model compiled for ngspice (`make veriloga`) and the datasheet (`make datasheet`).
+
 Every cell is built from laygo2 objects, and `src/galena_tank/tech/export.py` writes them to GDS through klayout.db, because laygo2's own GDS writer needs gdspy and drops instance transforms.
 
 ## Layout of the repository
@@ -73,6 +79,7 @@ Every cell is built from laygo2 objects, and `src/galena_tank/tech/export.py` wr
 | `src/galena_tank/tech/` | SG13G2 layers, rules, laygo2 templates and grids, GDS writer |
 | `src/galena_tank/primitives/` | one generator for each primitive |
 | `src/galena_tank/inductor/` | spiral geometry, recognition and model |
+| `src/galena_tank/views/` | LEF, xschem symbol and datasheet writers |
 | `src/galena_tank/netlist.py` | schematic netlists, written apart from the layout generators |
 | `src/galena_tank/checks/` | own layout checks, in KLayout Python |
 | `src/galena_tank/vco/` | block assembly, start-up measurement and the characterisation studies |
