@@ -89,6 +89,8 @@ characterise: netlist model pex
 	$(PYTHON) -m galena_tank.vco.block_study --jobs $(JOBS) --out $(BUILD)/characterise/block || status=1; \
 	$(PYTHON) -m galena_tank.vco.hand --out $(BUILD)/characterise/hand || status=1; \
 	$(PYTHON) -m galena_tank.vco.frequency_hand --jobs $(JOBS) --out $(BUILD)/characterise/frequency || status=1; \
+	$(PYTHON) -m galena_tank.vco.crossings --jobs $(JOBS) --out $(BUILD)/characterise/crossings || status=1; \
+	$(PYTHON) -m galena_tank.vco.pnoise --study --jobs $(JOBS) --out $(BUILD)/characterise/pnoise || status=1; \
 	$(MAKE) --no-print-directory veriloga calibrate || status=1; \
 	exit $$status
 

@@ -10,7 +10,7 @@ Frequency tables
 
 Each corner gets one ngspice run on our merged extraction of ``lcvco`` (``bench/tune_table.sp``). For each code the tank is kicked near its final swing, settles for 2 ns with VTUNE at 0 V, and VTUNE is then held for 4 ns, ramped to 1.2 V over 30 ns and held for another 4 ns. Every whole cycle on the ramp gives one frequency at the VTUNE of its middle, and the two holds give the ends.
 
-A table point inside the range is a straight-line fit through the 6 cycles nearest it in VTUNE. The grid starts at 0.1 V steps and a step is halved wherever a straight line between its ends misses the ramp at its middle by more than 0.05%, down to 12.5 mV. The points therefore gather where the varactor moves (0.2 to 0.9 V at tt) and stay 0.1 V apart where it has saturated. A table whose straight lines still miss by more than 0.2% is refused.
+A table point inside the range is a straight-line fit through the 6 cycles nearest it in VTUNE. The grid starts at 0.1 V steps and a step is halved wherever a straight line between its ends misses the ramp at its middle by more than 0.05%, down to 12.5 mV. The points therefore gather where the varactor moves (0.2 to 0.9 V at tt) and stay 0.1 V apart where it has saturated. A table whose straight lines still miss by more than 0.2% is refused. The first step (0 to 12.5 mV) of a few codes dips by up to 0.06% where the end hold meets the ramp's fit, while fixed points there rise (Corner crossings, Benches), so the tables are monotone in VTUNE only to within that.
 
 A ramp is faster than a run per point because the tank never restarts, and 30 ns is slow enough to follow. To check this, the table build also runs nine fixed points at tt between the grid's points, read like the tuning bench (10 cycles after 2 ns at a fixed VTUNE). The table reads at most 0.093% low, at the steepest part of the curve, where the ramp's lag shows.
 

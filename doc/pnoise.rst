@@ -1,0 +1,108 @@
+Phase noise
+===========
+
+The specification's stretch row asks for a phase noise of -110 dBc/Hz or better at 1 MHz offset, at tt. The ``pnoise`` bench gives it as ``pn_1mhz_dbc`` from a transient of our merged extraction of ``lcvco``, driven by noise sources sized from the devices' own noise. signoff runs it at tt in CI as a command (``python -m galena_tank.vco.pnoise``) with its header and netlist, and ``make characterise`` runs it at every corner with Leeson's expression beside it.
+
+How the bench works
+-------------------
+
+The block runs at code 7 with VTUNE = 0.6 V, near the middle of the band. The bench takes two ngspice runs.
+
+First a ``.noise`` run at the operating point, with a 1 A AC current source across the tank as the input, gives the output noise of every device at 2.4 GHz and the noise referred to that source. Their ratio is the tank's transimpedance, so each device's output noise divided by it is that device's noise as a current across the tank. The devices must add up to the total within 2%. The devices are grouped by kind (PMOS, NMOS, resistors and other devices), and each group gets one random current source across OUTP and OUTN in the transient.
+
+ngspice's ``trnoise`` gives a new sequence on every run whatever the seed, so the sources are ``trrandom`` Gaussian samples held for 20 ps, with the run's fixed seed. A held sample of standard deviation sigma has a one-sided density of 2 sigma² times the hold, which a run of one such source into 1 kohm confirmed (2.0e-23 A²/Hz for 1 uA held 10 ps, read from its spectrum). The hold rolls the density off as sinc²(pi f 20 ps), by 0.03 dB at 2.4 GHz and 0.3 dB at the third harmonic. Holding for 10 ps instead took 1.6 times the CPU time on a 60 ns probe and moved the result by 0.4 dB at tt, about the spread of the estimate.
+
+The transient kicks the tank near its final swing, settles for 20 ns, and then runs for one period of the offset and 2% more (1,040 ns in all at a 10 ps step), which holds about 2,430 whole cycles. The rising zero crossings of V(OUTP) - V(OUTN) are fitted to a straight line, and the variance of the timing error's change over a lag of m cycles is taken for m from 1 to 32. For white noise it grows as c m T, and a weighted straight-line fit gives the diffusion constant c. The phase noise is then
+
+    L(df) = f0² c / (pi² f0⁴ c² + df²)
+
+which at 1 MHz is f0² c / df² to within far less than 0.01 dB. Reading the spectrum at 1 MHz instead would need many microseconds to resolve it, so the diffusion costs far less.
+
+The 10 ps steps leave a timing error in each crossing of their own. On a clean sine it reads as -160 dBc/Hz or lower, or as no growth at all. To stay clear of it, the sources carry 100 times the noise power and c is divided by 100 again. c is linear in the noise power while the jitter is small, which the runs below show.
+
+Figures
+-------
+
+.. list-table:: ``python -m galena_tank.vco.pnoise --study --jobs 4 --out build/characterise/pnoise`` on commit 2805166 (uncommitted changes), ngspice 45, 2026-12-24
+   :header-rows: 1
+
+   * - Corner
+     - f (GHz)
+     - Swing (mV)
+     - Noise current (A²/Hz)
+     - Phase noise at 1 MHz (dBc/Hz)
+     - Leeson (dBc/Hz)
+     - Difference (dB)
+   * - tt
+     - 2.3815
+     - 1041.0
+     - 1.977e-22
+     - -119.80
+     - -122.14
+     - +2.34
+   * - ss_hot
+     - 2.3757
+     - 884.1
+     - 2.256e-22
+     - -118.75
+     - -120.19
+     - +1.44
+   * - ss_cold
+     - 2.3739
+     - 1044.5
+     - 1.293e-22
+     - -121.52
+     - -124.07
+     - +2.55
+   * - ff_hot
+     - 2.3709
+     - 993.2
+     - 2.918e-22
+     - -118.55
+     - -120.12
+     - +1.58
+   * - ff_cold
+     - 2.3723
+     - 1157.3
+     - 1.821e-22
+     - -122.08
+     - -123.49
+     - +1.41
+   * - sf
+     - 2.3870
+     - 1009.3
+     - 1.951e-22
+     - -119.36
+     - -121.89
+     - +2.53
+   * - fs
+     - 2.3757
+     - 1070.8
+     - 2.014e-22
+     - -120.34
+     - -122.35
+     - +2.02
+
+At tt the phase noise is -119.8 dBc/Hz, 9.8 dB better than the stretch row asks. The worst corner is ff_hot at -118.6 dBc/Hz. At tt the PMOS pair gives half the tank's noise current (1.00e-22 A²/Hz), the NMOS devices (the pair, the tail, the varactors and the bank switches) 7.5e-23, the resistors (the spiral's series and shunt branches among them) 2.1e-23, and other devices 1.7e-24.
+
+The linearity of the scaling was checked at tt. With 10 times the noise power rather than 100 the result was -119.79 dBc/Hz against -119.80. In two earlier runs with 10 ps holds, 100 and 1,000 times gave -119.44 and -119.42.
+
+Second opinion
+--------------
+
+Leeson's expression is L = (2 F k T / Ps) (f0 / (2 Q df))². With the noise given as the tank current from ``.noise`` (i² = F 4 k T / Rp), Ps = A² / (2 Rp) and Rp = Q 2 pi f0 L, it becomes i² Rp² / A² (f0 / (2 Q df))². Q is the spiral model's at f0 and the corner's temperature, L is the model's 3.246 nH, and f0 and the peak swing A come from the transient. Q cancels, so the figure depends only on L, f0, A and the noise current.
+
+The transient reads 1.4 to 2.6 dB above Leeson at every corner, inside the 6 dB allowed. Leeson's linear picture holds the noise at its operating-point value all the time and lets only the half of it in phase with the tank's quadrature turn into phase noise. In the transient, the random sources are still stationary, but the tank's large swing converts noise near the harmonics into phase noise too, and the swing's own nonlinear capacitances (varactor, bank switches, junctions) turn amplitude noise into phase. Both add phase noise that Leeson leaves out.
+
+Limits of the method
+--------------------
+
+* The sources are white and stationary at their operating-point density. The real devices' noise is modulated by the swing (cyclostationary), which the transient does not model, and flicker noise, which would rise below a few MHz offset, is left out.
+* Each group's source sits across the tank, not across the device, so a device whose noise reaches the tank through a different path (the tail, at the operating point mostly in common mode) is counted only by its differential share.
+* The operating point is the oscillator's balanced point, where both sides of each pair conduct equally.
+* The figure is a random estimate. With about 2,430 cycles, runs with different sources moved it by about 0.4 dB.
+
+Cost
+----
+
+One run at a corner took about 530 CPU seconds, almost all of it the 1,040 ns transient (about 0.5 CPU s per simulated ns, against 0.2 without the sources, because the held samples put a breakpoint every 20 ps). The ``.noise`` run takes a few seconds. In CI it runs at tt only, which adds about 4.5 minutes on a machine of 2 cores.
