@@ -326,12 +326,12 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_netlist_without_the_block_fails(tmp_path):
-    with pytest.raises(lef.LefError, match="has no .subckt lcvco"):
+    with pytest.raises(lef.LefError, match="no .subckt lcvco"):
         abstract(draw(tmp_path / "block.gds"), CASES / "core_only.spice")
 
 
 def test_netlist_without_ports_fails(tmp_path):
-    with pytest.raises(lef.LefError, match=".subckt lcvco in .* has no ports"):
+    with pytest.raises(lef.LefError, match=".subckt lcvco has no ports"):
         abstract(draw(tmp_path / "block.gds"), CASES / "no_ports.spice")
 
 

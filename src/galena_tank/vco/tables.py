@@ -57,18 +57,23 @@ def write_table(path, corner, table, command):
         handle.write("\n".join(lines) + "\n")
 
 
-def read_table(path, vdd=1.2):
-    """{code: (vtune list, frequency list)} for codes 0 to 15, each rising in VTUNE from 0 to vdd."""
+def _rows(path, header):
+    """Numbered data rows of a file whose comments start with # and whose first row is header."""
     try:
         with open(path) as handle:
             lines = [line.strip() for line in handle]
     except OSError as error:
         raise TableError(f"cannot read {path}: {error.strerror}") from None
     lines = [(number, line) for number, line in enumerate(lines, 1) if line and not line.startswith("#")]
-    if not lines or lines[0][1] != HEADER:
-        raise TableError(f"{path}: the first row is not '{HEADER}'")
+    if not lines or lines[0][1] != header:
+        raise TableError(f"{path}: the first row is not '{header}'")
+    return lines[1:]
+
+
+def read_table(path, vdd=1.2):
+    """{code: (vtune list, frequency list)} for codes 0 to 15, each rising in VTUNE from 0 to vdd."""
     table = {}
-    for number, line in lines[1:]:
+    for number, line in _rows(path, HEADER):
         words = line.split(",")
         if len(words) != 3:
             raise TableError(f"{path}:{number}: expected 3 fields, got {len(words)}")
@@ -102,16 +107,8 @@ def write_swings(path, swings, command):
 
 
 def read_swings(path):
-    try:
-        with open(path) as handle:
-            lines = [line.strip() for line in handle]
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error.strerror}") from None
-    lines = [(number, line) for number, line in enumerate(lines, 1) if line and not line.startswith("#")]
-    if not lines or lines[0][1] != SWING_HEADER:
-        raise TableError(f"{path}: the first row is not '{SWING_HEADER}'")
     swings = {}
-    for number, line in lines[1:]:
+    for number, line in _rows(path, SWING_HEADER):
         words = line.split(",")
         try:
             if len(words) != 2:

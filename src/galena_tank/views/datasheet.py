@@ -12,6 +12,7 @@ import tomllib
 import numpy as np
 
 from ..vco import characterise, startup, tables
+from . import symbol
 from ..vco.characterise import CharacteriseError
 
 CELL = "lcvco"
@@ -127,14 +128,9 @@ def read_pending(path=PENDING):
 
 def ports(path=NETLIST, cell=CELL):
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
-    found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise DatasheetError(f"{path}: no subcircuit {cell}")
-    return found.group(1).split()
+        return symbol.ports(path, cell)
+    except symbol.SymbolError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # the run that made the figures

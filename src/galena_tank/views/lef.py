@@ -11,6 +11,7 @@ import klayout.db as kdb
 
 from ..tech import gds
 from ..tech.layers import LAYERS, METALS
+from . import symbol
 from ..tech.rules import RULES
 
 # DIRECTION and USE of each block port, by name
@@ -49,18 +50,13 @@ def kind(port):
 
 
 def schematic_ports(path, cell):
-    """The ports of `.subckt CELL`, in order, with continuation lines joined and parameters dropped."""
-    path = Path(path)
-    if not path.is_file():
+    """The ports of `.subckt CELL`, in order, read as the symbol reads them."""
+    if not Path(path).is_file():
         raise LefError(f"no schematic netlist {path}; run make netlist")
-    text = re.sub(r"\n[ \t]*\+", " ", path.read_text())
-    header = re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(cell)}([ \t][^\n]*)?$", text, re.MULTILINE | re.IGNORECASE)
-    if header is None:
-        raise LefError(f"{path} has no .subckt {cell}")
-    ports = [word for word in (header.group(1) or "").split() if "=" not in word and word.lower() != "params:"]
-    if not ports:
-        raise LefError(f".subckt {cell} in {path} has no ports")
-    return ports
+    try:
+        return symbol.ports(str(path), cell)
+    except symbol.SymbolError as error:
+        raise LefError(str(error)) from None
 
 
 def read_cell(path, cell):

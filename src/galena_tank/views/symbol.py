@@ -63,7 +63,7 @@ def ports(path, cell):
             if open_cell.lower() == cell.lower():
                 if found is not None:
                     raise SymbolError(f"{path}: .subckt {cell} is defined twice")
-                found = [word for word in words[2:] if "=" not in word]
+                found = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
         elif keyword == ".ends":
             if open_cell is None:
                 raise SymbolError(f"{path}: .ends without a .subckt")
