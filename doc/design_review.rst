@@ -69,7 +69,7 @@ Plan review
      - Long start-up runs, 20 ns tuning windows, an unbudgeted phase-noise run and unmerged fingers push CI to 68 to 96 minutes.
      - serious
      - Start-up runs of 250 ns, tuning windows of 12 ns, phase noise at tt only in CI, and parallel fingers kept as one device.
-     - The pairs' schematics keep each device as one instance with its finger count. Signoff's Magic netlist of the pairs still writes every finger as its own device, and a 20 ns probe ran about ten times slower on it than on merged devices (spiral notes, Simulation cost), so the block's benches run on our merged extraction, which keeps fingers merged. The CI budget is in the block notes, worked from the measured cost.
+     - The pairs' schematics keep each device as one instance with its finger count. Signoff's Magic netlist of the pairs still writes every finger as its own device, and a 20 ns probe ran about ten times slower on it than on merged devices (spiral notes, Simulation cost), so the block's benches run on our merged extraction, which keeps fingers merged. The pnoise bench runs at tt only in CI, about 530 CPU s (phase-noise notes, Cost). The CI budget is in the block notes, worked from the measured cost.
    * - M1
      - The closed form gives 3.64 nH for the 9 um probe spiral, not 3.5 nH.
      - minor

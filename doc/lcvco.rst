@@ -284,7 +284,7 @@ Simulation cost and the CI budget
 
 signoff's extraction is about 18 times dearer than ours, most of it from the 1e15 ohm ties to floating nodes that the cost notes trace, so every bench runs on the merged extraction.
 
-The whole of ``make check`` (build, pytest, own checks, then ``signoff run`` with every bench, sample and fault) took 4,897 CPU seconds on this machine, 16.7 minutes of wall time on 8 cores (``/usr/bin/time -v make check``), while other runs shared the machine. ``bash .ci/run`` on a clean clone, install included, then took 3,901 CPU seconds and 14.5 minutes of wall time on a machine otherwise idle. Halved for a machine of 2 cores these are 40.8 and 32.5 minutes. The split below is worked from the cost of one run of each bench in ``signoff sim``, 80 CPU s for a tuning run and 9.7 CPU s for a start-up run, and from 0.25 CPU s per simulated ns for a start-up run of the full 255 ns.
+The whole of ``make check`` (build, pytest, own checks, then ``signoff run`` with every bench, sample and fault) took 4,897 CPU seconds on this machine, 16.7 minutes of wall time on 8 cores (``/usr/bin/time -v make check``), while other runs shared the machine. ``bash .ci/run`` on a clean clone, install included, then took 3,901 CPU seconds and 14.5 minutes of wall time on a machine otherwise idle. Halved for a machine of 2 cores these are 40.8 and 32.5 minutes. With the frequency tables, the model, the calibration, the views and the phase-noise bench added, ``bash .ci/run`` on a clean clone of commit bdf6323 took 5,519 CPU seconds and 33.0 minutes of wall time on 8 cores, which is 45.9 minutes on 2 cores. The rows below were each measured while other runs shared the machine, so their sum is higher than the whole run. The split below is worked from the cost of one run of each bench in ``signoff sim``, 80 CPU s for a tuning run and 9.7 CPU s for a start-up run, and from 0.25 CPU s per simulated ns for a start-up run of the full 255 ns.
 
 .. list-table:: CI budget on 2 cores
    :header-rows: 1
@@ -313,9 +313,17 @@ The whole of ``make check`` (build, pytest, own checks, then ``signoff run`` wit
      - 7 ramp runs, 7 start-up runs, 30 fixed points
      - 8.8
      - 8.8
-   * - Total, against 40.8 measured
+   * - phase noise at tt, a .noise run and a 1,040 ns transient (phase-noise notes, Cost)
+     - 2
+     - 4.4
+     - 4.4
+   * - LEF, the symbol's testbench and the datasheet (views notes)
+     - 3 short runs
+     - 0.1
+     - 0.1
+   * - Total, against 45.9 measured
      -
-     - 84.5
-     - 41.4
+     - 97.8
+     - 54.7
 
 Without the levers CI would pass 60 minutes, so the start-up bench stops a run once its envelope has settled above 400 mV for 25 ns (a run that never starts still runs to 255 ns and prints 255 ns). The tuning points are 8.5 ns long rather than the plan's 12 ns, which still holds 10 whole cycles after 2 ns of settling down to 1.8 GHz. No corner or sample is cut. The tuning runs are now the largest share. By our estimate, stopping each point after its eleventh crossing rather than at a fixed length would take off about a fifth of it, if a later machine needs the room.

@@ -102,3 +102,12 @@ def test_row_missing_from_signoffs_table_fails(spec):
     path.write_text("".join(line for line in path.read_text().splitlines(True) if "differential tank swing" not in line))
     with pytest.raises(DatasheetError, match="not in signoff's table"):
         _build(spec)
+
+
+@pytest.mark.parametrize("value, shown", [(-119.8, "+9.8 dB"), (-109.5, "-0.5 dB")])
+def test_margin_of_a_level_in_db(value, shown):
+    row = {"name": "phase_noise", "max": -110, "unit": "dBc/Hz"}
+    _, _, margin = datasheet.worst(row, [("tt", value, "dBc/Hz")])
+    text = datasheet.spec_table([{"row": row, "about": "phase noise", "value": value, "where": "tt",
+                                  "margin": margin, "status": "met"}])
+    assert f"| {shown} |" in text

@@ -385,6 +385,10 @@ def spec_table(lines):
                         f"pending ({key}): {reason} |")
             continue
         margin = "" if line["margin"] is None else f"{line['margin']:+.1f}%"
+        # a share of a level in dB means nothing, so the margin is the distance in dB
+        if line["margin"] is not None and unit.lower().startswith("db"):
+            limit = row["max"] if "max" in row else row["min"]
+            margin = f"{abs(limit - line['value']) * (1 if line['margin'] >= 0 else -1):+.1f} dB"
         text.append(f"| {name} | {line['about']} | {limit_text(row)} | {_number(line['value'])} | {unit} | "
                     f"{line['where']} | {margin} | {line['status']} |")
     return "\n".join(text)
@@ -416,8 +420,8 @@ def document(context):
                      f"{corner.get('res', 'typ')} | {corner.get('cap', 'typ')} |")
     lines += ["", "## Specification", "",
               "Every row is judged on the extraction at every corner it names. The worst figure is the one nearest "
-              "its limit, and the margin is its distance from the limit as a share of the limit. A stretch row "
-              "gates nothing.", "",
+              "its limit, and the margin is its distance from the limit as a share of the limit (in dB for a "
+              "level in dB). A stretch row gates nothing.", "",
               spec_table(context["rows"]), "",
               "## Figures", "",
               f"![Spiral Q and L]({context['images']['spiral']})", "",
