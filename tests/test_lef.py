@@ -292,7 +292,7 @@ def test_label_off_its_metal_fails(tmp_path):
 
 
 def test_label_on_the_coil_fails(tmp_path):
-    with pytest.raises(lef.LefError, match="lies on the inductor's coil"):
+    with pytest.raises(lef.LefError, match="lies on the spiral inside its IND marker"):
         abstract(draw(tmp_path / "block.gds", labels={"OUTP": ("TopMetal2.text", (60000, 26500))}))
 
 

@@ -9,7 +9,30 @@ from galena_tank.vco.pnoise import NoiseError
 from galena_tank.vco.startup import BenchError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RAW = os.path.join(ROOT, "tests", "cases", "pnoise", "noise.raw")
+NAMES = ["frequency", "inoise_spectrum", "onoise_n.xdut.x0.nsg13_lv_pmos", "onoise_n.xdut.x0.nsg13_lv_pmos_idid",
+         "onoise_n.xdut.x9.nsg13_lv_nmos", "onoise_n.xdut.x9.nsg13_lv_nmos_idid", "onoise_r.xdut.x318.r1",
+         "onoise_r.xdut.x318.r1_thermal", "onoise_spectrum"]
+VALUES = ["2.400000000000000e+09", "1.000000000000000e-11", "6.000000000000000e-10", "6.000000000000000e-10",
+          "8.000000000000000e-10", "8.000000000000000e-10", "0.000000000000000e+00", "0.000000000000000e+00",
+          "1.000000000000000e-09"]
+
+
+def _raw_text():
+    """An ascii noise rawfile as ngspice writes it: a 100 ohm tank, PMOS 6e-10 and NMOS 8e-10 V/sqrt(Hz)."""
+    lines = ["Title: lcvco noise at the operating point, referred to a current across the tank",
+             "Plotname: Noise Spectral Density Curves", "Flags: real", f"No. Variables: {len(NAMES)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage-density'}"
+              for index, name in enumerate(NAMES)]
+    lines += ["Values:", f" 0\t{VALUES[0]}"] + [f"\t{value}" for value in VALUES[1:]]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(_raw_text())
+    return path
 
 
 def _phase_walk(c, frequency=2.4e9, step=10e-12, length=None, seed=3, floor=0.0):
@@ -86,8 +109,8 @@ def test_phase_noise_of_a_known_constant():
     assert pnoise.phase_noise_dbc(2.4e9, 1e-18) == pytest.approx(10 * math.log10(5.76e-12), abs=1e-6)
 
 
-def test_device_densities_from_the_noise_output():
-    densities, total = pnoise.device_densities(pnoise.read_raw(RAW))
+def test_device_densities_from_the_noise_output(raw):
+    densities, total = pnoise.device_densities(pnoise.read_raw(str(raw)))
     assert set(densities) == {"n.xdut.x0.nsg13_lv_pmos", "n.xdut.x9.nsg13_lv_nmos", "r.xdut.x318.r1"}
     # the tank's gain is 1e-9 / 1e-11 = 100 ohm
     assert densities["n.xdut.x0.nsg13_lv_pmos"] == pytest.approx(36e-24)
@@ -98,7 +121,7 @@ def test_device_densities_from_the_noise_output():
 
 def test_devices_that_do_not_add_up_fail(tmp_path):
     path = tmp_path / "noise.raw"
-    path.write_text(open(RAW).read().replace("8.000000000000000e-10\n\t8.0", "9.000000000000000e-10\n\t8.0"))
+    path.write_text(_raw_text().replace("8.000000000000000e-10\n\t8.0", "9.000000000000000e-10\n\t8.0"))
     with pytest.raises(NoiseError, match="add up"):
         pnoise.device_densities(pnoise.read_raw(str(path)))
 
@@ -113,7 +136,7 @@ def test_devices_that_do_not_add_up_fail(tmp_path):
 ])
 def test_garbled_noise_output_fails(tmp_path, change, message):
     path = tmp_path / "noise.raw"
-    path.write_text(change(open(RAW).read()))
+    path.write_text(change(_raw_text()))
     with pytest.raises(NoiseError, match=message):
         pnoise.read_raw(str(path))
 

@@ -240,19 +240,19 @@ def run(folder, header, netlist, vdd, scale=SCALE, stop=None):
     for path in (header, netlist):
         if not os.path.exists(path):
             raise NoiseError(f"no {path}")
-    raw = os.path.join(folder, "noise.raw")
-    wave = os.path.join(folder, "pnoise.txt")
+    # outputs of an earlier run would otherwise be read if this one writes none
+    raw = os.path.join(folder, "noise", "noise.raw")
+    wave = os.path.join(folder, "tran", "pnoise.txt")
     for path in (raw, wave):
         if os.path.exists(path):
             os.remove(path)
-    log, noise_seconds = characterise.run_timed(os.path.join(folder, "noise"), noise_deck(header, netlist, vdd))
+    log, noise_seconds = characterise.run_timed(os.path.dirname(raw), noise_deck(header, netlist, vdd))
     characterise.check_log(log)
-    densities, total = device_densities(read_raw(os.path.join(folder, "noise", "noise.raw")))
+    densities, total = device_densities(read_raw(raw))
     groups = grouped(densities)
-    log, seconds = characterise.run_timed(os.path.join(folder, "tran"),
-                                          transient_deck(header, netlist, vdd, groups, scale, stop))
+    log, seconds = characterise.run_timed(os.path.dirname(wave), transient_deck(header, netlist, vdd, groups, scale, stop))
     characterise.check_log(log)
-    figures = measure(*read_difference(os.path.join(folder, "tran", "pnoise.txt")), scale)
+    figures = measure(*read_difference(wave), scale)
     figures["density_a2_hz"] = total
     return figures, groups, densities, noise_seconds + seconds
 

@@ -124,7 +124,7 @@ def pin_shapes(metals, keepout, ports, found, dbu):
             if held.is_empty():
                 where = f"({microns(point.x, dbu)}, {microns(point.y, dbu)}) um"
                 if not under(metals[metal], point).is_empty():
-                    raise LefError(f"the label {port} at {where} lies on the inductor's coil; put it on the lead")
+                    raise LefError(f"the label {port} at {where} lies on the spiral inside its IND marker, not on a lead")
                 raise LefError(f"the label {port} at {where} is on no {metal}")
             shapes[metal] = shapes.get(metal, kdb.Region()) + held
         pins[port] = {metal: region.merged() for metal, region in shapes.items()}
