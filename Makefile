@@ -3,9 +3,16 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 DESIGN ?= design/lcvco.yaml
 CELLS ?= spiral ring_sub ring_nwell pair_n pair_p cap_bank varactor tail_mirror lcvco_core lcvco
-BUILD = build
 JOBS ?= 2
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+# a variant design builds into its own folder; signoff's faults remake it there too, so it is exported
+BUILD ?= build
+export BUILD
+SIGNOFF_FLAGS = -D build=$(BUILD)
+
+# named through a variable so that make -n prints the steps of check and characterise without running them
+SUBMAKE = $(MAKE) --no-print-directory
 
 # numpy's threads would spread one solve over every core
 export OMP_NUM_THREADS := 1
@@ -14,17 +21,17 @@ export OPENBLAS_NUM_THREADS := 1
 # own extractions: the spiral alone, and the block and its core with parallel fingers merged
 MERGED ?= lcvco_core lcvco
 
+.PHONY: all gds netlist model pex lef symbol test checks check characterise tables veriloga calibrate datasheet pending clean
+.DELETE_ON_ERROR:
+
+all: gds netlist model pex lef symbol
+
 pex: gds netlist model
 	$(PYTHON) -m galena_tank.inductor.extract --gds $(BUILD)/gds/spiral.gds --schematic $(BUILD)/netlist/spiral.spice --out $(BUILD)/pex/spiral.spice spiral
 	for cell in $(MERGED); do \
 		$(PYTHON) -m galena_tank.merged --gds $(BUILD)/gds/$$cell.gds --schematic $(BUILD)/netlist/$$cell.spice \
 			--out $(BUILD)/merged/$$cell.spice $$cell || exit 1; \
 	done
-
-.PHONY: all gds netlist model pex lef symbol test checks check characterise tables veriloga calibrate datasheet pending clean
-.DELETE_ON_ERROR:
-
-all: gds netlist model pex lef symbol
 
 gds:
 	$(PYTHON) -m galena_tank.build gds --design $(DESIGN) --out $(BUILD)/gds $(CELLS)
@@ -55,7 +62,7 @@ checks: gds
 TABLES = $(BUILD)/calibration/tables/swing.csv
 
 $(TABLES): $(BUILD)/merged/lcvco.spice bench/tune_table.sp bench/startup.sp
-	$(PYTHON) -m galena_tank.vco.tables --jobs $(JOBS) --out $(BUILD)/calibration/tables
+	$(PYTHON) -m galena_tank.vco.tables --build $(BUILD) --jobs $(JOBS) --out $(BUILD)/calibration/tables
 
 $(BUILD)/merged/lcvco.spice:
 	@echo "error: no $@; run make pex first" >&2; exit 1
@@ -64,46 +71,57 @@ tables: $(TABLES)
 
 # behavioural model from the tables, for ngspice through OpenVAF
 veriloga: $(TABLES)
-	$(PYTHON) -m galena_tank.vco.veriloga --tables $(BUILD)/calibration/tables --limits signoff/lcvco.limits.toml \
-		--out $(BUILD)/va/lcvco.va --osdi $(BUILD)/va/lcvco.osdi
+	$(PYTHON) -m galena_tank.vco.veriloga --build $(BUILD) --tables $(BUILD)/calibration/tables \
+		--limits signoff/lcvco.limits.toml --out $(BUILD)/va/lcvco.va --osdi $(BUILD)/va/lcvco.osdi
 
 # the code for 2.4 GHz at each corner, then that code over VTUNE at transistor level
 calibrate: $(TABLES)
-	$(PYTHON) -m galena_tank.vco.calibration --jobs $(JOBS) --tables $(BUILD)/calibration/tables --out $(BUILD)/calibration
+	$(PYTHON) -m galena_tank.vco.calibration --build $(BUILD) --jobs $(JOBS) --tables $(BUILD)/calibration/tables \
+		--out $(BUILD)/calibration
 
 # the datasheet from signoff's last run, the tables and the spiral bench
 datasheet: $(TABLES)
-	$(PYTHON) -m galena_tank.views.datasheet --out $(BUILD)/doc
+	$(PYTHON) -m galena_tank.views.datasheet --build $(BUILD) --design $(DESIGN) --spec $(BUILD)/signoff/lcvco/spec \
+		--out $(BUILD)/doc
 
-# the long studies, outside CI; both runs are made even when the first misses its budget
+# the long studies, outside CI, each into BUILD/characterise; every study runs even when one before it misses
+STUDY = --build $(BUILD) --jobs $(JOBS)
+
 characterise: netlist model pex
 	@status=0; \
-	$(PYTHON) -m galena_tank.vco.characterise --jobs $(JOBS) --out $(BUILD)/characterise || status=1; \
-	$(PYTHON) -m galena_tank.vco.tail --jobs $(JOBS) --out $(BUILD)/characterise/tail || status=1; \
-	signoff extract signoff/lcvco.toml cap_bank varactor tail_mirror || status=1; \
-	$(PYTHON) -m galena_tank.vco.characterise --jobs $(JOBS) --extracted $(BUILD)/extracted \
+	$(PYTHON) -m galena_tank.vco.characterise $(STUDY) --design $(DESIGN) --out $(BUILD)/characterise || status=1; \
+	$(PYTHON) -m galena_tank.vco.tail $(STUDY) --design $(DESIGN) --out $(BUILD)/characterise/tail || status=1; \
+	signoff extract signoff/lcvco.toml $(SIGNOFF_FLAGS) --to $(BUILD)/extracted cap_bank varactor tail_mirror \
+		|| status=1; \
+	$(PYTHON) -m galena_tank.vco.characterise $(STUDY) --design $(DESIGN) --extracted $(BUILD)/extracted \
 		--out $(BUILD)/characterise/extracted || status=1; \
-	$(PYTHON) -m galena_tank.vco.tail --jobs $(JOBS) --extracted $(BUILD)/extracted/tail_mirror.spice \
+	$(PYTHON) -m galena_tank.vco.tail $(STUDY) --design $(DESIGN) --extracted $(BUILD)/extracted/tail_mirror.spice \
 		--out $(BUILD)/characterise/extracted/tail || status=1; \
-	$(PYTHON) -m galena_tank.vco.cost --jobs $(JOBS) --out $(BUILD)/characterise/cost || status=1; \
-	$(PYTHON) -m galena_tank.vco.block_study --jobs $(JOBS) --out $(BUILD)/characterise/block || status=1; \
-	$(PYTHON) -m galena_tank.vco.hand --out $(BUILD)/characterise/hand || status=1; \
-	$(PYTHON) -m galena_tank.vco.frequency_hand --jobs $(JOBS) --out $(BUILD)/characterise/frequency || status=1; \
-	$(PYTHON) -m galena_tank.vco.crossings --jobs $(JOBS) --out $(BUILD)/characterise/crossings || status=1; \
-	$(PYTHON) -m galena_tank.vco.pnoise --study --jobs $(JOBS) --out $(BUILD)/characterise/pnoise || status=1; \
-	$(MAKE) --no-print-directory veriloga calibrate || status=1; \
+	$(PYTHON) -m galena_tank.vco.cost $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.vco.block_study $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.vco.hand --build $(BUILD) --design $(DESIGN) || status=1; \
+	$(PYTHON) -m galena_tank.vco.frequency_hand $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.vco.timestep $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.vco.crossings $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.vco.pnoise --study $(STUDY) || status=1; \
+	$(SUBMAKE) veriloga calibrate || status=1; \
 	exit $$status
 
+# each step of check prints its CPU seconds into the log, which the cost notes are taken from
+SHELL := /bin/bash
+TIMED = TIMEFORMAT="cpu $(1): %3U s user, %3S s system, %1R s wall"; time
+
 # the pending list is printed whatever the tests and signoff say
-check: all
+check:
+	@$(call TIMED,all) $(SUBMAKE) all
 	@status=0; \
-	$(MAKE) --no-print-directory veriloga || status=1; \
-	$(PYTHON) -m pytest -q || status=1; \
-	$(MAKE) --no-print-directory checks || status=1; \
-	$(MAKE) --no-print-directory calibrate || status=1; \
-	signoff run signoff/lcvco.toml || status=1; \
-	$(MAKE) --no-print-directory datasheet || status=1; \
-	$(MAKE) --no-print-directory pending; \
+	$(call TIMED,veriloga) $(SUBMAKE) veriloga || status=1; \
+	$(call TIMED,pytest) $(PYTHON) -m pytest -q || status=1; \
+	$(call TIMED,checks) $(SUBMAKE) checks || status=1; \
+	$(call TIMED,calibrate) $(SUBMAKE) calibrate || status=1; \
+	$(call TIMED,signoff) signoff run signoff/lcvco.toml $(SIGNOFF_FLAGS) --out $(BUILD)/signoff/lcvco || status=1; \
+	$(call TIMED,datasheet) $(SUBMAKE) datasheet || status=1; \
+	$(SUBMAKE) pending; \
 	exit $$status
 
 pending:

@@ -14,7 +14,7 @@ A table point inside the range is a straight-line fit through the 6 cycles neare
 
 A ramp is faster than a run per point because the tank never restarts, and 30 ns is slow enough to follow. To check this, the table build also runs nine fixed points at tt between the grid's points, read like the tuning bench (10 cycles after 2 ns at a fixed VTUNE). The table reads at most 0.093% low, at the steepest part of the curve, where the ramp's lag shows.
 
-.. list-table:: ``python -m galena_tank.vco.tables --jobs 2 --out build/calibration/tables``
+.. list-table:: ``.venv/bin/python -m galena_tank.vco.tables --jobs 2 --out build/calibration/tables``
    :header-rows: 1
 
    * - Corner
@@ -87,7 +87,7 @@ The model draws no supply current, has no start-up envelope, no supply pushing a
 
 The test ``tests/test_veriloga_block.py`` runs the model and the extraction at codes 0, 7 and 15 and VTUNE 0 and 1.2 V, at tt and at ff_cold, where the band's top lies. The extraction's points are fixed-VTUNE runs read like the tuning bench, so they are independent of the ramps behind the tables. Every point must agree within 1%.
 
-.. list-table:: ``python -m galena_tank.vco.model_check``
+.. list-table:: ``.venv/bin/python -m galena_tank.vco.model_check``
    :header-rows: 1
 
    * - Corner
@@ -178,7 +178,7 @@ At each corner the search first finds the VTUNE where the varactor sits at half 
 
 The chosen code is then run again on the extraction at VTUNE 0, 0.3, 0.6, 0.9 and 1.2 V, read like the tuning bench, and 2.4 GHz must lie between the least and greatest of the five. The last column places 2.4 GHz in that range, from 0% at its low end to 100% at its high end.
 
-.. list-table:: ``python -m galena_tank.vco.calibration --jobs 2 --tables build/calibration/tables --out build/calibration``
+.. list-table:: ``.venv/bin/python -m galena_tank.vco.calibration --jobs 2 --tables build/calibration/tables --out build/calibration``
    :header-rows: 1
 
    * - Corner
@@ -240,6 +240,10 @@ The chosen code is then run again on the extraction at VTUNE 0, 0.3, 0.6, 0.9 an
 
 2.4 GHz lies inside the chosen code's simulated range at every corner, between 39% and 67% of the way up. ff_cold takes code 5 and every other corner code 6, so a single table fitted at tt would have given ff_cold a code one step from the nearest centre. Mismatch samples are not calibrated, since the specification's calibration is by corner.
 
+The tables, the model and the transistor-level check all run at the benches' 10 ps maximum step, which reads the frequency low by about 0.19% at 2.4 GHz (the lcvco notes, Tuning, give the time-step study). The step-free range of each chosen code therefore lies about 4.5 MHz higher than printed, and 2.4 GHz sits lower in it than the last column says, about 56% rather than 59% at tt and about 36% rather than 39% at ff_cold. The check is against a range read low at both ends alike, so it errs on neither side while 2.4 GHz stays this far inside every range. The same holds for the code the search picks. The Verilog-A model gives the tables' frequencies, so it too reads about 0.19% low at 2.4 GHz.
+
+The calibration table above equals what ``make calibrate`` printed on commit 212595f with uncommitted changes in the tree, on 2026-12-24.
+
 Cost
 ----
 
@@ -249,7 +253,7 @@ Cost
    * - Step
      - CPU (s)
    * - tables: 7 ramp runs of 16 codes by 40 ns and 7 start-up runs
-     - 950
+     - 774
    * - tables: 9 fixed points at tt
      - 23
    * - ``make veriloga`` (writing and OpenVAF)
@@ -259,4 +263,4 @@ Cost
    * - ``tests/test_veriloga_block.py``: 12 fixed points and 12 model runs
      - 22
 
-Together this adds about 8.8 minutes to CI on a machine of 2 cores.
+The first row is the sum of the CPU column that ``make veriloga JOBS=3`` printed in ``build/calibration/tables/tables.md`` on commit 212595f, on 2026-12-24. The other rows are from an earlier measurement that no kept run prints. Together they add about 7.3 minutes to CI on a machine of 2 cores.

@@ -78,14 +78,18 @@ The merged extraction of the core was compared at tt with signoff's own Magic ex
 First oscillation
 -----------------
 
-The same start-up run on ``lcvco``'s own extraction at tt (code 15, VTUNE = 0) oscillates at 2.0098 GHz with 926.5 mV of peak differential swing and 1.612 mA from VDD. It reaches 90% of its final envelope 8.75 ns after EN crosses half supply. The rows of the specification over every corner are in the sections below.
+The block study's start-up run on ``lcvco``'s own extraction at tt (code 15, VTUNE = 0, run to 255 ns) oscillates at 2.0098 GHz with 926.5 mV of peak differential swing and 1.6122 mA from VDD. It reaches 90% of its final envelope 8.75 ns after EN crosses half supply. The rows of the specification over every corner are in the sections below.
 
-The figures of this section and the one before come from::
+The figures of this section and the one before come from one run on commit 212595f with uncommitted changes in the tree, on 2026-12-24, with ngspice 45 and one thread a run::
 
     make pex
-    python -m galena_tank.vco.block_study --jobs 5 --out build/characterise/block
+    .venv/bin/python -m galena_tank.vco.block_study --jobs 3
 
-with ngspice 45 on this machine, one thread a run. ``make characterise`` runs the same study.
+``make characterise`` runs the same study. Its deck (``bench/char_block.sp``) has the start-up bench's sources and kick, but it is our own deck with the kit's models from ``galena_tank.vco.characterise`` rather than signoff's header, and it always runs the full 255 ns, so its figures are not signoff's. The start-up bench itself at tt, run alone as signoff runs it::
+
+    signoff sim signoff/lcvco.toml startup --corner tt --samples 0
+
+printed startup_ns = 8.262, swing_mv = 926.13 and i_core_ma = 1.5938 on the same tree. Without ``--samples 0``, ``signoff sim`` moves the bench's 30-sample row to tt and makes 31 runs. The 8.262 ns against 8.75 ns and the 1.5938 mA against 1.6122 mA have not been traced to one cause. The current is averaged over the last 25 ns of each run, which ends at 35 ns in signoff's run and at 255 ns in the block study's, and the start-up time is taken against the envelope of those same 25 ns.
 
 Start-up
 --------
@@ -140,7 +144,7 @@ The swing and current at each corner are in the tank notes, beside the pairs' la
 Second opinions
 ---------------
 
-``python -m galena_tank.vco.hand`` (a step of ``make characterise``) works out hand-calculation figures for all three at tt and sets them against the bench's own arithmetic on one run of the extraction. The operating point (EN high, code 15, VTUNE = 0) comes from the schematic. The tank's conductance at the oscillation frequency comes from an AC run of the spiral's extraction, the bank and the varactor across OUTP and OUTN at the operating point's common mode.
+``.venv/bin/python -m galena_tank.vco.hand`` (a step of ``make characterise``) works out hand-calculation figures for all three at tt and sets them against the bench's own arithmetic on one run of the extraction. That run is the block study's deck cut to 60 ns, so its start-up time (9.00 ns) and current (1.611 mA) are its own, beside the 8.75 ns and 8.262 ns of the runs above. The table equals what the study printed on commit 212595f with uncommitted changes in the tree, on 2026-12-24. The operating point (EN high, code 15, VTUNE = 0) comes from the schematic. The tank's conductance at the oscillation frequency comes from an AC run of the spiral's extraction, the bank and the varactor across OUTP and OUTN at the operating point's common mode.
 
 .. list-table:: Hand figures at tt
    :header-rows: 1
@@ -235,7 +239,62 @@ The tuning bench (``bench/tune.sp``) runs every code at VTUNE = 0 and 1.2 V in o
 
 band_low holds with 7.4% of margin at ff_hot and band_high with 2.1% at ff_cold, where the pairs load the tank most (finding B1). The first layout had fixed MIM halves of 7.0 um and left the top at ff_cold 1.4% over 2.7 GHz, so the halves were cut to 6.6 um, as the tank notes record. The least overlap, 56.9% at ss_cold, is far over 30%.
 
-The frequency against 1/(2 pi sqrt(L C)) at tt and VTUNE = 0 is worked by ``python -m galena_tank.vco.frequency_hand`` (a step of ``make characterise``). L is the model's 3.246 nH. C is Im(Y) / omega of an AC run at the oscillation frequency of the merged core at its operating point, with the spiral's shunt branches, its series capacitance and the 20 fF loads, and a 1 H inductor that holds OUTP and OUTN together at DC only. That sums every capacitance of the extraction with the devices' operating-point capacitances.
+Every bench runs at a 10 ps maximum step, and the trapezoidal rule reads an LC oscillator's frequency low by about (omega h)^2 / 12, which is 0.19% at 2.4 GHz. The time-step study (``.venv/bin/python -m galena_tank.vco.timestep --jobs 2``, a step of ``make characterise``) runs fixed points of the tuning bench at 10, 5 and 2.5 ps on the same deck and takes the step-free frequency from the two finest by Richardson extrapolation. It fails unless each point's error at 10 ps is within 20% of (omega h)^2 / 12. The run below was made on commit 212595f with uncommitted changes in the tree and took 44 CPU s.
+
+.. list-table:: ``.venv/bin/python -m galena_tank.vco.timestep --jobs 2``
+   :header-rows: 1
+
+   * - Point
+     - 10 ps (GHz)
+     - 5 ps (GHz)
+     - 2.5 ps (GHz)
+     - Step-free (GHz)
+     - Error at 10 ps
+     - (omega h)^2 / 12
+   * - ff_cold, code 0, 1.2 V (band_high)
+     - 2.75776
+     - 2.76188
+     - 2.76320
+     - 2.76365
+     - 0.213%
+     - 0.251%
+   * - ff_hot, code 15, 0 V (band_low)
+     - 2.03724
+     - 2.03927
+     - 2.03978
+     - 2.03995
+     - 0.133%
+     - 0.137%
+   * - tt, code 7, 0 V
+     - 2.27884
+     - 2.28176
+     - 2.28249
+     - 2.28274
+     - 0.171%
+     - 0.171%
+   * - tt, code 7, 1.2 V
+     - 2.40646
+     - 2.40988
+     - 2.41074
+     - 2.41102
+     - 0.189%
+     - 0.191%
+   * - tt, code 7, 0.6 V
+     - 2.37875
+     - 2.38208
+     - 2.38292
+     - 2.38320
+     - 0.187%
+     - 0.187%
+
+Every figure of the tuning bench therefore reads low, and the rows err in different directions:
+
+* band_high is a lower bound, so it errs on the safe side. The top at ff_cold is 2.7637 GHz step-free against the 2.7578 GHz that signoff prints, 2.4% over 2.7 GHz rather than 2.1%.
+* band_low is an upper bound, so it errs on the unsafe side by the error. The bottom at ff_hot is 2.0400 GHz step-free, so its margin under 2.2 GHz is 7.3% rather than 7.4%.
+* code_overlap compares the two ends of neighbouring codes, which read low by nearly the same share (0.171% and 0.189% for code 7 at tt), so it is close to unchanged. We have not run the overlap itself at a finer step.
+* f_center reads about 0.18% low, so the 2.3404 GHz at tt is about 2.345 GHz step-free. code_spread is a ratio of the samples' spread to their mean, which the common error leaves unchanged to first order.
+
+The frequency against 1/(2 pi sqrt(L C)) at tt and VTUNE = 0 is worked by ``.venv/bin/python -m galena_tank.vco.frequency_hand --jobs 3`` (a step of ``make characterise``), whose run on commit 212595f with uncommitted changes in the tree, on 2026-12-24, printed the table below. L is the model's 3.246 nH. C is Im(Y) / omega of an AC run at the oscillation frequency of the merged core at its operating point, with the spiral's shunt branches, its series capacitance and the 20 fF loads, and a 1 H inductor that holds OUTP and OUTN together at DC only. That sums every capacitance of the extraction with the devices' operating-point capacitances.
 
 .. list-table:: Transient frequency against 1/(2 pi sqrt(L C)), tt, VTUNE = 0
    :header-rows: 1
@@ -263,26 +322,28 @@ The frequency against 1/(2 pi sqrt(L C)) at tt and VTUNE = 0 is worked by ``pyth
 
 Every code is within the 5% limit. The LC figure is high because the pairs' capacitance at the operating point is their small-signal value, while at a swing near 0.9 V they load the tank with more, as finding B1 found. Worked back from the transient frequency, the extra capacitance is about 56 fF at code 0 and 22 fF at code 15, and it is a larger share of the smaller tank, so the difference grows from code 15 to code 0.
 
+The transient is read at the bench's 10 ps step and the LC figure has no step, so part of each difference is the step's. By (omega h)^2 / 12, which the time-step study above matches within 20%, the transient reads 0.23% low at code 0, 0.17% at code 7 and 0.13% at code 15, and the differences without it would be about 2.4%, 1.2% and 0.4%. The step inflates the difference, so the check errs on the safe side.
+
 Simulation cost and the CI budget
 ---------------------------------
 
-.. list-table:: CPU seconds per simulated ns at tt, one ngspice thread
+.. list-table:: CPU seconds per simulated ns at tt, one ngspice thread, from the block study's run above
    :header-rows: 1
 
    * - Netlist
      - Start-up run
      - Tuning run
    * - ``lcvco``, own merged extraction
-     - 0.203
+     - 0.175
      -
    * - ``lcvco_core``, merged, with the spiral
-     - 0.201
-     - 0.220
+     - 0.190
+     - 0.197
    * - ``lcvco_core``, signoff's, with the spiral
-     - 3.61
-     - 4.25
+     - 2.891
+     - 3.735
 
-signoff's extraction is about 18 times dearer than ours, most of it from the 1e15 ohm ties to floating nodes that the cost notes trace, so every bench runs on the merged extraction.
+signoff's extraction is about 15 times dearer than ours in that run, most of it from the 1e15 ohm ties to floating nodes that the cost notes trace, so every bench runs on the merged extraction. The run had three at a time on a machine that other runs shared, so these figures move by some tens of percent from run to run.
 
 The whole of ``make check`` (build, pytest, own checks, then ``signoff run`` with every bench, sample and fault) took 4,897 CPU seconds on this machine, 16.7 minutes of wall time on 8 cores (``/usr/bin/time -v make check``), while other runs shared the machine. ``bash .ci/run`` on a clean clone, install included, then took 3,901 CPU seconds and 14.5 minutes of wall time on a machine otherwise idle. Halved for a machine of 2 cores these are 40.8 and 32.5 minutes. With the frequency tables, the model, the calibration, the views and the phase-noise bench added, ``bash .ci/run`` on a clean clone of commit bdf6323 took 5,519 CPU seconds and 33.0 minutes of wall time on 8 cores, which is 45.9 minutes on 2 cores. The rows below were each measured while other runs shared the machine, so their sum is higher than the whole run. The split below is worked from the cost of one run of each bench in ``signoff sim``, 80 CPU s for a tuning run and 9.7 CPU s for a start-up run, and from 0.25 CPU s per simulated ns for a start-up run of the full 255 ns.
 

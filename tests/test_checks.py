@@ -1,3 +1,4 @@
+import os
 import random
 import subprocess
 import sys
@@ -12,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).parent / "cases" / "checks"))
 import draw_checks as draw  # noqa: E402
 
 ROOT = Path(__file__).parent.parent
-BUILT = ROOT / "build" / "gds"
+# make exports BUILD, so a variant build is tested in its own folder
+BUILT = ROOT / os.environ.get("BUILD", "build") / "gds"
 
 
 def run(tmp_path, check, shapes, **options):
@@ -295,10 +297,9 @@ def test_cli_passes(tmp_path):
 
 
 def test_built_cells_pass_every_check():
-    if not BUILT.is_dir():
-        pytest.skip("build/gds does not exist, make gds builds it")
+    assert BUILT.is_dir(), f"{BUILT} does not exist, make gds builds it"
     cells = sorted(path.stem for path in BUILT.glob("*.gds"))
-    assert cells, "build/gds holds no GDS"
+    assert cells, f"{BUILT} holds no GDS"
     result = cli("all", "--gds", str(BUILT), *cells)
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()

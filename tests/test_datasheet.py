@@ -4,6 +4,7 @@ import shutil
 
 import pytest
 
+from galena_tank import paths
 from galena_tank.views import datasheet
 from galena_tank.views.datasheet import DatasheetError
 
@@ -111,3 +112,36 @@ def test_margin_of_a_level_in_db(value, shown):
     text = datasheet.spec_table([{"row": row, "about": "phase noise", "value": value, "where": "tt",
                                   "margin": margin, "status": "met"}])
     assert f"| {shown} |" in text
+
+
+# the command and its build folder
+
+@pytest.fixture
+def variant(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    yield tmp_path / "variant"
+    paths.use(paths.DEFAULT)
+
+
+def test_missing_spec_folder_is_an_error_not_a_traceback(tmp_path, variant, capsys):
+    assert datasheet.main(["--spec", str(tmp_path / "absent"), "--out", str(tmp_path / "doc")]) == 1
+    assert capsys.readouterr().err.startswith(f"error: cannot read {tmp_path / 'absent' / 'values.csv'}")
+
+
+def test_build_folder_names_every_input(tmp_path, variant, capsys):
+    assert datasheet.main(["--build", str(variant)]) == 1
+    assert f"{variant / 'signoff' / 'lcvco' / 'spec' / 'values.csv'}" in capsys.readouterr().err
+    assert not (variant / "doc").exists()
+    with pytest.raises(DatasheetError, match=re.escape(str(variant / "netlist" / "lcvco.spice"))):
+        datasheet.ports()
+
+
+def test_spec_folder_follows_the_build_folder(spec, variant):
+    shutil.copytree(spec, variant / "signoff" / "lcvco" / "spec")
+    (variant / "netlist").mkdir()
+    (variant / "netlist" / "lcvco.spice").write_text(".subckt lcvco VDD VSS EN VTUNE B0 B1 B2 B3 OUTP OUTN\n.ends\n")
+    paths.use(str(variant))
+    text, rows = datasheet.build(str(variant / "doc"), None, LIMITS,
+                                 os.path.join(ROOT, "tests", "cases", "datasheet", "pending"), runs=False)
+    assert rows and "| core_current" in text
+    assert datasheet.ports() == ["VDD", "VSS", "EN", "VTUNE", "B0", "B1", "B2", "B3", "OUTP", "OUTN"]

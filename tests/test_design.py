@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import os
 import subprocess
 import sys
@@ -6,6 +7,7 @@ import sys
 import pytest
 import yaml
 
+from galena_tank import build
 from galena_tank.design import DesignError, load, parse
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -217,3 +219,171 @@ def test_bad_bank_or_varactor_writes_nothing(tmp_path, data, section, key, value
     assert result.returncode == 2
     assert message in result.stderr
     assert not out.exists()
+
+
+# one error line from the command line, naming the file and the field
+
+def _write(tmp_path, data, name="design.yaml"):
+    path = tmp_path / name
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def _refused(capsys, path, out, view, cells, lead):
+    code = build.main([view, "--design", str(path), "--out", str(out), *cells])
+    lines = capsys.readouterr().err.splitlines()
+    assert code != 0
+    assert len(lines) == 1, lines
+    assert lines[0].startswith(f"error: {path}: {lead}"), lines[0]
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("view", ["gds", "netlist"])
+def test_unknown_section_refused(capsys, tmp_path, data, view):
+    data["buffer"] = {"width": 1}
+    path = _write(tmp_path, data)
+    _refused(capsys, path, tmp_path / "out", view, ["spiral"], "buffer: unknown section, expected one of spiral")
+
+
+@pytest.mark.parametrize("view", ["gds", "netlist"])
+@pytest.mark.parametrize("width, spacing, lead", [
+    (4, 1, "spiral.spacing: 1 um is under 2 um"),
+    (1, 5, "spiral.width: 1 um is under 2 um"),
+])
+def test_narrow_spiral_refused(capsys, tmp_path, data, view, width, spacing, lead):
+    data["spiral"].update(width=width, spacing=spacing)
+    path = _write(tmp_path, data)
+    _refused(capsys, path, tmp_path / "out", view, ["spiral"], lead)
+
+
+@pytest.mark.parametrize("view", ["gds", "netlist"])
+@pytest.mark.parametrize("case, lead", [
+    ("empty.yaml", "the file is empty"),
+    ("comments_only.yaml", "the file holds no sections"),
+    ("not_yaml.yaml", "line 2, column 8 is not YAML"),
+    ("a_list.yaml", "the file holds a list, not a YAML mapping"),
+])
+def test_unusable_file_refused(capsys, tmp_path, view, case, lead):
+    _refused(capsys, os.path.join(CASES, case), tmp_path / "out", view, [], lead)
+
+
+def test_missing_file_refused(capsys, tmp_path):
+    path = tmp_path / "absent.yaml"
+    _refused(capsys, path, tmp_path / "out", "gds", [], "cannot read the file")
+
+
+def test_not_utf8_refused(capsys, tmp_path):
+    path = tmp_path / "binary.yaml"
+    path.write_bytes(b"spiral:\n  width: \xff\xfe\n")
+    _refused(capsys, path, tmp_path / "out", "netlist", [], "is not UTF-8 text")
+
+
+def test_section_given_twice(capsys, tmp_path):
+    with open(DESIGN) as handle:
+        text = handle.read()
+    path = tmp_path / "twice.yaml"
+    path.write_text(text + "\nspiral:\n  width: 1\n")
+    _refused(capsys, path, tmp_path / "out", "gds", ["spiral"], "spiral: given twice, on lines")
+
+
+def test_key_given_twice(capsys, tmp_path):
+    with open(DESIGN) as handle:
+        text = handle.read()
+    path = tmp_path / "twice.yaml"
+    path.write_text(text.replace("  turns: 4\n", "  turns: 4\n  turns: 5\n"))
+    _refused(capsys, path, tmp_path / "out", "netlist", ["spiral"], "turns: given twice, on lines")
+
+
+@pytest.mark.parametrize("value", [float("inf"), float("-inf"), float("nan")])
+def test_number_not_finite(data, value):
+    data["spiral"]["turns"] = value
+    with pytest.raises(DesignError, match="spiral.turns: expected a finite number"):
+        parse(data)
+
+
+# the loader's limits are the generators' own: the least value builds, one step under is refused by both
+
+NARROW_SPIRAL = {"width": 3.0, "spacing": 4.0, "inner_diameter": 30.0}
+SECTION_CELLS = {
+    "spiral": ["spiral"],
+    "pair_n": ["pair_n", "ring_sub"],
+    "pair_p": ["pair_p", "ring_nwell"],
+    "guard_ring": ["ring_sub", "ring_nwell"],
+    "cap_bank": ["cap_bank"],
+    "varactor": ["varactor"],
+    "tail_mirror": ["tail_mirror"],
+}
+LIMITS = [
+    ("spiral", "width", 2.0, 1.995, "spiral.width: 1.995 um is under 2 um"),
+    ("spiral", "spacing", 2.0, 1.995, "spiral.spacing: 1.995 um is under 2 um"),
+    ("spiral", "inner_diameter", 14.0, 13.995, "spiral.inner_diameter: 13.995 um leaves no room"),
+    ("spiral", "width", 2.005, 2.001, "spiral.width: 2.001 um is off the 5 nm grid"),
+    ("pair_n", "finger_width", 1.74, 1.73, "pair_n.finger_width: 1.73 um is under 1.74 um"),
+    ("pair_p", "finger_width", 1.74, 1.73, "pair_p.finger_width: 1.73 um is under 1.74 um"),
+    ("pair_n", "length", 0.13, 0.12, "pair_n.length: 0.12 um is under 0.13 um"),
+    ("pair_p", "length", 0.13, 0.12, "pair_p.length: 0.12 um is under 0.13 um"),
+    ("pair_n", "fingers", 2, 3, "pair_n.fingers: 3 is odd"),
+    ("pair_p", "fingers", 2, 1, "pair_p.fingers: 1 is odd"),
+    ("guard_ring", "width", 1.0, 0.99, "guard_ring.width: 0.99 um is under 1 um"),
+    ("guard_ring", "contact_pitch", 0.36, 0.35, "guard_ring.contact_pitch: 0.35 um is under 0.36 um"),
+    ("cap_bank", "switch_finger_width", 0.3, 0.29, "cap_bank.switch_finger_width: 0.29 um is under 0.3 um"),
+    ("cap_bank", "switch_length", 0.13, 0.12, "cap_bank.switch_length: 0.12 um is under 0.13 um"),
+    ("varactor", "finger_width", 0.3, 0.29, "varactor.finger_width: 0.29 um is under 0.3 um"),
+    ("varactor", "length", 0.13, 0.12, "varactor.length: 0.12 um is under 0.13 um"),
+    ("tail_mirror", "unit_finger_width", 1.74, 1.73, "tail_mirror.unit_finger_width: 1.73 um is under 1.74 um"),
+    ("tail_mirror", "switch_finger_width", 0.3, 0.29, "tail_mirror.switch_finger_width: 0.29 um is under 0.3 um"),
+]
+LIMIT_IDS = [f"{section}.{key}={under}" for section, key, _, under, _ in LIMITS]
+
+
+def _limit_data(data, section, key, value):
+    if section == "spiral":
+        data["spiral"].update(NARROW_SPIRAL)
+    data[section][key] = value
+    return data
+
+
+@pytest.mark.parametrize("section, key, least, under, lead", LIMITS, ids=LIMIT_IDS)
+def test_least_value_builds(tmp_path, data, section, key, least, under, lead):
+    path = _write(tmp_path, _limit_data(data, section, key, least))
+    out = tmp_path / "out"
+    assert build.main(["gds", "--design", str(path), "--out", str(out), *SECTION_CELLS[section]]) == 0
+    assert sorted(os.listdir(out)) == sorted(f"{cell}.gds" for cell in SECTION_CELLS[section])
+
+
+@pytest.mark.parametrize("view", ["gds", "netlist"])
+@pytest.mark.parametrize("section, key, least, under, lead", LIMITS, ids=LIMIT_IDS)
+def test_step_under_refused(capsys, tmp_path, data, view, section, key, least, under, lead):
+    path = _write(tmp_path, _limit_data(data, section, key, under))
+    _refused(capsys, path, tmp_path / "out", view, SECTION_CELLS[section], lead)
+
+
+@pytest.mark.parametrize("section, key, least, under, lead", LIMITS, ids=LIMIT_IDS)
+def test_generator_refuses_step_under(data, section, key, least, under, lead):
+    # past the loader, so that the generators' own checks are what refuses
+    design = load(DESIGN)
+    changes = dict(NARROW_SPIRAL) if section == "spiral" else {}
+    changes[key] = under
+    design = dataclasses.replace(design, **{section: dataclasses.replace(getattr(design, section), **changes)})
+    refused = []
+    for cell in SECTION_CELLS[section]:
+        try:
+            build._layout(design, cell)
+        except build.GENERATOR_ERRORS as error:
+            refused.append(str(error))
+    assert refused
+
+
+# errors raised while generating, after the loader has passed the file
+
+def test_generator_error_writes_no_cell(capsys, tmp_path, data):
+    data["tail_mirror"].update(ratio=1, pattern="TRRT")
+    path = _write(tmp_path, data)
+    _refused(capsys, path, tmp_path / "out", "gds", ["spiral", "varactor", "tail_mirror"],
+             "tail_mirror: the reference branch is wider than the array")
+
+
+def test_generator_design_error_is_one_line(capsys, tmp_path, monkeypatch):
+    from galena_tank.primitives import spiral
+    monkeypatch.setattr(spiral, "TOPMETAL2_MIN_WIDTH", 20000)
+    _refused(capsys, DESIGN, tmp_path / "out", "gds", ["pair_n", "spiral"], "spiral.width: 15.0 um is under")

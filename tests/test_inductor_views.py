@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "model"))
 import draw_spiral  # noqa: E402
 
+from galena_tank import paths  # noqa: E402
 from galena_tank.inductor import model, segments  # noqa: E402
 
 
@@ -25,9 +26,47 @@ def test_cli_writes_every_view(tmp_path, capsys):
     assert "closed form" in printed and "Q at 2.4 GHz, 125 C, with crowding" in printed
 
 
-def test_cli_refuses_missing_gds(tmp_path):
-    with pytest.raises(segments.GeometryError, match="cannot read GDS"):
-        model.main(["--gds", str(tmp_path / "absent.gds"), "--out", str(tmp_path)])
+def test_cli_refuses_missing_gds(tmp_path, capsys):
+    assert model.main(["--gds", str(tmp_path / "absent.gds"), "--out", str(tmp_path)]) == 1
+    assert "cannot read GDS" in capsys.readouterr().err
+    assert not (tmp_path / "inductor2.lib").exists()
+
+
+def test_cli_refuses_garbled_gds(tmp_path, capsys):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout\n")
+    assert model.main(["--gds", str(garbled), "--out", str(tmp_path / "model")]) == 1
+    assert "cannot read GDS" in capsys.readouterr().err
+    assert not (tmp_path / "model").exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("spiral: [1, 2\n", "is not YAML"),
+    ("spiral:\n  width: 15\n", "missing key"),
+])
+def test_cli_refuses_garbled_design(tmp_path, capsys, text, message):
+    gds = draw_spiral.draw(tmp_path / "spiral.gds", 15, 5, 90, 4)
+    design = tmp_path / "garbled.yaml"
+    design.write_text(text)
+    assert model.main(["--gds", str(gds), "--out", str(tmp_path / "model"), "--design", str(design)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_cli_refuses_missing_design(tmp_path, capsys):
+    gds = draw_spiral.draw(tmp_path / "spiral.gds", 15, 5, 90, 4)
+    absent = tmp_path / "absent.yaml"
+    assert model.main(["--gds", str(gds), "--out", str(tmp_path / "model"), "--design", str(absent)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_cli_writes_into_the_build_folder(tmp_path):
+    gds = draw_spiral.draw(tmp_path / "spiral.gds", 15, 5, 90, 4)
+    try:
+        assert model.main(["--gds", str(gds), "--build", str(tmp_path / "variant"), "--no-plots"]) == 0
+    finally:
+        paths.use(paths.DEFAULT)
+    assert (tmp_path / "variant" / "model" / "inductor2.lib").stat().st_size > 0
+    assert not (tmp_path / "variant" / "model" / "spiral_q.png").exists()
 
 
 def test_subcircuit_holds_series_branch_only(lcvco):

@@ -366,9 +366,10 @@ def test_command_failure_writes_nothing(tmp_path, capsys, case):
 # the built block
 
 def test_built_block():
-    path, netlist = ROOT / "build" / "gds" / "lcvco.gds", ROOT / "build" / "netlist" / "lcvco.spice"
-    assert path.is_file(), "build/gds/lcvco.gds is missing; run make gds"
-    assert netlist.is_file(), "build/netlist/lcvco.spice is missing; run make netlist"
+    built = ROOT / os.environ.get("BUILD", "build")
+    path, netlist = built / "gds" / "lcvco.gds", built / "netlist" / "lcvco.spice"
+    assert path.is_file(), f"{path} is missing; run make gds"
+    assert netlist.is_file(), f"{netlist} is missing; run make netlist"
     found = abstract(path, netlist)
     assert list(found["pins"]) == ORDER
     layout = kdb.Layout()

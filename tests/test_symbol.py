@@ -16,8 +16,9 @@ from galena_tank.vco.startup import BenchError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "xschem")
 TESTBENCH = os.path.join(CASES, "lcvco_tb.sch")
-NETLIST = os.path.join(ROOT, "build", "netlist", "lcvco.spice")
-MODEL = os.path.join(ROOT, "build", "model", "inductor2.lib")
+BUILT = os.path.join(ROOT, os.environ.get("BUILD", "build"))
+NETLIST = os.path.join(BUILT, "netlist", "lcvco.spice")
+MODEL = os.path.join(BUILT, "model", "inductor2.lib")
 LIMITS = os.path.join(ROOT, "signoff", "lcvco.limits.toml")
 
 PORTS = ["VDD", "VSS", "EN", "VTUNE", "B0", "B1", "B2", "B3", "OUTP", "OUTN"]

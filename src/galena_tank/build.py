@@ -5,8 +5,12 @@ import os
 import sys
 import tempfile
 
-from .design import DesignError, load
+from .design import SECTIONS, DesignError, load
+from .primitives.pair import PairError
+from .primitives.tail_mirror import MirrorError
 from .tech.export import Writer
+from .tech.templates import TemplateError
+from .vco.block import BlockError
 
 # cell name, module with layout(design) and its schematic writer
 CELLS = {
@@ -30,6 +34,18 @@ def _layout(design, cell):
     for item in designs:
         writer.add_design(item)
     return writer
+
+
+# what the generators raise for parameters they cannot draw
+GENERATOR_ERRORS = (DesignError, PairError, MirrorError, TemplateError, BlockError)
+
+
+def _generator_message(error, cell):
+    """The generator's message, led by the design section it names or else by the cell."""
+    message = " ".join(str(error).split())
+    if message.split(":")[0].split(".")[0] not in SECTIONS:
+        message = f"{cell}: {message}"
+    return message
 
 
 def _write_text(path, text):
@@ -64,11 +80,15 @@ def main(argv=None):
     # everything is generated in memory first, so a failure leaves no file behind
     outputs = {}
     for cell in cells:
-        if args.view == "gds":
-            outputs[cell] = _layout(design, cell)
-        else:
-            from .netlist import schematic
-            outputs[cell] = schematic(design, cell)
+        try:
+            if args.view == "gds":
+                outputs[cell] = _layout(design, cell)
+            else:
+                from .netlist import schematic
+                outputs[cell] = schematic(design, cell)
+        except GENERATOR_ERRORS as error:
+            print(f"error: {args.design}: {_generator_message(error, cell)}", file=sys.stderr)
+            return 2
 
     for cell, output in outputs.items():
         if args.view == "gds":

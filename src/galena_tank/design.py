@@ -1,11 +1,19 @@
 """Load and check the design YAML, the one design input."""
+import math
 from dataclasses import dataclass, fields
 
 import yaml
 
+from .tech.rules import MIN_FINGER_WIDTH, MIN_LENGTH, rule
+
 STACKS = ("single", "strapped")
 SPIRAL_STYLES = ("one_piece", "bridged")
 MOS_TYPES = ("n", "p")
+
+# spiral drawing grid and the TopMetal2 rules TM2.a and TM2.b
+SPIRAL_GRID_NM = 5
+TOPMETAL2_MIN_WIDTH_UM = rule("TM2.a") / 1000
+TOPMETAL2_MIN_SPACE_UM = rule("TM2.b") / 1000
 
 # TopMetal2 lines wider than 5 um need 5 um of space over long parallel runs
 TOPMETAL2_WIDE_LINE_UM = 5.0
@@ -15,6 +23,18 @@ TOPMETAL2_WIDE_SPACE_UM = 5.0
 MIM_MIN_WIDTH_UM = 1.14
 MIM_MIN_AREA_UM2 = 1.30
 RPPD_MIN_WIDTH_UM = 0.5
+
+# sg13_lv gate length and the least finger width that holds one contact
+MOS_MIN_LENGTH_UM = max(MIN_LENGTH.values()) / 1000
+MOS_MIN_FINGER_WIDTH_UM = max(MIN_FINGER_WIDTH, rule("Cnt.a") + 2 * rule("Cnt.c")) / 1000
+
+# The pairs and the mirror array run three Metal2 bands over each finger. Under this width the
+# middle band gets no room for its Via1 and the row cannot be drawn.
+BANDED_MIN_FINGER_WIDTH_UM = 1.74
+
+# guard rings, whose one width must also suit the ntap rings (NBL.a)
+RING_MIN_WIDTH_UM = rule("NBL.a") / 1000
+RING_MIN_CONTACT_PITCH_UM = (rule("Cnt.a") + rule("Cnt.b1")) / 1000
 
 BANK_BITS = 4
 
@@ -141,6 +161,9 @@ class Design:
     tail_mirror: TailMirror
 
 
+SECTIONS = tuple(field.name for field in fields(Design))
+
+
 def _section(data, name, kind, positive=(), whole=(), non_negative=()):
     if name not in data:
         raise DesignError(f"missing key: {name}")
@@ -151,7 +174,7 @@ def _section(data, name, kind, positive=(), whole=(), non_negative=()):
     for key in wanted:
         if key not in section:
             raise DesignError(f"missing key: {name}.{key}")
-    unknown = sorted(set(section) - set(wanted))
+    unknown = sorted(set(section) - set(wanted), key=str)
     if unknown:
         raise DesignError(f"unknown key: {name}.{unknown[0]}")
     values = {}
@@ -160,6 +183,8 @@ def _section(data, name, kind, positive=(), whole=(), non_negative=()):
         if key in positive or key in whole or key in non_negative:
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise DesignError(f"{name}.{key}: expected a number, got {value!r}")
+            if not math.isfinite(value):
+                raise DesignError(f"{name}.{key}: expected a finite number, got {value}")
             if key in whole and value != int(value):
                 raise DesignError(f"{name}.{key}: expected a whole number, got {value}")
             if key in non_negative:
@@ -172,36 +197,88 @@ def _section(data, name, kind, positive=(), whole=(), non_negative=()):
     return kind(**values)
 
 
-def parse(data):
-    if not isinstance(data, dict):
-        raise DesignError("design file is not a YAML mapping")
+def _at_least(field, value, least, reason):
+    # a hair of slack, so that a limit typed in the file equals the limit
+    if value < least - 1e-9:
+        raise DesignError(f"{field}: {value:.10g} um is under {least:.10g} um, {reason}")
 
+
+def _finger(field, width, banded=False):
+    if banded:
+        _at_least(field, width, BANDED_MIN_FINGER_WIDTH_UM, "the least width under three Metal2 bands")
+    else:
+        _at_least(field, width, MOS_MIN_FINGER_WIDTH_UM, "the least width that holds a contact (Cnt.a, Cnt.c)")
+
+
+def _gate(field, length):
+    _at_least(field, length, MOS_MIN_LENGTH_UM, "the sg13_lv minimum (Gat.a)")
+
+
+def parse(data):
+    if data is None:
+        raise DesignError("the file holds no sections")
+    if not isinstance(data, dict):
+        kind = {list: "list", str: "string"}.get(type(data), type(data).__name__)
+        raise DesignError(f"the file holds a {kind}, not a YAML mapping of sections")
+    unknown = sorted(set(data) - set(SECTIONS), key=str)
+    if unknown:
+        raise DesignError(f"{unknown[0]}: unknown section, expected one of {', '.join(SECTIONS)}")
+
+    spiral = _spiral(data)
+    pairs = {name: _pair(data, name) for name in ("pair_n", "pair_p")}
+    ring = _guard_ring(data)
+    bank = _cap_bank(data)
+    varactor = _varactor(data)
+    mirror = _tail_mirror(data)
+    return Design(spiral=spiral, guard_ring=ring, cap_bank=bank, varactor=varactor, tail_mirror=mirror, **pairs)
+
+
+def _spiral(data):
     spiral = _section(data, "spiral", Spiral, positive=("width", "spacing", "inner_diameter"), whole=("turns",))
     if spiral.stack not in STACKS:
         raise DesignError(f"spiral.stack: unknown stack {spiral.stack!r}, expected one of {', '.join(STACKS)}")
     if spiral.style not in SPIRAL_STYLES:
         raise DesignError(f"spiral.style: unknown style {spiral.style!r}, expected one of {', '.join(SPIRAL_STYLES)}")
+    for key in ("width", "spacing", "inner_diameter"):
+        value = getattr(spiral, key) * 1000
+        if abs(value - round(value)) > 1e-6 or round(value) % SPIRAL_GRID_NM:
+            raise DesignError(f"spiral.{key}: {getattr(spiral, key):.10g} um is off the {SPIRAL_GRID_NM} nm grid")
+    _at_least("spiral.width", spiral.width, TOPMETAL2_MIN_WIDTH_UM, "the TopMetal2 minimum width (TM2.a)")
+    _at_least("spiral.spacing", spiral.spacing, TOPMETAL2_MIN_SPACE_UM, "the TopMetal2 minimum space (TM2.b)")
     if spiral.width > TOPMETAL2_WIDE_LINE_UM and spiral.spacing < TOPMETAL2_WIDE_SPACE_UM:
         raise DesignError(
             f"spiral.spacing: {spiral.spacing} um is under the TopMetal2 wide-line space of "
             f"{TOPMETAL2_WIDE_SPACE_UM} um for a {spiral.width} um line"
         )
+    # the jogs and the inner end sit inside the innermost turn
+    least = 2 * (spiral.width + spiral.spacing)
+    if spiral.inner_diameter < least - 1e-9:
+        raise DesignError(f"spiral.inner_diameter: {spiral.inner_diameter:.10g} um leaves no room for the jogs "
+                          f"and the inner end, it must be at least 2 (width + spacing) = {least:.10g} um")
+    return spiral
 
-    pairs = {}
-    for name in ("pair_n", "pair_p"):
-        pair = _section(data, name, Pair, positive=("finger_width", "length", "fingers"),
-                        whole=("fingers", "dummies"), non_negative=("dummies",))
-        if pair.type not in MOS_TYPES:
-            raise DesignError(f"{name}.type: unknown type {pair.type!r}, expected n or p")
-        pairs[name] = pair
-    if pairs["pair_n"].type != "n" or pairs["pair_p"].type != "p":
-        raise DesignError("pair_n must be of type n and pair_p of type p")
 
+def _pair(data, name):
+    pair = _section(data, name, Pair, positive=("finger_width", "length", "fingers"),
+                    whole=("fingers", "dummies"), non_negative=("dummies",))
+    if pair.type not in MOS_TYPES:
+        raise DesignError(f"{name}.type: unknown type {pair.type!r}, expected n or p")
+    if pair.type != name[-1]:
+        raise DesignError(f"{name}.type: {name} must be of type {name[-1]}, got {pair.type}")
+    if pair.fingers % 2:
+        raise DesignError(f"{name}.fingers: {pair.fingers} is odd, but each unit of two fingers must share "
+                          f"its drain")
+    _finger(f"{name}.finger_width", pair.finger_width, banded=True)
+    _gate(f"{name}.length", pair.length)
+    return pair
+
+
+def _guard_ring(data):
     ring = _section(data, "guard_ring", GuardRing, positive=("width", "contact_pitch"))
-    bank = _cap_bank(data)
-    varactor = _varactor(data)
-    mirror = _tail_mirror(data)
-    return Design(spiral=spiral, guard_ring=ring, cap_bank=bank, varactor=varactor, tail_mirror=mirror, **pairs)
+    _at_least("guard_ring.width", ring.width, RING_MIN_WIDTH_UM, "the least width of an ntap ring (NBL.a)")
+    _at_least("guard_ring.contact_pitch", ring.contact_pitch, RING_MIN_CONTACT_PITCH_UM,
+              "the least contact pitch (Cnt.a, Cnt.b1)")
+    return ring
 
 
 def _mim(name, width, length):
@@ -228,6 +305,8 @@ def _cap_bank(data):
         raise DesignError(
             f"cap_bank.bias_width: {bank.bias_width} um is under the kit's minimum rppd width of "
             f"{RPPD_MIN_WIDTH_UM} um (Rppd.a)")
+    _finger("cap_bank.switch_finger_width", bank.switch_finger_width)
+    _gate("cap_bank.switch_length", bank.switch_length)
     return bank
 
 
@@ -238,7 +317,11 @@ def _varactor(data):
         for key in ("finger_width", "fingers", "length"):
             if section.get(key) == 0 and not isinstance(section.get(key), bool):
                 raise DesignError(f"varactor.{key}: is 0, so the varactor has no gate area")
-    return _section(data, "varactor", Varactor, positive=("finger_width", "fingers", "length"), whole=("fingers",))
+    varactor = _section(data, "varactor", Varactor, positive=("finger_width", "fingers", "length"),
+                        whole=("fingers",))
+    _finger("varactor.finger_width", varactor.finger_width)
+    _gate("varactor.length", varactor.length)
+    return varactor
 
 
 def centroid_offset(pattern, first="T", second="R"):
@@ -265,6 +348,8 @@ def _tail_mirror(data):
                           f"end on a source so that neighbouring units share it")
     if mirror.length < MIRROR_MIN_LENGTH_UM:
         raise DesignError(f"tail_mirror.length: {mirror.length} um is under {MIRROR_MIN_LENGTH_UM} um")
+    _finger("tail_mirror.unit_finger_width", mirror.unit_finger_width, banded=True)
+    _finger("tail_mirror.switch_finger_width", mirror.switch_finger_width)
 
     pattern = mirror.pattern
     if not isinstance(pattern, str) or not pattern or set(pattern) - set(MIRROR_UNITS):
@@ -291,12 +376,55 @@ def _tail_mirror(data):
     return mirror
 
 
+class _Loader(yaml.SafeLoader):
+    pass
+
+
+def _unique_mapping(loader, node):
+    # PyYAML keeps the last of two equal keys without a word, so a second spiral section would win
+    lines = {}
+    for key_node, _ in node.value:
+        if key_node.tag == "tag:yaml.org,2002:merge":
+            continue
+        key = loader.construct_object(key_node, deep=True)
+        try:
+            first = lines.setdefault(key, key_node.start_mark.line + 1)
+        except TypeError:
+            continue
+        if first != key_node.start_mark.line + 1:
+            raise DesignError(f"{key}: given twice, on lines {first} and {key_node.start_mark.line + 1}")
+    return loader.construct_mapping(node, deep=True)
+
+
+_Loader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _unique_mapping)
+
+
+def _yaml_error(error):
+    """A YAML error on one line, with its place in the file."""
+    if isinstance(error, yaml.MarkedYAMLError):
+        mark = error.problem_mark or error.context_mark
+        problem = error.problem or error.context
+        if mark is not None:
+            return f"line {mark.line + 1}, column {mark.column + 1} is not YAML: {problem}"
+    return f"is not YAML: {' '.join(str(error).split())}"
+
+
 def load(path):
     try:
-        with open(path) as handle:
-            data = yaml.safe_load(handle)
+        with open(path, "rb") as handle:
+            raw = handle.read()
     except OSError as error:
-        raise DesignError(f"cannot read {path}: {error.strerror}") from None
+        raise DesignError(f"{path}: cannot read the file: {error.strerror}") from None
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise DesignError(f"{path}: is not UTF-8 text, byte {error.start} cannot be read") from None
+    if not text.strip():
+        raise DesignError(f"{path}: the file is empty")
+    try:
+        data = yaml.load(text, Loader=_Loader)
+        return parse(data)
     except yaml.YAMLError as error:
-        raise DesignError(f"{path} is not YAML: {error}") from None
-    return parse(data)
+        raise DesignError(f"{path}: {_yaml_error(error)}") from None
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}") from None

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import paths
 from . import partial, segments, stack
 from .closed_form import current_sheet
 
@@ -319,61 +320,89 @@ def report(model, frequency=F_DESIGN):
     return rows
 
 
-def plots(model, folder, frequencies):
+def plot_title(quantity, gds, design=None):
+    """Design and quantity on the first line, the command that drew it on the second."""
+    if design:
+        name = f"{Path(design).stem} spiral ({design})"
+    else:
+        name = f"spiral in {gds}, no design file"
+    return f"{name}: {quantity}\npython -m galena_tank.inductor.model --gds {gds}"
+
+
+def plots(model, folder, frequencies, gds, design=None):
+    """spiral_q.png and spiral_l.png in folder; returns both figures."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(6, 4))
-    for temperature in (27.0, 125.0):
+    temperatures = (27.0, 125.0)
+    design_line = f"{F_DESIGN / 1e9:g} GHz design frequency"
+
+    # Q against frequency
+    quality_figure, axis = plt.subplots(figsize=(6.4, 4.4))
+    for temperature in temperatures:
         for crowding, style in ((True, "-"), (False, "--")):
             label = f"{temperature:g} C, {'with' if crowding else 'without'} crowding"
             axis.plot(frequencies / 1e9, model.quality(frequencies, temperature, crowding), style, label=label)
-    axis.axvline(F_DESIGN / 1e9, color="grey", linewidth=0.5)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("Q")
+    axis.axvline(F_DESIGN / 1e9, color="grey", linewidth=0.5, label=design_line)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("Q, port 2 grounded")
     axis.set_ylim(bottom=0)
     axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(Path(folder) / "spiral_q.png", dpi=120)
-    plt.close(figure)
+    axis.legend(fontsize=8)
+    quality_figure.suptitle(plot_title(f"Q at {temperatures[0]:g} C and {temperatures[1]:g} C", gds, design),
+                            fontsize=9)
+    quality_figure.tight_layout()
+    quality_figure.savefig(Path(folder) / "spiral_q.png", dpi=120)
+    plt.close(quality_figure)
 
-    figure, axis = plt.subplots(figsize=(6, 4))
-    axis.plot(frequencies / 1e9, model.effective_inductance(frequencies) * 1e9)
-    axis.axhline(model.inductance * 1e9, color="grey", linewidth=0.5)
-    axis.set_xlabel("frequency (GHz)")
+    # effective L against frequency
+    inductance_figure, axis = plt.subplots(figsize=(6.4, 4.4))
+    axis.plot(frequencies / 1e9, model.effective_inductance(frequencies, stack.T_NOMINAL) * 1e9,
+              label=f"effective L at {stack.T_NOMINAL:g} C")
+    axis.axhline(model.inductance * 1e9, color="grey", linewidth=0.5,
+                 label=f"Ls {model.inductance * 1e9:.3f} nH, partial-inductance sum")
+    axis.axvline(F_DESIGN / 1e9, color="grey", linewidth=0.5, linestyle=":", label=design_line)
+    axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("L (nH), port 2 grounded")
     axis.set_ylim(0, 3 * model.inductance * 1e9)
     axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(Path(folder) / "spiral_l.png", dpi=120)
-    plt.close(figure)
+    axis.legend(fontsize=8)
+    inductance_figure.suptitle(plot_title(f"L at {stack.T_NOMINAL:g} C", gds, design), fontsize=9)
+    inductance_figure.tight_layout()
+    inductance_figure.savefig(Path(folder) / "spiral_l.png", dpi=120)
+    plt.close(inductance_figure)
+    return quality_figure, inductance_figure
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.inductor.model")
     parser.add_argument("--gds", required=True)
     parser.add_argument("--cell")
-    parser.add_argument("--out", default="build/model")
+    parser.add_argument("--out", help="output folder (default model in the build folder)")
     parser.add_argument("--design", help="design YAML, for the closed-form cross-check")
     parser.add_argument("--no-plots", action="store_true")
+    paths.add_argument(parser)
     arguments = parser.parse_args(argv)
+    paths.use(arguments.build)
 
-    geometry = segments.read(arguments.gds, arguments.cell)
-    spiral = None
-    if arguments.design:
-        from ..design import load
-        spiral = load(arguments.design).spiral
-    model = build(geometry, design=spiral)
-    out = Path(arguments.out)
+    from ..design import DesignError, load
+    try:
+        spiral = load(arguments.design).spiral if arguments.design else None
+        geometry = segments.read(arguments.gds, arguments.cell)
+        model = build(geometry, design=spiral)
+    except (DesignError, segments.GeometryError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    out = Path(arguments.out or paths.build("model"))
     out.mkdir(parents=True, exist_ok=True)
     (out / "inductor2.lib").write_text(subcircuit(model, spiral=spiral))
     (out / "spiral_shunt.spice").write_text("\n".join(shunt_elements(model)) + "\n")
     frequencies = np.linspace(0.1e9, 20e9, 200)
     model.network(frequencies).write_touchstone(str(out / "spiral"))
     if not arguments.no_plots:
-        plots(model, out, frequencies)
+        plots(model, out, frequencies, arguments.gds, arguments.design)
 
     print(f"Ls {model.inductance * 1e9:.3f} nH (partial sum over {len(geometry.segments)} bars)")
     if not math.isnan(model.closed_form):

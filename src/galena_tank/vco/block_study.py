@@ -7,12 +7,20 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from .. import paths
 from . import characterise, startup
 from .characterise import CharacteriseError
 
 BENCH = os.path.join(characterise.BENCH, "char_block.sp")
-MODEL = "build/model/inductor2.lib"
-SPIRAL = "build/pex/spiral.spice"
+
+
+def model_path():
+    return paths.build("model", "inductor2.lib")
+
+
+def spiral_path():
+    return paths.build("pex", "spiral.spice")
+
 
 # the second opinion on the extraction
 FREQUENCY_TOLERANCE = 0.01
@@ -47,9 +55,9 @@ DUTS = {
 
 
 def deck(cell, netlist, code, vtune, kick, stop_ns, corner, vdd=1.2):
-    includes = [f".include {os.path.abspath(MODEL)}", f".include {os.path.abspath(netlist)}"]
+    includes = [f".include {os.path.abspath(model_path())}", f".include {os.path.abspath(netlist)}"]
     if cell == "lcvco_core":
-        includes.append(f".include {os.path.abspath(SPIRAL)}")
+        includes.append(f".include {os.path.abspath(spiral_path())}")
     bits = {f"B{bit}": vdd if code >> bit & 1 else 0 for bit in range(4)}
     return characterise.deck(BENCH, {
         "MODELS": characterise.models(corner), "INCLUDES": "\n".join(includes), "DUT": DUTS[cell],
@@ -84,8 +92,8 @@ name = "lcvco"
 
 [library]
 cells = ["lcvco_core"]
-layout = "build/gds/{{cell}}.gds"
-schematic = "build/netlist/{{cell}}.spice"
+layout = "{build}/gds/{{cell}}.gds"
+schematic = "{build}/netlist/{{cell}}.spice"
 """
 
 
@@ -97,9 +105,11 @@ def signoff_extraction(out, limits):
     """
     config = os.path.join(out, "magic.toml")
     with open(config, "w") as handle:
-        handle.write(MAGIC_CONFIG.format(limits=limits))
-    result = subprocess.run(["signoff", "extract", config, "lcvco_core"], capture_output=True, text=True)
-    path = "build/extracted/lcvco_core.spice"
+        handle.write(MAGIC_CONFIG.format(limits=limits, build=paths.folder()))
+    folder = paths.build("extracted")
+    result = subprocess.run(["signoff", "extract", config, "lcvco_core", "--to", folder, "--out",
+                             os.path.join(out, "signoff")], capture_output=True, text=True)
+    path = os.path.join(folder, "lcvco_core.spice")
     if result.returncode != 0 or not os.path.exists(path):
         raise CharacteriseError(f"signoff extract failed on lcvco_core:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     with open(path) as handle:
@@ -114,8 +124,8 @@ def signoff_extraction(out, limits):
 def study(out, jobs, corner_name="tt", limits="signoff/lcvco.limits.toml", code_tune=7):
     corner = characterise.corners(limits)[corner_name]
     netlists = {
-        "own": ("lcvco", "build/merged/lcvco.spice"),
-        "core_merged": ("lcvco_core", "build/merged/lcvco_core.spice"),
+        "own": ("lcvco", paths.build("merged", "lcvco.spice")),
+        "core_merged": ("lcvco_core", paths.build("merged", "lcvco_core.spice")),
         "core_signoff": ("lcvco_core", signoff_extraction(out, limits)),
     }
     for _, path in netlists.values():
@@ -188,9 +198,12 @@ def report(results, rows, out, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.block_study")
-    parser.add_argument("--out", default="build/characterise/block")
+    paths.add_argument(parser)
+    parser.add_argument("--out", help="default BUILD/characterise/block")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    args.out = args.out or paths.build("characterise", "block")
     os.makedirs(args.out, exist_ok=True)
     command = "python -m galena_tank.vco.block_study " + " ".join(argv if argv is not None else sys.argv[1:])
     try:

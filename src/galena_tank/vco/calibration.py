@@ -6,6 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
+from .. import paths
 from . import characterise, startup, tables, tune
 from .characterise import CharacteriseError
 
@@ -149,7 +150,7 @@ def holds(low, high, target_hz=TARGET_HZ):
     return low <= target_hz <= high
 
 
-def verify(out, picked, limits="signoff/lcvco.limits.toml", jobs=2, netlist=tables.NETLIST):
+def verify(out, picked, limits="signoff/lcvco.limits.toml", jobs=2, netlist=None):
     """{corner: (low, high, CPU s)} of each picked code over VTUNE on the extraction."""
     found = characterise.corners(limits)
     for corner in picked:
@@ -180,11 +181,15 @@ def report(picked, simulated, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.calibration")
-    parser.add_argument("--tables", default="build/calibration/tables")
-    parser.add_argument("--out", default="build/calibration")
+    paths.add_argument(parser)
+    parser.add_argument("--tables", help="default BUILD/calibration/tables")
+    parser.add_argument("--out", help="default BUILD/calibration")
     parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    args.tables = args.tables or paths.build("calibration", "tables")
+    args.out = args.out or paths.build("calibration")
     os.makedirs(args.out, exist_ok=True)
     command = ("python -m galena_tank.vco.calibration " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:

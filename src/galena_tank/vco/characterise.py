@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from .. import netlist
+from .. import netlist, paths
 from ..design import DesignError, load
 
 BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))),
@@ -493,11 +493,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.characterise")
     parser.add_argument("--design", default="design/lcvco.yaml")
     parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
-    parser.add_argument("--out", default="build/characterise")
+    paths.add_argument(parser)
+    parser.add_argument("--out", help="default BUILD/characterise")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--extracted", help="folder of extracted cap_bank.spice and varactor.spice to run instead")
-    parser.add_argument("--model", default="build/model/inductor2.lib", help="spiral model whose Ls sizes the tank")
+    parser.add_argument("--model", help="spiral model whose Ls sizes the tank (default BUILD/model/inductor2.lib)")
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    args.out = args.out or paths.build("characterise")
+    args.model = args.model or paths.build("model", "inductor2.lib")
     cells_from = None
     if args.extracted:
         cells_from = {cell: os.path.join(args.extracted, f"{cell}.spice") for cell in ("cap_bank", "varactor")}

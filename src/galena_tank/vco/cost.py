@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from .. import merged
+from .. import merged, paths
 from ..inductor.extract import ExtractionError
 from . import characterise
 from .characterise import CharacteriseError
@@ -100,9 +100,10 @@ def netlist_paths(folders, cells=CELLS):
     return {(cell, kind): os.path.join(folders[kind], f"{cell}.spice") for cell in cells for kind in KINDS}
 
 
-def make_extractions(config, gds, schematic, merged_folder, cells=CELLS):
-    """signoff's extraction into build/extracted and ours into merged_folder."""
-    result = subprocess.run(["signoff", "extract", config, *cells], capture_output=True, text=True)
+def make_extractions(config, gds, schematic, merged_folder, cells=CELLS, extracted="build/extracted", build="build"):
+    """signoff's extraction into extracted and ours into merged_folder."""
+    result = subprocess.run(["signoff", "extract", config, *cells, "-D", f"build={build}", "--to", extracted],
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise CharacteriseError(f"signoff extract failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     os.makedirs(merged_folder, exist_ok=True)
@@ -298,22 +299,29 @@ def report(results, counted, repeats):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.cost")
-    parser.add_argument("--out", default="build/characterise/cost")
+    paths.add_argument(parser)
+    parser.add_argument("--out", help="default BUILD/characterise/cost")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--repeats", type=int, default=REPEATS, help="runs of each deck, the least CPU is kept")
     parser.add_argument("--config", default="signoff/lcvco.toml")
     parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
-    parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--schematic", default="build/netlist")
-    parser.add_argument("--extracted", default="build/extracted", help="where signoff extract writes")
-    parser.add_argument("--merged", default="build/merged")
+    parser.add_argument("--gds", help="default BUILD/gds")
+    parser.add_argument("--schematic", help="default BUILD/netlist")
+    parser.add_argument("--extracted", help="where signoff extract writes (default BUILD/extracted)")
+    parser.add_argument("--merged", help="default BUILD/merged")
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    for name, folder in (("out", ("characterise", "cost")), ("gds", ("gds",)), ("schematic", ("netlist",)),
+                         ("extracted", ("extracted",)), ("merged", ("merged",))):
+        if getattr(args, name) is None:
+            setattr(args, name, paths.build(*folder))
     if args.repeats < 1 or args.jobs < 1:
         parser.error("--repeats and --jobs take a count of at least 1")
 
     folders = {"schematic": args.schematic, "signoff": args.extracted, "merged": args.merged}
     try:
-        make_extractions(args.config, args.gds, args.schematic, args.merged)
+        make_extractions(args.config, args.gds, args.schematic, args.merged, extracted=args.extracted,
+                         build=args.build)
         results, counted = study(netlist_paths(folders), args.limits, args.out, args.jobs, args.repeats)
     except (CharacteriseError, ExtractionError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -8,7 +8,8 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from . import block_study, characterise, startup, tables
+from .. import paths
+from . import characterise, startup, tables
 from .characterise import CharacteriseError
 from .startup import BenchError
 from .tables import TableError
@@ -20,6 +21,11 @@ SLOW_COLD = "slow and cold"
 FAST_HOT = "fast and hot"
 PASSIVES = "passives against transistors"
 SKEWED = "sf and fs"
+SLOW_COLD_LOW = "slow and cold, low supply"
+FAST_HOT_LOW = "fast and hot, low supply"
+
+# slow-and-cold and fast-and-hot again at 10% under the specification's supply, where it has no corner
+LOW_SUPPLY = 0.9
 
 # specification rows these benches give: our figure, its bound and the row's unit
 ROWS = {
@@ -94,8 +100,10 @@ def spec_limits(path=LIMITS):
 
 # the crossings
 
-def crossing_name(process, temp, cap, res):
-    return f"{process}_{temp:g}_cap{cap}_res{res}".replace("-", "m").replace(".", "p")
+def crossing_name(process, temp, cap, res, vdd=None):
+    """Libraries and temperature, then any supply other than the specification's (ss_m40_captyp_restyp_1v08)."""
+    name = f"{process}_{temp:g}_cap{cap}_res{res}".replace("-", "m").replace(".", "p")
+    return name if vdd is None else name + f"_{vdd:.2f}".replace(".", "v")
 
 
 def crossing_list(path=LIMITS):
@@ -108,13 +116,14 @@ def crossing_list(path=LIMITS):
     if len(supplies) != 1:
         raise CrossingError(f"{path}: the corners give {len(supplies)} supplies, one expected")
     vdd = supplies.pop()
+    low = round(vdd * LOW_SUPPLY, 6)
     found = {}
 
-    def add(corner, cap, res, group):
+    def add(corner, cap, res, group, supply=vdd):
         process, temp = corners[corner]["process"], corners[corner]["temp"]
-        name = crossing_name(process, temp, cap, res)
+        name = crossing_name(process, temp, cap, res, None if supply == vdd else supply)
         entry = found.setdefault(name, {"name": name, "process": process, "temp": temp, "cap": cap, "res": res,
-                                        "vdd": vdd, "lists": [], "corner": None})
+                                        "vdd": supply, "lists": [], "corner": None})
         if group not in entry["lists"]:
             entry["lists"].append(group)
 
@@ -131,6 +140,11 @@ def crossing_list(path=LIMITS):
     for corner in ("sf", "fs"):
         for cap in LIBRARIES:
             add(corner, cap, corners[corner]["res"], SKEWED)
+
+    for corner, group in (("ss_cold", SLOW_COLD_LOW), ("ff_hot", FAST_HOT_LOW)):
+        for cap in LIBRARIES:
+            for res in LIBRARIES:
+                add(corner, cap, res, group, low)
 
     for entry in found.values():
         for corner in corners.values():
@@ -184,17 +198,53 @@ def worst_cases(results, limits):
     return worst
 
 
-# runs
+# decks
+
+def netlist_path():
+    return paths.build("merged", "lcvco.spice")
+
+
+def model_path():
+    return paths.build("model", "inductor2.lib")
+
 
 def band_points(vdd):
     return (15, 0.0), (0, vdd)
 
 
-def run_startup(folder, crossing, netlist=tables.NETLIST):
+def includes(netlist, model):
+    return "\n".join([f".include {os.path.abspath(model)}", f".include {os.path.abspath(netlist)}"])
+
+
+def startup_deck(crossing, netlist, model):
+    """The start-up bench as signoff runs it, with supply, EN and bits at the crossing's VDD."""
+    with open(tables.STARTUP_BENCH) as handle:
+        title, body = handle.read().split("\n", 1)
+    body = body.replace("{vdd}", str(crossing["vdd"]))
+    return "\n".join([title, characterise.models(crossing), includes(netlist, model), body])
+
+
+def band_deck(crossing, netlist, model):
+    """The two band points in one run of the tuning bench, read like the frequency tables' fixed points."""
+    vdd = crossing["vdd"]
+    runs = []
+    for index, (code, vtune) in enumerate(band_points(vdd)):
+        runs += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(tables.bits(code, vdd))]
+        runs += [f"alter vtune dc = {vtune}", f"tran 10p {tables.STEP_STOP_NS}n 0 10p",
+                 f"wrdata point_{index}.txt v(outp)-v(outn)", "destroy all"]
+    return characterise.deck(tables.TABLE_BENCH, {
+        "MODELS": characterise.models(crossing), "INCLUDES": includes(netlist, model), "VDD": vdd,
+        "VTUNE_SOURCE": "0", "RUNS": "\n".join(runs),
+    })
+
+
+# runs
+
+def run_startup(folder, crossing, netlist, model):
     path = os.path.join(folder, "startup.txt")
     if os.path.exists(path):
         os.remove(path)
-    log, seconds = characterise.run_timed(folder, tables.startup_deck(crossing, netlist))
+    log, seconds = characterise.run_timed(folder, startup_deck(crossing, netlist, model))
     characterise.check_log(log)
 
     # a run that never starts reads as the whole run with its small swing, which the judge then misses
@@ -202,22 +252,31 @@ def run_startup(folder, crossing, netlist=tables.NETLIST):
     return {key: figures[key] for key in STARTUP_FIGURES}, seconds
 
 
-def run_band(folder, crossing, netlist=tables.NETLIST):
-    low, high = band_points(crossing["vdd"])
-    found, seconds = tables.run_stepped(folder, crossing, [low, high], netlist)
-    return {"f_low_ghz": found[low] / 1e9, "f_high_ghz": found[high] / 1e9}, seconds
+def run_band(folder, crossing, netlist, model):
+    points = band_points(crossing["vdd"])
+    for index in range(len(points)):
+        path = os.path.join(folder, f"point_{index}.txt")
+        if os.path.exists(path):
+            os.remove(path)
+    log, seconds = characterise.run_timed(folder, band_deck(crossing, netlist, model))
+    characterise.check_log(log)
+    low, high = (tables.step_frequency(*tables.read_difference(os.path.join(folder, f"point_{index}.txt")))
+                 for index in range(len(points)))
+    return {"f_low_ghz": low / 1e9, "f_high_ghz": high / 1e9}, seconds
 
 
 RUNS = {"startup": run_startup, "band": run_band}
 
 
-def study(out, jobs=2, limits_path=LIMITS, netlist=tables.NETLIST):
+def study(out, jobs=2, limits_path=LIMITS, netlist=None, model=None):
     """A start-up run and a run of the two band points at every crossing. A run that fails is kept as an error."""
+    netlist = netlist or netlist_path()
+    model = model or model_path()
     crossings = crossing_list(limits_path)
     limits = spec_limits(limits_path)
     if jobs < 1:
         raise CrossingError(f"--jobs {jobs}: at least one run at a time is needed")
-    for path in (netlist, block_study.MODEL):
+    for path in (netlist, model):
         if not os.path.exists(path):
             raise CrossingError(f"no {path}")
 
@@ -228,7 +287,7 @@ def study(out, jobs=2, limits_path=LIMITS, netlist=tables.NETLIST):
         kind, crossing = task
         folder = os.path.join(out, "runs", crossing["name"], kind)
         try:
-            figures, seconds = RUNS[kind](folder, crossing, netlist)
+            figures, seconds = RUNS[kind](folder, crossing, netlist, model)
         except (CharacteriseError, BenchError, TableError, OSError) as error:
             return kind, crossing["name"], {}, 0.0, f"{kind}: {error}"
         return kind, crossing["name"], figures, seconds, None
@@ -256,45 +315,62 @@ def _cell(figures, key, digits):
     return f"{value:.{digits}f}" if _number(value) else "-"
 
 
-def report(results, limits, command, wall=None, netlist=tables.NETLIST):
-    vdd = results[0]["crossing"]["vdd"] if results else float("nan")
+def supplies(results):
+    """Each crossing supply once, in the order of the results."""
+    return list(dict.fromkeys(result["crossing"]["vdd"] for result in results))
+
+
+def report(results, limits, command, wall=None, netlist=None, model=None):
     lines = ["# lcvco at crossings of transistor, cap and res corners", "",
-             f"Made by `{command}` on `{netlist}`, VDD {vdd:g} V. "
-             "A corner of the specification is named in brackets after the crossing that equals it.", "",
-             "| Crossing | List | MOS | Temp (C) | Cap | Res | Start-up (ns) | Swing (mV) | Current (mA) | "
-             f"f code 15, 0 V (GHz) | f code 0, {vdd:g} V (GHz) | Result | CPU (s) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    passes = 0
+             f"Made by `{command}` on `{netlist or netlist_path()}` with `{model or model_path()}`. "
+             "A corner of the specification is named in brackets after the crossing that equals it, "
+             "and a crossing off the specification's supply equals none. "
+             "The top band point is code 0 at VTUNE = VDD.", "",
+             "| Crossing | List | MOS | Temp (C) | Cap | Res | VDD (V) | Start-up (ns) | Swing (mV) | Current (mA) | "
+             "f code 15, 0 V (GHz) | f code 0, VDD (GHz) | Result | CPU (s) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    passed = {}
     for result in results:
         crossing, figures = result["crossing"], result["figures"]
-        passed, words = verdict(result, limits)
-        passes += passed
+        met, words = verdict(result, limits)
+        passed.setdefault(crossing["vdd"], []).append(met)
         name = crossing["name"] + (f" ({crossing['corner']})" if crossing["corner"] else "")
         lines.append(f"| {name} | {', '.join(crossing['lists'])} | mos_{crossing['process']} | {crossing['temp']:g} | "
-                     f"cap_{crossing['cap']} | res_{crossing['res']} | {_cell(figures, 'startup_ns', 1)} | "
+                     f"cap_{crossing['cap']} | res_{crossing['res']} | {crossing['vdd']:g} | "
+                     f"{_cell(figures, 'startup_ns', 1)} | "
                      f"{_cell(figures, 'swing_mv', 1)} | {_cell(figures, 'i_core_ma', 3)} | "
                      f"{_cell(figures, 'f_low_ghz', 4)} | {_cell(figures, 'f_high_ghz', 4)} | {words} | "
                      f"{result['cpu_s']:.0f} |")
 
-    lines += ["", "Worst crossing of each row:", ""]
-    for name, (crossing, value, least) in worst_cases(results, limits).items():
-        _, bound, unit = ROWS[name]
-        side = "inside" if least >= 0 else "past"
-        digits = DIGITS[unit]
-        lines.append(f"- {name}: {value:.{digits}f} {unit} at {crossing}, {abs(least):.{digits}f} {unit} {side} "
-                     f"the {bound} of {limits[name]:g} {unit}")
+    for vdd in supplies(results):
+        lines += ["", f"Worst crossing of each row at VDD {vdd:g} V:", ""]
+        worst = worst_cases([result for result in results if result["crossing"]["vdd"] == vdd], limits)
+        if not worst:
+            lines.append("- none, every run at this supply failed")
+        for name, (crossing, value, least) in worst.items():
+            _, bound, unit = ROWS[name]
+            side = "inside" if least >= 0 else "past"
+            digits = DIGITS[unit]
+            lines.append(f"- {name}: {value:.{digits}f} {unit} at {crossing}, {abs(least):.{digits}f} {unit} {side} "
+                         f"the {bound} of {limits[name]:g} {unit}")
+
+    counts = ", ".join(f"{sum(met)} of {len(met)} at VDD {vdd:g} V" for vdd, met in passed.items())
+    total = sum(sum(met) for met in passed.values())
     cpu = sum(result["cpu_s"] for result in results)
-    lines += ["", f"{passes} of {len(results)} crossings meet every row. ngspice CPU {cpu:.0f} s"
+    lines += ["", f"{total} of {len(results)} crossings meet every row ({counts}). ngspice CPU {cpu:.0f} s"
               + (f", wall {wall:.0f} s." if wall is not None else ".")]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.crossings")
-    parser.add_argument("--out", default="build/characterise/crossings")
+    paths.add_argument(parser)
+    parser.add_argument("--out", help="default BUILD/characterise/crossings")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--limits", default=LIMITS)
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    args.out = args.out or paths.build("characterise", "crossings")
     command = ("python -m galena_tank.vco.crossings " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:
         results, limits, wall = study(args.out, args.jobs, args.limits)
@@ -308,7 +384,8 @@ def main(argv=None):
     with open(os.path.join(args.out, "crossings.md"), "w") as handle:
         handle.write(text)
     with open(os.path.join(args.out, "results.json"), "w") as handle:
-        json.dump({"command": command, "limits": limits, "wall_s": wall, "results": results}, handle, indent=1)
+        json.dump({"command": command, "netlist": netlist_path(), "model": model_path(), "limits": limits,
+                   "wall_s": wall, "results": results}, handle, indent=1)
     print(text, end="")
     if not all(verdicts):
         print(f"error: {verdicts.count(False)} of {len(verdicts)} crossings miss a row or failed a run",

@@ -7,6 +7,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from .. import paths
 from . import block_study, characterise, startup
 from .characterise import CharacteriseError
 
@@ -80,17 +81,17 @@ def compare(simulated, worked, tolerance=TOLERANCE):
 def study(out, jobs=2, corner_name="tt", limits="signoff/lcvco.limits.toml"):
     corner = characterise.corners(limits)[corner_name]
     vdd = corner["vdd"]
-    for path in ("build/merged/lcvco.spice", "build/merged/lcvco_core.spice", block_study.SPIRAL,
-                 block_study.MODEL):
+    merged, core = paths.build("merged", "lcvco.spice"), paths.build("merged", "lcvco_core.spice")
+    for path in (merged, core, block_study.spiral_path(), block_study.model_path()):
         if not os.path.exists(path):
             raise CharacteriseError(f"no {path}")
-    inductance = characterise.model_inductance(block_study.MODEL)
-    shunt = spiral_parts(block_study.SPIRAL)
-    series = series_capacitance(block_study.MODEL)
+    inductance = characterise.model_inductance(block_study.model_path())
+    shunt = spiral_parts(block_study.spiral_path())
+    series = series_capacitance(block_study.model_path())
 
     def transient(code):
         wave, _ = block_study.run(os.path.join(out, f"tran_{code}"), block_study.deck(
-            "lcvco", "build/merged/lcvco.spice", code, 0.0, block_study.KICK_LARGE_A,
+            "lcvco", merged, code, 0.0, block_study.KICK_LARGE_A,
             block_study.EN_AT_NS + block_study.TUNE_NS, corner))
         return code, block_study.tuning_frequency(startup.read_waveform(wave))
 
@@ -101,7 +102,7 @@ def study(out, jobs=2, corner_name="tt", limits="signoff/lcvco.limits.toml"):
     for code in CODES:
         bits = {f"b{bit}": vdd if code >> bit & 1 else 0 for bit in range(4)}
         log = characterise.run(os.path.join(out, f"ac_{code}"), (CAPACITANCE_DECK + block_study.TANK_ADMITTANCE).format(
-            code=code, models=characterise.models(corner), core=os.path.abspath("build/merged/lcvco_core.spice"),
+            code=code, models=characterise.models(corner), core=os.path.abspath(core),
             vdd=vdd, shunt="\n".join(shunt), series=series, frequency=simulated[code], **bits))
         admittance = characterise.parse_admittances(log, ["tank"], 1)["tank"][0]
         capacitance = admittance.imag / (2 * math.pi * simulated[code])
@@ -123,9 +124,12 @@ def report(simulated, worked, capacitances, inductance, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.frequency_hand")
-    parser.add_argument("--out", default="build/characterise/frequency")
+    paths.add_argument(parser)
+    parser.add_argument("--out", help="default BUILD/characterise/frequency")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    args.out = args.out or paths.build("characterise", "frequency")
     os.makedirs(args.out, exist_ok=True)
     command = "python -m galena_tank.vco.frequency_hand " + " ".join(argv if argv is not None else sys.argv[1:])
     try:

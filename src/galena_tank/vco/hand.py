@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from .. import netlist
+from .. import netlist, paths
 from ..design import load
 from . import block_study, characterise, startup, tail
 from .characterise import CharacteriseError
@@ -136,29 +136,30 @@ def study(out, corner_name="tt", limits="signoff/lcvco.limits.toml", design_path
     design = load(design_path)
     corner = characterise.corners(limits)[corner_name]
     vdd = corner["vdd"]
-    for path in ("build/netlist/lcvco.spice", block_study.MODEL, block_study.SPIRAL, "build/merged/lcvco.spice"):
+    merged = paths.build("merged", "lcvco.spice")
+    for path in (paths.build("netlist", "lcvco.spice"), block_study.model_path(), block_study.spiral_path(), merged):
         if not os.path.exists(path):
             raise CharacteriseError(f"no {path}")
 
     # the start-up bench's figures on our own extraction
     wave, _ = block_study.run(os.path.join(out, "startup"), block_study.deck(
-        "lcvco", "build/merged/lcvco.spice", 15, 0.0, 1e-6, 60, corner))
+        "lcvco", merged, 15, 0.0, 1e-6, 60, corner))
     simulated = startup.measure(startup.read_waveform(wave), vdd, run_ns=startup.RUN_NS)
 
     models = characterise.models(corner)
-    schematic = os.path.abspath("build/netlist/lcvco.spice")
-    model = os.path.abspath(block_study.MODEL)
+    schematic = os.path.abspath(paths.build("netlist", "lcvco.spice"))
+    model = os.path.abspath(block_study.model_path())
     log = characterise.run(os.path.join(out, "op"), OP_DECK.format(models=models, model=model, netlist=schematic,
                                                                     vdd=vdd))
     op = operating_point(log)
     common_mode = (op["v_outp"] + op["v_outn"]) / 2
     log = characterise.run(os.path.join(out, "tank"), (TANK_DECK + block_study.TANK_ADMITTANCE).format(
-        models=models, model=model, spiral=os.path.abspath(block_study.SPIRAL), netlist=schematic, vdd=vdd,
+        models=models, model=model, spiral=os.path.abspath(block_study.spiral_path()), netlist=schematic, vdd=vdd,
         common_mode=common_mode, frequency=simulated["f_ghz"] * 1e9))
     tank = characterise.parse_admittances(log, ["tank"], 1)["tank"][0]
 
     resistance = tail.kit_resistance(netlist.tail_mirror(design))["resistance"]
-    inductance = characterise.model_inductance(block_study.MODEL)
+    inductance = characterise.model_inductance(block_study.model_path())
     path, schematic_text = tail.mirror_netlist(design, os.path.join(out, "mirror"))
     settling = tail.enable_run(corner, os.path.join(out, "enable"), tail.bench_values(path, schematic_text))
     worked = hand(op, tank.real, simulated["f_ghz"] * 1e9, inductance, resistance, design.tail_mirror.ratio, vdd,
@@ -187,12 +188,16 @@ def report(simulated, op, tank, worked, rows, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.hand")
-    parser.add_argument("--out", default="build/characterise/hand")
+    paths.add_argument(parser)
+    parser.add_argument("--design", default="design/lcvco.yaml")
+    parser.add_argument("--out", help="default BUILD/characterise/hand")
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    args.out = args.out or paths.build("characterise", "hand")
     os.makedirs(args.out, exist_ok=True)
     command = "python -m galena_tank.vco.hand " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
-        simulated, op, tank, worked = study(args.out)
+        simulated, op, tank, worked = study(args.out, design_path=args.design)
         rows = compare(simulated, worked)
     except (CharacteriseError, startup.BenchError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -4,6 +4,7 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from .. import paths
 from . import characterise, startup, tables, veriloga
 from .characterise import CharacteriseError
 
@@ -17,9 +18,10 @@ class ModelCheckError(RuntimeError):
     """The model or the extraction cannot be run."""
 
 
-def compare(out, osdi="build/va/lcvco.osdi", corners=CORNERS, points=POINTS, limits="signoff/lcvco.limits.toml",
-            netlist=tables.NETLIST, jobs=2):
+def compare(out, osdi=None, corners=CORNERS, points=POINTS, limits="signoff/lcvco.limits.toml", netlist=None, jobs=2):
     """Rows of corner, code, VTUNE, model and extraction frequencies and their difference."""
+    osdi = osdi or paths.build("va", "lcvco.osdi")
+    netlist = netlist or tables.netlist_path()
     for path in (osdi, netlist):
         if not os.path.exists(path):
             raise ModelCheckError(f"no {path}; make veriloga builds it from the extraction")
@@ -57,9 +59,12 @@ def report(rows, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.model_check")
-    parser.add_argument("--out", default="build/va/check")
+    paths.add_argument(parser)
+    parser.add_argument("--out", help="default BUILD/va/check")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    args.out = args.out or paths.build("va", "check")
     command = ("python -m galena_tank.vco.model_check " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:
         rows = compare(args.out, jobs=args.jobs)

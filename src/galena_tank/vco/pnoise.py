@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+from .. import paths
 from . import characterise, startup
 
 # the operating point: the centre code near the middle of VTUNE
@@ -280,9 +281,12 @@ def command():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.pnoise")
     parser.add_argument("--study", action="store_true", help="every corner on our own extraction, with Leeson beside")
-    parser.add_argument("--out", default="build/characterise/pnoise")
+    paths.add_argument(parser)
+    parser.add_argument("--out", help="default BUILD/characterise/pnoise")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    args.out = args.out or paths.build("characterise", "pnoise")
     if not args.study:
         return command()
     text = ("python -m galena_tank.vco.pnoise " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
@@ -317,8 +321,9 @@ def report(figures, groups, seconds):
 
 
 
-def header_text(corner, model=os.path.join("build", "model", "inductor2.lib")):
+def header_text(corner, model=None):
     """The models of one corner and the spiral's model, as signoff's header gives them."""
+    model = model or paths.build("model", "inductor2.lib")
     return "\n".join([f"* {corner['name']}", characterise.models(corner), f".include {os.path.abspath(model)}", ""])
 
 
@@ -326,8 +331,6 @@ def header_text(corner, model=os.path.join("build", "model", "inductor2.lib")):
 
 LEESON_LIMIT_DB = 6.0
 SCALE_CHECK = (SCALE / 10, SCALE)
-MODEL = os.path.join("build", "model", "inductor2.lib")
-NETLIST = os.path.join("build", "merged", "lcvco.spice")
 
 
 def model_quality(path, frequency, temperature):
@@ -359,16 +362,17 @@ def study(out, jobs=2, limits="signoff/lcvco.limits.toml"):
         header = os.path.join(folder, "header.spice")
         with open(header, "w") as handle:
             handle.write(header_text(found[name]))
-        return task, run(folder, header, NETLIST, found[name]["vdd"], scale)
+        return task, run(folder, header, paths.build("merged", "lcvco.spice"), found[name]["vdd"], scale)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = dict(pool.map(one, tasks))
-    inductance = characterise.model_inductance(MODEL)
+    model = paths.build("model", "inductor2.lib")
+    inductance = characterise.model_inductance(model)
     results = {}
     for (name, scale), (figures, groups, _, seconds) in runs.items():
         if scale != SCALE:
             continue
-        quality = model_quality(MODEL, figures["f_hz"], found[name]["temp"])
+        quality = model_quality(model, figures["f_hz"], found[name]["temp"])
         leeson = leeson_dbc(figures["density_a2_hz"], figures["f_hz"], inductance, quality, figures["swing_v"])
         results[name] = {**figures, "groups": groups, "cpu_s": seconds, "quality": quality, "leeson_dbc": leeson,
                          "difference_db": figures["pn_1mhz_dbc"] - leeson}
@@ -377,7 +381,8 @@ def study(out, jobs=2, limits="signoff/lcvco.limits.toml"):
 
 
 def study_report(results, command_text):
-    lines = [f"Made by `{command_text}` on `{NETLIST}`, code {CODE} at VTUNE = {VTUNE_V} V, noise power times "
+    netlist = paths.build("merged", "lcvco.spice")
+    lines = [f"Made by `{command_text}` on `{netlist}`, code {CODE} at VTUNE = {VTUNE_V} V, noise power times "
              f"{SCALE:g}.", "",
              "| Corner | f (GHz) | Swing (mV) | Noise current (A2/Hz) | c (s) | Phase noise at 1 MHz (dBc/Hz) | "
              "Spiral Q | Leeson (dBc/Hz) | Difference (dB) | CPU (s) |", "|---|---|---|---|---|---|---|---|---|---|"]

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from .. import paths
 from . import block_study, characterise, startup
 from .characterise import CharacteriseError
 
@@ -15,7 +16,6 @@ BITS = 4
 HEADER = "code,vtune_v,frequency_hz"
 SWING_HEADER = "corner,swing_mv"
 
-NETLIST = "build/merged/lcvco.spice"
 TABLE_BENCH = os.path.join(characterise.BENCH, "tune_table.sp")
 STARTUP_BENCH = os.path.join(characterise.BENCH, "startup.sp")
 
@@ -142,8 +142,13 @@ def interpolate(table, code, vtune):
 
 # decks
 
-def includes(netlist=NETLIST):
-    return "\n".join([f".include {os.path.abspath(block_study.MODEL)}", f".include {os.path.abspath(netlist)}"])
+def netlist_path():
+    return paths.build("merged", "lcvco.spice")
+
+
+def includes(netlist=None):
+    netlist = netlist or netlist_path()
+    return "\n".join([f".include {os.path.abspath(block_study.model_path())}", f".include {os.path.abspath(netlist)}"])
 
 
 def bits(code, vdd):
@@ -157,7 +162,7 @@ def ramp_times():
     return start, end, end + TAIL_NS
 
 
-def ramp_deck(corner, netlist=NETLIST):
+def ramp_deck(corner, netlist=None):
     vdd = corner["vdd"]
     start, end, stop = ramp_times()
     runs = []
@@ -170,7 +175,7 @@ def ramp_deck(corner, netlist=NETLIST):
     })
 
 
-def stepped_deck(corner, points, netlist=NETLIST):
+def stepped_deck(corner, points, netlist=None):
     """One run of fixed (code, VTUNE) points, each read like the tuning bench."""
     vdd = corner["vdd"]
     runs = []
@@ -184,7 +189,7 @@ def stepped_deck(corner, points, netlist=NETLIST):
     })
 
 
-def startup_deck(corner, netlist=NETLIST):
+def startup_deck(corner, netlist=None):
     """The start-up bench as signoff runs it: the kit's models and the netlists after the title line."""
     with open(STARTUP_BENCH) as handle:
         title, body = handle.read().split("\n", 1)
@@ -284,7 +289,7 @@ def step_frequency(time, difference):
 
 # runs
 
-def run_ramp(folder, corner, netlist=NETLIST):
+def run_ramp(folder, corner, netlist=None):
     for code in range(CODES):
         path = os.path.join(folder, f"wave_{code}.txt")
         if os.path.exists(path):
@@ -298,7 +303,7 @@ def run_ramp(folder, corner, netlist=NETLIST):
     return table, misses, seconds
 
 
-def run_stepped(folder, corner, points, netlist=NETLIST):
+def run_stepped(folder, corner, points, netlist=None):
     for index in range(len(points)):
         path = os.path.join(folder, f"point_{index}.txt")
         if os.path.exists(path):
@@ -311,7 +316,7 @@ def run_stepped(folder, corner, points, netlist=NETLIST):
     return found, seconds
 
 
-def run_swing(folder, corner, netlist=NETLIST):
+def run_swing(folder, corner, netlist=None):
     path = os.path.join(folder, "startup.txt")
     if os.path.exists(path):
         os.remove(path)
@@ -328,7 +333,8 @@ CHECK_CORNER = "tt"
 CHECK_POINTS = [(code, vtune) for code in (0, 7, 15) for vtune in (0.35, 0.65, 0.95)]
 
 
-def build(out, jobs=2, limits="signoff/lcvco.limits.toml", netlist=NETLIST, command="python -m galena_tank.vco.tables"):
+def build(out, jobs=2, limits="signoff/lcvco.limits.toml", netlist=None, command="python -m galena_tank.vco.tables"):
+    netlist = netlist or netlist_path()
     if not os.path.exists(netlist):
         raise TableError(f"no netlist {netlist}")
     found = characterise.corners(limits)
@@ -362,8 +368,8 @@ def build(out, jobs=2, limits="signoff/lcvco.limits.toml", netlist=NETLIST, comm
     return results, tables, swings, rows
 
 
-def report(results, tables, swings, rows, command):
-    lines = ["# lcvco frequency tables", "", f"Made by `{command}` on `{NETLIST}`.", "",
+def report(results, tables, swings, rows, command, netlist=None):
+    lines = ["# lcvco frequency tables", "", f"Made by `{command}` on `{netlist or netlist_path()}`.", "",
              "| Corner | Points | Worst miss of a straight line | f at code 15, 0 V (GHz) | f at code 0, 1.2 V (GHz) | "
              "Swing (mV) | CPU (s) |", "|---|---|---|---|---|---|---|"]
     for name, table in tables.items():
@@ -382,10 +388,13 @@ def report(results, tables, swings, rows, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.tables")
-    parser.add_argument("--out", default="build/calibration/tables")
+    paths.add_argument(parser)
+    parser.add_argument("--out", help="default BUILD/calibration/tables")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    args.out = args.out or paths.build("calibration", "tables")
     os.makedirs(args.out, exist_ok=True)
     command = ("python -m galena_tank.vco.tables " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from .. import netlist
+from .. import netlist, paths
 from ..design import DesignError, load
 from . import characterise
 from .characterise import BENCH, CORNERS, KIT, NUMBER, CharacteriseError, check_log
@@ -363,10 +363,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.tail")
     parser.add_argument("--design", default="design/lcvco.yaml")
     parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
-    parser.add_argument("--out", default="build/characterise/tail")
+    paths.add_argument(parser)
+    parser.add_argument("--out", help="default BUILD/characterise/tail")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--extracted", help="extracted tail_mirror.spice to run instead of the schematic")
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    args.out = args.out or paths.build("characterise", "tail")
     command = "python -m galena_tank.vco.tail " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         design = load(args.design)

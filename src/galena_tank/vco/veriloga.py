@@ -7,6 +7,7 @@ import subprocess
 import sys
 import tomllib
 
+from .. import paths
 from . import characterise, startup, tables
 from .characterise import CharacteriseError
 from .startup import BenchError
@@ -265,11 +266,15 @@ def osdi_frequency(osdi, folder, corner_index, code, vtune, vdd=1.2):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.veriloga")
-    parser.add_argument("--tables", default="build/calibration/tables")
+    paths.add_argument(parser)
+    parser.add_argument("--tables", help="default BUILD/calibration/tables")
     parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
-    parser.add_argument("--out", default="build/va/lcvco.va")
+    parser.add_argument("--out", help="default BUILD/va/lcvco.va")
     parser.add_argument("--osdi", help="compile the model with OpenVAF to this file")
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    args.tables = args.tables or paths.build("calibration", "tables")
+    args.out = args.out or paths.build("va", "lcvco.va")
     try:
         names = build(args.tables, args.limits, args.out, args.osdi)
     except ModelError as error:

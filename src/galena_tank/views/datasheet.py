@@ -4,27 +4,34 @@ import csv
 import datetime
 import math
 import os
-import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 
 import numpy as np
 
+from .. import paths
 from ..vco import characterise, startup, tables
 from . import symbol
 from ..vco.characterise import CharacteriseError
 
 CELL = "lcvco"
-SPEC_FOLDER = "build/signoff/lcvco/spec"
+DESIGN = "design/lcvco.yaml"
 LIMITS = "signoff/lcvco.limits.toml"
 PENDING = "signoff/pending"
-NETLIST = "build/netlist/lcvco.spice"
-GDS = "build/gds/lcvco.gds"
-TABLES = "build/calibration/tables"
 SPIRAL_BENCH = os.path.join(characterise.BENCH, "spiral.sp")
-SPIRAL_NETLIST = "build/pex/spiral.spice"
 SPIRAL_TEMPERATURES = (27, 125)
+TARGET_GHZ = 2.4
+
+# inside the build folder, joined at call time
+SPEC_FOLDER = ("signoff", "lcvco", "spec")
+NETLIST = ("netlist", "lcvco.spice")
+MERGED = ("merged", "lcvco.spice")
+GDS = ("gds", "lcvco.gds")
+TABLES = ("calibration", "tables")
+SPIRAL_NETLIST = ("pex", "spiral.spice")
+SPIRAL_LIBRARY = ("model", "inductor2.lib")
 
 # the slow corner's start-up run, written by the table build
 STARTUP_CORNER = "ss_hot"
@@ -126,7 +133,8 @@ def read_pending(path=PENDING):
     return pending
 
 
-def ports(path=NETLIST, cell=CELL):
+def ports(path=None, cell=CELL):
+    path = path or paths.build(*NETLIST)
     try:
         return symbol.ports(path, cell)
     except symbol.SymbolError as error:
@@ -228,6 +236,24 @@ def _pyplot():
     return plt
 
 
+def figure_title(subject, design, run):
+    """The block, its design file and what is shown, then the run that drew it."""
+    return f"{CELL} ({design}): {subject}\n{run}"
+
+
+def _finish(plt, figure, title, path, right=1.0):
+    # a long command is wrapped, since the title is clipped at the figure's edge
+    width = int(figure.get_figwidth() * 72 / (9 * 0.6))
+    lines = []
+    for line in title.splitlines():
+        lines += textwrap.wrap(line, width, break_long_words=False, break_on_hyphens=False)
+    figure.suptitle("\n".join(lines), fontsize=9)
+    figure.tight_layout(rect=(0, 0, right, 1))
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return figure
+
+
 def spiral_runs(out, limits=LIMITS):
     """Q and L of the extracted spiral against frequency from the spiral bench, at 27 C and 125 C."""
     from ..inductor import q_post
@@ -235,12 +261,13 @@ def spiral_runs(out, limits=LIMITS):
     corner = dict(characterise.corners(limits)["tt"])
     with open(SPIRAL_BENCH) as handle:
         title, body = handle.read().split("\n", 1)
+    library = os.path.abspath(paths.build(*SPIRAL_LIBRARY))
+    netlist = os.path.abspath(paths.build(*SPIRAL_NETLIST))
     curves = {}
     for temperature in SPIRAL_TEMPERATURES:
         corner["temp"] = temperature
         folder = os.path.join(out, "runs", f"spiral_{temperature}")
-        deck = "\n".join([title, characterise.models(corner), f".include {os.path.abspath('build/model/inductor2.lib')}",
-                          f".include {os.path.abspath(SPIRAL_NETLIST)}", body])
+        deck = "\n".join([title, characterise.models(corner), f".include {library}", f".include {netlist}", body])
         path = os.path.join(folder, "zin.txt")
         if os.path.exists(path):
             os.remove(path)
@@ -254,68 +281,85 @@ def spiral_runs(out, limits=LIMITS):
     return curves
 
 
-def spiral_plot(curves, path):
+def spiral_plot(curves, path, design, run):
+    if not curves:
+        raise DatasheetError("no spiral curves to plot")
     plt = _pyplot()
-    figure, (quality, inductance) = plt.subplots(1, 2, figsize=(9, 3.5))
+    figure, (quality, inductance) = plt.subplots(1, 2, figsize=(9, 4))
     for temperature, (frequency, q, l) in curves.items():
         inside = frequency <= 6e9
         quality.plot(frequency[inside] / 1e9, q[inside], label=f"{temperature} C")
         inductance.plot(frequency[inside] / 1e9, l[inside] * 1e9, label=f"{temperature} C")
-    quality.set(xlabel="Frequency (GHz)", ylabel="Q", title="Spiral Q, port 2 grounded")
-    inductance.set(xlabel="Frequency (GHz)", ylabel="L (nH)", title="Spiral L")
+    quality.set(xlabel="Frequency (GHz)", ylabel="Q", title="Q, port 2 grounded")
+    inductance.set(xlabel="Frequency (GHz)", ylabel="L (nH)", title="L, port 2 grounded")
     for axis in (quality, inductance):
-        axis.axvline(2.4, color="grey", linewidth=0.5)
+        axis.axvline(TARGET_GHZ, color="grey", linewidth=0.5, label=f"{TARGET_GHZ:g} GHz")
         axis.grid(True, linewidth=0.3)
-        axis.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+        axis.legend(fontsize=8)
+    temperatures = " C and ".join(str(temperature) for temperature in curves)
+    subject = f"extracted spiral from the spiral bench at {temperatures} C"
+    return _finish(plt, figure, figure_title(subject, design, run), path)
 
 
-def tuning_plot(corner_tables, path):
+def tuning_plot(corner_tables, temperatures, path, design, run, tables_folder):
+    if not corner_tables or not all(corner_tables.values()):
+        raise DatasheetError("no frequency table to plot")
+    for name in corner_tables:
+        if name not in temperatures:
+            raise DatasheetError(f"corner {name} has no temperature")
     plt = _pyplot()
-    figure, axes = plt.subplots(1, len(corner_tables), figsize=(4 * len(corner_tables), 4), sharey=True)
+    figure, axes = plt.subplots(1, len(corner_tables), figsize=(4 * len(corner_tables) + 1.2, 4.4), sharey=True)
     for axis, (name, table) in zip(np.atleast_1d(axes), corner_tables.items()):
         for code in sorted(table):
             voltages, frequencies = table[code]
             colour = plt.cm.viridis(code / 15)
-            axis.plot(voltages, np.array(frequencies) / 1e9, linewidth=0.9, color=colour)
+            axis.plot(voltages, np.array(frequencies) / 1e9, linewidth=0.9, color=colour, label=f"code {code}")
             axis.text(voltages[-1] + 0.02, frequencies[-1] / 1e9, str(code), fontsize=6, va="center", color=colour)
-        axis.axhline(2.4, color="grey", linewidth=0.5)
-        axis.set(xlabel="VTUNE (V)", title=f"{name}, codes 0 (top) to 15", xlim=(0, 1.32))
+        axis.axhline(TARGET_GHZ, color="grey", linewidth=0.5, label=f"{TARGET_GHZ:g} GHz")
+        axis.set(xlabel="VTUNE (V)", title=f"{name} at {temperatures[name]:g} C, codes 0 (top) to 15",
+                 xlim=(0, 1.32))
         axis.grid(True, linewidth=0.3)
-    np.atleast_1d(axes)[0].set_ylabel("Frequency (GHz)")
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    first = np.atleast_1d(axes)[0]
+    first.set_ylabel("Frequency (GHz)")
+
+    # one legend for every panel, since each holds the same codes
+    figure.legend(*first.get_legend_handles_labels(), loc="center right", fontsize=6, frameon=False)
+    title = figure_title(f"frequency against VTUNE from the tables in {tables_folder}", design, run)
+    return _finish(plt, figure, title, path, right=1 - 1.0 / figure.get_figwidth())
 
 
-def startup_plot(waveform, path, corner=STARTUP_CORNER):
-    data = startup.read_waveform(waveform)
+def startup_plot(waveform, temperature, path, design, run, corner=STARTUP_CORNER):
+    try:
+        data = startup.read_waveform(waveform)
+    except startup.BenchError as error:
+        raise DatasheetError(str(error)) from None
     time = data[:, 0]
     difference = data[:, 1] - data[:, 2]
     peaks_t, peaks_v = startup.envelope(time, difference)
     plt = _pyplot()
-    figure, axis = plt.subplots(figsize=(7, 3.5))
+    figure, axis = plt.subplots(figsize=(7, 3.8))
     axis.plot(time * 1e9, difference, linewidth=0.3, color="lightsteelblue", label="V(OUTP) - V(OUTN)")
     axis.plot(peaks_t * 1e9, peaks_v, color="navy", label="envelope")
     axis.plot(time * 1e9, data[:, 4], color="darkorange", linewidth=0.8, label="EN")
-    axis.set(xlabel="Time (ns)", ylabel="V", title=f"Start-up at {corner}, code 15, VTUNE = 0")
+    axis.set(xlabel="Time (ns)", ylabel="Voltage (V)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    subject = f"start-up at {corner} ({temperature:g} C), code 15, VTUNE = 0"
+    return _finish(plt, figure, figure_title(subject, design, run), path)
 
 
-def floorplan(gds=GDS, cell=CELL):
+def floorplan(gds=None, cell=CELL):
     """Boxes of the block and of the cells one and two levels down, and the top cell's port labels, in um."""
     import klayout.db as db
 
+    gds = gds or paths.build(*GDS)
     if not os.path.exists(gds):
         raise DatasheetError(f"no {gds}")
     layout = db.Layout()
-    layout.read(gds)
+    try:
+        layout.read(gds)
+    except RuntimeError as error:
+        raise DatasheetError(f"{gds}: cannot read GDS ({error})") from None
     top = layout.cell(cell)
     if top is None:
         raise DatasheetError(f"{gds}: no cell {cell}")
@@ -341,11 +385,11 @@ def floorplan(gds=GDS, cell=CELL):
     return top.dbbox(), boxes, labels
 
 
-def floorplan_plot(outline, boxes, labels, path):
-    from matplotlib.patches import Rectangle
+def floorplan_plot(outline, boxes, labels, path, design, run, gds=None):
+    from matplotlib.patches import Patch, Rectangle
 
     plt = _pyplot()
-    figure, axis = plt.subplots(figsize=(6, 7.5))
+    figure, axis = plt.subplots(figsize=(6.4, 8))
     axis.add_patch(Rectangle((outline.left, outline.bottom), outline.width(), outline.height(), fill=False,
                              linewidth=1.2))
     colours = {0: "tab:blue", 1: "tab:green"}
@@ -354,17 +398,24 @@ def floorplan_plot(outline, boxes, labels, path):
                                  edgecolor=colours[depth], facecolor=colours[depth], linewidth=0.8))
         if depth == 1 or name == "spiral":
             axis.text(box.center().x, box.center().y, name, ha="center", va="center", fontsize=7)
+    if labels:
+        axis.plot([x for _, x, _ in labels], [y for _, _, y in labels], "r.", markersize=3, label="port label")
     for name, x, y in labels:
-        axis.plot(x, y, "r.", markersize=3)
         axis.text(x + 2, y + 2, name, fontsize=6, color="red")
     axis.set_xlim(outline.left - 10, outline.right + 10)
     axis.set_ylim(outline.bottom - 10, outline.top + 10)
     axis.set_aspect("equal")
-    axis.set(xlabel="x (um)", ylabel="y (um)",
-             title=f"lcvco floorplan, {outline.width():.2f} um by {outline.height():.2f} um")
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    axis.set(xlabel="x (um)", ylabel="y (um)")
+
+    # the boxes are patches, so the legend is given their keys by hand
+    keys = [Patch(fill=False, edgecolor="black", linewidth=1.2, label=f"{CELL} outline"),
+            Patch(fill=False, edgecolor=colours[0], linewidth=0.8, label="cell one level down"),
+            Patch(facecolor=colours[1], edgecolor=colours[1], alpha=0.25, label="cell two levels down")]
+    lines, names = axis.get_legend_handles_labels()
+    axis.legend(keys + lines, [key.get_label() for key in keys] + names, fontsize=7, loc="upper center",
+                bbox_to_anchor=(0.5, -0.08), ncol=4, frameon=False)
+    subject = f"floorplan of {gds or paths.build(*GDS)}, {outline.width():.2f} um by {outline.height():.2f} um"
+    return _finish(plt, figure, figure_title(subject, design, run), path)
 
 
 # the document
@@ -403,9 +454,9 @@ def document(context):
         "sets the band (a set bit switches capacitance in, so a higher code gives a lower frequency) and VTUNE tunes "
         "within it. An NMOS tail mirrored from an rppd reference sets the core current, so the block needs no bias pin.",
         "",
-        f"Written by `{context['command']}` on {context['date']}, on commit {context['commit']} with "
-        f"{context['signoff']}. The specification's figures come from signoff's last run, whose "
-        f"`{context['values']}` was written {context['values_date']}.", "",
+        f"Written by `{context['command']}` for `{context['design']}` on {context['date']}, on commit "
+        f"{context['commit']} with {context['signoff']}. The specification's figures come from signoff's last run, "
+        f"whose `{context['values']}` was written {context['values_date']}.", "",
         "## Ports", "", "| Port | Direction | Description |", "|---|---|---|",
     ]
     for port in context["ports"]:
@@ -425,17 +476,18 @@ def document(context):
               spec_table(context["rows"]), "",
               "## Figures", "",
               f"![Spiral Q and L]({context['images']['spiral']})", "",
-              f"Q and L of the extracted spiral (`build/pex/spiral.spice`) from the spiral bench at 27 C and 125 C "
-              f"({context['run']}, {context['date']}).", "",
+              f"Q and L of the extracted spiral (`{paths.build(*SPIRAL_NETLIST)}`) from the spiral bench at 27 C and "
+              f"125 C ({context['run']}, {context['date']}).", "",
               f"![Frequency against VTUNE]({context['images']['tuning']})", "",
               f"Frequency against VTUNE for every code at {', '.join(TUNING_CORNERS)}, from the frequency tables "
-              f"(`python -m galena_tank.vco.tables` into `{TABLES}`, {context['run']}, {context['tables_date']}).", "",
+              f"(`python -m galena_tank.vco.tables` into `{paths.build(*TABLES)}`, {context['run']}, "
+              f"{context['tables_date']}).", "",
               f"![Start-up]({context['images']['startup']})", "",
-              f"The start-up bench at {STARTUP_CORNER}, the slowest start, on `build/merged/lcvco.spice` "
+              f"The start-up bench at {STARTUP_CORNER}, the slowest start, on `{paths.build(*MERGED)}` "
               f"(the same table build, {context['run']}, {context['tables_date']}).", "",
               f"![Floorplan]({context['images']['floorplan']})", "",
-              f"The floorplan drawn from `{GDS}`: the spiral above, the core below with its cells (shaded), and the "
-              f"top cell's port labels in red ({context['run']}, {context['date']}).", "",
+              f"The floorplan drawn from `{paths.build(*GDS)}`: the spiral above, the core below with its cells "
+              f"(shaded), and the top cell's port labels in red ({context['run']}, {context['date']}).", "",
               "## Open items", "",
               "These stand on the project's pending list, so the block is not released while any is open.", "",
               "| Item | Reason |", "|---|---|"]
@@ -443,8 +495,9 @@ def document(context):
     return "\n".join(lines) + "\n"
 
 
-def build(out, spec_folder=SPEC_FOLDER, limits=LIMITS, pending_path=PENDING, command="python -m galena_tank.views.datasheet",
-          runs=True):
+def build(out, spec_folder=None, limits=LIMITS, pending_path=PENDING, command="python -m galena_tank.views.datasheet",
+          runs=True, design=DESIGN):
+    spec_folder = spec_folder or paths.build(*SPEC_FOLDER)
     corners, limit_rows = read_limits(limits)
     values_path = os.path.join(spec_folder, "values.csv")
     values = read_values(values_path)
@@ -454,7 +507,8 @@ def build(out, spec_folder=SPEC_FOLDER, limits=LIMITS, pending_path=PENDING, com
     context = {
         "corners": corners, "rows": rows, "ports": ports(), "values": values_path,
         "values_date": modified(values_path), "signoff": signoff_version(), "commit": commit(),
-        "command": command, "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "command": command, "design": design,
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "pending": pending, "images": {},
         "run": "",
     }
@@ -464,17 +518,22 @@ def build(out, spec_folder=SPEC_FOLDER, limits=LIMITS, pending_path=PENDING, com
             raise DatasheetError(f"port {port} has no description")
     os.makedirs(out, exist_ok=True)
     if runs:
-        names = list(TUNING_CORNERS)
-        corner_tables = {name: tables.read_table(tables.table_path(TABLES, name)) for name in names}
-        context["tables_date"] = modified(os.path.join(TABLES, "swing.csv"))
-        waveform = os.path.join(TABLES, "runs", f"swing_{STARTUP_CORNER}", "startup.txt")
+        temperatures = {corner["name"]: corner["temp"] for corner in corners}
+        for name in (*TUNING_CORNERS, STARTUP_CORNER):
+            if name not in temperatures:
+                raise DatasheetError(f"{limits}: no corner {name}")
+        folder = paths.build(*TABLES)
+        corner_tables = {name: tables.read_table(tables.table_path(folder, name)) for name in TUNING_CORNERS}
+        context["tables_date"] = modified(os.path.join(folder, "swing.csv"))
+        waveform = os.path.join(folder, "runs", f"swing_{STARTUP_CORNER}", "startup.txt")
         if not os.path.exists(waveform):
             raise DatasheetError(f"no {waveform}; make tables writes it")
         images = {"spiral": "spiral.png", "tuning": "tuning.png", "startup": "startup.png", "floorplan": "floorplan.png"}
-        spiral_plot(spiral_runs(out, limits), os.path.join(out, images["spiral"]))
-        tuning_plot(corner_tables, os.path.join(out, images["tuning"]))
-        startup_plot(waveform, os.path.join(out, images["startup"]))
-        floorplan_plot(*floorplan(), os.path.join(out, images["floorplan"]))
+        run = f"{command}, commit {context['commit']}"
+        spiral_plot(spiral_runs(out, limits), os.path.join(out, images["spiral"]), design, run)
+        tuning_plot(corner_tables, temperatures, os.path.join(out, images["tuning"]), design, run, folder)
+        startup_plot(waveform, temperatures[STARTUP_CORNER], os.path.join(out, images["startup"]), design, run)
+        floorplan_plot(*floorplan(), os.path.join(out, images["floorplan"]), design, run)
         context["images"] = images
         text = document(context)
     else:
@@ -484,16 +543,22 @@ def build(out, spec_folder=SPEC_FOLDER, limits=LIMITS, pending_path=PENDING, com
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m galena_tank.views.datasheet")
-    parser.add_argument("--out", default="build/doc")
-    parser.add_argument("--spec", default=SPEC_FOLDER, help="signoff's spec folder of the last run")
+    parser.add_argument("--out", help="output folder (default doc in the build folder)")
+    parser.add_argument("--spec", help="signoff's spec folder of the last run (default signoff/lcvco/spec in the "
+                                       "build folder)")
+    parser.add_argument("--design", default=DESIGN, help="design file the build folder was made from, named in the "
+                                                         "figures and the text")
+    paths.add_argument(parser)
     args = parser.parse_args(argv)
+    paths.use(args.build)
+    out = args.out or paths.build("doc")
     command = ("python -m galena_tank.views.datasheet " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:
-        text, _ = build(args.out, args.spec, command=command)
+        text, _ = build(out, args.spec, command=command, design=args.design)
     except (DatasheetError, tables.TableError, CharacteriseError, startup.BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    path = os.path.join(args.out, "datasheet.md")
+    path = os.path.join(out, "datasheet.md")
     with open(path, "w") as handle:
         handle.write(text)
     print(f"{path} written")

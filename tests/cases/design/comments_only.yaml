@@ -1,0 +1,4 @@
+# lcvco primitive parameters, lengths in um
+
+# spiral:
+#   width: 15

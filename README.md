@@ -16,7 +16,18 @@ builds the layouts, schematic netlists, spiral model, our own extractions, the L
 make check
 ```
 
-builds the frequency tables and the Verilog-A model, runs the tests, our own layout checks and the calibration, then `signoff run signoff/lcvco.toml`, writes the datasheet and prints `signoff/pending`. `bash .ci/run` does both from a clean clone, as CI does.
+builds the frequency tables and the Verilog-A model, runs the tests, our own layout checks and the calibration, then `signoff run signoff/lcvco.toml`, writes the datasheet and prints `signoff/pending`. `bash .ci/run` does both from a clean clone, as CI does. The commands in `doc/` call `.venv/bin/python`, which holds the package and its dependencies.
+
+## Variant builds
+
+Every step reads its design from `DESIGN` and writes into `BUILD`, which default to `design/lcvco.yaml` and `build`. A variant design is built, checked and signed off in a folder of its own, and the main build is left as it was:
+
+```
+make DESIGN=design/wide.yaml BUILD=build-wide
+make check DESIGN=design/wide.yaml BUILD=build-wide
+```
+
+Each Python step takes the folder as `--build` (`.venv/bin/python -m galena_tank.vco.tables --build build-wide`), and `signoff/lcvco.toml` names its files through the `build` entry of `[vars]`, so `make check` runs `signoff run signoff/lcvco.toml -D build=build-wide --out build-wide/signoff/lcvco`. The tests read the folder from `BUILD`, which the Makefile exports. `make characterise` runs every study into `build-wide/characterise` in the same way.
 
 ## Tools
 
@@ -38,7 +49,7 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 
 | Target | Output |
 |---|---|
-| `make` | GDS, netlists, spiral model, extractions, LEF and symbol |
+| `make` (the default goal, `make all`) | GDS, netlists, spiral model, extractions, LEF and symbol |
 | `make gds` | `build/gds/CELL.gds` for every cell |
 | `make netlist` | `build/netlist/CELL.spice`, the schematics used by LVS |
 | `make model` | `build/model/inductor2.lib`, the spiral's shunt branches, `build/model/spiral.s2p` and plots of Q and L |
@@ -51,7 +62,7 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `make datasheet` | `build/doc/datasheet.md` and its plots, from signoff's last run, the frequency tables and the spiral bench |
 | `make test` | pytest (the model's test needs `make veriloga` first) |
 | `make checks` | our own layout checks (latch-up, wide-line spacing, guard rings) on every built GDS |
-| `make characterise` | the tank studies of `doc/tank.rst`, the tail study of `doc/tail.rst`, the cost study of `doc/cost.rst`, the block study of `doc/lcvco.rst`, the corner crossings of `doc/crossings.rst` and the phase noise at every corner of `doc/pnoise.rst`, into `build/characterise/`, then `make veriloga calibrate` |
+| `make characterise` | the tank studies of `doc/tank.rst`, the tail study of `doc/tail.rst`, the cost study of `doc/cost.rst`, the block study, hand figures and time-step study of `doc/lcvco.rst`, the corner crossings of `doc/crossings.rst` and the phase noise at every corner of `doc/pnoise.rst`, into `build/characterise/`, then `make veriloga calibrate` |
 | `make check` | `make veriloga`, `make test`, `make checks`, `make calibrate`, `signoff run signoff/lcvco.toml`, `make datasheet`, then the pending list |
 
 ## Cells
