@@ -54,7 +54,7 @@ Command line
 
 ::
 
-   python -m galena_tank.checks CHECK --gds DIR CELL [CELL ...]
+   .venv/bin/python -m galena_tank.checks CHECK --gds DIR CELL [CELL ...]
 
 CHECK is ``latchup``, ``wide_spacing``, ``guard_ring`` or ``all``, and each cell is read from ``DIR/CELL.gds``.
 Violations are printed worst first.
@@ -88,9 +88,14 @@ ring``, followed by the group's box and gate count. For example::
 The Python interface is ``galena_tank.checks.load(path, cell)`` and ``galena_tank.checks.run(check, source)``, and
 a missing or unreadable GDS or a missing cell raises ``CheckError``.
 
-On the seven primitive cells (``spiral``, ``ring_sub``, ``ring_nwell``, ``pair_n``, ``pair_p``, ``cap_bank``,
-``varactor``) a run of ``all`` printed no violation and took 1.9 s. The farthest N+ point lies 3.85 um
-from a tie in ``pair_n``, 3.475 um in ``cap_bank`` and 3.105 um in ``varactor``. ``make checks`` runs the same on every built cell, ``tail_mirror``, ``lcvco_core`` and ``lcvco`` among them, and it printed no violation on any (3.9 s for the two block cells).
+On the seven primitive cells a run of ``all`` printed no violation and took about 1.0 s of wall time::
+
+   .venv/bin/python -m galena_tank.checks all --gds build/gds spiral ring_sub ring_nwell pair_n pair_p cap_bank varactor
+
+The farthest N+ point lies 3.85 um from a tie in ``pair_n``, 3.475 um in ``cap_bank`` and 3.105 um in ``varactor``.
+``make checks`` runs the same on every built cell, ``tail_mirror``, ``lcvco_core`` and ``lcvco`` among them, and it
+printed no violation on any. The two block cells alone took 2.1 to 2.4 s, and the farthest N+ point is 3.515 um from
+a tie in ``tail_mirror`` and 3.85 um in ``lcvco_core`` and ``lcvco``.
 
 Kit deck as a second opinion
 ----------------------------
@@ -101,11 +106,12 @@ notch case added. The cases were written by::
    .venv/bin/python tests/cases/checks/draw_checks.py /tmp/checks_deck/gds
 
 and each was run as below, with the table named in the results. The ring case was run without ``--table``, which
-runs the whole deck.
+runs the whole deck. Our own column is printed by
+``.venv/bin/python -m galena_tank.checks all --gds /tmp/checks_deck/gds CASE``.
 
 ::
 
-   PDK=ihp-sg13g2 python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+   PDK=ihp-sg13g2 .venv/bin/python $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
        --path=/tmp/checks_deck/gds/CASE.gds --topcell=CASE --table=TABLE --run_dir=/tmp/checks_deck/run_CASE
 
 .. list-table::
@@ -154,6 +160,6 @@ polygon without a hole, so the NMOS Activ lies in no hole and fails. Closed, the
 which holds the Activ (0, 0; 5, 2), and the group passes. The deck's Act.b flags this gap only because it is
 narrower than the 0.21 um Activ space, which is not a ring rule.
 
-The latchup, metal1, metaln and topmetal2 tables were also run on the seven built cells, and each printed ``No DRC
-violations detected``. The diagonal latch-up case and the Metal2 to Metal5 and 0.6 um cases were not put through
-the deck.
+The latchup, metal1, metaln and topmetal2 tables were also run on the seven built cells (``--path=build/gds/CELL.gds
+--topcell=CELL --table=TABLE``), and each printed ``No DRC violations detected``. The diagonal latch-up case and the
+Metal2 to Metal5 and 0.6 um cases were not put through the deck.

@@ -52,7 +52,7 @@ The figures come from one run of the study on this machine (8 cores, ngspice 45)
     make all PYTHON=.venv/bin/python
     .venv/bin/python -m galena_tank.vco.cost --out build/characterise/cost --jobs 2
 
-The study runs ``signoff extract signoff/lcvco.toml cap_bank pair_n pair_p`` and our merged extraction itself, and writes ``cost.csv``, ``counts.csv`` and ``results.json``.
+The study and these figures were committed together in 24fb0cd on 2026-12-24, so the run was made on the tree just before that commit with the study not yet committed. It has not been run again since, and every table in this section and the next two is from that one run. The study runs ``signoff extract signoff/lcvco.toml cap_bank pair_n pair_p`` and our merged extraction itself, and writes ``cost.csv``, ``counts.csv`` and ``results.json``.
 
 .. list-table:: CPU seconds per simulated ns, with the ratio to the schematic
    :header-rows: 1
@@ -123,7 +123,7 @@ The three schematic rows of the pairs run the same deck and give 0.0057 to 0.008
      - 2
      - 6
 
-Devices count every kit device. The bank's 235 are its 23 transistors, 32 MIMs and 180 rppd bars, since each of the 30 bias resistors is drawn as six bars.
+Devices count every kit device. The bank's 235 are its 23 transistors, 32 MIMs and 180 rppd bars, since each of the 30 bias resistors is drawn as six bars. The extractions of the present layout (``signoff run signoff/lcvco.toml --only pex`` and ``.venv/bin/python -m galena_tank.merged``) hold the same counts.
 
 Where the bank's time goes
 --------------------------
@@ -186,7 +186,7 @@ The two extractions of the bank at code 15 agree to 0.01%, and the merged bank w
 Signing off on the merged extraction
 ------------------------------------
 
-signoff accepts the merged netlists as the cells' own extraction. In a copy of the project with these entries added to signoff's configuration, ``signoff run signoff/lcvco.toml --only pex,lvs`` passed pex and lvs for all three cells::
+signoff accepts the merged netlists as the cells' own extraction. In a copy of the project with these entries added to signoff's configuration, ``signoff run signoff/lcvco.toml --only pex,lvs`` passed pex and lvs for all three cells, and it passes them again on the present layout::
 
     [[cell]]
     name = "pair_n"
@@ -200,7 +200,7 @@ signoff accepts the merged netlists as the cells' own extraction. In a copy of t
     name = "cap_bank"
     extracted = "build/merged/cap_bank.spice"
 
-The merged netlists hold 84.1, 87.0 and 1047 fF of wiring, against the 83.2, 82.3 and 1030 fF of signoff's own extraction. pex counts the 1 Gohm and 1 mohm ties as wiring resistors. A merged netlist is made with::
+In that pex run the merged netlists hold 84.1, 87.0 and 1047 fF of wiring, against the 83.2, 82.3 and 1030 fF of signoff's own extraction in ``signoff run signoff/lcvco.toml --only pex``. pex counts the 1 Gohm and 1 mohm ties as wiring resistors. A merged netlist is made with::
 
     .venv/bin/python -m galena_tank.merged --gds build/gds/pair_n.gds --schematic build/netlist/pair_n.spice \
         --out build/merged/pair_n.spice pair_n

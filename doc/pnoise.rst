@@ -1,7 +1,7 @@
 Phase noise
 ===========
 
-The specification's stretch row asks for a phase noise of -110 dBc/Hz or better at 1 MHz offset, at tt. The ``pnoise`` bench gives it as ``pn_1mhz_dbc`` from a transient of our merged extraction of ``lcvco``, driven by noise sources sized from the devices' own noise. signoff runs it at tt in CI as a command (``python -m galena_tank.vco.pnoise``) with its header and netlist, and ``make characterise`` runs it at every corner with Leeson's expression beside it.
+The specification's stretch row asks for a phase noise of -110 dBc/Hz or better at 1 MHz offset, at tt. The ``pnoise`` bench gives it as ``pn_1mhz_dbc`` from a transient of our merged extraction of ``lcvco``, driven by noise sources sized from the devices' own noise. signoff runs it at tt in CI as a command (``.venv/bin/python -m galena_tank.vco.pnoise``) with its header and netlist, and ``make characterise`` runs it at every corner with Leeson's expression beside it.
 
 How the bench works
 -------------------
@@ -10,7 +10,7 @@ The block runs at code 7 with VTUNE = 0.6 V, near the middle of the band. The be
 
 First a ``.noise`` run at the operating point, with a 1 A AC current source across the tank as the input, gives the output noise of every device at 2.4 GHz and the noise referred to that source. Their ratio is the tank's transimpedance, so each device's output noise divided by it is that device's noise as a current across the tank. The devices must add up to the total within 2%. The devices are grouped by kind (PMOS, NMOS, resistors and other devices), and each group gets one random current source across OUTP and OUTN in the transient.
 
-ngspice's ``trnoise`` gives a new sequence on every run whatever the seed, so the sources are ``trrandom`` Gaussian samples held for 20 ps, with the run's fixed seed. A held sample of standard deviation sigma has a one-sided density of 2 sigma² times the hold, which a run of one such source into 1 kohm confirmed (2.0e-23 A²/Hz for 1 uA held 10 ps, read from its spectrum). The hold rolls the density off as sinc²(pi f 20 ps), by 0.03 dB at 2.4 GHz and 0.3 dB at the third harmonic. Holding for 10 ps instead took 1.6 times the CPU time on a 60 ns probe and moved the result by 0.4 dB at tt, about the spread of the estimate.
+ngspice's ``trnoise`` gives a new sequence on every run whatever the seed, so the sources are ``trrandom`` Gaussian samples held for 20 ps, with the run's fixed seed. A held sample of standard deviation sigma has a one-sided density of 2 sigma² times the hold, which a probe of one such source into 1 kohm confirmed (2.0e-23 A²/Hz for 1 uA held 10 ps, read from its spectrum). The hold rolls the density off as sinc²(pi f 20 ps), by 0.03 dB at 2.4 GHz and 0.3 dB at the third harmonic. Holding for 10 ps instead took 1.6 times the CPU time on a 60 ns probe and moved the result by 0.4 dB at tt, about the spread of the estimate. These probes are not kept, so their figures have no run to repeat them.
 
 The transient kicks the tank near its final swing, settles for 20 ns, and then runs for one period of the offset and 2% more (1,040 ns in all at a 10 ps step), which holds about 2,430 whole cycles. The rising zero crossings of V(OUTP) - V(OUTN) are fitted to a straight line, and the variance of the timing error's change over a lag of m cycles is taken for m from 1 to 32. For white noise it grows as c m T, and a weighted straight-line fit gives the diffusion constant c. The phase noise is then
 
@@ -18,12 +18,12 @@ The transient kicks the tank near its final swing, settles for 20 ns, and then r
 
 which at 1 MHz is f0² c / df² to within far less than 0.01 dB. Reading the spectrum at 1 MHz instead would need many microseconds to resolve it, so the diffusion costs far less.
 
-The 10 ps steps leave a timing error in each crossing of their own. On a clean sine it reads as -160 dBc/Hz or lower, or as no growth at all. To stay clear of it, the sources carry 100 times the noise power and c is divided by 100 again. c is linear in the noise power while the jitter is small, which the runs below show.
+The 10 ps steps leave a timing error in each crossing of their own. On a clean sine it read as -160 dBc/Hz or lower, or as no growth at all, in probes that are not kept. To stay clear of it, the sources carry 100 times the noise power and c is divided by 100 again. c is linear in the noise power while the jitter is small, which the runs below show.
 
 Figures
 -------
 
-.. list-table:: ``python -m galena_tank.vco.pnoise --study --jobs 4 --out build/characterise/pnoise`` on commit 2805166 (uncommitted changes), ngspice 45, 2026-12-24
+.. list-table:: ``.venv/bin/python -m galena_tank.vco.pnoise --study --jobs 4 --out build/characterise/pnoise`` on commit 2805166 (uncommitted changes), ngspice 45, 2026-12-24
    :header-rows: 1
 
    * - Corner
@@ -83,9 +83,9 @@ Figures
      - -122.35
      - +2.02
 
-At tt the phase noise is -119.8 dBc/Hz, 9.8 dB better than the stretch row asks. The worst corner is ff_hot at -118.6 dBc/Hz. At tt the PMOS pair gives half the tank's noise current (1.00e-22 A²/Hz), the NMOS devices (the pair, the tail, the varactors and the bank switches) 7.5e-23, the resistors (the spiral's series and shunt branches among them) 2.1e-23, and other devices 1.7e-24.
+At tt the phase noise is -119.8 dBc/Hz, 9.8 dB better than the stretch row asks. The worst corner is ff_hot at -118.6 dBc/Hz. At tt the PMOS pair gives half the tank's noise current (1.00e-22 A²/Hz), the NMOS devices (the pair, the tail, the varactors and the bank switches) 7.5e-23, the resistors (the spiral's series and shunt branches among them) 2.1e-23, and other devices 1.7e-24, as the same study prints them.
 
-The linearity of the scaling was checked at tt. With 10 times the noise power rather than 100 the result was -119.79 dBc/Hz against -119.80. In two earlier runs with 10 ps holds, 100 and 1,000 times gave -119.44 and -119.42.
+The study also checks the linearity of the scaling at tt. With 10 times the noise power rather than 100 the result was -119.79 dBc/Hz against -119.80. In two earlier runs with 10 ps holds, which are not kept, 100 and 1,000 times gave -119.44 and -119.42.
 
 Second opinion
 --------------
@@ -100,9 +100,9 @@ Limits of the method
 * The sources are white and stationary at their operating-point density. The real devices' noise is modulated by the swing (cyclostationary), which the transient does not model, and flicker noise, which would rise below a few MHz offset, is left out.
 * Each group's source sits across the tank, not across the device, so a device whose noise reaches the tank through a different path (the tail, at the operating point mostly in common mode) is counted only by its differential share.
 * The operating point is the oscillator's balanced point, where both sides of each pair conduct equally.
-* The figure is a random estimate. With about 2,430 cycles, runs with different sources moved it by about 0.4 dB.
+* The figure is a random estimate. With about 2,430 cycles, probe runs with different sources (not kept) moved it by about 0.4 dB.
 
 Cost
 ----
 
-One run at a corner took about 530 CPU seconds, almost all of it the 1,040 ns transient (about 0.5 CPU s per simulated ns, against 0.2 without the sources, because the held samples put a breakpoint every 20 ps). The ``.noise`` run takes a few seconds. In CI it runs at tt only, which adds about 4.5 minutes on a machine of 2 cores.
+One run at a corner took about 530 CPU seconds in the study above, almost all of it the 1,040 ns transient (about 0.5 CPU s per simulated ns, against 0.2 in a run without the sources that is not kept, because the held samples put a breakpoint every 20 ps). The ``.noise`` run takes a few seconds. In CI it runs at tt only, which adds about 4.5 minutes on a machine of 2 cores.

@@ -51,7 +51,7 @@ and nr_r = 1.
 Each row below was made from the repository root with the two commands shown under the table, CASE being the row's
 name. Every case has the starting geometry (w = 15 um, s = 5 um, inner diameter 90 um, 4 turns) except the probe
 row, which has the first probe's geometry (9 um, 5 um, 100 um, 4 turns). Every case was clean in the kit's DRC
-deck (``run_drc.py --no_density``, 0 errors).
+deck (``run_drc.py --path=build/study/CASE.gds --topcell=spiral --no_density``, 0 errors, about 10 s a case).
 
 ========================  =========  ===========  ===============================  =========================
 CASE                      Stack      Underpass    Deck reports (w, s, d, nr_r)     Terminals
@@ -67,7 +67,7 @@ probe_9um (one piece)     single     TopMetal1    9u, 5u, 184u, 1               
 
 .. code-block:: sh
 
-   PYTHONPATH=src python tests/cases/spiral/variant.py tests/cases/spiral/CASE.yaml build/study/CASE.gds
+   .venv/bin/python tests/cases/spiral/variant.py tests/cases/spiral/CASE.yaml build/study/CASE.gds
    $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/study/CASE.gds \
        --topcell=spiral --run_dir=build/study/lvs_CASE --net_only
 
@@ -82,12 +82,14 @@ the drawn width, spacing, inner diameter and turns for all seven cases.
 
 The bridged style is read right on both stacks where the underpass is TopMetal1. Its cost is the bridges' series
 resistance. By squares, each bridge trades 5 um of TopMetal2 (0.33 square at 11 mohm) for 0.33 square of
-TopMetal1 (18 mohm per square) and two arrays of about 98 TopVia2 cuts (1.1 ohm each, from the kit's Magic
-extraction rules), which is about 25 mohm more. A resistor ladder of the same bridge with 30 um landings, where
-TopMetal1 and TopMetal2 share the current over the landings, gives 17 mohm more than the plain line. The three
-bridges of the 4-turn spiral therefore add about 50 to 75 mohm to a DC resistance of about 2.1 ohm (176 squares of
-TopMetal2, 6.7 squares of TopMetal1 underpass and the end arrays), 2.4 to 3.6%, and less of Rs at 2.4 GHz where skin
-effect raises the line's share.
+TopMetal1 (18 mohm per square) and two arrays of 98 TopVia2 cuts (1.1 ohm each, from the kit's Magic
+extraction rules), which is about 25 mohm more. The model's reader finds the 98 cuts under each bridge of
+``build/gds/spiral.gds``. A resistor ladder of the same bridge with 30 um landings, where TopMetal1 and TopMetal2
+share the current over the landings, gave 17 mohm more than the plain line. That ladder was a probe and is not
+kept. The three bridges of the 4-turn spiral therefore add about 50 to 75 mohm to a DC resistance of about 2.1 ohm
+(the centre-line sum of the plain spiral in the checks below, 2.115 ohm from 176.5 squares of TopMetal2, 7.2
+squares of TopMetal1 underpass and the end arrays), 2.4 to 3.5%, and less of Rs at 2.4 GHz where skin effect
+raises the line's share.
 
 We therefore draw ``lcvco``'s spiral in the bridged style on the single stack. The schematic's inductor2 carries
 w, s, d and nr_r from the YAML, and LVS compares them.
@@ -100,8 +102,9 @@ model. A CDL with ``L1 LA LB VSS inductor2 w=15u s=5u d=90u nr_r=4`` therefore f
 spiral in ``run_lvs.py --netlist=...`` on the device class alone, and the same line with the model ``inductor``
 passes (``tests/cases/spiral/deck_sized.cdl`` and ``deck_sized_class.cdl``). signoff's own comparison takes
 inductor2 and inductor as one model, so the schematic keeps the name inductor2. Its LVS of the ``spiral`` cell
-runs the kit's deck for the inductor and passes on the bridged spiral, and it reports the one-piece spiral as
-``1$1 (la lb vss) inductor w=15 s=5 d=210 nr_r=1`` against ``XL1 (la lb vss) inductor w=15 s=5 d=90 nr_r=4``.
+runs the kit's deck for the inductor and passes on the bridged spiral. With the one-piece spiral's GDS put in a
+build folder's place of ``spiral.gds`` (``signoff run signoff/lcvco.toml --only lvs -D build=FOLDER``), it reports
+``1$1 (la lb vss) inductor w=15 s=5 d=210 nr_r=1 m=1`` against ``XL1 (la lb vss) inductor w=15 s=5 d=90 nr_r=4 m=1``.
 
 Model
 =====
@@ -128,7 +131,7 @@ The reader in ``galena_tank.inductor.segments`` takes the metal under the IND ma
 
 The current-sheet expression is Mohan's, L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2), with c1 = 1.27, c2 = 2.07, c3 = 0.18 and c4 = 0.13 for a square spiral, d_avg the mean of outer and inner diameter and rho the fill ratio.
 
-For the filaments, every bar is split into 10 strips across its width (narrower towards the edges) and 3 through each metal's thickness, 540 filaments for lcvco. The full partial-inductance matrix and the resistance vector give the impedance at each frequency, with the filaments of one bar in parallel and the bars in series. Solving each bar on its own gives skin effect alone, and solving them coupled adds current crowding between turns. The model's Rs uses the coupled result. A coarser split (6 by 2) moves the AC factor by under 2%.
+For the filaments, every bar is split into 10 strips across its width (narrower towards the edges) and 3 through each metal's thickness. That is 540 filaments for the plain 4-turn spiral of the checks below (18 bars) and 1,140 for the drawn spiral of ``design/lcvco.yaml`` (38 bars, with its bridges and jogs), as ``tests/cases/model/study.py`` prints them. The full partial-inductance matrix and the resistance vector give the impedance at each frequency, with the filaments of one bar in parallel and the bars in series. Solving each bar on its own gives skin effect alone, and solving them coupled adds current crowding between turns. The model's Rs uses the coupled result. A coarser split (6 by 2) moves the AC factor of the plain spiral at 2.4 GHz by 0.6% (1.329 against 1.338, same script).
 
 Stack numbers
 -------------
@@ -163,12 +166,12 @@ Every number lives in ``galena_tank.inductor.stack`` with the document and secti
      - 50 ohm cm
      - Section 2.13 (RSBLK)
 
-The 3.75 um epitaxial layer of 20 ohm cm shown in Fig. 1.1.2 is not modelled separately. Q at 2.4 GHz and 125 C stays between 10.1 and 13.4 for slab depths from 5 um to 300 um at either 20 or 50 ohm cm, so the choice does not decide the result.
+The 3.75 um epitaxial layer of 20 ohm cm shown in Fig. 1.1.2 is not modelled separately. For the plain spiral of the checks below, Q at 2.4 GHz and 125 C stays between 9.69 and 13.36 for slab depths from 5 um to 300 um at either 20 or 50 ohm cm (``.venv/bin/python tests/cases/model/study.py``), so the choice does not decide the result against the limit of 7.
 
 The drawn spiral
 ----------------
 
-``make model`` runs the model on ``build/gds/spiral.gds``, the bridged single-stack spiral of ``design/lcvco.yaml``. Its bridges and jogs make it differ a little from the plain spirals of the checks below. The figures are from ``python -m galena_tank.inductor.model --gds build/gds/spiral.gds --out build/model --design design/lcvco.yaml``.
+``make model`` runs the model on ``build/gds/spiral.gds``, the bridged single-stack spiral of ``design/lcvco.yaml``. Its bridges and jogs make it differ a little from the plain spirals of the checks below. The figures are from ``.venv/bin/python -m galena_tank.inductor.model --gds build/gds/spiral.gds --out build/model --design design/lcvco.yaml``.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +194,7 @@ The drawn spiral
 Checks
 ------
 
-The checks run on spirals drawn by ``tests/cases/model/draw_spiral.py`` with the generator's conventions (turns on TopMetal2, TopMetal1 underpass joined by TopVia2 arrays, IND over the spiral, LA and LB on the IND pin layer). The figures below come from ``PYTHONPATH=src python tests/cases/model/study.py`` and the pass or fail from ``PYTHONPATH=src python -m pytest tests/test_inductor_*.py``.
+The checks run on spirals drawn by ``tests/cases/model/draw_spiral.py`` with the generator's conventions (turns on TopMetal2, TopMetal1 underpass joined by TopVia2 arrays, IND over the spiral, LA and LB on the IND pin layer). The figures below come from ``.venv/bin/python tests/cases/model/study.py`` and the pass or fail from ``.venv/bin/python -m pytest tests/test_inductor_*.py``.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +257,7 @@ The checks run on spirals drawn by ``tests/cases/model/draw_spiral.py`` with the
      - 15, 5, 90, 4
      - 2.038 ohm
      - 2.115 ohm
-     - -3.6%
+     - -3.7%
      - 5%
    * -
      - 9, 5, 100, 4
@@ -290,25 +293,25 @@ The checks run on spirals drawn by ``tests/cases/model/draw_spiral.py`` with the
      - 15, 5, 90, 4 at 27 C
      - 14.84
      - 14.84
-     - under 0.1%
+     - under 0.001%
      - 2%
    * -
      - 15, 5, 90, 4 at 125 C
      - 12.11
      - 12.11
-     - under 0.1%
+     - under 0.001%
      - 2%
 
-The centre-line sum counts each corner as a full square, so the square count sits 2 to 4% under it. Magic was run as ``magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`` with ``extract all`` and ``ext2spice cthresh 0`` (``tests/cases/model/magic_cap.py``), and takes under a second, so the test runs it live.
+The centre-line sum counts each corner as a full square, so the square count sits 2 to 4% under it. The script works each difference from unrounded values, so the first row reads -3.7% where the rounded ones would give -3.6%. Magic was run as ``magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`` with ``extract all`` and ``ext2spice cthresh 0`` (``tests/cases/model/magic_cap.py``), and takes under a second, so the test runs it live.
 
-The closed form and the sum agree within 2% on every geometry tried, once the leads are short against the turns. The lcvco tank is sized from the sum, 3.40 nH, which is 0.02 nH under the closed form.
+The closed form and the sum agree within 2% on every geometry tried, once the leads are short against the turns. The lcvco tank is sized from the sum for the drawn spiral, 3.246 nH from ``make model``, which is 5.4% under the closed form. The closed form knows nothing of the drawn spiral's leads, jogs and bridges.
 
-The trends of the inductor paper (Sections III-A1 to III-A3) are held by sweeps of the model. L rises with turns (0.93 to 16.1 nH over 2 to 8 turns) and with inner diameter (1.71 to 8.20 nH over 40 to 220 um). L moves by 21% while the width goes from 8 to 30 um at a fixed inner diameter, because the outer size grows with it, against a factor of 17 over the turn sweep. Q at 0.9 GHz rises with width (5.5 to 11.8), spacing from 2 to 10 um moves Q at 2 GHz by 3%, and Q of lcvco peaks at 16.3 near 4 GHz and falls through zero at self-resonance near 16.4 GHz.
+The trends of the inductor paper (Sections III-A1 to III-A3) are held by sweeps of the model in ``tests/test_inductor_q.py``, and ``study.py`` prints the same sweeps with the model's own 10 by 3 split. L rises with turns (0.93 to 16.13 nH over 2 to 8 turns) and with inner diameter (1.71 to 8.20 nH over 40 to 220 um). L moves by 21% while the width goes from 8 to 30 um at a fixed inner diameter, because the outer size grows with it, against a factor of 17.4 over the turn sweep. Q at 0.9 GHz rises with width (5.50 to 11.63), spacing from 2 to 10 um moves Q at 2 GHz by 2.6%, and Q of the plain lcvco spiral peaks at 16.27 near 3.8 GHz and falls through zero at self-resonance near 16.3 GHz. The tests take a coarser split (4 by 2) to save time, so their Q values differ a little from these.
 
 Q of lcvco
 ----------
 
-Q is Im/Re of the input impedance at LA with LB grounded, from the two-port that scikit-rf builds out of the model.
+Q is Im/Re of the input impedance at LA with LB grounded, from the two-port that scikit-rf builds out of the model. The table is for the plain spiral of lcvco's geometry (15, 5, 90, 4) that the checks draw, as printed by ``.venv/bin/python tests/cases/model/study.py``. The drawn spiral of ``design/lcvco.yaml`` has its own figures in the section above.
 
 .. list-table::
    :header-rows: 1
@@ -335,19 +338,19 @@ Q is Im/Re of the input impedance at LA with LB grounded, from the two-port that
      - 14.84
      - 12.11
 
-Crowding between turns adds 9% to Rs at 2.4 GHz and costs about 7% of Q. The first-order estimate Reff = Rdc (1 + 0.1 (w / wc)^2) with wc = 3.1 (W + S) Rsheet / (mu0 W^2) puts the critical frequency of 15 um TopMetal2 at 384 MHz (27 C), so 2.4 GHz is 6.3 times past it. The quadratic term is a low-frequency expansion and gives nearly four times the filament result there, so it is reported and not used. Q at 125 C with crowding is 12.1, well above 7 at 15 um width. With TopMetal2 and TopMetal1 at their maximum sheet resistance in Section 2.13, it is 10.1.
+Crowding between turns adds 9% to Rs at 2.4 GHz and costs about 7% of Q (27 C, from the table). The first-order estimate Reff = Rdc (1 + 0.1 (w / wc)^2) with wc = 3.1 (W + S) Rsheet / (mu0 W^2) puts the critical frequency of 15 um TopMetal2 at 384 MHz (27 C), so 2.4 GHz is 6.3 times past it. The quadratic term is a low-frequency expansion and gives nearly four times the filament result there, so it is reported and not used. Q at 125 C with crowding is 12.11 for the plain spiral (``study.py``) and 11.83 for the drawn one (``make model``), well above 7 at 15 um width. A probe with TopMetal2 and TopMetal1 at their maximum sheet resistance in Section 2.13 gave 10.1 for the plain spiral. That probe is not kept, because the model takes its sheet resistances from the stack table and has no switch for the maximum values, so the figure has not been run again.
 
 The Q and L plots, ``build/model/spiral_q.png`` and ``build/model/spiral_l.png``, are made by ``make model`` and not committed.
 
 Thick metal
 -----------
 
-The inductor paper found 1.7 times the Q with 2 um metal in place of 1.1 um (Section III-B). The same geometry on the strapped stack (TopMetal2 and TopMetal1 in parallel, Metal5 and Metal4 underpass) gives Q of 15.06 at 2 GHz against 13.71 on the single stack, a ratio of 1.10. TopMetal2 is already 3 um thick, so strapping lowers the sheet resistance only to 6.8 mohm/sq, crowding and skin effect take back part of that, the Metal5 underpass is worse than TopMetal1, and Cox grows as the turns come closer to the substrate. The ratio gates nothing.
+The inductor paper found 1.7 times the Q with 2 um metal in place of 1.1 um (Section III-B). The same geometry on the strapped stack (TopMetal2 and TopMetal1 in parallel, Metal5 and Metal4 underpass) gives Q of 15.06 at 2 GHz against 13.71 on the single stack, a ratio of 1.10 (``study.py``). TopMetal2 is already 3 um thick, so strapping lowers the sheet resistance only to 6.8 mohm/sq, crowding and skin effect take back part of that, the Metal5 underpass is worse than TopMetal1, and Cox grows as the turns come closer to the substrate. The ratio gates nothing.
 
 Views
 -----
 
-``PYTHONPATH=src python -m galena_tank.inductor.model --gds build/gds/spiral.gds --out build/model --design design/lcvco.yaml`` writes these files.
+``.venv/bin/python -m galena_tank.inductor.model --gds build/gds/spiral.gds --out build/model --design design/lcvco.yaml`` writes these files.
 
 .. list-table::
    :header-rows: 1
@@ -371,14 +374,14 @@ Sign-off
 Extraction
 ----------
 
-Magic cannot extract the inductor, so cells that hold the spiral are signed off on our own extraction, ``make pex``, which runs ``python -m galena_tank.inductor.extract``. It flattens the cell, removes the spiral's metal and vias under the IND marker, and lets Magic extract what is left, which keeps the leads, the ports and the substrate tie. The inductor2 instance is then copied from the schematic, and the spiral's shunt branches (Cox, Csi and Rsi on each side) are written beside it as plain elements returned to the instance's third terminal. The model's ``build/model/inductor2.lib`` holds only the series branch, so the capacitance of the spiral is counted once.
+Magic cannot extract the inductor, so cells that hold the spiral are signed off on our own extraction, ``make pex``, which runs ``.venv/bin/python -m galena_tank.inductor.extract``. It flattens the cell, removes the spiral's metal and vias under the IND marker, and lets Magic extract what is left, which keeps the leads, the ports and the substrate tie. The inductor2 instance is then copied from the schematic, and the spiral's shunt branches (Cox, Csi and Rsi on each side) are written beside it as plain elements returned to the instance's third terminal. The model's ``build/model/inductor2.lib`` holds only the series branch, so the capacitance of the spiral is counted once.
 
-For the ``spiral`` cell the netlist holds 9.2 fF of lead capacitance from Magic and the shunt branches, and signoff's pex reports 262.9 fF of wiring in it, above half of what Magic finds in the whole cell. LVS of the spiral uses the kit's KLayout deck, which reads the bridged spiral as w = 15u, s = 5u, d = 90u and nr_r = 4, and the schematic carries the same sizes.
+For the ``spiral`` cell, ``build/pex/spiral.spice`` holds 9.2 fF of lead capacitance from Magic (3.15 fF on LA and 6.09 fF on LB) and the shunt branches. ``signoff run signoff/lcvco.toml --only pex`` reports 262.9 fF of wiring in it, which is the 9.2 fF of the leads with the shunt branches' Cox and Csi (2 x 107.28 fF and 2 x 19.56 fF) added. LVS of the spiral uses the kit's KLayout deck, which reads the bridged spiral as w = 15u, s = 5u, d = 90u and nr_r = 4, and the schematic carries the same sizes.
 
 Spiral bench
 ------------
 
-``bench/spiral.sp`` drives LA with LB and the substrate grounded and writes the input impedance from 0.1 to 10.1 GHz. Its post script, ``galena_tank.inductor.q_post``, builds a one-port network with scikit-rf and prints Q as Im/Re and L as Im/omega at 2.4 GHz. The figures below come from ``signoff run signoff/lcvco.toml`` on the extraction above.
+``bench/spiral.sp`` drives LA with LB and the substrate grounded and writes the input impedance from 0.1 to 10.1 GHz. Its post script, ``galena_tank.inductor.q_post``, builds a one-port network with scikit-rf and prints Q as Im/Re and L as Im/omega at 2.4 GHz. The figures below are printed by ``signoff sim signoff/lcvco.toml spiral``, which runs this bench alone on the extraction above, as ``signoff run signoff/lcvco.toml`` does among its rows.
 
 .. list-table::
    :header-rows: 1
@@ -400,9 +403,9 @@ Spiral bench
      - 17.13
      - 3.32
 
-The limit is 7, so ``spiral_q`` holds at every corner with the least margin at 125 C. The model alone gives 14.46 at 27 C and 11.83 at 125 C, and the small gap is Magic's lead capacitance and the fitted temperature coefficient of the model's resistor. The fault ``spiral_width_cut`` narrows the line to 5 um, and signoff reads 5.62 at ss_hot, so the row catches it.
+The limit is 7, so ``spiral_q`` holds at every corner with the least margin at 125 C. The model alone gives 14.46 at 27 C and 11.83 at 125 C, and the small gap is Magic's lead capacitance and the fitted temperature coefficient of the model's resistor. The fault ``spiral_width_cut`` narrows the line to 5 um, and the spiral bench then reads 5.62 at ss_hot (and 6.99 at tt), so the row catches it. That figure comes from the fault's design built into a folder of its own (the spiral's GDS, netlist, model and extraction) and ``signoff sim signoff/lcvco.toml spiral -D build=FOLDER``.
 
 Simulation cost
 ---------------
 
-The spiral bench is one AC sweep of 201 points, and one run of its deck at tt took 0.28 s of wall time. For the transient cost, ``tests/cases/spiral/pairs_transient_probe.sp`` runs ``pair_n``, ``pair_p`` and the extracted spiral with an ideal 1.5 mA tail and 1 pF on each side, for 20 ns at a 10 ps step. With signoff's pex netlists of the pairs, where Magic writes each of the 64 fingers of a pair as its own device, the run took 4.0 to 5.0 s of wall time, about 0.2 to 0.25 s for each simulated nanosecond. The same run with the schematic's merged devices (w = 150u, ng = 30) took 0.47 s, about 0.024 s a nanosecond, so the unmerged fingers cost about ten times. The architecture's budget assumed 0.1 s a nanosecond, which the unmerged netlists exceed, so the block's transient benches will need an extraction that keeps the fingers merged.
+The spiral bench is one AC sweep of 201 points, and one ngspice run of its deck at tt (``ngspice -b run.sp`` in the tt folder that ``signoff sim`` writes) took 0.12 to 0.15 s of wall time over three runs. For the transient cost, ``tests/cases/spiral/pairs_transient_probe.sp`` runs ``pair_n``, ``pair_p`` and the extracted spiral with an ideal 1.5 mA tail and 1 pF on each side, for 20 ns at a 10 ps step. It includes signoff's netlists from ``build/signoff/lcvco/netlists`` and was run with the kit's ``.spiceinit`` in its folder. With signoff's pex netlists of the pairs, where Magic writes each of the 64 fingers of a pair as its own device, ``ngspice -b`` took 3.0 s of wall time in each of three runs, about 0.15 s for each simulated nanosecond. The same deck with the schematic's merged devices (w = 150u, ng = 30, from ``build/netlist``) took 0.19 to 0.22 s, about 0.01 s a nanosecond, so the unmerged fingers cost about fourteen times. The architecture's budget assumed 0.1 s a nanosecond, which the unmerged netlists exceed, so the block's transient benches will need an extraction that keeps the fingers merged.

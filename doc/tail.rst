@@ -47,9 +47,15 @@ Characterisation
 
 The figures below come from::
 
-    python -m galena_tank.vco.tail --out build/characterise/tail --jobs 4
+    .venv/bin/python -m galena_tank.vco.tail --out build/characterise/tail --jobs 2
 
-on the schematic netlist with ngspice 45, the same run that ``make characterise`` makes first. The tables hold the schematic figures only. ``make characterise`` then runs the same study on signoff's extraction of tail_mirror (``signoff extract``, every finger its own device) into ``build/characterise/extracted/tail``. On that extraction the tail current at 0.4 V is 1.512 mA at tt, 1.244 mA at ss_cold and 1.830 mA at ff_hot, about 1% under the schematic, the hand figure is 4.8% high, and the slowest settling is 2.91 ns at ss_hot. The full tables of that run are not copied here. The study writes its table to ``build/characterise/tail/tail.md``. Each corner has its own res and cap libraries (res_wcs at ss, res_bcs at ff), VDD is 1.2 V, and each ngspice run has its own folder with one thread. The whole study took 1.6 s with four runs at a time.
+on the schematic netlist with ngspice 45, the same study that ``make characterise`` runs on the schematic. The tables hold the schematic figures only. ``make characterise`` then runs the same study on signoff's extraction of tail_mirror, where every finger is its own device::
+
+    signoff extract signoff/lcvco.toml --to build/extracted tail_mirror
+    .venv/bin/python -m galena_tank.vco.tail --extracted build/extracted/tail_mirror.spice \
+        --out build/characterise/extracted/tail --jobs 2
+
+On that extraction the tail current at 0.4 V is 1.512 mA at tt, 1.244 mA at ss_cold and 1.830 mA at ff_hot, about 1% under the schematic, the hand figure is 4.8% high, and the slowest settling is 2.91 ns at ss_hot. The full tables of that run are not copied here. The study writes its table to ``build/characterise/tail/tail.md``. Each corner has its own res and cap libraries (res_wcs at ss, res_bcs at ff), VDD is 1.2 V, and each ngspice run has its own folder with one thread. The whole study on the schematic took 1.6 to 1.9 s of wall time with two runs at a time.
 
 The DC bench (``bench/char_tail_dc.sp``) sweeps V(TAIL) from 0.2 to 0.6 V with EN high. A second copy of the cell sits in the same deck with EN at 0 and TAIL at 0.6 V for the leakage, and a lone rppd of the reference's size sits at 1 V for the hand check.
 

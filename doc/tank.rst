@@ -74,25 +74,25 @@ Sign-off of the cells
 
 Both cells pass the kit's DRC and LVS in signoff::
 
-    PYTHONPATH=src python -m galena_tank.build gds cap_bank varactor --out build/gds
-    PYTHONPATH=src python -m galena_tank.build netlist cap_bank varactor --out build/netlist
+    .venv/bin/python -m galena_tank.build gds cap_bank varactor --out build/gds
+    .venv/bin/python -m galena_tank.build netlist cap_bank varactor --out build/netlist
     signoff run signoff/lcvco.toml --only drc,lvs
 
-LVS reports 85 devices and 8 ports matched for cap_bank and 2 devices and 4 ports for varactor. signoff gives 13685 um2 for cap_bank and 331 um2 for varactor. Magic's extraction splits every finger into its own device.
+LVS reports 85 devices and 8 ports matched for cap_bank and 2 devices and 4 ports for varactor. signoff gives 13724 um2 for cap_bank and 331 um2 for varactor among the figures that the last command prints. Magic's extraction splits every finger into its own device.
 
 Characterisation
 ----------------
 
 The benches are ``bench/char_*.sp``, run by::
 
-    PYTHONPATH=src python -m galena_tank.vco.characterise
-    PYTHONPATH=src python -m galena_tank.vco.characterise --extracted build/extracted --out build/characterise/extracted
+    .venv/bin/python -m galena_tank.vco.characterise
+    .venv/bin/python -m galena_tank.vco.characterise --extracted build/extracted --out build/characterise/extracted
 
-The first runs on the schematic netlists and the second on ``signoff extract signoff/lcvco.toml cap_bank varactor``. On the extraction each bank transient took about 3 minutes, and the second command ran for about 40 minutes with two runs at a time. Each ngspice run has its own folder under ``build/characterise/runs`` with the kit's ``.spiceinit`` and one thread, and two runs go at a time. The corners are tt, ss_hot, ss_cold, ff_hot and ff_cold of the specification, with mos_tt, mos_ss or mos_ff, the corner's res library, and the cap library named in each table. The tables go to ``build/characterise/bank.csv``, ``varactor.csv`` and ``budget.txt``.
+The first runs on the schematic netlists and the second on ``signoff extract signoff/lcvco.toml cap_bank varactor``. The first took 36 s of wall time. On the extraction each bank transient took about 3 minutes, and the second command ran for about 40 minutes with two runs at a time. Each ngspice run has its own folder under ``build/characterise/runs`` with the kit's ``.spiceinit`` and one thread, and two runs go at a time. The corners are tt, ss_hot, ss_cold, ff_hot and ff_cold of the specification, with mos_tt, mos_ss or mos_ff, the corner's res library, and the cap library named in each table. The tables go to ``build/characterise/bank.csv``, ``varactor.csv`` and ``budget.txt``.
 
 Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase about 0.6 V. We take 0.6 V as the tank's common mode at every corner. Unit Q is Im(Y)/Re(Y) at 2.7 GHz of a bank with only that bit. The on and off figures of each bit come from a bank with only that bit, built by the same netlister, and the step is the whole cell's capacitance at code 2^k minus code 0.
 
-.. list-table:: Bank on the schematic, fF at 2.4 GHz, each corner with its own cap library
+.. list-table:: Bank on the schematic with the 6.6 um fixed MIM halves, fF at 2.4 GHz, each corner with its own cap library, from the first command above
    :header-rows: 1
 
    * - Corner
@@ -107,40 +107,40 @@ Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase 
      - 59.8
      - 478.6
      - 43.3
-     - 278.0
-     - 1175.4
+     - 261.5
+     - 1159.0
    * - ss_hot, wcs
      - 8.8 / 75.2
      - 66.4
      - 531.1
      - 31.0
-     - 295.8
-     - 1291.6
+     - 277.7
+     - 1273.5
    * - ss_cold, wcs
      - 8.7 / 75.2
      - 66.4
      - 531.4
      - 41.9
-     - 294.9
-     - 1291.3
+     - 276.8
+     - 1273.2
    * - ff_hot, bcs
      - 8.4 / 61.7
      - 53.2
      - 425.9
      - 39.5
-     - 261.0
-     - 1059.5
+     - 246.2
+     - 1044.7
    * - ff_cold, bcs
      - 8.4 / 61.6
      - 53.3
      - 426.1
      - 53.7
-     - 260.3
-     - 1059.2
+     - 245.4
+     - 1044.4
 
-Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. On the extracted cell, code 0 rises to 393.9 fF at tt (392.1 to 396.0 fF over the corners) and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss is 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell at tt, against about 2.2 mS for a 450 ohm tank.
+Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. The extracted figures in the rest of this section come from the older run of both commands named under Tank budget, made with the 7.0 um fixed MIM halves. On that extracted cell, code 0 rises to 393.9 fF at tt (392.1 to 396.0 fF over the corners), from 278.0 fF on the schematic of the same halves, and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic (the first command above) and on that extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss is 0.18 mS at code 0 and 0.32 mS at code 15 on that extracted cell at tt, against about 2.2 mS for a 450 ohm tank.
 
-.. list-table:: Varactor, differential fF at 2.4 GHz, small signal / 0.4 V peak a side
+.. list-table:: Varactor on the schematic, differential fF at 2.4 GHz, small signal / 0.4 V peak a side, from the first command above
    :header-rows: 1
 
    * - VTUNE (V)
@@ -174,18 +174,18 @@ Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit
      - 50.0 / 50.2
      - 49.9 / 50.0
 
-The large-signal figure is the fundamental of the OUTP current over the last eight of twelve cycles of a 2.4 GHz drive, divided by omega and the 0.8 V differential peak. The tt small-signal range is 168.9 fF on the schematic and 159.7 fF on the extraction, which adds 10.6 fF at 1.2 V but only 1.5 fF at 0 V.
+The large-signal figure is the fundamental of the OUTP current over the last eight of twelve cycles of a 2.4 GHz drive, divided by omega and the 0.8 V differential peak. The tt small-signal range is 168.9 fF on the schematic and 159.7 fF on the extraction of the older run, which adds 10.6 fF at 1.2 V but only 1.5 fF at 0 V.
 
-The cross-coupled pairs (150 um a side for both types, 30 fingers of 5 um, L = 0.13 um) were probed on the schematic by the same AC method at 0.6 V common mode with a 1.5 mA tail, ``bench/char_pairs.sp``. They give 392.8 fF at tt, 374.7 fF at ss_hot, 387.5 fF at ss_cold, 399.0 fF at ff_hot and 414.7 fF at ff_cold.
+The cross-coupled pairs (150 um a side for both types, 30 fingers of 5 um, L = 0.13 um) were probed on the schematic by the same AC method at 0.6 V common mode with a 1.5 mA tail, ``bench/char_pairs.sp``. They give 392.8 fF at tt, 374.7 fF at ss_hot, 387.5 fF at ss_cold, 399.0 fF at ff_hot and 414.7 fF at ff_cold, in the present run and in the older one alike.
 
-A cmim of 9.5 x 9.5 um from the kit's cap_carea of 1.5 fF/um2 and its 0.04 fF/um of perimeter is 136.9 fF, and the simulated value at tt is 136.9 fF (``tests/test_bank.py``).
+A cmim of 9.5 x 9.5 um from the kit's cap_carea of 1.5 fF/um2 and its 0.04 fF/um of perimeter is 136.9 fF, and ``tests/test_bank.py`` checks that the simulated value at tt lies within 0.5% of it.
 
 Tank budget
 -----------
 
 The inductance is 3.246 nH, the partial-inductance sum of the model for the drawn spiral, which ``make characterise`` reads from ``build/model/inductor2.lib``. The top edge needs at most 1031.8 fF (2.75 GHz) with code 0, the varactor at its least and the bank at cap_wcs, and the bottom edge needs at least 1688.1 fF (2.15 GHz) with code 15, the varactor at its most and the bank at cap_bcs. Each edge takes the devices at every corner with the cap library of the edge, and the varactor figure, small or large signal, that is worse for that edge. Beside the probes, we add 10 fF for the 20 fF loads and 70 fF for the spiral and the block's wiring, which is the plan's estimate until the block is extracted.
 
-.. list-table:: Band edges, fF, on the extracted bank and varactor
+.. list-table:: Band edges, fF, on the extracted bank and varactor with the 7.0 um fixed MIM halves (older run)
    :header-rows: 1
 
    * - Corner
@@ -231,15 +231,15 @@ The inductance is 3.246 nH, the partial-inductance sum of the model for the draw
      - 1093.2
      - 1807.6 (2.078 GHz)
 
-Both edges are met on the extraction. The top is worst at ff_cold, 65.8 fF under its limit, and the bottom at ss_hot, 57.0 fF over. On the schematic the same edges are 837.5 fF at ff_cold (194.3 fF of margin) and 1708.1 fF at ss_hot (20.0 fF of margin). With the 3.40 nH of the first model figure the fixed MIM halves were 5.7 um square, and the bottom edge then missed by 25 fF on the schematic once the drawn spiral's 3.246 nH was used, so the halves were raised to 7.0 um square. These figures come from ``make characterise JOBS=6``.
+Both edges are met on the extraction. The top is worst at ff_cold, 65.8 fF under its limit, and the bottom at ss_hot, 57.0 fF over. On the schematic of the same halves the edges were 837.5 fF at ff_cold (194.3 fF of margin) and 1708.1 fF at ss_hot (20.0 fF of margin). With the 3.40 nH of the first model figure the fixed MIM halves were 5.7 um square, and the bottom edge then missed by 25 fF on the schematic once the drawn spiral's 3.246 nH was used, so the halves were raised to 7.0 um square. These figures, and every other figure of the older run in this section, come from ``make characterise JOBS=6`` with the 7.0 um halves and were written into these notes with commit 4734b4e on 2026-12-24. That run's schematic half is superseded by the first command above, and its extracted half has not been run again.
 
-The block's own tuning bench then found what finding B1 predicted. With the 7.0 um halves the top of the band at ff_cold was 2.7386 GHz, only 1.4% over the limit, while the bottom kept 7.7% at ff_hot. The halves were cut to 6.6 um square, which took about 16 fF off the tank and moved the top to 2.758 GHz (2.1%) and the bottom to 2.037 GHz (7.4%). The budget tables of this section were not worked again for 6.6 um, and the block notes give the band as the tuning bench measures it.
+The block's own tuning bench then found what finding B1 predicted. With the 7.0 um halves the top of the band at ff_cold was 2.7386 GHz, only 1.4% over the limit, while the bottom kept 7.7% at ff_hot. The halves were cut to 6.6 um square, which took about 16 fF off the tank and moved the top to 2.758 GHz (2.1%) at ff_cold and the bottom to 2.037 GHz (7.4%) at ff_hot. The 7.0 um figures come from the signoff run written into these notes with commit ae381fd on 2026-12-24, and the 6.6 um ones are printed again by ``signoff sim signoff/lcvco.toml tune --samples 0`` on the present design. On the schematic, the first command above now gives the top edge as 819.4 fF at ff_cold (212.4 fF of margin) and the bottom edge as 1693.3 fF at ss_hot (5.2 fF of margin). The extracted budget tables of this section were not worked again for 6.6 um, and the block notes give the band as the tuning bench measures it.
 
-The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 66.4 fF on the schematic, 0.393 of 168.9 fF, and 60.8 fF on the extraction, 0.381 of 159.7 fF.
+The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 66.4 fF on the schematic, 0.393 of 168.9 fF (first command above), and 60.8 fF on the extraction of the older run, 0.381 of 159.7 fF.
 
 The overlap of neighbouring codes is worked in frequency from the code 0 capacitance, the steps of each bit and the large-signal varactor curve, as the share of the smaller range. The least is always between codes 15 and 14.
 
-.. list-table:: Least code overlap and band on the extraction
+.. list-table:: Least code overlap and band on the extraction with the 7.0 um fixed MIM halves (older run)
    :header-rows: 1
 
    * - Corner
@@ -266,7 +266,7 @@ The least overlap, 54.5% at ss_cold with cap_wcs, leaves 24.5 points over the 30
 Swing of the block at each corner
 ---------------------------------
 
-The start-up bench on ``lcvco``'s own extraction gives the tank's swing at code 15 and VTUNE = 0, the most capacitance. These are the swings at which the pairs' large-signal loading of finding B1 should be taken for the tuning work. The figures come from ``make check`` (``signoff run signoff/lcvco.toml``) with the 6.6 um fixed MIM halves, each corner with its own cap and res libraries.
+The start-up bench on ``lcvco``'s own extraction gives the tank's swing at code 15 and VTUNE = 0, the most capacitance. These are the swings at which the pairs' large-signal loading of finding B1 should be taken for the tuning work. The figures come from ``make check`` (``signoff run signoff/lcvco.toml``) with the 6.6 um fixed MIM halves, each corner with its own cap and res libraries, and ``signoff sim signoff/lcvco.toml startup``, which runs that bench alone on the same extraction, prints the same figures.
 
 .. list-table:: Peak differential swing and supply current, code 15, VTUNE = 0
    :header-rows: 1

@@ -6,7 +6,7 @@ A designer who places ``lcvco`` in a larger layout needs its LEF abstract, one w
 LEF abstract
 ------------
 
-``make lef`` reads ``build/gds/lcvco.gds`` and the port order of ``build/netlist/lcvco.spice`` and writes ``build/lef/lcvco.lef`` as a CLASS BLOCK macro. SIZE is the cell's bounding box (316.07 um by 399.99 um), and the geometry stays in GDS coordinates through ORIGIN.
+``make lef`` reads ``build/gds/lcvco.gds`` and the port order of ``build/netlist/lcvco.spice`` and writes ``build/lef/lcvco.lef`` as a CLASS BLOCK macro. SIZE is the cell's bounding box, 316.07 um by 399.99 um in the file that ``make lef`` writes, and the geometry stays in GDS coordinates through ORIGIN.
 
 Each pin is the merged piece of metal under the port's label in the top cell, on the label's layer. OUTP and OUTN are cut where the spiral's inductor marker begins, so that a router joins the leads and never taps the winding. Every other piece of metal is written as obstruction, layer by layer, with gaps too narrow for a wire closed. The whole inductor marker is obstructed on every metal, which keeps routing out of the coil's field.
 
@@ -32,14 +32,14 @@ Each pin is the merged piece of metal under the port's label in the top cell, on
      - OUTPUT
      - ANALOG
 
-signoff's lef check reads the file through the block's entry in the project's configuration. In ``signoff run signoff/lcvco.toml --only lef`` on this work it passed its three items (size, ten pins, no metal outside a PIN or OBS). The LEF has been read by KLayout's reader and by signoff only, not by a place-and-route tool.
+signoff's lef check reads the file through the block's entry in the project's configuration. ``signoff run signoff/lcvco.toml --only lef`` passes its three items (size, ten pins, no metal outside a PIN or OBS). The LEF has been read by KLayout's reader and by signoff only, not by a place-and-route tool.
 
 xschem symbol
 -------------
 
 ``make symbol`` writes ``build/xschem/lcvco.sym`` with the pins in the schematic's order. The inputs are on the left, OUTP and OUTN on the right, VDD on top and VSS below. The symbol is a subcircuit that netlists as ``x1 VDD VSS EN VTUNE B0 B1 B2 B3 OUTP OUTN lcvco`` and carries an ``.include`` of ``build/netlist/lcvco.spice``, so xschem never looks for a schematic of its own. The include is an absolute path, so the symbol must be rebuilt after the tree moves.
 
-``tests/cases/xschem/lcvco_tb.sch`` places the symbol with xschem's own sources, drives every input (code 7, VTUNE = 0.6 V, EN rising at 1 ns, a kick across the tank) and loads each output with 20 fF. ``tests/test_symbol.py`` netlists it with xschem in batch mode, checks that the netlist holds one lcvco with its nets in port order, then runs it at tt for 35 ns on the schematic. In the run made while the test was written, it oscillated with 1119.5 mV of differential swing at 2.4996 GHz. A missing xschem fails the test.
+``tests/cases/xschem/lcvco_tb.sch`` places the symbol with xschem's own sources, drives every input (code 7, VTUNE = 0.6 V, EN rising at 1 ns, a kick across the tank) and loads each output with 20 fF. ``tests/test_symbol.py`` netlists it with xschem in batch mode, checks that the netlist holds one lcvco with its nets in port order, then runs it at tt for 35 ns on the schematic. The test prints its figures, and ``.venv/bin/python -m pytest -s tests/test_symbol.py -k oscillates`` shows an oscillation of 1119.5 mV of differential swing at 2.4996 GHz. A missing xschem fails the test.
 
 Datasheet
 ---------
