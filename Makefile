@@ -21,13 +21,19 @@ export OPENBLAS_NUM_THREADS := 1
 # own extractions: the spiral alone, and the block and its core with parallel fingers merged
 MERGED ?= lcvco_core lcvco
 
-.PHONY: all gds netlist model pex lef symbol test checks check characterise tables veriloga calibrate datasheet pending clean
+.PHONY: all gds netlist model pex spiral-pex merged lef symbol test checks check characterise tables veriloga calibrate datasheet pending clean
 .DELETE_ON_ERROR:
 
 all: gds netlist model pex lef symbol
 
-pex: gds netlist model
+pex: spiral-pex merged
+
+# the spiral alone, with the model beside it as signoff's spiral bench reads it
+spiral-pex: gds netlist model
 	$(PYTHON) -m galena_tank.inductor.extract --gds $(BUILD)/gds/spiral.gds --schematic $(BUILD)/netlist/spiral.spice --out $(BUILD)/pex/spiral.spice spiral
+
+# the merge draws the spiral's own model from its GDS, so it needs no make model
+merged: gds netlist
 	for cell in $(MERGED); do \
 		$(PYTHON) -m galena_tank.merged --gds $(BUILD)/gds/$$cell.gds --schematic $(BUILD)/netlist/$$cell.spice \
 			--out $(BUILD)/merged/$$cell.spice $$cell || exit 1; \

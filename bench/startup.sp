@@ -17,11 +17,14 @@ IKICK outn outp pulse(0 1u 5.05n 10p 10p 80p 1)
 set num_threads=1
 set wr_singlescale
 
-* The run stops early only once the envelope has held above 400 mV, within 1%, over the last 25 ns.
+* The run stops early once the envelope has held above 400 mV, within 1%, over the last 25 ns.
 * Each check compares the peak of the older and the newer half of that window.
+* It also stops once the envelope, still under 400 mV, has fallen by more than 10% at three checks running.
+* The bias settles within 3 ns of EN, so from 35 ns on such a run is dead, and the post script reads it as 255 ns.
 stop when time > 35n
 tran 10p 255n 0 10p
 let es_check = 35n
+let es_falling = 0
 while es_check < 250n
   let es_mid = es_check - 12.5n
   let es_old = es_check - 25n
@@ -29,6 +32,14 @@ while es_check < 250n
   meas tran es_peak_old max es_diff from=$&es_old to=$&es_mid
   meas tran es_peak_new max es_diff from=$&es_mid to=$&es_check
   if es_peak_old > 0.4 & es_peak_new > 0.4 & abs(es_peak_new - es_peak_old) < 0.01 * es_peak_new
+    break
+  end
+  if es_peak_new < 0.4 & es_peak_new < 0.9 * es_peak_old
+    let es_falling = es_falling + 1
+  else
+    let es_falling = 0
+  end
+  if es_falling >= 3
     break
   end
   let es_check = es_check + 5n

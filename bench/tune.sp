@@ -1,4 +1,4 @@
-lcvco tuning: every code at VTUNE = 0 and 1.2 V, each started near its final amplitude
+lcvco tuning: every code at VTUNE = 0 and 1.2 V, each kicked near its final swing and run to its eleventh rising crossing
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VTUNE vtune 0 0
@@ -10,13 +10,21 @@ Xdut vdd 0 en vtune b0 b1 b2 b3 outp outn lcvco
 CLP outp 0 20f
 CLN outn 0 20f
 
-* about 0.5 V across the tank at 0.1 ns, near the final swing
-IKICK outn outp pulse(0 10m 100p 10p 10p 80p 1)
+* block's own settings
+.param tune_tank = 1.8p
+.param tune_floor = 1g
+
+* a charge of 0.5 V on tune_tank, over 90 ps of pulse area, near the final swing
+IKICK outn outp pulse(0 {0.5 * tune_tank / 90p} 100p 10p 10p 80p 1)
+
+* The first rising crossing after 2 ns comes within one period, so 11 periods at tune_floor hold all eleven.
+.csparam tu_limit = {2n + 11 / tune_floor}
 
 .control
 set num_threads=1
 let tu_high = @vdd[dc]
-* each point reads 10 whole cycles after 2 ns of settling, which 8.5 ns holds down to 1.8 GHz
+* tran gets tu_limit as printed digits, so a run counts as ended from 1 ps before it
+let tu_finish = tu_limit - 1p
 foreach tu_b3 0 $&tu_high
   alter vb3 dc = $tu_b3
   foreach tu_b2 0 $&tu_high
@@ -27,12 +35,49 @@ foreach tu_b3 0 $&tu_high
         alter vb0 dc = $tu_b0
         foreach tu_vtune 0 $&tu_high
           alter vtune dc = $tu_vtune
-          tran 10p 8.5n 0 10p
-          let tu_diff = v(outp) - v(outn)
-          meas tran tu_first when tu_diff=0 rise=1 td=2n
-          meas tran tu_last when tu_diff=0 rise=11 td=2n
-          let tu_frequency = 10 / (tu_last - tu_first)
-          echo "$tu_b3 $tu_b2 $tu_b1 $tu_b0 $tu_vtune $&tu_frequency" >> tune.txt
+
+          * A stop on time plants a breakpoint and changes the time steps, so the run is held first at its 200th point
+          * (before 2 ns at a 10 ps step) and then at each sign change of V(OUTP) - V(OUTN).
+          * A resume after the last point starts the run again, so the end is checked before each resume.
+          delete all
+          stop after 200
+          tran 10p $&tu_limit 0 10p
+          * A stop met on the last point of the previous run holds this one at its first point, and the resume
+          * then starts it afresh.
+          if length(time) < 200
+            resume
+          end
+          let tu_rises = 0
+          let tu_end = time[length(time) - 1]
+          while tu_rises < 11 & tu_end < tu_finish
+            delete all
+            stop when outp lt outn
+            resume
+            let tu_end = time[length(time) - 1]
+            if tu_end < tu_finish
+              delete all
+              stop when outp gt outn
+              resume
+              let tu_end = time[length(time) - 1]
+              * meas counts a rise only where the point before it lies after 2 ns
+              if tu_end < tu_finish & time[length(time) - 2] ge 2n
+                let tu_rises = tu_rises + 1
+              end
+            end
+          end
+          delete all
+          echo "tu_end = $&tu_end"
+
+          * frequency, or the crossings made by the limit
+          if tu_rises eq 11
+            let tu_diff = v(outp) - v(outn)
+            meas tran tu_first when tu_diff=0 rise=1 td=2n
+            meas tran tu_last when tu_diff=0 rise=11 td=2n
+            let tu_frequency = 10 / (tu_last - tu_first)
+            echo "$tu_b3 $tu_b2 $tu_b1 $tu_b0 $tu_vtune $&tu_frequency" >> tune.txt
+          else
+            echo "$tu_b3 $tu_b2 $tu_b1 $tu_b0 $tu_vtune short $&tu_rises $&tu_limit" >> tune.txt
+          end
           destroy
         end
       end

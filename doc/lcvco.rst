@@ -94,7 +94,7 @@ printed startup_ns = 8.262, swing_mv = 926.13 and i_core_ma = 1.5938 on the same
 Start-up
 --------
 
-The start-up bench (``bench/startup.sp``) runs ``lcvco``'s own extraction at code 15 and VTUNE = 0, the most capacitance and the lowest tank resistance. EN rises at 5 ns, a 90 aC kick (about 46 uV on the tank's 1.95 pF) lands across the tank as EN crosses half supply, and the run may last 255 ns at a 10 ps maximum step. Its control section checks every 5 ns from 35 ns on and stops the run once the peaks of the older and the newer half of the last 25 ns both exceed 400 mV and agree within 1%. The post script (``galena_tank.vco.startup``) then reads the waveform.
+The start-up bench (``bench/startup.sp``) runs ``lcvco``'s own extraction at code 15 and VTUNE = 0, the most capacitance and the lowest tank resistance. EN rises at 5 ns, a 90 aC kick (about 46 uV on the tank's 1.95 pF) lands across the tank as EN crosses half supply, and the run may last 255 ns at a 10 ps maximum step. Its control section checks every 5 ns from 35 ns on and stops the run once the peaks of the older and the newer half of the last 25 ns both exceed 400 mV and agree within 1%. It also stops a run whose newer peak is under 400 mV and more than 10% under the older one at three checks running. The bias settles within 3 ns of EN (the tail notes), so such a run is dead, and it ends at 45 ns instead of 255 ns. ``tests/test_startup_bench.py`` runs the bench on a stand-in tank whose start takes 162 ns and holds that it is not cut short, and on a dead one that ends at 45 ns. The post script (``galena_tank.vco.startup``) then reads the waveform.
 
 .. list-table:: Figures of the start-up bench
    :header-rows: 1
@@ -179,7 +179,9 @@ The core current's hand calculation is the mirror ratio plus one, times the refe
 Tuning
 ------
 
-The tuning bench (``bench/tune.sp``) runs every code at VTUNE = 0 and 1.2 V in one ngspice run, 32 transients of ``lcvco``'s own extraction with EN high from the start. Each starts from a 10 mA, 90 ps kick (about 0.5 V across the tank, near the final swing) and runs 8.5 ns at a 10 ps maximum step. Its frequency is 10 over the time between the first and the eleventh rising zero crossing of V(OUTP) - V(OUTN) after 2 ns, which 8.5 ns holds down to 1.8 GHz. The post script (``galena_tank.vco.tune``) works the four figures.
+The tuning bench (``bench/tune.sp``) runs every code at VTUNE = 0 and 1.2 V in one ngspice run, 32 transients of ``lcvco``'s own extraction with EN high from the start. Each starts from a 10 mA, 90 ps kick (about 0.5 V across the tank, near the final swing) at a 10 ps maximum step. Its frequency is 10 over the time between the first and the eleventh rising zero crossing of V(OUTP) - V(OUTN) after 2 ns, and each run stops on the time point after that eleventh crossing, 6.55 ns on average at tt. A point that has not made eleven crossings by 13 ns, which holds down to 1 GHz, is written as short, and the post script (``galena_tank.vco.tune``) then fails the run. Otherwise it works the four figures.
+
+The deck serves any block with lcvco's ports. Its ``.param`` lines give the block's tank capacitance (``tune_tank``, 1.8 pF for lcvco), which sizes the kick at 0.5 V across it, and the slowest frequency it is meant for (``tune_floor``, 1 GHz), which sets the run limit. The run is held first at its 200th point and then at each sign change of V(OUTP) - V(OUTN), because a stop on time would plant a breakpoint and change the time steps. ``tests/test_tune.py`` runs it on a stand-in tank at 1.45 to 1.65 GHz and at 2.9 to 3.3 GHz, and holds that each point's figure equals that of a run to the limit. At tt and ff_cold, ``signoff sim signoff/lcvco.toml tune --corner C --samples 0`` printed exactly the figures of the 8.5 ns bench it replaced (2.01151, 2.81875, 66.018 and 2.34042 at tt) in 19% less CPU.
 
 .. list-table:: Figures of the tuning bench
    :header-rows: 1

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -10,7 +11,16 @@ from galena_tank.vco.tune import BenchError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "tune")
+BENCH = os.path.join(ROOT, "bench", "tune.sp")
 VDD = 1.2
+STEP = 10e-12
+LIMIT = 13e-9
+
+# stand-ins: 2.9 to 3.3 GHz, 1.45 to 1.65 GHz, latched, and a kick that dies away
+FAST = {"standin_l": "2n", "standin_c": "1.16p", "standin_cu": "20f", "standin_cv": "40f", "standin_g": "5m"}
+SLOW = {**FAST, "standin_l": "8n"}
+LATCHED = {**FAST, "standin_l": "1"}
+DEAD = {**LATCHED, "standin_g": "0"}
 
 
 def _points(step=0.05e9, span=0.12e9, top=2.8e9, order=1):
@@ -115,6 +125,12 @@ def test_read_back(tmp_path):
     ("twice.txt", "appears twice"),
     ("bad_bit.txt", "neither 0 nor 1.2"),
     ("negative.txt", "is not a frequency"),
+    ("short_garbled.txt", "not a number"),
+    ("short_no_limit.txt", "expected 8 words, got 7"),
+    ("twice_short_first.txt", "appears twice"),
+    ("twice_short_second.txt", "appears twice"),
+    ("short_point.txt", "code 0 at VTUNE = 1.2 V made 10 of the 11 rising crossings after 2 ns by the run limit of 13 ns, "
+                        "and 1 more points fell short"),
 ])
 def test_bad_output_fails(name, words):
     with pytest.raises(BenchError, match=words):
@@ -140,3 +156,105 @@ def test_post_script_fails_on_a_short_file(tmp_path):
                                  "PYTHONPATH": os.path.join(ROOT, "src")})
     assert result.returncode != 0
     assert "no frequency for code 0" in result.stderr
+
+
+def test_post_script_fails_on_a_short_point(tmp_path):
+    lines = _lines(_points()).splitlines()
+    lines[5] = " ".join(lines[5].split()[:5] + ["short", "10", "1.3e-08"])
+    (tmp_path / "tune.txt").write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, "-m", "galena_tank.vco.tune"], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
+                                 "PYTHONPATH": os.path.join(ROOT, "src")})
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "made 10 of the 11 rising crossings" in result.stderr
+
+
+# the bench itself, on the stand-in oscillator
+
+def _cards(path):
+    """A deck as signoff passes it on: no title, comments or .end."""
+    with open(path) as handle:
+        lines = [line.strip() for line in handle.read().split("\n")[1:]]
+    return [line for line in lines if line and not line.startswith("*") and line.lower() != ".end"]
+
+
+def _run(folder, params, control=None):
+    """Run the bench on the stand-in, with params after the deck as signoff puts the corner's. Returns the log.
+
+    control, a list of cards, takes the place of the bench's control section.
+    """
+    os.makedirs(folder, exist_ok=True)
+    cards = _cards(BENCH)
+    if control:
+        cards = cards[:cards.index(".control")] + control
+    deck = ["tuning bench on the stand-in", f".param vdd={VDD}", f".include {os.path.join(CASES, 'standin.sp')}", *cards,
+            *(f".param {name}={value}" for name, value in params.items()), ".end"]
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                          env={**os.environ, "PDK": "ihp-sg13g2"})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-3000:]
+    assert not re.search(r"(?mi)^\s*(error|warning)", log), log[-3000:]
+    return log
+
+
+def _values(log, name):
+    return [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)]
+
+
+@pytest.mark.parametrize("params, low, high", [(SLOW, 1.4e9, 1.8e9), (FAST, 2.5e9, 3.4e9)], ids=["slow", "fast"])
+def test_every_point_gets_its_figure_and_stops_at_its_eleventh_rise(tmp_path, params, low, high):
+    log = _run(tmp_path, params)
+    points = tune.read_points(str(tmp_path / "tune.txt"), VDD)
+    assert len(points) == 32
+    assert all(low < frequency < high for frequency in points.values())
+    assert tune.figures(points, VDD)["overlap_min_pct"] > 0
+
+    # each run ends on the first time point after its eleventh rise, within 11 periods after 2 ns
+    ends, lasts = _values(log, "tu_end"), _values(log, "tu_last")
+    assert len(ends) == len(lasts) == 32
+    assert all(last < end <= last + STEP * 1.001 for end, last in zip(ends, lasts))
+    assert max(ends) < 2e-9 + 11 / min(points.values()) + STEP
+
+
+@pytest.mark.parametrize("params", [SLOW, FAST], ids=["slow", "fast"])
+def test_figures_equal_a_run_to_the_limit(tmp_path, params):
+    stopped = _run(tmp_path / "stopped", params)
+    whole = _run(tmp_path / "whole", params, control=_cards(os.path.join(CASES, "continuous.sp")))
+    assert (tmp_path / "stopped" / "tune.txt").read_text() == (tmp_path / "whole" / "tune.txt").read_text()
+    for name in ("tu_first", "tu_last"):
+        assert _values(stopped, name) == _values(whole, name)
+
+
+@pytest.mark.parametrize("params", [LATCHED, DEAD], ids=["latched", "dead"])
+def test_a_tank_that_never_oscillates_fails(tmp_path, params):
+    log = _run(tmp_path, params)
+    assert _values(log, "tu_end") == [pytest.approx(LIMIT, abs=1e-15)] * 32
+    assert not _values(log, "tu_last")
+    with pytest.raises(BenchError, match="code 0 at VTUNE = 0 V made 0 of the 11 rising crossings after 2 ns by the "
+                                         "run limit of 13 ns, and 31 more points fell short"):
+        tune.read_points(str(tmp_path / "tune.txt"), VDD)
+
+
+@pytest.mark.parametrize("margin, holds", [(STEP, True), (-0.2 * STEP, False)], ids=["inside", "just_past"])
+def test_limit_either_side_of_the_slowest_point(tmp_path, margin, holds):
+    whole = _run(tmp_path / "whole", SLOW)
+    limit = max(_values(whole, "tu_end")) + margin
+    # the floor that sets this limit
+    _run(tmp_path / "cut", {**SLOW, "tune_floor": f"{11 / (limit - 2e-9):.12e}"})
+    path = str(tmp_path / "cut" / "tune.txt")
+    if holds:
+        assert tune.read_points(path, VDD) == tune.read_points(str(tmp_path / "whole" / "tune.txt"), VDD)
+    else:
+        with pytest.raises(BenchError, match="made 10 of the 11 rising crossings after 2 ns by the run limit of"):
+            tune.read_points(path, VDD)
+
+
+@pytest.mark.parametrize("tank, amps", [("1.8p", 0.01), ("3.6p", 0.02)])
+def test_kick_is_half_a_volt_on_the_tank_capacitance(tmp_path, tank, amps):
+    control = [".control", "set numdgt=17", "op", "let tu_pulse = @ikick[pulse]", "print tu_pulse[1]", ".endc"]
+    log = _run(tmp_path, {**DEAD, "tune_tank": tank}, control=control)
+    # lcvco's 1.8 pF gives exactly the 10 mA over 80 ps and two 10 ps edges that its figures were made with
+    assert _values(log, r"tu_pulse\[1\]") == [amps]

@@ -8,6 +8,8 @@ from . import startup
 CODES = 16
 BITS = 4
 CENTRE_CODE = 7
+# the first and the eleventh rising crossing after 2 ns give 10 cycles
+RISES = 11
 
 
 class BenchError(RuntimeError):
@@ -15,32 +17,54 @@ class BenchError(RuntimeError):
 
 
 def read_points(path, vdd):
-    """Frequency of every (code, VTUNE) point, from lines 'b3 b2 b1 b0 vtune frequency'."""
+    """Frequency of every (code, VTUNE) point.
+
+    The bench writes 'b3 b2 b1 b0 vtune frequency' for a point that made its eleven rising crossings, and
+    'b3 b2 b1 b0 vtune short rises limit' for one that reached the run limit first.
+    """
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    points = {}
+    points, short = {}, []
     for number, words in enumerate(lines, 1):
-        if len(words) != BITS + 2:
-            raise BenchError(f"{path}:{number}: expected {BITS + 2} words, got {len(words)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in {' '.join(words)}") from None
-        bits = values[:BITS]
-        if any(not (math.isclose(bit, 0.0) or math.isclose(bit, vdd)) for bit in bits):
-            raise BenchError(f"{path}:{number}: bit voltages {bits} are neither 0 nor {vdd}")
-        code = sum(1 << (BITS - 1 - index) for index, bit in enumerate(bits) if math.isclose(bit, vdd))
-        vtune, frequency = values[BITS], values[BITS + 1]
-        if not math.isfinite(frequency) or frequency <= 0:
-            raise BenchError(f"{path}:{number}: frequency {frequency} of code {code} is not a frequency")
+        where = f"{path}:{number}"
+        is_short = len(words) > BITS + 1 and words[BITS + 1] == "short"
+        expected = BITS + 4 if is_short else BITS + 2
+        if len(words) != expected:
+            raise BenchError(f"{where}: expected {expected} words, got {len(words)}")
+        values = _numbers(words[:BITS + 1] + words[BITS + 2:] if is_short else words, where)
+        code, vtune = _code(values[:BITS], vdd, where), values[BITS]
         key = (code, round(vtune, 6))
-        if key in points:
-            raise BenchError(f"{path}:{number}: code {code} at VTUNE = {vtune} appears twice")
+        if key in points or key in [point[:2] for point in short]:
+            raise BenchError(f"{where}: code {code} at VTUNE = {vtune} appears twice")
+        if is_short:
+            short.append((*key, values[BITS + 1], values[BITS + 2]))
+            continue
+        frequency = values[BITS + 1]
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise BenchError(f"{where}: frequency {frequency} of code {code} is not a frequency")
         points[key] = frequency
+    if short:
+        code, vtune, rises, limit = short[0]
+        more = f", and {len(short) - 1} more points fell short" if len(short) > 1 else ""
+        raise BenchError(f"code {code} at VTUNE = {vtune:g} V made {rises:g} of the {RISES} rising crossings after 2 ns "
+                         f"by the run limit of {limit * 1e9:.4g} ns{more}")
     return points
+
+
+def _numbers(words, where):
+    try:
+        return [float(word) for word in words]
+    except ValueError:
+        raise BenchError(f"{where}: not a number in {' '.join(words)}") from None
+
+
+def _code(bits, vdd, where):
+    if any(not (math.isclose(bit, 0.0) or math.isclose(bit, vdd)) for bit in bits):
+        raise BenchError(f"{where}: bit voltages {bits} are neither 0 nor {vdd}")
+    return sum(1 << (BITS - 1 - index) for index, bit in enumerate(bits) if math.isclose(bit, vdd))
 
 
 def ranges(points, vdd):
