@@ -12,7 +12,33 @@ Each corner gets one ngspice run on our merged extraction of ``lcvco`` (``bench/
 
 A table point inside the range is a straight-line fit through the 6 cycles nearest it in VTUNE. The grid starts at 0.1 V steps and a step is halved wherever a straight line between its ends misses the ramp at its middle by more than 0.05%, down to 12.5 mV. The points therefore gather where the varactor moves (0.2 to 0.9 V at tt) and stay 0.1 V apart where it has saturated. A table whose straight lines still miss by more than 0.2% is refused. The first step (0 to 12.5 mV) of a few codes dips by up to 0.06% where the end hold meets the ramp's fit, while fixed points there rise (Corner crossings, Benches), so the tables are monotone in VTUNE only to within that.
 
-A ramp is faster than a run per point because the tank never restarts, and 30 ns is slow enough to follow. To check this, the table build also runs nine fixed points at tt between the grid's points, read like the tuning bench (10 cycles after 2 ns at a fixed VTUNE). The table reads at most 0.093% low, at the steepest part of the curve, where the ramp's lag shows.
+A ramp is faster than a run per point because the tank never restarts, and 30 ns is slow enough to follow. The ramp study (``.venv/bin/python -m galena_tank.vco.ramp_study --jobs 2``, a step of ``make characterise``) builds the tables of tt and ff_cold with ramps of 30, 20, 15 and 10 ns and holds of 4 and 3 ns, and sets each against fixed points read like the tuning bench and against the same points run to 20 ns and read from 10 to 20 ns, where the tank has settled. Its run on commit 2ca9c99 with uncommitted changes in the tree (980 CPU s) gave these worst differences from the bench's fixed points:
+
+.. list-table:: ``.venv/bin/python -m galena_tank.vco.ramp_study --jobs 2``
+   :header-rows: 1
+
+   * - Ramp / hold (ns)
+     - tt
+     - ff_cold
+     - Ramp run CPU, tt / ff_cold (s)
+   * - 30 / 4
+     - -0.093%
+     - -0.132%
+     - 77 / 79
+   * - 20 / 4
+     - -0.100%
+     - -0.142%
+     - 57 / 60
+   * - 15 / 4
+     - -0.110%
+     - -0.152%
+     - 47 / 51
+   * - 10 / 4
+     - -0.136%
+     - -0.173%
+     - 40 / 42
+
+Against the settled points the ramp's own error in mid-range is only -0.036% at 30 ns and -0.048% at 20 ns. The bench's fixed points read up to 0.10% above the settled tank at code 15 and 0.65 V at ff_cold, and the 0 V end of the table, read right after the kick, reads 0.10% (tt) to 0.12% (ff_cold) high against it at every ramp length. The study's rule was to shorten the ramp only where every fixed point stays within 0.1% at both corners. Not even 30 ns meets it at ff_cold, so it picked nothing and exits with 1, and the tables keep 30 ns and 4 ns. A 3 ns hold is barely readable and a 2 ns hold gives too few cycles. To check this, the table build also runs nine fixed points at tt between the grid's points, read like the tuning bench (10 cycles after 2 ns at a fixed VTUNE). The table reads at most 0.093% low, at the steepest part of the curve, where the ramp's lag shows.
 
 .. list-table:: ``.venv/bin/python -m galena_tank.vco.tables --jobs 2 --out build/calibration/tables``
    :header-rows: 1

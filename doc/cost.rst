@@ -6,7 +6,17 @@ The block's transient benches will run on extracted netlists of ``cap_bank``, ``
 Merged extraction
 -----------------
 
-Fingers are merged when they share the model, gate, bulk, unordered pair of drain and source nets, length and finger width. The merged device gets w as the sum of the widths, the same l and ng as the finger count. It carries no ad, as, pd or ps, so the kit's model works out the diffusion from w and ng as it does for the schematic. Drain and source follow the schematic's device on the same nets, or the order that most fingers have where the schematic has none. Shorted dummies are dropped. The rppd bars, the MIMs and Magic's capacitors are kept as Magic writes them, and the subcircuit takes the schematic's name and port order. A cell that holds a spiral is extracted with the spiral metal stripped, and inductor2 and its shunt branches are put back as in our own spiral extraction.
+Fingers are merged when they share the model, gate, bulk, unordered pair of drain and source nets, length and finger width. The merged device gets w as the sum of the widths, the same l and ng as the finger count. It carries no ad, as, pd or ps, so the kit's model works out the diffusion from w and ng as it does for the schematic. Drain and source follow the schematic's device on the same nets, or the order that most fingers have where the schematic has none. Shorted dummies are dropped. The MIMs and Magic's capacitors are kept as Magic writes them, the rppd bars are merged as described under Bias chains, and the subcircuit takes the schematic's name and port order. A cell that holds a spiral is extracted with the spiral metal stripped, and inductor2 and its shunt branches are put back as in our own spiral extraction.
+
+Bias chains
+~~~~~~~~~~~
+
+Each bias resistor of the bank is drawn as six 11 um rppd bars in series, from a switch node to the bit's bias node NB, and the tail mirror's reference as two. Magic writes every bar as its own rppd, and each rppd is an r3_cmc instance that ngspice loads through OSDI, so the 182 bars of ``lcvco`` took most of the time of every bench. The merge joins a chain of bars of the same width and body, whose inner nodes reach nothing but the chain and capacitors, the way LVS joins series resistors. It reads each chain from its RF end, the end that a MIM or varactor reaches, keeps the two bars at that end as drawn, and writes the rest as one rppd with the summed length. A chain with no RF end, such as the mirror's reference, becomes one device. The kit's rppd carries a contact resistance of rzspec / w at each end with its own temperature coefficient, and a fixed end capacitance to the body, so the contacts that the merged device no longer has are put back as a plain resistor in series (tc1 = -950e-6), and their end capacitance goes to the body. Magic's capacitors on the nodes that go are shared between the two ends of the merged part by their place along it. The kit's figures are read from its model files under ``$PDK_ROOT`` at each run. signoff's pex check merges series resistors before it compares sizes, and it passes on the merged netlists.
+
+The RF end must stay distributed. With every bank switch off, the switch nodes swing at the oscillation frequency, and a chain of about 35 kohm with its capacitance spread along it acts as an RC line there. One device a chain lumps its end capacitance on the switch node and moved f_max by -0.56% at tt, -0.61% at ss_hot and -0.48% at ff_cold. Two devices a chain moved it by -0.05% to -0.15%, whichever bars were joined. Three devices (one, one, four bars from the RF end) hold f_max within +0.013% and -0.008% at tt, ss_hot and ff_cold, f_center within 0.009%, and start-up time, swing and current within 0.01%, against the main build's netlist in ``signoff sim signoff/lcvco.toml tune`` and ``startup`` with ``--samples 0 -D build=FOLDER`` at each corner. ``lcvco`` then holds 91 rppd and 31 contact resistors, and a tuning run costs about 20% less CPU and a start-up run about 10% less. Every figure of every corner and sample is held against the run before the merge under Cost of CI, below.
+
+Ties
+~~~~
 
 Magic leaves some nodes without a DC path, and ngspice needs one. The merged netlist ties them to ground as below.
 
@@ -123,7 +133,7 @@ The three schematic rows of the pairs run the same deck and give 0.0057 to 0.008
      - 2
      - 6
 
-Devices count every kit device. The bank's 235 are its 23 transistors, 32 MIMs and 180 rppd bars, since each of the 30 bias resistors is drawn as six bars. The extractions of the present layout (``signoff run signoff/lcvco.toml --only pex`` and ``.venv/bin/python -m galena_tank.merged``) hold the same counts.
+Devices count every kit device. The bank's 235 are its 23 transistors, 32 MIMs and 180 rppd bars, since each of the 30 bias resistors is drawn as six bars. signoff's extraction of the present layout (``signoff run signoff/lcvco.toml --only pex``) holds the same counts. Our merged extraction held them too when the study was run, and it has since merged the bars of each bias resistor into three devices (Bias chains, below).
 
 Where the bank's time goes
 --------------------------

@@ -42,7 +42,7 @@ The cells are placed as laygo2 instances and every wire is a laygo2 rectangle wh
 Extraction
 ----------
 
-signoff checks both cells on our own merged extraction (``make pex``, ``galena_tank.merged``). Magic extracts the flat cell with every wiring capacitance, each group of parallel fingers becomes one device with w, l and ng as in the schematic, and shorted dummies are dropped. For ``lcvco`` the spiral's metal is removed before Magic runs, and inductor2 and the spiral's shunt branches are put back on OUTP, OUTN and VSS. Nodes that only capacitors reach (the bodies of the rppd bars) are tied to ground through 1 Gohm, so that ngspice has a DC path, as the cost notes explain. DRC, LVS and pex of ``lcvco`` and ``lcvco_core`` pass in ``signoff run`` with these netlists.
+signoff checks both cells on our own merged extraction (``make pex``, ``galena_tank.merged``). Magic extracts the flat cell with every wiring capacitance, each group of parallel fingers becomes one device with w, l and ng as in the schematic, shorted dummies are dropped, and each bias resistor's six bars become three devices, the two at its switch end as drawn and the other four as one (the cost notes, Bias chains). For ``lcvco`` the spiral's metal is removed before Magic runs, and inductor2 and the spiral's shunt branches are put back on OUTP, OUTN and VSS. Nodes that only capacitors reach (the bodies of the rppd bars) are tied to ground through 1 Gohm, so that ngspice has a DC path, as the cost notes explain. DRC, LVS and pex of ``lcvco`` and ``lcvco_core`` pass in ``signoff run`` with these netlists.
 
 The merged extraction of the core was compared at tt with signoff's own Magic extraction of the core (``signoff extract``, every finger its own device). Each bench adds the same spiral extraction (inductor2 and its shunt branches) across OUTP and OUTN. The start-up run is code 15 at VTUNE = 0 from a 1 uA, 90 aC kick as EN rises at 5 ns, run to 255 ns. The tuning run is code 7 at VTUNE = 0.6 V from a 10 mA kick, read over 10 cycles after 2 ns.
 
@@ -347,46 +347,4 @@ Simulation cost and the CI budget
 
 signoff's extraction is about 15 times dearer than ours in that run, most of it from the 1e15 ohm ties to floating nodes that the cost notes trace, so every bench runs on the merged extraction. The run had three at a time on a machine that other runs shared, so these figures move by some tens of percent from run to run.
 
-The whole of ``make check`` (build, pytest, own checks, then ``signoff run`` with every bench, sample and fault) took 4,897 CPU seconds on this machine, 16.7 minutes of wall time on 8 cores (``/usr/bin/time -v make check``), while other runs shared the machine. ``bash .ci/run`` on a clean clone, install included, then took 3,901 CPU seconds and 14.5 minutes of wall time on a machine otherwise idle. Halved for a machine of 2 cores these are 40.8 and 32.5 minutes. With the frequency tables, the model, the calibration, the views and the phase-noise bench added, ``bash .ci/run`` on a clean clone of commit bdf6323 took 5,519 CPU seconds and 33.0 minutes of wall time on 8 cores, which is 45.9 minutes on 2 cores. The rows below were each measured while other runs shared the machine, so their sum is higher than the whole run. The split below is worked from the cost of one run of each bench in ``signoff sim``, 80 CPU s for a tuning run and 9.7 CPU s for a start-up run, and from 0.25 CPU s per simulated ns for a start-up run of the full 255 ns.
-
-.. list-table:: CI budget on 2 cores
-   :header-rows: 1
-
-   * - Step
-     - Runs
-     - Without the levers (min)
-     - As run (min)
-   * - start-up, 7 corners and 60 samples, each stopped once settled (about 35 ns)
-     - 67
-     - 35.6
-     - 5.4
-   * - tuning, 7 corners and 30 samples, 32 points of 8.5 ns each (of 12 ns without the lever)
-     - 37
-     - 34.8
-     - 24.7
-   * - faults: band_high at 7 corners, startup_time at 7 corners on an oscillator that does not start, the spiral and guard-ring faults, each with its own build
-     - 14, and a build of the layout for each fault
-     - 11.6
-     - 8.8
-   * - build, pytest, own checks, DRC, LVS and pex
-     -
-     - 2.5
-     - 2.5
-   * - frequency tables at 7 corners, the Verilog-A model, its test and the calibration (calibration notes, Cost)
-     - 7 ramp runs, 7 start-up runs, 30 fixed points
-     - 8.8
-     - 8.8
-   * - phase noise at tt, a .noise run and a 1,040 ns transient (phase-noise notes, Cost)
-     - 2
-     - 4.4
-     - 4.4
-   * - LEF, the symbol's testbench and the datasheet (views notes)
-     - 3 short runs
-     - 0.1
-     - 0.1
-   * - Total, against 45.9 measured
-     -
-     - 97.8
-     - 54.7
-
-Without the levers CI would pass 60 minutes, so the start-up bench stops a run once its envelope has settled above 400 mV for 25 ns (a run that never starts still runs to 255 ns and prints 255 ns). The tuning points are 8.5 ns long rather than the plan's 12 ns, which still holds 10 whole cycles after 2 ns of settling down to 1.8 GHz. No corner or sample is cut. The tuning runs are now the largest share. By our estimate, stopping each point after its eleventh crossing rather than at a fixed length would take off about a fifth of it, if a later machine needs the room.
+What every step of CI costs, measured on clean-clone runs of ``bash .ci/run``, and the levers that cut it are in the cost notes (Cost of CI). No corner or sample is cut by any of them.

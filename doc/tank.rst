@@ -138,7 +138,7 @@ Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase 
      - 245.4
      - 1044.4
 
-Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. The extracted figures in the rest of this section come from the older run of both commands named under Tank budget, made with the 7.0 um fixed MIM halves. On that extracted cell, code 0 rises to 393.9 fF at tt (392.1 to 396.0 fF over the corners), from 278.0 fF on the schematic of the same halves, and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic (the first command above) and on that extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss is 0.18 mS at code 0 and 0.32 mS at code 15 on that extracted cell at tt, against about 2.2 mS for a 450 ohm tank.
+Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. The extracted figures in the rest of this section come from ``signoff extract signoff/lcvco.toml -D build=build --to build/extracted cap_bank varactor tail_mirror`` and the second command above (``--jobs 2``), run on commit bf370f4 with uncommitted changes in the tree on 2026-12-24 (4,063 CPU s, 39 minutes), with the 6.6 um fixed MIM halves. On the extracted cell, code 0 rises to 377.5 fF at tt (375.7 to 379.6 fF over the corners), from 261.5 fF on the schematic, and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic (the first command above) and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss was 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell of the 7.0 um halves at tt (an older run that is not repeated here), against about 2.2 mS for a 450 ohm tank.
 
 .. list-table:: Varactor on the schematic, differential fF at 2.4 GHz, small signal / 0.4 V peak a side, from the first command above
    :header-rows: 1
@@ -174,7 +174,7 @@ Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit
      - 50.0 / 50.2
      - 49.9 / 50.0
 
-The large-signal figure is the fundamental of the OUTP current over the last eight of twelve cycles of a 2.4 GHz drive, divided by omega and the 0.8 V differential peak. The tt small-signal range is 168.9 fF on the schematic and 159.7 fF on the extraction of the older run, which adds 10.6 fF at 1.2 V but only 1.5 fF at 0 V.
+The large-signal figure is the fundamental of the OUTP current over the last eight of twelve cycles of a 2.4 GHz drive, divided by omega and the 0.8 V differential peak. The tt small-signal range is 168.9 fF on the schematic and 159.7 fF on the extraction, which adds 10.6 fF at 1.2 V but only 1.5 fF at 0 V.
 
 The cross-coupled pairs (150 um a side for both types, 30 fingers of 5 um, L = 0.13 um) were probed on the schematic by the same AC method at 0.6 V common mode with a 1.5 mA tail, ``bench/char_pairs.sp``. They give 392.8 fF at tt, 374.7 fF at ss_hot, 387.5 fF at ss_cold, 399.0 fF at ff_hot and 414.7 fF at ff_cold, in the present run and in the older one alike.
 
@@ -185,7 +185,7 @@ Tank budget
 
 The inductance is 3.246 nH, the partial-inductance sum of the model for the drawn spiral, which ``make characterise`` reads from ``build/model/inductor2.lib``. The top edge needs at most 1031.8 fF (2.75 GHz) with code 0, the varactor at its least and the bank at cap_wcs, and the bottom edge needs at least 1688.1 fF (2.15 GHz) with code 15, the varactor at its most and the bank at cap_bcs. Each edge takes the devices at every corner with the cap library of the edge, and the varactor figure, small or large signal, that is worse for that edge. Beside the probes, we add 10 fF for the 20 fF loads and 70 fF for the spiral and the block's wiring, which is the plan's estimate until the block is extracted.
 
-.. list-table:: Band edges, fF, on the extracted bank and varactor with the 7.0 um fixed MIM halves (older run)
+.. list-table:: Band edges, fF, on the extracted bank and varactor with the 6.6 um fixed MIM halves
    :header-rows: 1
 
    * - Corner
@@ -198,68 +198,68 @@ The inductance is 3.246 nH, the partial-inductance sum of the model for the draw
    * - tt
      - 392.8
      - 59.7 / 206.3
-     - 412.7
-     - 945.2 (2.873 GHz)
-     - 1093.3
-     - 1772.4 (2.098 GHz)
+     - 394.7
+     - 927.1 (2.901 GHz)
+     - 1078.6
+     - 1757.6 (2.107 GHz)
    * - ss_hot
      - 374.7
      - 59.1 / 197.0
-     - 414.9
-     - 928.7 (2.899 GHz)
-     - 1093.5
-     - 1745.1 (2.115 GHz)
+     - 396.8
+     - 910.6 (2.927 GHz)
+     - 1078.7
+     - 1730.3 (2.124 GHz)
    * - ss_cold
      - 387.5
      - 58.8 / 188.8
-     - 413.8
-     - 940.1 (2.881 GHz)
-     - 1093.1
-     - 1749.4 (2.112 GHz)
+     - 395.8
+     - 922.1 (2.909 GHz)
+     - 1078.4
+     - 1734.6 (2.121 GHz)
    * - ff_hot
      - 399.0
      - 60.7 / 220.1
-     - 411.8
-     - 951.5 (2.864 GHz)
-     - 1093.5
-     - 1792.6 (2.086 GHz)
+     - 393.8
+     - 933.4 (2.891 GHz)
+     - 1078.7
+     - 1777.8 (2.095 GHz)
    * - ff_cold
      - 414.7
      - 60.4 / 219.7
-     - 410.9
-     - 966.0 (2.842 GHz)
-     - 1093.2
-     - 1807.6 (2.078 GHz)
+     - 392.9
+     - 947.9 (2.869 GHz)
+     - 1078.4
+     - 1792.8 (2.086 GHz)
 
-Both edges are met on the extraction. The top is worst at ff_cold, 65.8 fF under its limit, and the bottom at ss_hot, 57.0 fF over. On the schematic of the same halves the edges were 837.5 fF at ff_cold (194.3 fF of margin) and 1708.1 fF at ss_hot (20.0 fF of margin). With the 3.40 nH of the first model figure the fixed MIM halves were 5.7 um square, and the bottom edge then missed by 25 fF on the schematic once the drawn spiral's 3.246 nH was used, so the halves were raised to 7.0 um square. These figures, and every other figure of the older run in this section, come from ``make characterise JOBS=6`` with the 7.0 um halves and were written into these notes with commit 4734b4e on 2026-12-24. That run's schematic half is superseded by the first command above, and its extracted half has not been run again.
+Both edges are met on the extraction. The top is worst at ff_cold, 83.9 fF under its limit, and the bottom at ss_hot, 42.2 fF over. With the 7.0 um halves the same run gave 65.8 fF and 57.0 fF, and on their schematic the edges were 837.5 fF at ff_cold (194.3 fF of margin) and 1708.1 fF at ss_hot (20.0 fF of margin). With the 3.40 nH of the first model figure the fixed MIM halves were 5.7 um square, and the bottom edge then missed by 25 fF on the schematic once the drawn spiral's 3.246 nH was used, so the halves were raised to 7.0 um square. The 7.0 um figures come from ``make characterise JOBS=6`` with those halves and were written into these notes with commit 4734b4e on 2026-12-24.
 
-The block's own tuning bench then found what finding B1 predicted. With the 7.0 um halves the top of the band at ff_cold was 2.7386 GHz, only 1.4% over the limit, while the bottom kept 7.7% at ff_hot. The halves were cut to 6.6 um square, which took about 16 fF off the tank and moved the top to 2.758 GHz (2.1%) at ff_cold and the bottom to 2.037 GHz (7.4%) at ff_hot. The 7.0 um figures come from the signoff run written into these notes with commit ae381fd on 2026-12-24, and the 6.6 um ones are printed again by ``signoff sim signoff/lcvco.toml tune --samples 0`` on the present design. On the schematic, the first command above now gives the top edge as 819.4 fF at ff_cold (212.4 fF of margin) and the bottom edge as 1693.3 fF at ss_hot (5.2 fF of margin). The extracted budget tables of this section were not worked again for 6.6 um, and the block notes give the band as the tuning bench measures it.
+The block's own tuning bench then found what finding B1 predicted. With the 7.0 um halves the top of the band at ff_cold was 2.7386 GHz, only 1.4% over the limit, while the bottom kept 7.7% at ff_hot. The halves were cut to 6.6 um square, which took about 16 fF off the tank and moved the top to 2.758 GHz (2.1%) at ff_cold and the bottom to 2.037 GHz (7.4%) at ff_hot. The 7.0 um figures come from the signoff run written into these notes with commit ae381fd on 2026-12-24, and the 6.6 um ones are printed again by ``signoff sim signoff/lcvco.toml tune --samples 0`` on the present design. On the schematic, the first command above now gives the top edge as 819.4 fF at ff_cold (212.4 fF of margin) and the bottom edge as 1693.3 fF at ss_hot (5.2 fF of margin). The extracted budget above is for 6.6 um, and the block notes give the band as the tuning bench measures it.
 
-The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 66.4 fF on the schematic, 0.393 of 168.9 fF (first command above), and 60.8 fF on the extraction of the older run, 0.381 of 159.7 fF.
+The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 66.4 fF on the schematic, 0.393 of 168.9 fF (first command above), and 60.8 fF on the extraction, 0.381 of 159.7 fF.
 
 The overlap of neighbouring codes is worked in frequency from the code 0 capacitance, the steps of each bit and the large-signal varactor curve, as the share of the smaller range. The least is always between codes 15 and 14.
 
-.. list-table:: Least code overlap and band on the extraction with the 7.0 um fixed MIM halves (older run)
+.. list-table:: Least code overlap and band on the extraction with the 6.6 um fixed MIM halves
    :header-rows: 1
 
    * - Corner
      - cap_bcs: band (GHz), overlap
      - cap_wcs: band (GHz), overlap
    * - tt
-     - 2.098 to 2.933, 68.7%
-     - 1.973 to 2.873, 59.9%
+     - 2.107 to 2.958, 68.7%
+     - 1.982 to 2.901, 59.9%
    * - ss_hot
-     - 2.115 to 2.961, 66.7%
-     - 1.987 to 2.899, 57.3%
+     - 2.124 to 2.986, 66.7%
+     - 1.996 to 2.927, 57.3%
    * - ss_cold
-     - 2.112 to 2.942, 64.5%
-     - 1.984 to 2.881, 54.5%
+     - 2.121 to 2.966, 64.5%
+     - 1.993 to 2.909, 54.5%
    * - ff_hot
-     - 2.086 to 2.923, 71.3%
-     - 1.963 to 2.864, 63.2%
+     - 2.095 to 2.947, 71.3%
+     - 1.972 to 2.891, 63.2%
    * - ff_cold
-     - 2.078 to 2.900, 71.3%
-     - 1.956 to 2.842, 63.2%
+     - 2.086 to 2.923, 71.3%
+     - 1.965 to 2.869, 63.2%
 
 The least overlap, 54.5% at ss_cold with cap_wcs, leaves 24.5 points over the 30% limit before mismatch.
 

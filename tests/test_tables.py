@@ -15,9 +15,9 @@ def _curve(vtune):
     return 2.3e9 + 0.06e9 * np.tanh((np.asarray(vtune) - 0.5) / 0.15)
 
 
-def _waveform(curve=_curve, step=10e-12):
+def _waveform(curve=_curve, step=10e-12, lengths=None):
     """V(OUTP) - V(OUTN) of a tank whose frequency follows VTUNE's hold, ramp and hold."""
-    start, end, stop = (value * 1e-9 for value in tables.ramp_times())
+    start, end, stop = (value * 1e-9 for value in tables.ramp_times(lengths))
     time = np.arange(0, stop + step / 2, step)
     vtune = np.clip((time - start) / (end - start), 0, 1) * VDD
     phase = np.concatenate(([0.0], np.cumsum((curve(vtune[1:]) + curve(vtune[:-1])) / 2 * step)))
@@ -44,6 +44,36 @@ def test_ramp_gives_the_curve_within_a_twentieth_of_a_percent():
     table = {0: (grid, values)}
     worst_between = max(abs(tables.interpolate(table, 0, at) / _curve(at) - 1) for at in probe)
     assert worst_between < tables.INTERPOLATION_LIMIT
+
+
+def test_shorter_lengths_reach_the_deck_and_the_reading():
+    lengths = tables.Ramp(hold=3.0, ramp=20.0, tail=3.0)
+    assert tables.ramp_times(lengths) == (5.0, 25.0, 28.0)
+    deck = tables.ramp_deck(characterise.corners(LIMITS)["tt"], lengths=lengths)
+    assert "pwl(0 0 5.0n 0 25.0n 1.2 28.0n 1.2)" in deck and deck.count("tran 10p 28.0n 0 10p") == 16
+    vtune, frequency, low, high = tables.ramp_samples(*_waveform(lengths=lengths), VDD, lengths)
+    assert low == pytest.approx(_curve(0.0), rel=2e-4)
+    assert high == pytest.approx(_curve(VDD), rel=2e-4)
+    (grid, values), _ = tables.code_table(vtune, frequency, low, high, VDD, lengths)
+    for at, value in zip(grid, values):
+        assert value == pytest.approx(float(_curve(at)), rel=1e-3)
+
+    # the default lengths read this run's tail as ramp
+    with pytest.raises(TableError):
+        tables.ramp_samples(*_waveform(lengths=lengths), VDD)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"ramp": 0.0}, "ramp of 0.0 ns"),
+    ({"hold": -1.0}, "hold of -1.0 ns"),
+    ({"settle": math.nan}, "settle of nan ns"),
+    ({"tail": math.inf}, "tail of inf ns"),
+    ({"tail_settle": 4.0}, "settling of 4.0 ns"),
+    ({"tail_settle": -0.1}, "settling of -0.1 ns"),
+])
+def test_garbled_lengths_fail(change, message):
+    with pytest.raises(TableError, match=message):
+        tables.Ramp(**{"hold": 4.0, "ramp": 30.0, "tail": 4.0, **change})
 
 
 def test_grid_is_denser_where_the_varactor_moves():
@@ -79,11 +109,24 @@ def test_interpolation_limit(monkeypatch, miss, passes):
 
 def test_fit_needs_nearby_cycles():
     vtune = np.array([0.05, 0.075, 0.1, 0.125, 0.15, 0.175])
-    assert tables.fitted(vtune, 2e9 + 1e8 * vtune, 0.1) == pytest.approx(2.01e9)
+    assert tables.fitted(vtune, 2e9 + 1e8 * vtune, 0.1, 0.15) == pytest.approx(2.01e9)
     with pytest.raises(TableError, match="span"):
-        tables.fitted(np.array([0.0, 0.1, 0.2, 0.3, 0.4, 0.5]), np.full(6, 2e9), 0.25)
+        tables.fitted(np.array([0.0, 0.1, 0.2, 0.3, 0.4, 0.5]), np.full(6, 2e9), 0.25, 0.15)
     with pytest.raises(TableError, match="cycles on the ramp"):
-        tables.fitted(vtune[:5], np.full(5, 2e9), 0.1)
+        tables.fitted(vtune[:5], np.full(5, 2e9), 0.1, 0.15)
+
+
+@pytest.mark.parametrize("ramp, span", [(30.0, 0.15), (15.0, 0.3)])
+def test_fit_span_keeps_its_time_on_the_ramp(ramp, span):
+    # six cycles 0.025 V apart at 30 ns span 0.125 V, and twice that at 15 ns
+    lengths = tables.Ramp(ramp=ramp)
+    assert lengths.fit_span(VDD) == pytest.approx(span)
+    spacing = 0.025 * 30.0 / ramp
+    vtune = np.arange(20) * spacing
+    assert tables.fitted(vtune, 2e9 + 1e8 * vtune, 8.5 * spacing, lengths.fit_span(VDD)) == pytest.approx(
+        2e9 + 1e8 * 8.5 * spacing)
+    with pytest.raises(TableError, match="span"):
+        tables.fitted(vtune * 1.25, np.full(20, 2e9), 8.5 * spacing, lengths.fit_span(VDD))
 
 
 def test_short_run_fails():

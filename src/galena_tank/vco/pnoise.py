@@ -52,7 +52,8 @@ def sources(vdd, code=CODE, vtune=VTUNE_V):
 def noise_deck(header, netlist, vdd, frequency=2.4e9):
     return "\n".join([
         "lcvco noise at the operating point, referred to a current across the tank",
-        f".include {header}", f".include {netlist}", sources(vdd),
+        # ngspice has no .noise under KLU, which the header may choose for the transients
+        f".include {header}", ".option sparse", f".include {netlist}", sources(vdd),
         "IIN outn outp dc 0 ac 1",
         ".control", "set num_threads=1", f"noise v(outp,outn) iin lin 1 {frequency:g} {frequency:g} 1",
         "setplot noise1", "set filetype=ascii", "write noise.raw", "quit", ".endc", ".end", ""])

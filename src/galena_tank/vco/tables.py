@@ -4,6 +4,7 @@ import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -26,9 +27,10 @@ RAMP_NS = 30.0
 TAIL_NS = 4.0
 TAIL_SETTLE_NS = 1.0
 
-# a ramp point is a straight-line fit of the nearest cycles, which must lie within this much VTUNE
+# a ramp point is a straight-line fit of the nearest cycles, which must lie within this much of the ramp's time
+# (0.15 V of a 30 ns ramp), so a shorter ramp fits over more VTUNE
 FIT_CYCLES = 6
-FIT_SPAN_V = 0.15
+FIT_SPAN_NS = 3.75
 FIT_LEAST_CYCLES = 4
 
 # the grid starts at 0.1 V and is halved where a straight line misses the ramp at the midpoint
@@ -40,6 +42,34 @@ INTERPOLATION_LIMIT = 0.002
 
 class TableError(RuntimeError):
     """A table cannot be read, or its runs cannot be measured."""
+
+
+@dataclass(frozen=True)
+class Ramp:
+    """Lengths of one code's run in ns; the held frequency at the supply is read after tail_settle."""
+    settle: float = SETTLE_NS
+    hold: float = HOLD_NS
+    ramp: float = RAMP_NS
+    tail: float = TAIL_NS
+    tail_settle: float = TAIL_SETTLE_NS
+
+    def __post_init__(self):
+        for name in ("settle", "hold", "ramp", "tail"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise TableError(f"{name} of {value} ns is not a length")
+        if not 0 <= self.tail_settle < self.tail:
+            raise TableError(f"the tail's settling of {self.tail_settle} ns does not lie inside its {self.tail} ns")
+
+    def times(self):
+        """Start and end of the VTUNE ramp and the end of the run, in ns."""
+        start = self.settle + self.hold
+        end = start + self.ramp
+        return start, end, end + self.tail
+
+    def fit_span(self, vdd):
+        """VTUNE that the ramp sweeps in FIT_SPAN_NS."""
+        return FIT_SPAN_NS / self.ramp * vdd
 
 
 # files
@@ -155,16 +185,13 @@ def bits(code, vdd):
     return [vdd if code >> bit & 1 else 0 for bit in range(BITS)]
 
 
-def ramp_times():
-    """Start and end of the VTUNE ramp and the end of each code's run, in ns."""
-    start = SETTLE_NS + HOLD_NS
-    end = start + RAMP_NS
-    return start, end, end + TAIL_NS
+def ramp_times(lengths=None):
+    return (lengths or Ramp()).times()
 
 
-def ramp_deck(corner, netlist=None):
+def ramp_deck(corner, netlist=None, lengths=None):
     vdd = corner["vdd"]
-    start, end, stop = ramp_times()
+    start, end, stop = ramp_times(lengths)
     runs = []
     for code in range(CODES):
         runs += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bits(code, vdd))]
@@ -223,38 +250,42 @@ def held_frequency(rising, start, stop, least=FIT_LEAST_CYCLES):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def ramp_samples(time, difference, vdd):
+def ramp_samples(time, difference, vdd, lengths=None):
     """VTUNE and frequency of every cycle on the ramp, and the held frequencies at its two ends."""
-    start, end, stop = (value * 1e-9 for value in ramp_times())
+    lengths = lengths or Ramp()
+    start, end, stop = (value * 1e-9 for value in lengths.times())
     middle, frequency, rising = cycles(time, difference)
     if time[-1] < stop * 0.999:
         raise TableError(f"the run ends at {time[-1] * 1e9:.3g} ns, before {stop * 1e9:g} ns")
     on_ramp = (middle > start) & (middle < end)
     vtune = (middle[on_ramp] - start) / (end - start) * vdd
-    low = held_frequency(rising, SETTLE_NS * 1e-9, start)
-    high = held_frequency(rising, end + TAIL_SETTLE_NS * 1e-9, stop)
+    low = held_frequency(rising, lengths.settle * 1e-9, start)
+    high = held_frequency(rising, end + lengths.tail_settle * 1e-9, stop)
     return vtune, frequency[on_ramp], low, high
 
 
-def fitted(vtune, frequency, at):
+def fitted(vtune, frequency, at, span_limit):
     if len(vtune) < FIT_CYCLES:
         raise TableError(f"{len(vtune)} cycles on the ramp, {FIT_CYCLES} needed")
     near = np.argsort(np.abs(vtune - at), kind="stable")[:FIT_CYCLES]
     span = np.ptp(vtune[near])
-    if span > FIT_SPAN_V:
-        raise TableError(f"the {FIT_CYCLES} cycles nearest VTUNE = {at:g} V span {span:.3f} V, over {FIT_SPAN_V} V")
+    if span > span_limit:
+        raise TableError(f"the {FIT_CYCLES} cycles nearest VTUNE = {at:g} V span {span:.3f} V, "
+                         f"over {span_limit:.3f} V")
     slope, offset = np.polyfit(vtune[near] - at, frequency[near], 1)
     return float(offset)
 
 
-def code_table(vtune, frequency, low, high, vdd):
+def code_table(vtune, frequency, low, high, vdd, lengths=None):
     """A VTUNE grid halved where a straight line between points misses the ramp; the grid and its worst miss."""
+    span_limit = (lengths or Ramp()).fit_span(vdd)
+
     def value(at):
         if at <= 0:
             return low
         if at >= vdd - 1e-9:
             return high
-        return fitted(vtune, frequency, at)
+        return fitted(vtune, frequency, at, span_limit)
 
     steps = round(vdd / START_STEP_V)
     grid = {round(vdd * index / steps, 6): None for index in range(steps + 1)}
@@ -289,18 +320,23 @@ def step_frequency(time, difference):
 
 # runs
 
-def run_ramp(folder, corner, netlist=None):
+def run_ramp(folder, corner, netlist=None, lengths=None):
     for code in range(CODES):
         path = os.path.join(folder, f"wave_{code}.txt")
         if os.path.exists(path):
             os.remove(path)
-    log, seconds = characterise.run_timed(folder, ramp_deck(corner, netlist))
+    log, seconds = characterise.run_timed(folder, ramp_deck(corner, netlist, lengths))
     characterise.check_log(log)
+    return (*measure_ramp(folder, corner["vdd"], lengths), seconds)
+
+
+def measure_ramp(folder, vdd, lengths=None):
+    """Each code's table and worst straight-line miss from the waves of a ramp run."""
     table, misses = {}, {}
     for code in range(CODES):
-        samples = ramp_samples(*read_difference(os.path.join(folder, f"wave_{code}.txt")), corner["vdd"])
-        table[code], misses[code] = code_table(*samples, corner["vdd"])
-    return table, misses, seconds
+        wave = read_difference(os.path.join(folder, f"wave_{code}.txt"))
+        table[code], misses[code] = code_table(*ramp_samples(*wave, vdd, lengths), vdd, lengths)
+    return table, misses
 
 
 def run_stepped(folder, corner, points, netlist=None):
