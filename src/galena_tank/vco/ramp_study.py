@@ -155,15 +155,9 @@ def settled_deck(corner, points, netlist=None):
 
 
 def run_settled(folder, corner, points, netlist=None):
-    for index in range(len(points)):
-        path = os.path.join(folder, f"point_{index}.txt")
-        if os.path.exists(path):
-            os.remove(path)
-    log, seconds = characterise.run_timed(folder, settled_deck(corner, points, netlist))
-    characterise.check_log(log)
+    waves, seconds = tables.run_points(folder, settled_deck(corner, points, netlist), len(points))
     found = {}
-    for index, point in enumerate(points):
-        time_s, difference = tables.read_difference(os.path.join(folder, f"point_{index}.txt"))
+    for index, (point, (time_s, difference)) in enumerate(zip(points, waves)):
         if time_s[-1] < SETTLED_STOP_NS * 1e-9 * 0.999:
             raise StudyError(f"{folder}: point {index} ends at {time_s[-1] * 1e9:.3g} ns, "
                              f"before {SETTLED_STOP_NS:g} ns")

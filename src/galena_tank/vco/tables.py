@@ -339,17 +339,20 @@ def measure_ramp(folder, vdd, lengths=None):
     return table, misses
 
 
-def run_stepped(folder, corner, points, netlist=None):
-    for index in range(len(points)):
+def run_points(folder, text, count):
+    """One run of a deck that writes point_0.txt and on; each point's time and difference, and the CPU seconds."""
+    for index in range(count):
         path = os.path.join(folder, f"point_{index}.txt")
         if os.path.exists(path):
             os.remove(path)
-    log, seconds = characterise.run_timed(folder, stepped_deck(corner, points, netlist))
+    log, seconds = characterise.run_timed(folder, text)
     characterise.check_log(log)
-    found = {}
-    for index, point in enumerate(points):
-        found[point] = step_frequency(*read_difference(os.path.join(folder, f"point_{index}.txt")))
-    return found, seconds
+    return [read_difference(os.path.join(folder, f"point_{index}.txt")) for index in range(count)], seconds
+
+
+def run_stepped(folder, corner, points, netlist=None):
+    waves, seconds = run_points(folder, stepped_deck(corner, points, netlist), len(points))
+    return {point: step_frequency(*wave) for point, wave in zip(points, waves)}, seconds
 
 
 def run_swing(folder, corner, netlist=None):

@@ -121,16 +121,8 @@ def study(out, jobs=2, limits_path=LIMITS, netlist=None, points=POINTS, steps=ST
     def one(task):
         name, wanted, step = task
         folder = os.path.join(out, "runs", f"{name}_{step:g}ps")
-        for index in range(len(wanted)):
-            path = os.path.join(folder, f"point_{index}.txt")
-            if os.path.exists(path):
-                os.remove(path)
-        log, seconds = characterise.run_timed(folder, deck_at(corners[name], wanted, step, netlist))
-        characterise.check_log(log)
-        found = {}
-        for index, (code, vtune) in enumerate(wanted):
-            wave = tables.read_difference(os.path.join(folder, f"point_{index}.txt"))
-            found[(name, code, vtune, step)] = tables.step_frequency(*wave)
+        waves, seconds = tables.run_points(folder, deck_at(corners[name], wanted, step, netlist), len(wanted))
+        found = {(name, code, vtune, step): tables.step_frequency(*wave) for (code, vtune), wave in zip(wanted, waves)}
         return found, seconds
 
     if jobs < 1:
