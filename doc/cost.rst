@@ -214,3 +214,162 @@ In that pex run the merged netlists hold 84.1, 87.0 and 1047 fF of wiring, again
 
     .venv/bin/python -m galena_tank.merged --gds build/gds/pair_n.gds --schematic build/netlist/pair_n.spice \
         --out build/merged/pair_n.spice pair_n
+
+Cost of CI
+----------
+
+Every step of ``make check`` prints its CPU seconds (user and system of the step and all it starts) into CI's log, and ``.ci/run`` does the same for the install. The table gives three clean-clone runs of ``bash .ci/run`` with an empty HOME, on this machine's 8 cores, each timed whole by ``/usr/bin/time -v``: before any lever (commit 8d3beb2), with the levers on the benches, the faults and the extraction (2ca9c99), and with KLU as well (bca23d4). All three ended with SIGNOFF OPEN, whose open items are the two ring LVS rows of the pending list. In the last run two tests of ``tests/test_veriloga_block.py`` failed because a test before them had left the build folder of ``galena_tank.paths`` pointing at its own temporary folder. ``tests/conftest.py`` now resets it for every test, and the whole suite then passed (1,135 tests).
+
+.. list-table:: CPU seconds of each step of ``bash .ci/run`` on a clean clone
+   :header-rows: 1
+
+   * - Step
+     - 8d3beb2
+     - 2ca9c99
+     - bca23d4
+   * - install (venv and pip)
+     - 24.2
+     - 23.0
+     - 26.3
+   * - ``make all``: layouts, netlists, spiral model, extractions, LEF, symbol
+     - 45.1
+     - 47.1
+     - 46.4
+   * - ``make veriloga``: frequency tables and the Verilog-A model
+     - 807.3
+     - 607.2
+     - 621.9
+   * - pytest
+     - 150.2
+     - 146.5
+     - 134.8
+   * - ``make checks``
+     - 9.9
+     - 10.1
+     - 9.7
+   * - ``make calibrate``
+     - 55.0
+     - 37.3
+     - 35.8
+   * - ``signoff run``
+     - 3,648.0
+     - 2,366.0
+     - 1,867.3
+   * - ``make datasheet``
+     - 2.2
+     - 2.1
+     - 2.8
+   * - whole run
+     - 4,741.9
+     - 3,239.3
+     - 2,744.9
+   * - wall time on 8 cores
+     - 30 min 14 s
+     - 22 min 59.6 s
+     - 18 min 58 s
+   * - lcvco's share (all but install, build and pytest)
+     - 4,522.4
+     - 3,022.7
+     - 2,537.5
+
+On a machine of 2 cores the last run takes about 2,745 / 2 s, or 23 minutes. The plan's budget for four blocks gives lcvco 2,000 CPU s and the install, build and pytest 600. The second is met with 207.5 s, and lcvco is 537.5 s over the first, so the pending list keeps ``plan:budget:ci_four_blocks`` with that figure.
+
+signoff's step is split below by running each bench alone over every corner and sample, as the sign-off runs it, in the clone of the last run (``signoff sim signoff/lcvco.toml BENCH -j 4``, each under ``/usr/bin/time``), and the checks with ``signoff run signoff/lcvco.toml --only lock,drc,lvs,pex,lef``. The faults are what is left of the whole step, so that row also holds signoff's own work.
+
+.. list-table:: signoff's step of the run of bca23d4, CPU seconds
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - CPU (s)
+   * - tuning
+     - 7 corners and 30 samples at tt, 32 points each
+     - 959.0
+   * - start-up
+     - 7 corners and 30 samples each at ss_hot and ss_cold
+     - 241.9
+   * - phase noise
+     - one ``.noise`` run and one 1,040 ns transient at tt
+     - 249.1
+   * - spiral
+     - 7 corners, one AC run each
+     - 3.9
+   * - lock, DRC, LVS, pex, LEF
+     -
+     - 31.1
+   * - faults and the rest (by difference)
+     - 4 faults, each with its build
+     - 382.3
+
+Levers
+~~~~~~
+
+Each lever was held to a tolerance stated before it was tried: frequencies within 0.05%, swing within 1%, current within 0.5%, start-up time within 2% and phase noise within 0.5 dB.
+
+* Each tuning point stops on the time point after its eleventh rising crossing rather than at 8.5 ns (the block notes, Tuning). The figures and every measured crossing are identical, and a tuning run costs 19% less.
+* A start-up run whose envelope, under 400 mV, has fallen by more than 10% at three checks running ends at 45 ns (the block notes, Start-up). A live start is never cut, so no figure of the sign-off moves. Under the fault ``pair_width_cut`` each of the 7 runs now ends at 45 ns instead of 255 ns.
+* Each fault's build remakes only the cells its patch touches (``make spiral-pex CELLS=spiral`` or ``make merged CELLS='...'``) on top of the copied build. ``signoff run signoff/lcvco.toml --only faults`` caught all four.
+* The bias chains of the merged extraction become three devices each (Bias chains, above).
+* ``options = "klu"`` in signoff's ``[spice]``. KLU printed the tuning figures at tt (every point of ``tune.txt``), the start-up figures at ss_hot, the phase noise at tt (-119.771 dBc/Hz) and the spiral's Q at ss_hot exactly as the sparse solver did, in 14% less CPU on a tuning run and 20% less on the phase-noise run. ngspice has no ``.noise`` under KLU, so the phase-noise command's ``.noise`` deck sets ``.option sparse`` again.
+
+Tried and not kept:
+
+* One rppd for a whole bias chain, and two for it, moved f_max by up to -0.61% and -0.15% (Bias chains, above).
+* Shorter ramps for the frequency tables. The ramp study (the calibration notes, Frequency tables) picked none, because even the present 30 ns ramp misses its rule at ff_cold, and KLU moved 6 points of the ff_cold table by up to 0.007%, so the tables keep the sparse solver.
+* A shorter phase-noise transient was not tried. The figure's spread between runs of different sources is about 0.4 dB at 2,430 cycles (the phase-noise notes), and it grows as the run shortens, against a tolerance of 0.5 dB.
+
+The figures of every row at every corner before and after, from the two runs' ``spec/values.csv``, are below. Every frequency, current and swing holds its tolerance. start-up time at ff_hot does not: it moved by -3.06%, from 7.852 ns to 7.612 ns, which is one half period of the 2.04 GHz oscillation. The bench takes the start-up time at the first half-cycle peak that reaches 90% of the final envelope, so its figure moves in steps of about 3% at 8 ns, coarser than the 2% tolerance. Interpolated between peaks, the envelope's crossing moved from 7.653 ns to 7.593 ns (-0.8%). The code overlap, a share of a range of about 130 MHz, moved by up to 0.22 points (0.39%) while the frequencies behind it moved by at most 0.024%. The phase noise moved by 0.03 dB. The mismatch samples draw their devices' variation in the order of the devices, and the merged extraction has fewer rppd devices, so samples of the same number are not the same draw. Their worst figures went from 11.372 ns to 11.432 ns for start-up time (60 samples) and from 65.673% to 65.766% for the overlap (30 samples), and code_spread from 0.000726 to 0.000729.
+
+.. csv-table:: Each row at each corner, before the levers (clean-clone run of 8d3beb2) and after them (clean-clone run of bca23d4)
+   :header: "Row", "Corner", "Before", "After", "Change", "Tolerance"
+
+   "band_low", "tt", "2.01151", "2.01152", "+0.000%", "0.05%"
+   "band_low", "ss_hot", "1.98451", "1.98451", "+0.000%", "0.05%"
+   "band_low", "ss_cold", "1.98083", "1.98083", "+0.000%", "0.05%"
+   "band_low", "ff_hot", "2.0374", "2.03742", "+0.001%", "0.05%"
+   "band_low", "ff_cold", "2.02762", "2.02765", "+0.001%", "0.05%"
+   "band_low", "sf", "2.0157", "2.01571", "+0.000%", "0.05%"
+   "band_low", "fs", "2.00702", "2.00702", "+0.000%", "0.05%"
+   "band_high", "tt", "2.81875", "2.81904", "+0.010%", "0.05%"
+   "band_high", "ss_hot", "2.8673", "2.86767", "+0.013%", "0.05%"
+   "band_high", "ss_cold", "2.84773", "2.84841", "+0.024%", "0.05%"
+   "band_high", "ff_hot", "2.77276", "2.77269", "-0.003%", "0.05%"
+   "band_high", "ff_cold", "2.75798", "2.75775", "-0.008%", "0.05%"
+   "band_high", "sf", "2.82003", "2.82044", "+0.015%", "0.05%"
+   "band_high", "fs", "2.81669", "2.81668", "-0.000%", "0.05%"
+   "code_overlap", "tt", "66.018", "66.176", "+0.239%", "none stated"
+   "code_overlap", "ss_hot", "63.175", "63.279", "+0.165%", "none stated"
+   "code_overlap", "ss_cold", "56.903", "57.124", "+0.388%", "none stated"
+   "code_overlap", "ff_hot", "73.334", "73.386", "+0.071%", "none stated"
+   "code_overlap", "ff_cold", "69.985", "70.092", "+0.153%", "none stated"
+   "code_overlap", "sf", "65.351", "65.503", "+0.233%", "none stated"
+   "code_overlap", "fs", "66.729", "66.863", "+0.201%", "none stated"
+   "core_current", "tt", "1.59378", "1.59386", "+0.005%", "0.5%"
+   "core_current", "ss_hot", "1.43473", "1.43479", "+0.004%", "0.5%"
+   "core_current", "ss_cold", "1.25121", "1.25124", "+0.002%", "0.5%"
+   "core_current", "ff_hot", "1.99842", "1.99854", "+0.006%", "0.5%"
+   "core_current", "ff_cold", "1.78695", "1.78702", "+0.004%", "0.5%"
+   "core_current", "sf", "1.54256", "1.54263", "+0.005%", "0.5%"
+   "core_current", "fs", "1.64399", "1.64401", "+0.001%", "0.5%"
+   "swing", "tt", "926.127", "926.213", "+0.009%", "1%"
+   "swing", "ss_hot", "739.725", "739.722", "-0.000%", "1%"
+   "swing", "ss_cold", "942.761", "942.758", "-0.000%", "1%"
+   "swing", "ff_hot", "863.242", "863.324", "+0.009%", "1%"
+   "swing", "ff_cold", "1074.13", "1074.12", "-0.001%", "1%"
+   "swing", "sf", "895.317", "895.384", "+0.007%", "1%"
+   "swing", "fs", "956.389", "956.401", "+0.001%", "1%"
+   "startup_time", "tt", "8.262", "8.262", "+0.000%", "2%"
+   "startup_time", "ss_hot", "10.982", "10.982", "+0.000%", "2%"
+   "startup_time", "ss_cold", "9.912", "9.912", "+0.000%", "2%"
+   "startup_time", "ff_hot", "7.852", "7.612", "-3.057%", "2%"
+   "startup_time", "ff_cold", "6.852", "6.852", "+0.000%", "2%"
+   "startup_time", "sf", "8.522", "8.522", "+0.000%", "2%"
+   "startup_time", "fs", "8.002", "8.002", "+0.000%", "2%"
+   "spiral_q", "tt", "14.4217", "14.4217", "+0.000%", "none stated"
+   "spiral_q", "ss_hot", "11.803", "11.803", "+0.000%", "none stated"
+   "spiral_q", "ss_cold", "17.1273", "17.1273", "+0.000%", "none stated"
+   "spiral_q", "ff_hot", "11.803", "11.803", "+0.000%", "none stated"
+   "spiral_q", "ff_cold", "17.1273", "17.1273", "+0.000%", "none stated"
+   "spiral_q", "sf", "14.4217", "14.4217", "+0.000%", "none stated"
+   "spiral_q", "fs", "14.4217", "14.4217", "+0.000%", "none stated"
+   "phase_noise", "tt", "-119.801", "-119.771", "+0.03 dB", "0.5 dB"

@@ -105,4 +105,4 @@ Limits of the method
 Cost
 ----
 
-One run at a corner took about 530 CPU seconds in the study above, almost all of it the 1,040 ns transient (about 0.5 CPU s per simulated ns, against 0.2 in a run without the sources that is not kept, because the held samples put a breakpoint every 20 ps). The ``.noise`` run takes a few seconds. In CI it runs at tt only, which adds about 4.5 minutes on a machine of 2 cores.
+One run at a corner took about 530 CPU seconds in the study above, almost all of it the 1,040 ns transient (about 0.5 CPU s per simulated ns, against 0.2 in a run without the sources that is not kept, because the held samples put a breakpoint every 20 ps). The ``.noise`` run takes a few seconds. In CI it runs at tt only. There, with the merged bias chains and KLU for the transient, ``signoff sim signoff/lcvco.toml pnoise -j 4`` took 249.1 CPU s in the clone of the clean-clone run of bca23d4 (the cost notes, Cost of CI), about 2 minutes on a machine of 2 cores.
