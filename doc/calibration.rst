@@ -3,7 +3,7 @@ Calibration and the behavioural model
 
 A user of ``lcvco`` picks the bank code once at power-up and then locks with VTUNE. The code that puts 2.4 GHz in the middle of the varactor's range differs from corner to corner, so we keep one table of frequency against code and VTUNE for every corner of the specification. The tables feed two things: the Verilog-A model, and a binary search over the code that is then checked at transistor level. Nothing in this page is committed output. ``make tables``, ``make veriloga`` and ``make calibrate`` rebuild all of it from the extraction, and ``make check`` runs all three in CI.
 
-The figures below come from the runs on commit c0495bb's layout (the design did not change in this work) with ngspice 45 and signoff 1.6c, on 2026-12-24. The commands that made them are named with each table.
+The figures below come from the runs on commit c0495bb's layout (the design did not change in this work) with ngspice 45 and signoff 1.6c, on 2026-12-24. They were made before the bias chains of the merged extraction were merged (the cost notes, Bias chains), which moved the frequencies at the corners of the specification by at most 0.03%. The commands that made them are named with each table.
 
 Frequency tables
 ----------------

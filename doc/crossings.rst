@@ -33,7 +33,7 @@ Every figure below comes from one run of::
 
     python -m galena_tank.vco.crossings --jobs 3 --out /tmp/taskC/crossings
 
-with PDK=ihp-sg13g2 in the environment, on commit 212595f with uncommitted changes in the tree, with ngspice 45 on 2026-12-24. It read ``build/merged/lcvco.spice`` and ``build/model/inductor2.lib`` and exited with 0. The command writes the same table with each crossing's libraries, verdict and CPU time to ``crossings.md`` in its output folder (``build/characterise/crossings`` unless ``--out`` is given) and exits with 1 if any crossing misses a row or any run fails. A run that fails is reported as failed and never as met.
+with PDK=ihp-sg13g2 in the environment, on commit 212595f with uncommitted changes in the tree, with ngspice 45 on 2026-12-24. The run was made before the bias chains of the merged extraction were merged (the cost notes, Bias chains), which moved the frequencies at the corners of the specification by at most 0.03%. It read ``build/merged/lcvco.spice`` and ``build/model/inductor2.lib`` and exited with 0. The command writes the same table with each crossing's libraries, verdict and CPU time to ``crossings.md`` in its output folder (``build/characterise/crossings`` unless ``--out`` is given) and exits with 1 if any crossing misses a row or any run fails. A run that fails is reported as failed and never as met.
 
 .. list-table:: ``python -m galena_tank.vco.crossings --jobs 3 --out /tmp/taskC/crossings``
    :header-rows: 1

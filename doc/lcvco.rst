@@ -42,7 +42,7 @@ The cells are placed as laygo2 instances and every wire is a laygo2 rectangle wh
 Extraction
 ----------
 
-signoff checks both cells on our own merged extraction (``make pex``, ``galena_tank.merged``). Magic extracts the flat cell with every wiring capacitance, each group of parallel fingers becomes one device with w, l and ng as in the schematic, shorted dummies are dropped, and each bias resistor's six bars become three devices, the two at its switch end as drawn and the other four as one (the cost notes, Bias chains). For ``lcvco`` the spiral's metal is removed before Magic runs, and inductor2 and the spiral's shunt branches are put back on OUTP, OUTN and VSS. Nodes that only capacitors reach (the bodies of the rppd bars) are tied to ground through 1 Gohm, so that ngspice has a DC path, as the cost notes explain. DRC, LVS and pex of ``lcvco`` and ``lcvco_core`` pass in ``signoff run`` with these netlists.
+signoff checks both cells on our own merged extraction (``make pex``, ``galena_tank.merged``). Magic extracts the flat cell with every wiring capacitance, each group of parallel fingers becomes one device with w, l and ng as in the schematic, shorted dummies are dropped, and each bias resistor's six bars become three devices, the two at its switch end as drawn and the other four as one (the cost notes, Bias chains). For ``lcvco`` the spiral's metal is removed before Magic runs, and inductor2 and the spiral's shunt branches are put back on OUTP, OUTN and VSS. Nodes that only capacitors reach (the bodies of the rppd bars) are tied to ground through 1 Gohm, so that ngspice has a DC path, as the cost notes explain. DRC, LVS and pex of ``lcvco`` and ``lcvco_core`` pass in ``signoff run`` with these netlists. The runs of these notes that name commit 212595f were made before the bias chains were merged, which moved the frequencies at the corners of the specification by at most 0.03% (the cost notes, Cost of CI), so the present tree prints figures that differ from them in the last digits.
 
 The merged extraction of the core was compared at tt with signoff's own Magic extraction of the core (``signoff extract``, every finger its own device). Each bench adds the same spiral extraction (inductor2 and its shunt branches) across OUTP and OUTN. The start-up run is code 15 at VTUNE = 0 from a 1 uA, 90 aC kick as EN rises at 5 ns, run to 255 ns. The tuning run is code 7 at VTUNE = 0.6 V from a 10 mA kick, read over 10 cycles after 2 ns.
 
