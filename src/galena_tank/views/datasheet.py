@@ -407,7 +407,7 @@ def floorplan_plot(outline, boxes, labels, path, design, run, gds=None):
     axis.set_aspect("equal")
     axis.set(xlabel="x (um)", ylabel="y (um)")
 
-    # the boxes are patches, so the legend is given their keys by hand
+    # the boxes are patches, so the legend is given explicit keys
     keys = [Patch(fill=False, edgecolor="black", linewidth=1.2, label=f"{CELL} outline"),
             Patch(fill=False, edgecolor=colours[0], linewidth=0.8, label="cell one level down"),
             Patch(facecolor=colours[1], edgecolor=colours[1], alpha=0.25, label="cell two levels down")]
