@@ -212,30 +212,14 @@ def band_points(vdd):
     return (15, 0.0), (0, vdd)
 
 
-def includes(netlist, model):
-    return "\n".join([f".include {os.path.abspath(model)}", f".include {os.path.abspath(netlist)}"])
-
-
 def startup_deck(crossing, netlist, model):
     """The start-up bench as signoff runs it, with supply, EN and bits at the crossing's VDD."""
-    with open(tables.STARTUP_BENCH) as handle:
-        title, body = handle.read().split("\n", 1)
-    body = body.replace("{vdd}", str(crossing["vdd"]))
-    return "\n".join([title, characterise.models(crossing), includes(netlist, model), body])
+    return tables.startup_deck(crossing, netlist, model)
 
 
 def band_deck(crossing, netlist, model):
     """The two band points in one run of the tuning bench, read like the frequency tables' fixed points."""
-    vdd = crossing["vdd"]
-    runs = []
-    for index, (code, vtune) in enumerate(band_points(vdd)):
-        runs += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(tables.bits(code, vdd))]
-        runs += [f"alter vtune dc = {vtune}", f"tran 10p {tables.STEP_STOP_NS}n 0 10p",
-                 f"wrdata point_{index}.txt v(outp)-v(outn)", "destroy all"]
-    return characterise.deck(tables.TABLE_BENCH, {
-        "MODELS": characterise.models(crossing), "INCLUDES": includes(netlist, model), "VDD": vdd,
-        "VTUNE_SOURCE": "0", "RUNS": "\n".join(runs),
-    })
+    return tables.stepped_deck(crossing, list(band_points(crossing["vdd"])), netlist, model)
 
 
 # runs
@@ -254,14 +238,8 @@ def run_startup(folder, crossing, netlist, model):
 
 def run_band(folder, crossing, netlist, model):
     points = band_points(crossing["vdd"])
-    for index in range(len(points)):
-        path = os.path.join(folder, f"point_{index}.txt")
-        if os.path.exists(path):
-            os.remove(path)
-    log, seconds = characterise.run_timed(folder, band_deck(crossing, netlist, model))
-    characterise.check_log(log)
-    low, high = (tables.step_frequency(*tables.read_difference(os.path.join(folder, f"point_{index}.txt")))
-                 for index in range(len(points)))
+    waves, seconds = tables.run_points(folder, band_deck(crossing, netlist, model), len(points))
+    low, high = (tables.step_frequency(*wave) for wave in waves)
     return {"f_low_ghz": low / 1e9, "f_high_ghz": high / 1e9}, seconds
 
 

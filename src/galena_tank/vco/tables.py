@@ -176,9 +176,9 @@ def netlist_path():
     return paths.build("merged", "lcvco.spice")
 
 
-def includes(netlist=None):
-    netlist = netlist or netlist_path()
-    return "\n".join([f".include {os.path.abspath(block_study.model_path())}", f".include {os.path.abspath(netlist)}"])
+def includes(netlist=None, model=None):
+    netlist, model = netlist or netlist_path(), model or block_study.model_path()
+    return "\n".join([f".include {os.path.abspath(model)}", f".include {os.path.abspath(netlist)}"])
 
 
 def bits(code, vdd):
@@ -202,7 +202,7 @@ def ramp_deck(corner, netlist=None, lengths=None):
     })
 
 
-def stepped_deck(corner, points, netlist=None):
+def stepped_deck(corner, points, netlist=None, model=None):
     """One run of fixed (code, VTUNE) points, each read like the tuning bench."""
     vdd = corner["vdd"]
     runs = []
@@ -211,17 +211,17 @@ def stepped_deck(corner, points, netlist=None):
         runs += [f"alter vtune dc = {vtune}", f"tran 10p {STEP_STOP_NS}n 0 10p",
                  f"wrdata point_{index}.txt v(outp)-v(outn)", "destroy all"]
     return characterise.deck(TABLE_BENCH, {
-        "MODELS": characterise.models(corner), "INCLUDES": includes(netlist), "VDD": vdd,
+        "MODELS": characterise.models(corner), "INCLUDES": includes(netlist, model), "VDD": vdd,
         "VTUNE_SOURCE": "0", "RUNS": "\n".join(runs),
     })
 
 
-def startup_deck(corner, netlist=None):
+def startup_deck(corner, netlist=None, model=None):
     """The start-up bench as signoff runs it: the kit's models and the netlists after the title line."""
     with open(STARTUP_BENCH) as handle:
         title, body = handle.read().split("\n", 1)
     body = body.replace("{vdd}", str(corner["vdd"]))
-    return "\n".join([title, characterise.models(corner), includes(netlist), body])
+    return "\n".join([title, characterise.models(corner), includes(netlist, model), body])
 
 
 # measurements
