@@ -318,9 +318,11 @@ Tried and not kept:
 * Shorter ramps for the frequency tables. The ramp study (the calibration notes, Frequency tables) picked none, because even the present 30 ns ramp misses its rule at ff_cold, and KLU moved 6 points of the ff_cold table by up to 0.007%, so the tables keep the sparse solver.
 * A shorter phase-noise transient was not tried. The figure's spread between runs of different sources is about 0.4 dB at 2,430 cycles (the phase-noise notes), and it grows as the run shortens, against a tolerance of 0.5 dB.
 
-The figures of every row at every corner before and after, from the two runs' ``spec/values.csv``, are below. Every frequency, current and swing holds its tolerance. start-up time at ff_hot does not: it moved by -3.06%, from 7.852 ns to 7.612 ns, which is one half period of the 2.04 GHz oscillation. The bench takes the start-up time at the first half-cycle peak that reaches 90% of the final envelope, so its figure moves in steps of about 3% at 8 ns, coarser than the 2% tolerance. Interpolated between peaks, the envelope's crossing moved from 7.653 ns to 7.593 ns (-0.8%). The code overlap, a share of a range of about 130 MHz, moved by up to 0.22 points (0.39%) while the frequencies behind it moved by at most 0.024%. The phase noise moved by 0.03 dB. The mismatch samples draw their devices' variation in the order of the devices, and the merged extraction has fewer rppd devices, so samples of the same number are not the same draw. Their worst figures went from 11.372 ns to 11.432 ns for start-up time (60 samples) and from 65.673% to 65.766% for the overlap (30 samples), and code_spread from 0.000726 to 0.000729.
+The figures of every row at every corner before and after, from the two runs' ``spec/values.csv``, are below. Every figure holds its tolerance. The code overlap, a share of a range of about 130 MHz, moved by up to 0.22 points (0.39%) while the frequencies behind it moved by at most 0.024%. The phase noise moved by 0.03 dB. The mismatch samples draw their devices' variation in the order of the devices, and the merged extraction has fewer rppd devices, so samples of the same number are not the same draw. Their worst figures went from 65.673% to 65.766% for the overlap (30 samples), and code_spread from 0.000726 to 0.000729.
 
-.. csv-table:: Each row at each corner, before the levers (clean-clone run of 8d3beb2) and after them (clean-clone run of bca23d4)
+The start-up rows are not from those two runs. The bench then took the start-up time at the first half-cycle peak that reached 90% of the final envelope, so its figure moved in half periods, about 3% at 8 ns, and ff_hot moved by -3.06% (7.852 ns to 7.612 ns) where the envelope itself had moved by under 1%. The post script now interpolates between the two peaks that straddle 90% (the block notes, Start-up). We built both commits again (``make all`` in a work tree of each) and ran ``signoff sim signoff/lcvco.toml startup -j 3`` on each build with the new post script. The old rule, applied to the same waveforms, gives the earlier figures to the last digit, so the runs are the same. With the new figure the largest change is -0.78% at ff_hot, and the worst of the 60 mismatch samples went from 11.132 ns to 11.220 ns (+0.79%).
+
+.. csv-table:: Each row at each corner, before the levers (clean-clone run of 8d3beb2) and after them (clean-clone run of bca23d4), start-up time from the runs of both builds with the interpolated figure
    :header: "Row", "Corner", "Before", "After", "Change", "Tolerance"
 
    "band_low", "tt", "2.01151", "2.01152", "+0.000%", "0.05%"
@@ -358,13 +360,13 @@ The figures of every row at every corner before and after, from the two runs' ``
    "swing", "ff_cold", "1074.13", "1074.12", "-0.001%", "1%"
    "swing", "sf", "895.317", "895.384", "+0.007%", "1%"
    "swing", "fs", "956.389", "956.401", "+0.001%", "1%"
-   "startup_time", "tt", "8.262", "8.262", "+0.000%", "2%"
-   "startup_time", "ss_hot", "10.982", "10.982", "+0.000%", "2%"
-   "startup_time", "ss_cold", "9.912", "9.912", "+0.000%", "2%"
-   "startup_time", "ff_hot", "7.852", "7.612", "-3.057%", "2%"
-   "startup_time", "ff_cold", "6.852", "6.852", "+0.000%", "2%"
-   "startup_time", "sf", "8.522", "8.522", "+0.000%", "2%"
-   "startup_time", "fs", "8.002", "8.002", "+0.000%", "2%"
+   "startup_time", "tt", "8.157", "8.155", "-0.025%", "2%"
+   "startup_time", "ss_hot", "10.942", "10.938", "-0.037%", "2%"
+   "startup_time", "ss_cold", "9.893", "9.893", "+0.000%", "2%"
+   "startup_time", "ff_hot", "7.653", "7.593", "-0.784%", "2%"
+   "startup_time", "ff_cold", "6.741", "6.742", "+0.015%", "2%"
+   "startup_time", "sf", "8.423", "8.418", "-0.059%", "2%"
+   "startup_time", "fs", "7.918", "7.916", "-0.025%", "2%"
    "spiral_q", "tt", "14.4217", "14.4217", "+0.000%", "none stated"
    "spiral_q", "ss_hot", "11.803", "11.803", "+0.000%", "none stated"
    "spiral_q", "ss_cold", "17.1273", "17.1273", "+0.000%", "none stated"

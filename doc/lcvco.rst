@@ -89,7 +89,7 @@ The figures of this section and the one before come from one run on commit 21259
 
     signoff sim signoff/lcvco.toml startup --corner tt --samples 0
 
-printed startup_ns = 8.262, swing_mv = 926.13 and i_core_ma = 1.5938 on the same tree. Without ``--samples 0``, ``signoff sim`` moves the bench's 30-sample row to tt and makes 31 runs. The 8.262 ns against 8.75 ns and the 1.5938 mA against 1.6122 mA have not been traced to one cause. The current is averaged over the last 25 ns of each run, which ends at 35 ns in signoff's run and at 255 ns in the block study's, and the start-up time is taken against the envelope of those same 25 ns.
+printed startup_ns = 8.262, swing_mv = 926.13 and i_core_ma = 1.5938 on the same tree, with the start-up time then taken at the first half-cycle peak over 90% (Start-up, below). Interpolated between peaks, the same bench gives 8.155 ns at tt on a build of bca23d4. Without ``--samples 0``, ``signoff sim`` moves the bench's 30-sample row to tt and makes 31 runs. The 8.262 ns against 8.75 ns and the 1.5938 mA against 1.6122 mA have not been traced to one cause. The current is averaged over the last 25 ns of each run, which ends at 35 ns in signoff's run and at 255 ns in the block study's, and the start-up time is taken against the envelope of those same 25 ns.
 
 Start-up
 --------
@@ -102,13 +102,15 @@ The start-up bench (``bench/startup.sp``) runs ``lcvco``'s own extraction at cod
    * - Figure
      - Definition
    * - startup_ns
-     - from EN crossing half supply to the first half-cycle peak of V(OUTP) - V(OUTN) that reaches 90% of the mean peak over the last 25 ns
+     - from EN crossing half supply to where the envelope of V(OUTP) - V(OUTN) first reaches 90% of the mean peak over the last 25 ns, interpolated linearly between the two half-cycle peaks either side of it
    * - swing_mv
      - the largest abs(V(OUTP) - V(OUTN)) over the last 25 ns
    * - i_core_ma
      - the mean current from VDD over the last 25 ns, everything the block draws
 
 A run whose swing is under 400 mV, or that shows fewer than 20 whole cycles in the last 25 ns (a latched pair), has not started and prints 255 ns wherever it stopped.
+
+The interpolation matters because the peaks come every half period, about 3% of a start-up time of 8 ns, and taking the first peak over 90% would move the figure in those steps. ``tests/test_startup.py`` builds sine waves whose amplitude grows as an exponential with a known 90% time, placed 20 ps before and 20 ps after a peak, and holds the figure within 0.5% of that time. The first peak over 90% misses the second case by 0.9%.
 
 .. list-table:: Start-up rows on the extraction (``make check``, ``signoff run signoff/lcvco.toml``)
    :header-rows: 1
@@ -130,14 +132,16 @@ A run whose swing is under 400 mV, or that shows fewer than 20 whole cycles in t
      - 85%
    * - startup_time
      - at most 200 ns
-     - 10.98 ns
+     - 10.94 ns
      - ss_hot
      - 95%
    * - startup_time_mc, 30 samples at ss_hot and at ss_cold
      - at most 200 ns
-     - 11.37 ns
-     - ss_cold, sample 9
+     - 11.22 ns
+     - ss_hot, sample 17
      - 94%
+
+The two start-up time rows are from ``signoff sim signoff/lcvco.toml startup -j 3`` on a build of bca23d4 with the interpolating post script, and the current and swing from the same run, which printed them as the clean-clone run of bca23d4 did.
 
 The swing and current at each corner are in the tank notes, beside the pairs' large-signal loading.
 

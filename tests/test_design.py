@@ -8,7 +8,9 @@ import pytest
 import yaml
 
 from galena_tank import build
-from galena_tank.design import DesignError, load, parse
+from galena_tank.design import GRID_SIZES, LAYOUT_GRID_NM, RPPD_LENGTHS, Design, DesignError, load, parse
+from galena_tank.primitives.cap_bank import bars
+from galena_tank.tech import templates
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = os.path.join(ROOT, "design", "lcvco.yaml")
@@ -374,16 +376,191 @@ def test_generator_refuses_step_under(data, section, key, least, under, lead):
     assert refused
 
 
+# sizes off the 10 nm layout grid, which the layout would round up while the netlist keeps them as given
+
+GRID_CASES = [
+    ("pair_n", "finger_width", 5.01, 5.005),
+    ("pair_p", "finger_width", 5.01, 5.015),
+    ("pair_n", "length", 0.14, 0.135),
+    ("pair_p", "length", 0.14, 0.145),
+    ("guard_ring", "width", 1.01, 1.005),
+    ("guard_ring", "contact_pitch", 0.37, 0.365),
+    ("cap_bank", "unit_width", 9.51, 9.505),
+    ("cap_bank", "unit_length", 9.51, 9.515),
+    ("cap_bank", "switch_finger_width", 4.01, 4.005),
+    ("cap_bank", "switch_length", 0.14, 0.135),
+    ("cap_bank", "bias_width", 0.51, 0.505),
+    ("cap_bank", "fixed_width", 6.61, 6.605),
+    ("cap_bank", "fixed_length", 6.61, 6.615),
+    ("varactor", "finger_width", 4.01, 4.005),
+    ("varactor", "length", 0.51, 0.505),
+    ("tail_mirror", "unit_finger_width", 5.01, 5.005),
+    ("tail_mirror", "length", 0.51, 0.505),
+    ("tail_mirror", "resistor_width", 1.01, 1.005),
+    ("tail_mirror", "switch_finger_width", 4.01, 4.005),
+]
+GRID_IDS = [f"{section}.{key}" for section, key, _, _ in GRID_CASES]
+
+# rppd lengths with their bar count, a length whose bars land on the grid and one 10 nm or 5 nm past it
+BAR_CASES = [
+    ("cap_bank", "bias_length", 6, 60.06, 60.01),
+    ("cap_bank", "bias_length", 6, 60.06, 60.005),
+    ("tail_mirror", "resistor_length", 2, 19.02, 19.01),
+    ("tail_mirror", "resistor_length", 2, 19.02, 19.015),
+]
+BAR_IDS = [f"{section}.{key}={off}" for section, key, _, _, off in BAR_CASES]
+
+
+def test_loader_grid_is_the_layout_grid():
+    assert LAYOUT_GRID_NM == templates.GRID
+
+
+def test_every_size_is_checked_and_tested():
+    # every length in um but the spiral's, which has its own 5 nm grid, and the mirror's ratio
+    sizes = {(section.name, item.name) for section in dataclasses.fields(Design)
+             for item in dataclasses.fields(section.type) if item.type is float}
+    sizes -= {(section, key) for section, key in sizes if section == "spiral"} | {("tail_mirror", "ratio")}
+    checked = {(section, key) for table in (GRID_SIZES, RPPD_LENGTHS) for section, keys in table.items()
+               for key in keys}
+    tested = {(section, key) for section, key, *_ in GRID_CASES + BAR_CASES}
+    assert checked == sizes
+    assert tested == sizes
+
+
+@pytest.mark.parametrize("section, key, on_grid, off_grid", GRID_CASES, ids=GRID_IDS)
+def test_layout_rounds_only_what_is_refused(section, key, on_grid, off_grid):
+    assert templates.snap(on_grid * 1000) == round(on_grid * 1000)
+    assert templates.snap(off_grid * 1000) != round(off_grid * 1000)
+
+
+@pytest.mark.parametrize("section, key, count, on_grid, off_grid", BAR_CASES, ids=BAR_IDS)
+def test_bars_round_only_what_is_refused(section, key, count, on_grid, off_grid):
+    assert bars(on_grid) == (count, round(on_grid * 1000) // count)
+    off_count, bar = bars(off_grid)
+    assert off_count == count
+    assert bar * count != round(off_grid * 1000)
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("pair_n", "finger_width", 5.0), ("pair_p", "length", 0.13), ("cap_bank", "unit_width", 9.5),
+    ("cap_bank", "fixed_length", 6.6), ("guard_ring", "contact_pitch", 0.36),
+    ("cap_bank", "switch_finger_width", 0.57), ("varactor", "length", 0.29), ("tail_mirror", "resistor_width", 1.15),
+    ("cap_bank", "bias_length", 6.6), ("tail_mirror", "resistor_length", 0.58),
+    ("tail_mirror", "resistor_length", 44.04),
+])
+def test_float_sizes_on_grid_load(data, section, key, value):
+    data[section][key] = value
+    assert getattr(getattr(parse(data), section), key) == value
+
+
+@pytest.mark.parametrize("section, key, on_grid, off_grid", GRID_CASES, ids=GRID_IDS)
+def test_on_grid_size_builds(tmp_path, data, section, key, on_grid, off_grid):
+    data[section][key] = on_grid
+    path = _write(tmp_path, data)
+    out = tmp_path / "out"
+    assert build.main(["gds", "--design", str(path), "--out", str(out), *SECTION_CELLS[section]]) == 0
+    assert sorted(os.listdir(out)) == sorted(f"{cell}.gds" for cell in SECTION_CELLS[section])
+
+
+@pytest.mark.parametrize("view", ["gds", "netlist"])
+@pytest.mark.parametrize("section, key, on_grid, off_grid", GRID_CASES, ids=GRID_IDS)
+def test_off_grid_size_refused(capsys, tmp_path, data, view, section, key, on_grid, off_grid):
+    data[section][key] = off_grid
+    path = _write(tmp_path, data)
+    _refused(capsys, path, tmp_path / "out", view, SECTION_CELLS[section],
+             f"{section}.{key}: {off_grid} um is off the 10 nm layout grid")
+
+
+@pytest.mark.parametrize("section, key, count, on_grid, off_grid", BAR_CASES[::2],
+                         ids=[f"{section}.{key}={on}" for section, key, _, on, _ in BAR_CASES[::2]])
+def test_rppd_on_grid_builds(tmp_path, data, section, key, count, on_grid, off_grid):
+    data[section][key] = on_grid
+    path = _write(tmp_path, data)
+    out = tmp_path / "out"
+    assert build.main(["gds", "--design", str(path), "--out", str(out), section]) == 0
+    assert os.listdir(out) == [f"{section}.gds"]
+
+
+@pytest.mark.parametrize("view", ["gds", "netlist"])
+@pytest.mark.parametrize("section, key, count, on_grid, off_grid", BAR_CASES, ids=BAR_IDS)
+def test_rppd_bars_off_grid_refused(capsys, tmp_path, data, view, section, key, count, on_grid, off_grid):
+    data[section][key] = off_grid
+    path = _write(tmp_path, data)
+    _refused(capsys, path, tmp_path / "out", view, [section],
+             f"{section}.{key}: {off_grid} um is drawn as {count} bars of {off_grid / count:.6g} um, "
+             f"so each of the {count} bars would be rounded to the 10 nm layout grid")
+
+
 # errors raised while generating, after the loader has passed the file
 
 def test_generator_error_writes_no_cell(capsys, tmp_path, data):
     data["tail_mirror"].update(ratio=1, pattern="TRRT")
     path = _write(tmp_path, data)
     _refused(capsys, path, tmp_path / "out", "gds", ["spiral", "varactor", "tail_mirror"],
-             "tail_mirror: the reference branch is wider than the array")
+             "tail_mirror.resistor_length, switch_fingers and resistor_width: the reference branch")
 
 
 def test_generator_design_error_is_one_line(capsys, tmp_path, monkeypatch):
     from galena_tank.primitives import spiral
     monkeypatch.setattr(spiral, "TOPMETAL2_MIN_WIDTH", 20000)
     _refused(capsys, DESIGN, tmp_path / "out", "gds", ["pair_n", "spiral"], "spiral.width: 15.0 um is under")
+
+
+def _build_cell(path, out, cell):
+    return subprocess.run(
+        [sys.executable, "-m", "galena_tank.build", "gds", "--design", str(path), "--out", str(out), cell],
+        capture_output=True, text=True, env={**os.environ, "PYTHONPATH": os.path.join(ROOT, "src")},
+    )
+
+
+@pytest.mark.parametrize("changes, parts", [
+    ({"switch_fingers": 40}, "its 40-finger switch and 2 rppd bars 1 um wide, reaches 48.46 um"),
+    ({"resistor_length": 154}, "its 4-finger switch and 14 rppd bars 1 um wide, reaches 53.74 um"),
+    ({"ratio": 1, "pattern": "TRRT"}, "its 4-finger switch and 2 rppd bars 1 um wide, reaches 29.74 um"),
+])
+def test_reference_wider_than_array_names_fields(tmp_path, data, changes, parts):
+    data["tail_mirror"].update(changes)
+    path = _write(tmp_path, data)
+    out = tmp_path / "out"
+    result = _build_cell(path, out, "tail_mirror")
+    lines = result.stderr.splitlines()
+    assert result.returncode == 2
+    assert len(lines) == 1, lines
+    assert lines[0].startswith(f"error: {path}: tail_mirror.resistor_length, switch_fingers and resistor_width: "
+                               f"the reference branch, with {parts} from the array's left edge, wider than the "
+                               f"array"), lines[0]
+    assert "(set by tail_mirror.pattern, unit_fingers, length and dummies)" in lines[0]
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("changes, plate", [
+    ({"unit_width": 10.6}, "162.35 to 172.43 um"),
+    ({"switch_fingers": 6}, "171.54 to 180.36 um"),
+])
+def test_bank_plate_in_crossing_names_fields(tmp_path, data, changes, plate):
+    data["cap_bank"].update(changes)
+    path = _write(tmp_path, data)
+    out = tmp_path / "out"
+    result = _build_cell(path, out, "lcvco_core")
+    lines = result.stderr.splitlines()
+    assert result.returncode == 2
+    assert len(lines) == 1, lines
+    assert lines[0].startswith(f"error: {path}: cap_bank.unit_width, switch_fingers, switch_length, bias_width "
+                               f"and bias_length: "), lines[0]
+    assert f"a top plate at x = {plate} of the bank now meets the OUTN crossing" in lines[0]
+    assert lines[0].endswith("needs TopMetal1 clear from 172.41 to 178.69 um")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("section, changes, words", [
+    ("pair_n", {"finger_width": 5.11, "fingers": 32}, "w=163.52u l=0.13u ng=32"),
+    ("cap_bank", {"bias_length": 132.16}, "rppd w=0.5u l=132.16u"),
+    ("tail_mirror", {"resistor_length": 123.48}, "rppd w=1u l=123.48u"),
+])
+def test_netlist_writes_on_grid_sizes_exactly(tmp_path, data, section, changes, words):
+    # five significant digits, where a shorter format would round what the layout draws exactly
+    data[section].update(changes)
+    path = _write(tmp_path, data)
+    out = tmp_path / "out"
+    assert build.main(["netlist", "--design", str(path), "--out", str(out), section]) == 0
+    assert words in (out / f"{section}.spice").read_text()

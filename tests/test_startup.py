@@ -82,6 +82,73 @@ def test_envelope_that_settles_late():
     assert figures["startup_ns"] > 120
 
 
+# EN crosses half supply 50 ps into its 100 ps ramp
+EN_HALF = 5.05e-9
+HALF_PERIOD = 0.5 / F
+
+
+def _ninety_percent_after(final, tau, seed=60e-6):
+    """Time from the start of growth until _growth's envelope reaches 90% of final."""
+    return tau * math.log(0.9 * final / (seed * math.sqrt(1 - 0.81)))
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_start_up_time_between_peaks(side):
+    # the 90% time falls 20 ps before or after a peak of |sin|, where the first peak over 90% is
+    # about 20 or 190 ps late
+    rise = _ninety_percent_after(0.8, 2e-9)
+    peak = (math.ceil((EN_AT + rise) / HALF_PERIOD - 0.5) + 0.5 + 2) * HALF_PERIOD
+    target = peak + side * 20e-12
+    figures = startup.measure(_run(_growth(0.8, 2e-9, start=target - rise)), VDD)
+    expected = (target - EN_HALF) * 1e9
+    assert figures["startup_ns"] == pytest.approx(expected, rel=0.005)
+
+
+def test_start_up_time_is_finer_than_a_half_period():
+    # moving the 90% time by a tenth of a half period moves the figure by about that much
+    rise = _ninety_percent_after(0.8, 2e-9)
+    first = startup.measure(_run(_growth(0.8, 2e-9, start=6e-9)), VDD)["startup_ns"]
+    later = startup.measure(_run(_growth(0.8, 2e-9, start=6e-9 + HALF_PERIOD / 10)), VDD)["startup_ns"]
+    assert later - first == pytest.approx(HALF_PERIOD / 10 * 1e9, rel=0.3)
+    assert first == pytest.approx((6e-9 + rise - EN_HALF) * 1e9, rel=0.005)
+
+
+@pytest.mark.parametrize("level, expected", [
+    (0.5, 1.5),          # halfway between the peaks at 1 and 2
+    (0.4, 1.0),          # exactly at a peak
+    (0.4002, 1.001),     # just past a peak
+    (0.3, 0.75),         # between a peak before start and the first after it
+    (0.1, 0.5),          # crossed before start, so read at start
+])
+def test_settling_time_interpolates(level, expected):
+    peaks_t = np.array([0.0, 1.0, 2.0, 3.0])
+    peaks_v = np.array([0.0, 0.4, 0.6, 0.6])
+    assert startup.settling_time(peaks_t, peaks_v, level, 0.5) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_time_takes_the_first_crossing(order):
+    # an envelope that crosses, dips and crosses again is read at its first crossing, whichever peak is taller
+    first, second = [0.7, 0.9][::order]
+    peaks_t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    peaks_v = np.array([0.0, first, 0.1, second, 0.8])
+    assert startup.settling_time(peaks_t, peaks_v, 0.5, 0.0) == pytest.approx(0.5 / first)
+
+
+def test_settling_time_not_before_en():
+    # a peak before EN that already stands over the level is no crossing after EN
+    peaks_t = np.array([0.0, 1.0, 2.0])
+    peaks_v = np.array([0.9, 0.3, 0.9])
+    assert startup.settling_time(peaks_t, peaks_v, 0.5, 0.5) == pytest.approx(1.0 + 0.2 / 0.6)
+    peaks_v = np.array([0.9, 0.9, 0.9])
+    assert startup.settling_time(peaks_t, peaks_v, 0.5, 0.5) == pytest.approx(1.0)
+
+
+def test_settling_time_never_reached_fails():
+    with pytest.raises(BenchError, match="never reaches 90%"):
+        startup.settling_time(np.array([0.0, 1.0]), np.array([0.1, 0.2]), 0.5, 0.0)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_first_crossing_of_90_percent_counts(order):
     # two runs growing at different rates give start-up times in the order of their rates

@@ -36,6 +36,12 @@ BANDED_MIN_FINGER_WIDTH_UM = 1.74
 RING_MIN_WIDTH_UM = rule("NBL.a") / 1000
 RING_MIN_CONTACT_PITCH_UM = (rule("Cnt.a") + rule("Cnt.b1")) / 1000
 
+# every generator but the spiral's snaps its sizes up to this grid (tech.templates.GRID)
+LAYOUT_GRID_NM = 10
+
+# an rppd is drawn as bars of at most 11 um in series
+RPPD_BAR_MAX_NM = 11000
+
 BANK_BITS = 4
 
 # bank bit inverters, fixed sizes in um
@@ -163,6 +169,21 @@ class Design:
 
 SECTIONS = tuple(field.name for field in fields(Design))
 
+# sizes that the layout snaps to its grid, and rppd lengths that it splits into bars first
+GRID_SIZES = {
+    "pair_n": ("finger_width", "length"),
+    "pair_p": ("finger_width", "length"),
+    "guard_ring": ("width", "contact_pitch"),
+    "cap_bank": ("unit_width", "unit_length", "switch_finger_width", "switch_length", "bias_width", "fixed_width",
+                 "fixed_length"),
+    "varactor": ("finger_width", "length"),
+    "tail_mirror": ("unit_finger_width", "length", "resistor_width", "switch_finger_width"),
+}
+RPPD_LENGTHS = {
+    "cap_bank": ("bias_length",),
+    "tail_mirror": ("resistor_length",),
+}
+
 
 def _section(data, name, kind, positive=(), whole=(), non_negative=()):
     if name not in data:
@@ -214,6 +235,36 @@ def _gate(field, length):
     _at_least(field, length, MOS_MIN_LENGTH_UM, "the sg13_lv minimum (Gat.a)")
 
 
+def rppd_bars(length):
+    """Bar count of an rppd of length um, even so that both ends of the resistor sit on one side."""
+    return 2 * math.ceil(length / (2 * RPPD_BAR_MAX_NM / 1000))
+
+
+def _on_grid(value, step):
+    """Whether value um is a whole number of step nm."""
+    steps = value * 1000 / step
+    return abs(steps - round(steps)) < 1e-6
+
+
+def _layout_grid(design):
+    # The layout rounds each size up to the grid but the netlist keeps the file's value, so LVS would
+    # compare two different circuits. An rppd length is split into bars before each bar is snapped.
+    for name, keys in GRID_SIZES.items():
+        for key in keys:
+            value = getattr(getattr(design, name), key)
+            if not _on_grid(value, LAYOUT_GRID_NM):
+                raise DesignError(f"{name}.{key}: {value:.10g} um is off the {LAYOUT_GRID_NM} nm layout grid")
+    for name, keys in RPPD_LENGTHS.items():
+        for key in keys:
+            length = getattr(getattr(design, name), key)
+            count = rppd_bars(length)
+            if not _on_grid(length, LAYOUT_GRID_NM * count):
+                raise DesignError(
+                    f"{name}.{key}: {length:.10g} um is drawn as {count} bars of {length / count:.6g} um, so each "
+                    f"of the {count} bars would be rounded to the {LAYOUT_GRID_NM} nm layout grid (with {count} "
+                    f"bars the length must be a multiple of {LAYOUT_GRID_NM * count / 1000:g} um)")
+
+
 def parse(data):
     if data is None:
         raise DesignError("the file holds no sections")
@@ -230,7 +281,9 @@ def parse(data):
     bank = _cap_bank(data)
     varactor = _varactor(data)
     mirror = _tail_mirror(data)
-    return Design(spiral=spiral, guard_ring=ring, cap_bank=bank, varactor=varactor, tail_mirror=mirror, **pairs)
+    design = Design(spiral=spiral, guard_ring=ring, cap_bank=bank, varactor=varactor, tail_mirror=mirror, **pairs)
+    _layout_grid(design)
+    return design
 
 
 def _spiral(data):

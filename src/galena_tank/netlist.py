@@ -4,7 +4,8 @@ from .design import (INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_U
 
 
 def _um(value):
-    return f"{value:.4g}u"
+    # every size sits on the 5 nm grid, so four decimals print it exactly at any length
+    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
 
 
 def _mos(name, drain, gate, source, bulk, pair, fingers):

@@ -1,11 +1,10 @@
 """Binary-weighted MIM bank with NMOS switches, rppd bias resistors and the fixed MIM."""
-import math
 
 import numpy as np
 import laygo2.object as lo
 from laygo2.object.database import Design
 
-from ..design import INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM
+from ..design import INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM, rppd_bars
 from ..tech.rules import rule
 from ..tech.templates import LIBRARY, STRIP_WIDTH, mos, snap, via
 from .guard_ring import RING_CLEARANCE, ring_design
@@ -87,7 +86,6 @@ VMIM_SPACE = 840
 VMIM_ENCLOSURE = 360
 BUS_HEIGHT = 3000
 BAR_PITCH = 1000
-BAR_MAX = 11000
 GAP = 600
 # SalBlock to Cont, exactly (Rppd.c); pSD and EXTBlock around GatPoly (Rppd.b, Rppd.d)
 SALBLOCK_TO_CONT = 200
@@ -95,8 +93,8 @@ RPPD_ENCLOSURE = 180
 
 
 def bars(length):
-    """Bars of an rppd of length um: an even count, so both ends of the resistor sit on one side."""
-    count = 2 * math.ceil(length / (2 * BAR_MAX / 1000))
+    """Bar count and bar length in nm of an rppd of length um."""
+    count = rppd_bars(length)
     return count, snap(length * 1000 / count)
 
 

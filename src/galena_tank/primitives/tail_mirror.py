@@ -191,7 +191,13 @@ def layout(design, cell="tail_mirror"):
     drop_x = resistor_x + (count - 1) * (resistor_width + RESISTOR_SPACE) + resistor_width + RESISTOR_MARGIN + 1000
     bias_band = bands["BIAS"]
     if drop_x + TRACK_WIDTH > bias_band[1][0]:
-        raise MirrorError("tail_mirror: the reference branch is wider than the array, so BIAS cannot drop onto it")
+        left = array_ring[0][0]
+        raise MirrorError(
+            f"tail_mirror.resistor_length, switch_fingers and resistor_width: the reference branch, with its "
+            f"{mirror.switch_fingers}-finger switch and {count} rppd bars {resistor_width / 1000:g} um wide, reaches "
+            f"{(drop_x + TRACK_WIDTH - left) / 1000:g} um from the array's left edge, wider than the array, whose "
+            f"BIAS band ends at {(bias_band[1][0] - left) / 1000:g} um (set by tail_mirror.pattern, unit_fingers, "
+            f"length and dummies), so BIAS cannot drop onto it")
     spans = {"EN": [array_ring[0][0]], "BIAS": [drop_x]}
     for net, x, y in terminals:
         riser(canvas, net, x, y, tracks[net])

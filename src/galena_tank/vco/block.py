@@ -187,8 +187,14 @@ def _tank(canvas, placed):
     bank_tm1 = bank.cell.region("TopMetal1")
     crossing = _kbox(TRUNK_X - half - 1640 - bank.xy[0], outn_bus[0][1] - bank.xy[1],
                      TRUNK_X + half + 1640 - bank.xy[0], outp_bus[1][1] - bank.xy[1])
-    if not (bank_tm1 & kdb.Region(crossing)).is_empty():
-        raise BlockError("the OUTN crossing meets TopMetal1 of the bank")
+    plates = bank_tm1.overlapping(kdb.Region(crossing))
+    if not plates.is_empty():
+        plate = min((shape.bbox() for shape in plates.each()), key=lambda area: area.left)
+        raise BlockError(
+            f"cap_bank.unit_width, switch_fingers, switch_length, bias_width and bias_length: they size and space "
+            f"the bank's units (as does guard_ring.width), and a top plate at x = {plate.left / 1000:g} to "
+            f"{plate.right / 1000:g} um of the bank now meets the OUTN crossing, which needs TopMetal1 clear "
+            f"from {crossing.left / 1000:g} to {crossing.right / 1000:g} um")
 
     # each row's tank nodes up to its trunk
     for name in ("pair_p", "pair_n"):

@@ -82,6 +82,24 @@ def envelope(time, difference):
     return np.array(peaks_t), np.array(peaks_v)
 
 
+def settling_time(peaks_t, peaks_v, level, start):
+    """Where the envelope first reaches level after start, interpolated between the peaks either side.
+
+    Taking the first peak at or above the level would move the figure in half periods, about 3% of a
+    start-up time of 8 ns.
+    """
+    reached = np.nonzero((peaks_t >= start) & (peaks_v >= level))[0]
+    if not len(reached):
+        raise BenchError("the envelope never reaches 90% of its final value after EN")
+    index = reached[0]
+    crossing = peaks_t[index]
+    if index > 0 and peaks_v[index - 1] < level:
+        t0, v0 = peaks_t[index - 1], peaks_v[index - 1]
+        t1, v1 = peaks_t[index], peaks_v[index]
+        crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return max(crossing, start)
+
+
 def enable_time(time, enable, vdd):
     rising = crossings(time, enable - vdd / 2, rising_only=True)
     if not len(rising):
@@ -111,10 +129,7 @@ def measure(data, vdd, run_ns=RUN_NS, window_ns=WINDOW_NS):
 
     peaks_t, peaks_v = envelope(time, difference)
     final = np.mean(peaks_v[peaks_t >= time[-1] - window])
-    reached = np.nonzero((peaks_t >= start) & (peaks_v >= SETTLED_SHARE * final))[0]
-    if not len(reached):
-        raise BenchError("the envelope never reaches 90% of its final value after EN")
-    figures["startup_ns"] = (peaks_t[reached[0]] - start) * 1e9
+    figures["startup_ns"] = (settling_time(peaks_t, peaks_v, SETTLED_SHARE * final, start) - start) * 1e9
     figures["f_ghz"] = frequency(time[last], difference[last]) / 1e9
     return figures
 

@@ -27,6 +27,8 @@ make DESIGN=design/wide.yaml BUILD=build-wide
 make check DESIGN=design/wide.yaml BUILD=build-wide
 ```
 
+Every size in a design file must be one the layout draws exactly, because the schematic carries it as written. Widths and lengths lie on the 10 nm grid (the spiral's on 5 nm), and an rppd is drawn as bars of at most 11 um in pairs, so its length must be a whole number of 10 nm for each bar (`bias_length: 66` is six bars of 11 um). The loader refuses any other size with one `error:` line naming the file and the field, and writes nothing.
+
 Each Python step takes the folder as `--build` (`.venv/bin/python -m galena_tank.vco.tables --build build-wide`), and `signoff/lcvco.toml` names its files through the `build` entry of `[vars]`, so `make check` runs `signoff run signoff/lcvco.toml -D build=build-wide --out build-wide/signoff/lcvco`. The tests read the folder from `BUILD`, which the Makefile exports. `make characterise` runs every study into `build-wide/characterise` in the same way.
 
 ## Tools
