@@ -108,6 +108,7 @@ characterise: netlist model pex
 	$(PYTHON) -m galena_tank.vco.hand --build $(BUILD) --design $(DESIGN) || status=1; \
 	$(PYTHON) -m galena_tank.vco.frequency_hand $(STUDY) || status=1; \
 	$(PYTHON) -m galena_tank.vco.timestep $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.vco.window_study $(STUDY) || status=1; \
 	$(PYTHON) -m galena_tank.vco.ramp_study $(STUDY) || status=1; \
 	$(PYTHON) -m galena_tank.vco.crossings $(STUDY) || status=1; \
 	$(PYTHON) -m galena_tank.vco.pnoise --study $(STUDY) || status=1; \

@@ -1,4 +1,4 @@
-lcvco tuning: every code at VTUNE = 0 and 1.2 V, each kicked near its final swing and run to its eleventh rising crossing
+lcvco tuning: every code at VTUNE = 0 and 1.2 V, each kicked near its final swing and run to its ninth rising crossing
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VTUNE vtune 0 0
@@ -17,8 +17,12 @@ CLN outn 0 20f
 * a charge of 0.5 V on tune_tank, over 90 ps of pulse area, near the final swing
 IKICK outn outp pulse(0 {0.5 * tune_tank / 90p} 100p 10p 10p 80p 1)
 
-* The first rising crossing after 2 ns comes within one period, so 11 periods at tune_floor hold all eleven.
-.csparam tu_limit = {2n + 11 / tune_floor}
+* the first and the ninth rising crossing after 2 ns give 8 cycles
+.param tune_rises = 9
+.csparam tu_needed = {tune_rises}
+
+* The first rising crossing after 2 ns comes within one period, so tune_rises periods at tune_floor hold them all.
+.csparam tu_limit = {2n + tune_rises / tune_floor}
 
 .control
 set num_threads=1
@@ -49,7 +53,7 @@ foreach tu_b3 0 $&tu_high
           end
           let tu_rises = 0
           let tu_end = time[length(time) - 1]
-          while tu_rises < 11 & tu_end < tu_finish
+          while tu_rises < tu_needed & tu_end < tu_finish
             delete all
             stop when outp lt outn
             resume
@@ -69,11 +73,11 @@ foreach tu_b3 0 $&tu_high
           echo "tu_end = $&tu_end"
 
           * frequency, or the crossings made by the limit
-          if tu_rises eq 11
+          if tu_rises eq tu_needed
             let tu_diff = v(outp) - v(outn)
             meas tran tu_first when tu_diff=0 rise=1 td=2n
-            meas tran tu_last when tu_diff=0 rise=11 td=2n
-            let tu_frequency = 10 / (tu_last - tu_first)
+            meas tran tu_last when tu_diff=0 rise=$&tu_needed td=2n
+            let tu_frequency = (tu_needed - 1) / (tu_last - tu_first)
             echo "$tu_b3 $tu_b2 $tu_b1 $tu_b0 $tu_vtune $&tu_frequency" >> tune.txt
           else
             echo "$tu_b3 $tu_b2 $tu_b1 $tu_b0 $tu_vtune short $&tu_rises $&tu_limit" >> tune.txt

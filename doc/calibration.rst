@@ -38,7 +38,7 @@ A ramp is faster than a run per point because the tank never restarts, and 30 ns
      - -0.173%
      - 40 / 42
 
-Against the settled points the ramp's own error in mid-range is only -0.036% at 30 ns and -0.048% at 20 ns. The bench's fixed points read up to 0.10% above the settled tank at code 15 and 0.65 V at ff_cold, and the 0 V end of the table, read right after the kick, reads 0.10% (tt) to 0.12% (ff_cold) high against it at every ramp length. The study's rule was to shorten the ramp only where every fixed point stays within 0.1% at both corners. Not even 30 ns meets it at ff_cold, so it picked nothing and exits with 1, and the tables keep 30 ns and 4 ns. A 3 ns hold is barely readable and a 2 ns hold gives too few cycles. To check this, the table build also runs nine fixed points at tt between the grid's points, read like the tuning bench (10 cycles after 2 ns at a fixed VTUNE). The table reads at most 0.093% low, at the steepest part of the curve, where the ramp's lag shows.
+Against the settled points the ramp's own error in mid-range is only -0.036% at 30 ns and -0.048% at 20 ns. The bench's fixed points read up to 0.10% above the settled tank at code 15 and 0.65 V at ff_cold, and the 0 V end of the table, read right after the kick, reads 0.10% (tt) to 0.12% (ff_cold) high against it at every ramp length. The study's rule was to shorten the ramp only where every fixed point stays within 0.1% at both corners. Not even 30 ns meets it at ff_cold, so it picked nothing and exits with 1, and the tables keep 30 ns and 4 ns. A 3 ns hold is barely readable and a 2 ns hold gives too few cycles. To check this, the table build also runs nine fixed points at tt between the grid's points, read like the tuning bench (every whole cycle from 2 ns to 8.5 ns at a fixed VTUNE). The table reads at most 0.093% low, at the steepest part of the curve, where the ramp's lag shows.
 
 .. list-table:: ``.venv/bin/python -m galena_tank.vco.tables --jobs 2 --out build/calibration/tables``
    :header-rows: 1

@@ -272,7 +272,7 @@ Every step of ``make check`` prints its CPU seconds (user and system of the step
      - 3,022.7
      - 2,537.5
 
-On a machine of 2 cores the last run takes about 2,745 / 2 s, or 23 minutes. The plan's budget for four blocks gives lcvco 2,000 CPU s and the install, build and pytest 600. The second is met with 207.5 s, and lcvco is 537.5 s over the first, so the pending list keeps ``plan:budget:ci_four_blocks`` with that figure.
+Every CPU figure in these notes was measured on one host, the developers' (8 virtual cores of an AMD EPYC, ngspice 45), unless it names another. The same work can take a third more CPU elsewhere (Two cores and a slower host, below), so a figure here is a figure of this host. The last run's share for lcvco is 2,537.5 CPU s, against the 1,500 that the plan now gives it.
 
 signoff's step is split below by running each bench alone over every corner and sample, as the sign-off runs it, in the clone of the last run (``signoff sim signoff/lcvco.toml BENCH -j 4``, each under ``/usr/bin/time``), and the checks with ``signoff run signoff/lcvco.toml --only lock,drc,lvs,pex,lef``. The faults are what is left of the whole step, so that row also holds signoff's own work.
 
@@ -312,10 +312,14 @@ Each lever was held to a tolerance stated before it was tried: frequencies withi
 * The bias chains of the merged extraction become three devices each (Bias chains, above).
 * ``options = "klu"`` in signoff's ``[spice]``. KLU printed the tuning figures at tt (every point of ``tune.txt``), the start-up figures at ss_hot, the phase noise at tt (-119.771 dBc/Hz) and the spiral's Q at ss_hot exactly as the sparse solver did, in 14% less CPU on a tuning run and 20% less on the phase-noise run. ngspice has no ``.noise`` under KLU, so the phase-noise command's ``.noise`` deck sets ``.option sparse`` again.
 
+* Each tuning point reads 8 cycles after 2 ns instead of 10, and stops at its ninth rising crossing (Run length of a tuning point, below). Every frequency moved by at most +0.019%, and a tuning run costs 12.6% less.
+
 Tried and not kept:
 
 * One rppd for a whole bias chain, and two for it, moved f_max by up to -0.61% and -0.15% (Bias chains, above).
-* Shorter ramps for the frequency tables. The ramp study (the calibration notes, Frequency tables) picked none, because even the present 30 ns ramp misses its rule at ff_cold, and KLU moved 6 points of the ff_cold table by up to 0.007%, so the tables keep the sparse solver.
+* Shorter ramps for the frequency tables. The ramp study (the calibration notes, Frequency tables) picked none, because even the present 30 ns ramp misses its rule at ff_cold, and KLU moved 6 points of the ff_cold table by up to 0.007%, so the tables keep the sparse solver. Run again at every corner of the specification (``ramp_study --jobs 6 --ramps 30 20 15 --holds 4 --corners tt ss_hot ss_cold ff_hot ff_cold sf fs``, 2,233 CPU s), a 20 ns ramp would save about 30% of each table run, but its table moves by up to -0.103% against the 30 ns table (fs, code 12, at the first step of 12.5 mV) and a 15 ns ramp by up to -0.128% (ff_hot), both past the 0.05% that holds for frequencies.
+* The sum of parallel capacitors. Magic and the bias chain merge leave 3,037 capacitors on 2,286 pairs of nodes in ``lcvco``. A probe on a copy of signoff's tt tuning deck, not committed, with each pair's capacitors summed into one, ran a 6.5 ns point in 2% to 5% less time, about the spread between two runs of the same deck, so it was not added.
+* The operating point before each tuning point. The same probe timed it at 13 ms against about 0.9 s for the 6.5 ns transient, so a tuning run spends under 2% there.
 * A shorter phase-noise transient was not tried. The figure's spread between runs of different sources is about 0.4 dB at 2,430 cycles (the phase-noise notes), and it grows as the run shortens, against a tolerance of 0.5 dB.
 
 The figures of every row at every corner before and after, from the two runs' ``spec/values.csv``, are below. Every figure holds its tolerance. The code overlap, a share of a range of about 130 MHz, moved by up to 0.22 points (0.39%) while the frequencies behind it moved by at most 0.024%. The phase noise moved by 0.03 dB. The mismatch samples draw their devices' variation in the order of the devices, and the merged extraction has fewer rppd devices, so samples of the same number are not the same draw. Their worst figures went from 65.673% to 65.766% for the overlap (30 samples), and code_spread from 0.000726 to 0.000729.
@@ -375,3 +379,131 @@ The start-up rows are not from those two runs. The bench then took the start-up 
    "spiral_q", "sf", "14.4217", "14.4217", "+0.000%", "none stated"
    "spiral_q", "fs", "14.4217", "14.4217", "+0.000%", "none stated"
    "phase_noise", "tt", "-119.801", "-119.771", "+0.03 dB", "0.5 dB"
+
+Run length of a tuning point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tuning bench kicks each point to about 0.5 V, and the tank's amplitude and frequency then settle over several nanoseconds. The window study (``.venv/bin/python -m galena_tank.vco.window_study --jobs 6``, a step of ``make characterise``) runs every tuning point at every corner of the specification to 16 ns on our merged extraction and reads each window against the bench's former reading of 10 cycles after 2 ns. A window is kept where no point moves by more than 0.05%, the tolerance for frequencies stated above. Its run on commit f849c3b with this change in the tree (586 CPU s) gave:
+
+.. list-table:: Worst change of a point's frequency against 10 cycles after 2 ns, over the seven corners
+   :header-rows: 1
+
+   * - Window
+     - Run at 2.4 GHz
+     - Worst
+     - Where
+   * - 6 cycles after 1.5 ns
+     - 4.21 ns
+     - +0.167%
+     - ff_cold
+   * - 10 cycles after 1.5 ns
+     - 5.88 ns
+     - +0.063%
+     - ff_cold
+   * - 6 cycles after 2 ns
+     - 4.71 ns
+     - +0.069%
+     - ff_cold
+   * - 7 cycles after 2 ns
+     - 5.12 ns
+     - +0.047%
+     - ff_cold
+   * - 8 cycles after 2 ns
+     - 5.54 ns
+     - +0.029%
+     - ff_cold
+
+Every worst case is code 15 at 1.2 V, where the tank is largest and settles slowest. Seven cycles are kept by the study but leave only 0.003% at ff_cold, with the mismatch samples not in the study, so the bench reads 8. The bench's former reading itself lies 0.03% to 0.13% above the settled tank (12 cycles after 9 ns), because the frequency is still falling after the kick. That is the bias of every tuning figure since the bench was written, and a reading that settles better would move the figures by more than their tolerance, so the 2 ns start stays.
+
+``signoff sim signoff/lcvco.toml tune -j 6`` over every corner and the 30 samples on a build of f849c3b took 1,003.4 CPU s with 8 cycles, against 1,147.7 CPU s for the deck of bca23d4 on the same build under the same load. The mean run of a point at tt fell from 6.55 ns to 5.69 ns. The old deck printed every figure of the pinned run of 32e9ae6 exactly, and the new one moved the frequencies by -0.002% to +0.019% (band_low at sf), the code overlap by -0.008% to +0.074% of its value (ff_cold) and code_spread by -0.24%.
+
+Two cores and a slower host
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same commit 32e9ae6 was run from a clean clone with an empty HOME on another host. It took 3,663 CPU s (3,584 user, 79 system) and 24 min 52 s of wall time on 8 cores, against 2,665 CPU s on this host. Every step grew. The table is as measured on that host, beside this host's run of bca23d4, which has the same netlists and benches.
+
+.. list-table:: CPU seconds of each step on two hosts
+   :header-rows: 1
+
+   * - Step
+     - bca23d4, this host
+     - 32e9ae6, another host
+     - Ratio
+   * - install
+     - 26.3
+     - 22.8
+     - 0.87
+   * - ``make all``
+     - 46.4
+     - 57.3
+     - 1.23
+   * - ``make veriloga``
+     - 621.9
+     - 856.6
+     - 1.38
+   * - pytest
+     - 134.8
+     - 199.7
+     - 1.48
+   * - ``make checks``
+     - 9.7
+     - 18.7
+     - 1.93
+   * - ``make calibrate``
+     - 35.8
+     - 58.7
+     - 1.64
+   * - ``signoff run``
+     - 1,867.3
+     - 2,444.6
+     - 1.31
+   * - whole run
+     - 2,744.9
+     - 3,663
+     - 1.33
+
+CI may also get only two cores. We ran ``bash .ci/run`` on a clean clone of 32e9ae6 with an empty HOME, pinned to two cores of this host (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``). It ended with exit 0, 1,135 tests passed and SIGNOFF OPEN, whose open items are the two ring LVS rows, after 35 min 18 s of wall time. The other six cores were busy with the studies below (start-up rows, run length, ramps) for most of that run, so its CPU figures are high by an amount we did not measure.
+
+.. list-table:: CPU seconds of each step, and the wall time
+   :header-rows: 1
+
+   * - Step
+     - bca23d4, 8 cores
+     - 32e9ae6, 2 cores
+   * - install
+     - 26.3
+     - 24.1
+   * - ``make all``
+     - 46.4
+     - 55.7
+   * - ``make veriloga``
+     - 621.9
+     - 918.7
+   * - pytest
+     - 134.8
+     - 180.7
+   * - ``make checks``
+     - 9.7
+     - 14.8
+   * - ``make calibrate``
+     - 35.8
+     - 46.4
+   * - ``signoff run``
+     - 1,867.3
+     - 2,134.3
+   * - ``make datasheet``
+     - 2.8
+     - 2.5
+   * - whole run
+     - 2,744.9
+     - 3,377.2
+   * - wall time
+     - 18 min 58 s
+     - 35 min 18 s
+   * - lcvco's share (all but install, build and pytest)
+     - 2,537.5
+     - 3,116.7
+
+The wall time on two cores is 0.63 of the CPU time, because the tables, the calibration and the sign-off run two simulations at a time while the build and pytest run one.
+
+The plan's budget for four blocks is set on this host with room for a host 1.35 times slower. The whole run of four blocks must end within 44 minutes pinned to two cores, which is about 4,300 CPU s, with 600 for the install, build and pytest and 1,500 for lcvco. The first part is met (260.5 CPU s in the pinned run). lcvco's share is 2,537.5 CPU s in the last 8-core run and 3,116.7 in the pinned one, against 1,500, so ``plan:budget:ci_four_blocks`` stays on the pending list with its figure.

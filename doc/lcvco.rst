@@ -183,9 +183,9 @@ The core current's hand calculation is the mirror ratio plus one, times the refe
 Tuning
 ------
 
-The tuning bench (``bench/tune.sp``) runs every code at VTUNE = 0 and 1.2 V in one ngspice run, 32 transients of ``lcvco``'s own extraction with EN high from the start. Each starts from a 10 mA, 90 ps kick (about 0.5 V across the tank, near the final swing) at a 10 ps maximum step. Its frequency is 10 over the time between the first and the eleventh rising zero crossing of V(OUTP) - V(OUTN) after 2 ns, and each run stops on the time point after that eleventh crossing, 6.55 ns on average at tt. A point that has not made eleven crossings by 13 ns, which holds down to 1 GHz, is written as short, and the post script (``galena_tank.vco.tune``) then fails the run. Otherwise it works the four figures.
+The tuning bench (``bench/tune.sp``) runs every code at VTUNE = 0 and 1.2 V in one ngspice run, 32 transients of ``lcvco``'s own extraction with EN high from the start. Each starts from a 10 mA, 90 ps kick (about 0.5 V across the tank, near the final swing) at a 10 ps maximum step. Its frequency is 8 over the time between the first and the ninth rising zero crossing of V(OUTP) - V(OUTN) after 2 ns, and each run stops on the time point after that ninth crossing, 5.69 ns on average at tt. A point that has not made nine crossings by 11 ns, which holds down to 1 GHz, is written as short, and the post script (``galena_tank.vco.tune``) then fails the run. Otherwise it works the four figures. The bench read 10 cycles until the run-length study of the cost notes (Levers) showed that 8 move no frequency by more than 0.03%.
 
-The deck serves any block with lcvco's ports. Its ``.param`` lines give the block's tank capacitance (``tune_tank``, 1.8 pF for lcvco), which sizes the kick at 0.5 V across it, and the slowest frequency it is meant for (``tune_floor``, 1 GHz), which sets the run limit. The run is held first at its 200th point and then at each sign change of V(OUTP) - V(OUTN), because a stop on time would plant a breakpoint and change the time steps. ``tests/test_tune.py`` runs it on a stand-in tank at 1.45 to 1.65 GHz and at 2.9 to 3.3 GHz, and holds that each point's figure equals that of a run to the limit. At tt and ff_cold, ``signoff sim signoff/lcvco.toml tune --corner C --samples 0`` printed exactly the figures of the 8.5 ns bench it replaced (2.01151, 2.81875, 66.018 and 2.34042 at tt) in 19% less CPU.
+The deck serves any block with lcvco's ports. Its ``.param`` lines give the block's tank capacitance (``tune_tank``, 1.8 pF for lcvco), which sizes the kick at 0.5 V across it, and the slowest frequency it is meant for (``tune_floor``, 1 GHz), which sets the run limit together with the number of rising crossings it reads (``tune_rises``, 9). The run is held first at its 200th point and then at each sign change of V(OUTP) - V(OUTN), because a stop on time would plant a breakpoint and change the time steps. ``tests/test_tune.py`` runs it on a stand-in tank at 1.45 to 1.65 GHz and at 2.9 to 3.3 GHz, and holds that each point's figure equals that of a run to the limit. At tt and ff_cold, ``signoff sim signoff/lcvco.toml tune --corner C --samples 0`` printed exactly the figures of the 8.5 ns bench it replaced (2.01151, 2.81875, 66.018 and 2.34042 at tt) in 19% less CPU.
 
 .. list-table:: Figures of the tuning bench
    :header-rows: 1

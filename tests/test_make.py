@@ -70,7 +70,7 @@ def test_every_step_of_check_names_the_variant_folder():
 def test_every_study_names_the_variant_folder():
     text = dry_run("characterise")
     studies = re.findall(r"-m galena_tank\.vco\.(\w+)", text)
-    assert len(studies) == 12, studies
+    assert len(studies) == 13, studies
     for line in text.splitlines():
         if "-m galena_tank.vco." in line:
             assert "--build build-variant" in line, line

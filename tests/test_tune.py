@@ -14,7 +14,8 @@ CASES = os.path.join(ROOT, "tests", "cases", "tune")
 BENCH = os.path.join(ROOT, "bench", "tune.sp")
 VDD = 1.2
 STEP = 10e-12
-LIMIT = 13e-9
+# the run limit at the bench's own tune_floor of 1 GHz
+LIMIT = 2e-9 + tune.RISES / 1e9
 
 # stand-ins: 2.9 to 3.3 GHz, 1.45 to 1.65 GHz, latched, and a kick that dies away
 FAST = {"standin_l": "2n", "standin_c": "1.16p", "standin_cu": "20f", "standin_cv": "40f", "standin_g": "5m"}
@@ -129,7 +130,7 @@ def test_read_back(tmp_path):
     ("short_no_limit.txt", "expected 8 words, got 7"),
     ("twice_short_first.txt", "appears twice"),
     ("twice_short_second.txt", "appears twice"),
-    ("short_point.txt", "code 0 at VTUNE = 1.2 V made 10 of the 11 rising crossings after 2 ns by the run limit of 13 ns, "
+    ("short_point.txt", "code 0 at VTUNE = 1.2 V made 8 of the 9 rising crossings after 2 ns by the run limit of 13 ns, "
                         "and 1 more points fell short"),
 ])
 def test_bad_output_fails(name, words):
@@ -160,14 +161,14 @@ def test_post_script_fails_on_a_short_file(tmp_path):
 
 def test_post_script_fails_on_a_short_point(tmp_path):
     lines = _lines(_points()).splitlines()
-    lines[5] = " ".join(lines[5].split()[:5] + ["short", "10", "1.3e-08"])
+    lines[5] = " ".join(lines[5].split()[:5] + ["short", "8", "1.3e-08"])
     (tmp_path / "tune.txt").write_text("\n".join(lines) + "\n")
     result = subprocess.run([sys.executable, "-m", "galena_tank.vco.tune"], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
                                  "PYTHONPATH": os.path.join(ROOT, "src")})
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "made 10 of the 11 rising crossings" in result.stderr
+    assert "made 8 of the 9 rising crossings" in result.stderr
 
 
 # the bench itself, on the stand-in oscillator
@@ -205,18 +206,18 @@ def _values(log, name):
 
 
 @pytest.mark.parametrize("params, low, high", [(SLOW, 1.4e9, 1.8e9), (FAST, 2.5e9, 3.4e9)], ids=["slow", "fast"])
-def test_every_point_gets_its_figure_and_stops_at_its_eleventh_rise(tmp_path, params, low, high):
+def test_every_point_gets_its_figure_and_stops_at_its_last_rise(tmp_path, params, low, high):
     log = _run(tmp_path, params)
     points = tune.read_points(str(tmp_path / "tune.txt"), VDD)
     assert len(points) == 32
     assert all(low < frequency < high for frequency in points.values())
     assert tune.figures(points, VDD)["overlap_min_pct"] > 0
 
-    # each run ends on the first time point after its eleventh rise, within 11 periods after 2 ns
+    # each run ends on the first time point after its ninth rise, within 9 periods after 2 ns
     ends, lasts = _values(log, "tu_end"), _values(log, "tu_last")
     assert len(ends) == len(lasts) == 32
     assert all(last < end <= last + STEP * 1.001 for end, last in zip(ends, lasts))
-    assert max(ends) < 2e-9 + 11 / min(points.values()) + STEP
+    assert max(ends) < 2e-9 + tune.RISES / min(points.values()) + STEP
 
 
 @pytest.mark.parametrize("params", [SLOW, FAST], ids=["slow", "fast"])
@@ -233,8 +234,8 @@ def test_a_tank_that_never_oscillates_fails(tmp_path, params):
     log = _run(tmp_path, params)
     assert _values(log, "tu_end") == [pytest.approx(LIMIT, abs=1e-15)] * 32
     assert not _values(log, "tu_last")
-    with pytest.raises(BenchError, match="code 0 at VTUNE = 0 V made 0 of the 11 rising crossings after 2 ns by the "
-                                         "run limit of 13 ns, and 31 more points fell short"):
+    with pytest.raises(BenchError, match="code 0 at VTUNE = 0 V made 0 of the 9 rising crossings after 2 ns by the "
+                                         "run limit of 11 ns, and 31 more points fell short"):
         tune.read_points(str(tmp_path / "tune.txt"), VDD)
 
 
@@ -243,12 +244,12 @@ def test_limit_either_side_of_the_slowest_point(tmp_path, margin, holds):
     whole = _run(tmp_path / "whole", SLOW)
     limit = max(_values(whole, "tu_end")) + margin
     # the floor that sets this limit
-    _run(tmp_path / "cut", {**SLOW, "tune_floor": f"{11 / (limit - 2e-9):.12e}"})
+    _run(tmp_path / "cut", {**SLOW, "tune_floor": f"{tune.RISES / (limit - 2e-9):.12e}"})
     path = str(tmp_path / "cut" / "tune.txt")
     if holds:
         assert tune.read_points(path, VDD) == tune.read_points(str(tmp_path / "whole" / "tune.txt"), VDD)
     else:
-        with pytest.raises(BenchError, match="made 10 of the 11 rising crossings after 2 ns by the run limit of"):
+        with pytest.raises(BenchError, match="made 8 of the 9 rising crossings after 2 ns by the run limit of"):
             tune.read_points(path, VDD)
 
 

@@ -301,15 +301,16 @@ def main(argv=None):
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--ramps", type=float, nargs="+", default=list(RAMPS_NS), help="ramp lengths in ns")
     parser.add_argument("--holds", type=float, nargs="+", default=list(HOLDS_NS), help="hold lengths in ns")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), help="corners of the specification")
     args = parser.parse_args(argv)
     paths.use(args.build)
     args.out = args.out or paths.build("characterise", "ramp_study")
     command = ("python -m galena_tank.vco.ramp_study " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:
         lengths = study_lengths(args.ramps, args.holds)
-        outcomes, readings, cpu, wall = study(args.out, args.jobs, args.limits, args.netlist, lengths=lengths)
-        vdd = characterise.corners(args.limits)[CORNERS[0]]["vdd"]
-        text, chosen = report(outcomes, readings, vdd, command, cpu, wall)
+        outcomes, readings, cpu, wall = study(args.out, args.jobs, args.limits, args.netlist, args.corners, lengths)
+        vdd = characterise.corners(args.limits)[args.corners[0]]["vdd"]
+        text, chosen = report(outcomes, readings, vdd, command, cpu, wall, args.corners)
     except (StudyError, tables.TableError, CharacteriseError, BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -8,8 +8,8 @@ from . import startup
 CODES = 16
 BITS = 4
 CENTRE_CODE = 7
-# the first and the eleventh rising crossing after 2 ns give 10 cycles
-RISES = 11
+# the first and the ninth rising crossing after 2 ns give 8 cycles, as tune_rises in the bench
+RISES = 9
 
 
 class BenchError(RuntimeError):
@@ -19,7 +19,7 @@ class BenchError(RuntimeError):
 def read_points(path, vdd):
     """Frequency of every (code, VTUNE) point.
 
-    The bench writes 'b3 b2 b1 b0 vtune frequency' for a point that made its eleven rising crossings, and
+    The bench writes 'b3 b2 b1 b0 vtune frequency' for a point that made its nine rising crossings, and
     'b3 b2 b1 b0 vtune short rises limit' for one that reached the run limit first.
     """
     try:

@@ -15,8 +15,8 @@ foreach tu_b3 0 $&tu_high
           tran 10p $&tu_limit 0 10p
           let tu_diff = v(outp) - v(outn)
           meas tran tu_first when tu_diff=0 rise=1 td=2n
-          meas tran tu_last when tu_diff=0 rise=11 td=2n
-          let tu_frequency = 10 / (tu_last - tu_first)
+          meas tran tu_last when tu_diff=0 rise=$&tu_needed td=2n
+          let tu_frequency = (tu_needed - 1) / (tu_last - tu_first)
           echo "$tu_b3 $tu_b2 $tu_b1 $tu_b0 $tu_vtune $&tu_frequency" >> tune.txt
           destroy
         end

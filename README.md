@@ -64,7 +64,7 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `make datasheet` | `build/doc/datasheet.md` and its plots, from signoff's last run, the frequency tables and the spiral bench |
 | `make test` | pytest (the model's test needs `make veriloga` first) |
 | `make checks` | our own layout checks (latch-up, wide-line spacing, guard rings) on every built GDS |
-| `make characterise` | the tank studies of `doc/tank.rst`, the tail study of `doc/tail.rst`, the cost study of `doc/cost.rst`, the block study, hand figures and time-step study of `doc/lcvco.rst`, the ramp study of `doc/calibration.rst`, the corner crossings of `doc/crossings.rst` and the phase noise at every corner of `doc/pnoise.rst`, into `build/characterise/`, then `make veriloga calibrate` |
+| `make characterise` | the tank studies of `doc/tank.rst`, the tail study of `doc/tail.rst`, the cost study and the tuning window study of `doc/cost.rst`, the block study, hand figures and time-step study of `doc/lcvco.rst`, the ramp study of `doc/calibration.rst`, the corner crossings of `doc/crossings.rst` and the phase noise at every corner of `doc/pnoise.rst`, into `build/characterise/`, then `make veriloga calibrate` |
 | `make check` | `make veriloga`, `make test`, `make checks`, `make calibrate`, `signoff run signoff/lcvco.toml`, `make datasheet`, then the pending list |
 
 ## Cells
