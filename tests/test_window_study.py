@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from galena_tank.vco import startup, tune, window_study
+from galena_tank.vco import ramp_study, startup, tune, window_study
 from galena_tank.vco.window_study import StudyError
 
 F = 2.4e9
@@ -89,13 +89,10 @@ def test_bench_reads_a_window_of_the_study():
     assert (window_study.BENCH_WINDOW[0], tune.RISES - 1) in window_study.windows()
 
 
-def test_long_deck_runs_every_point_to_the_end():
-    corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ", "hbt": "typ"}
+def test_every_point_runs_to_the_end():
+    corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ"}
     points = window_study.tuning_points(1.2)
-    try:
-        text = window_study.long_deck(corner, points, netlist="lcvco.spice")
-    except KeyError as error:
-        pytest.fail(f"the corner needs {error}")
+    text = ramp_study.settled_deck(corner, points, "lcvco.spice", window_study.RUN_NS)
     assert text.count(f"tran 10p {window_study.RUN_NS:g}n 0 10p") == 32
     assert len(points) == 32
 

@@ -144,14 +144,14 @@ def pick(outcomes, corners=CORNERS, limit=LIMIT):
 
 # runs
 
-def settled_deck(corner, points, netlist=None):
-    """tables.stepped_deck with every transient run on to SETTLED_STOP_NS."""
+def settled_deck(corner, points, netlist=None, stop_ns=SETTLED_STOP_NS):
+    """tables.stepped_deck with every transient run on to stop_ns."""
     text = tables.stepped_deck(corner, points, netlist)
     bench = f"tran 10p {tables.STEP_STOP_NS}n 0 10p"
     found = text.count(bench)
     if found != len(points):
         raise StudyError(f"the stepped deck holds {found} transients of the form '{bench}', not {len(points)}")
-    return text.replace(bench, f"tran 10p {SETTLED_STOP_NS:g}n 0 10p")
+    return text.replace(bench, f"tran 10p {stop_ns:g}n 0 10p")
 
 
 def run_settled(folder, corner, points, netlist=None):

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import paths
-from . import characterise, startup, tables, tune
+from . import characterise, ramp_study, startup, tables, tune
 from .characterise import CharacteriseError
 from .startup import BenchError
 
@@ -78,16 +78,6 @@ def pick(worsts, tolerance=TOLERANCE, frequency_hz=2.4e9):
 
 # runs
 
-def long_deck(corner, points, netlist=None):
-    """tables.stepped_deck with every transient run on to RUN_NS."""
-    text = tables.stepped_deck(corner, points, netlist)
-    bench = f"tran 10p {tables.STEP_STOP_NS}n 0 10p"
-    found = text.count(bench)
-    if found != len(points):
-        raise StudyError(f"the stepped deck holds {found} transients of the form '{bench}', not {len(points)}")
-    return text.replace(bench, f"tran 10p {RUN_NS:g}n 0 10p")
-
-
 def tuning_points(vdd):
     return [(code, vtune) for code in range(tune.CODES) for vtune in (0.0, vdd)]
 
@@ -109,7 +99,8 @@ def study(out, jobs=2, limits_path=LIMITS, netlist=None, corner_names=None, chos
     def one(name):
         points = tuning_points(corners[name]["vdd"])
         folder = os.path.join(out, "runs", name)
-        waves, seconds = tables.run_points(folder, long_deck(corners[name], points, netlist), len(points))
+        deck = ramp_study.settled_deck(corners[name], points, netlist, RUN_NS)
+        waves, seconds = tables.run_points(folder, deck, len(points))
         rises = {point: list(startup.crossings(*wave, rising_only=True)) for point, wave in zip(points, waves)}
         return name, rises, seconds
 
@@ -178,7 +169,7 @@ def main(argv=None):
     try:
         worsts, settled, cpu, wall = study(args.out, args.jobs, args.limits, args.netlist, args.corners)
         text, chosen = report(worsts, settled, command, cpu, wall)
-    except (StudyError, tables.TableError, CharacteriseError, BenchError, OSError) as error:
+    except (StudyError, ramp_study.StudyError, tables.TableError, CharacteriseError, BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     os.makedirs(args.out, exist_ok=True)
