@@ -199,7 +199,7 @@ The deck serves any block with lcvco's ports. Its ``.param`` lines give the bloc
    * - f_center_ghz
      - code 7 at the tank capacitance halfway between its two ends of VTUNE, 1 / sqrt((1 / f_lo^2 + 1 / f_hi^2) / 2), which is where the varactor sits at half its range
 
-.. list-table:: Tuning figures on the extraction, each corner (``signoff sim signoff/lcvco.toml tune --samples 0``)
+.. list-table:: Tuning figures on the extraction, each corner (``signoff sim signoff/lcvco.toml tune -j 6`` on a build of f849c3b, reading 8 cycles)
    :header-rows: 1
 
    * - Corner
@@ -208,42 +208,42 @@ The deck serves any block with lcvco's ports. Its ``.param`` lines give the bloc
      - Least overlap (%)
      - f_center (GHz)
    * - tt
-     - 2.0115
-     - 2.8188
-     - 66.0
-     - 2.3404
+     - 2.0119
+     - 2.8192
+     - 66.2
+     - 2.3405
    * - ss_hot
-     - 1.9845
-     - 2.8673
-     - 63.2
-     - 2.3375
+     - 1.9846
+     - 2.8676
+     - 63.3
+     - 2.3374
    * - ss_cold
-     - 1.9808
-     - 2.8477
-     - 56.9
-     - 2.3288
+     - 1.9811
+     - 2.8483
+     - 57.1
+     - 2.3289
    * - ff_hot
-     - 2.0374
-     - 2.7728
-     - 73.3
-     - 2.3433
+     - 2.0377
+     - 2.7730
+     - 73.4
+     - 2.3434
    * - ff_cold
-     - 2.0276
-     - 2.7580
-     - 70.0
-     - 2.3307
+     - 2.0280
+     - 2.7579
+     - 70.1
+     - 2.3309
    * - sf
-     - 2.0157
-     - 2.8200
-     - 65.4
-     - 2.3444
+     - 2.0161
+     - 2.8206
+     - 65.5
+     - 2.3445
    * - fs
-     - 2.0070
-     - 2.8167
-     - 66.7
+     - 2.0074
+     - 2.8168
+     - 66.9
      - 2.3360
 
-band_low holds with 7.4% of margin at ff_hot and band_high with 2.1% at ff_cold, where the pairs load the tank most (finding B1). The first layout had fixed MIM halves of 7.0 um and left the top at ff_cold 1.4% over 2.7 GHz, so the halves were cut to 6.6 um, as the tank notes record. The least overlap, 56.9% at ss_cold, is far over 30%.
+band_low holds with 7.4% of margin at ff_hot and band_high with 2.1% at ff_cold, where the pairs load the tank most (finding B1). The first layout had fixed MIM halves of 7.0 um and left the top at ff_cold 1.4% over 2.7 GHz, so the halves were cut to 6.6 um, as the tank notes record. The least overlap, 57.1% at ss_cold, is far over 30%.
 
 Every bench runs at a 10 ps maximum step, and the trapezoidal rule reads an LC oscillator's frequency low by about (omega h)^2 / 12, which is 0.19% at 2.4 GHz. The time-step study (``.venv/bin/python -m galena_tank.vco.timestep --jobs 2``, a step of ``make characterise``) runs fixed points of the tuning bench at 10, 5 and 2.5 ps on the same deck and takes the step-free frequency from the two finest by Richardson extrapolation. It fails unless each point's error at 10 ps is within 20% of (omega h)^2 / 12. The run below was made on commit 212595f with uncommitted changes in the tree and took 44 CPU s.
 
