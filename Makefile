@@ -2,7 +2,7 @@
 
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 DESIGN ?= design/lcvco.yaml
-CELLS ?= spiral ring_sub ring_nwell pair_n pair_p cap_bank varactor tail_mirror lcvco_core lcvco
+CELLS ?= spiral spiral_strapped ring_sub ring_nwell pair_n pair_p cap_bank varactor tail_mirror lcvco_core lcvco
 JOBS ?= 2
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
@@ -28,9 +28,14 @@ all: gds netlist model pex lef symbol
 
 pex: spiral-pex merged
 
-# the spiral alone, with the model beside it as signoff's spiral bench reads it
+# each spiral alone, with the model beside it as signoff's spiral bench reads it
+SPIRALS = $(filter spiral spiral_strapped,$(CELLS))
+
 spiral-pex: gds netlist model
-	$(PYTHON) -m galena_tank.inductor.extract --gds $(BUILD)/gds/spiral.gds --schematic $(BUILD)/netlist/spiral.spice --out $(BUILD)/pex/spiral.spice spiral
+	for cell in $(SPIRALS); do \
+		$(PYTHON) -m galena_tank.inductor.extract --gds $(BUILD)/gds/$$cell.gds --schematic $(BUILD)/netlist/$$cell.spice \
+			--out $(BUILD)/pex/$$cell.spice $$cell || exit 1; \
+	done
 
 # the merge draws the spiral's own model from its GDS, so it needs no make model
 merged: gds netlist
@@ -54,8 +59,11 @@ lef: gds netlist
 symbol: netlist
 	$(PYTHON) -m galena_tank.views.symbol --netlist $(BUILD)/netlist/lcvco.spice --cell lcvco --out $(BUILD)/xschem/lcvco.sym
 
+# the strapped cell's model is for comparison, and no bench simulates it
 model: gds
 	$(PYTHON) -m galena_tank.inductor.model --gds $(BUILD)/gds/spiral.gds --out $(BUILD)/model --design $(DESIGN)
+	$(if $(filter spiral_strapped,$(CELLS)),$(PYTHON) -m galena_tank.inductor.model --gds $(BUILD)/gds/spiral_strapped.gds \
+		--cell spiral_strapped --out $(BUILD)/model/strapped --design $(DESIGN))
 
 test:
 	$(PYTHON) -m pytest -q

@@ -1,3 +1,4 @@
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -6,7 +7,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "model"))
 import draw_spiral  # noqa: E402
 
-from galena_tank.inductor import segments, stack  # noqa: E402
+from galena_tank.design import load  # noqa: E402
+from galena_tank.inductor import partial, segments, stack  # noqa: E402
+from galena_tank.primitives import spiral  # noqa: E402
+from galena_tank.tech.export import Writer  # noqa: E402
 
 LCVCO = (15, 5, 90, 4)
 
@@ -50,6 +54,32 @@ def test_strapped_stack_groups_layers(tmp_path):
     geometry = segments.read(draw_spiral.draw(tmp_path / "strapped.gds", *LCVCO, stack="strapped"))
     assert [level.name for level in geometry.levels] == ["TopMetal2+TopMetal1", "Metal5+Metal4"]
     assert geometry.levels[0].sheet_ohm() == pytest.approx(1 / (1 / 0.011 + 1 / 0.018))
+
+
+def _cell(tmp_path, cell, **changes):
+    design = load(Path(__file__).parents[1] / "design" / "lcvco.yaml")
+    design = dataclasses.replace(design, spiral=dataclasses.replace(design.spiral, **changes))
+    writer = Writer()
+    for item in spiral.layout(design, cell):
+        writer.add_design(item)
+    writer.write(str(tmp_path / f"{cell}.gds"), cell)
+    return segments.read(str(tmp_path / f"{cell}.gds"), cell)
+
+
+def test_strapped_cell_parts_its_straps_over_the_underpass(tmp_path):
+    geometry = _cell(tmp_path, "spiral_strapped")
+    assert [level.name for level in geometry.levels] == ["TopMetal2+TopMetal1", "TopMetal2", "TopMetal1"]
+    # the TopMetal1 underpass runs under the bottom sides of the three outer turns
+    assert geometry.crossing_levels == (1, 2)
+    assert geometry.crossing_area_um2 == pytest.approx(3 * 15 * 15)
+    assert geometry.ports["LA"] != geometry.ports["LB"]
+
+
+def test_strapped_cell_has_the_path_of_the_metal5_underpass_spiral(tmp_path):
+    cell = _cell(tmp_path, "spiral_strapped")
+    metal5 = _cell(tmp_path, "spiral", stack="strapped")
+    assert partial.summation(cell)["total"] == pytest.approx(partial.summation(metal5)["total"], rel=0.01)
+    assert cell.centre_length() == pytest.approx(metal5.centre_length(), rel=0.02)
 
 
 def test_no_marker_fails(tmp_path):

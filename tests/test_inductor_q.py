@@ -86,3 +86,37 @@ def test_thick_metal_ratio_is_reported(tmp_path, capsys):
     with capsys.disabled():
         print(f"\nstrapped over single Q at 2 GHz: {strapped / single:.2f} (inductor paper, Section III-B: 1.7)")
     assert np.isfinite(strapped / single)
+
+
+@pytest.fixture(scope="module")
+def design_spirals(tmp_path_factory):
+    import design_spiral
+    folder = tmp_path_factory.mktemp("design_spirals")
+    cases = {"single_2": {"turns": 2}, "single_4": {}, "single_6": {"turns": 6}, "strapped_4": {"stack": "strapped"}}
+    return {name: model.build(segments.read(str(design_spiral.draw(folder / f"{name}.gds", **changes))))
+            for name, changes in cases.items()}
+
+
+def test_drawn_spirals_l_rises_with_turns(design_spirals):
+    values = [design_spirals[name].inductance for name in ("single_2", "single_4", "single_6")]
+    assert np.all(np.diff(values) > 0)
+    assert values[2] / values[0] > 8
+
+
+def test_drawn_spirals_q_peaks_at_four_turns_at_design_frequency(design_spirals):
+    # more turns add L faster than R, while the larger area adds substrate loss and capacitance
+    values = {name: design_spirals[name].quality([2.4e9])[0] for name in ("single_2", "single_4", "single_6")}
+    assert values["single_4"] > values["single_2"]
+    assert values["single_4"] > values["single_6"]
+
+
+def test_drawn_strapped_spiral_has_more_q_and_less_resistance(design_spirals):
+    single, strapped = design_spirals["single_4"], design_spirals["strapped_4"]
+    assert strapped.quality([2.4e9])[0] > single.quality([2.4e9])[0]
+    assert strapped.series_resistance(2.4e9) < single.series_resistance(2.4e9)
+
+
+@pytest.mark.parametrize("name", ["single_2", "single_4", "single_6", "strapped_4"])
+def test_drawn_spirals_lose_q_as_they_warm(design_spirals, name):
+    values = design_spirals[name].quality([2.4e9], 27.0)[0], design_spirals[name].quality([2.4e9], 125.0)[0]
+    assert values[1] < values[0]

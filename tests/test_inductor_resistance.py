@@ -65,4 +65,4 @@ def test_kuhn_estimate_exceeds_filaments_far_above_critical_frequency(lcvco):
 
 def test_too_many_filaments_fail(lcvco):
     with pytest.raises(ValueError, match="filaments"):
-        partial.Filaments(lcvco.geometry, across=40, through=4)
+        partial.Filaments(lcvco.geometry, across=60, through=5)

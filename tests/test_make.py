@@ -105,4 +105,4 @@ def test_signoff_configuration_reads_the_build_variable():
     text = (ROOT / "signoff" / "lcvco.toml").read_text()
     assert '[vars]\nbuild = "build"' in text
     assert '"build/' not in text
-    assert text.count('"$build/') == 7
+    assert text.count('"$build/') == 8

@@ -15,6 +15,7 @@ from .vco.block import BlockError
 # cell name, module with layout(design) and its schematic writer
 CELLS = {
     "spiral": "galena_tank.primitives.spiral",
+    "spiral_strapped": "galena_tank.primitives.spiral",
     "ring_sub": "galena_tank.primitives.pair",
     "ring_nwell": "galena_tank.primitives.pair",
     "pair_n": "galena_tank.primitives.pair",

@@ -4,6 +4,7 @@ from dataclasses import dataclass, fields
 
 import yaml
 
+from .inductor import partial, reach
 from .tech.rules import MIN_FINGER_WIDTH, MIN_LENGTH, rule
 
 STACKS = ("single", "strapped")
@@ -308,6 +309,12 @@ def _spiral(data):
     if spiral.inner_diameter < least - 1e-9:
         raise DesignError(f"spiral.inner_diameter: {spiral.inner_diameter:.10g} um leaves no room for the jogs "
                           f"and the inner end, it must be at least 2 (width + spacing) = {least:.10g} um")
+    for cell in reach.CELLS:
+        filaments = reach.axis_filaments(spiral, cell)
+        if filaments > partial.MAX_AXIS_FILAMENTS:
+            raise DesignError(f"spiral.turns: {spiral.turns} turns of a {spiral.width:g} um line need up to "
+                              f"{filaments} filaments along one axis in the model of {cell}, more than its "
+                              f"{partial.MAX_AXIS_FILAMENTS}, so fewer turns or a narrower line must be drawn")
     return spiral
 
 

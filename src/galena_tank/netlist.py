@@ -21,13 +21,14 @@ def _subckt(cell, ports, body, title):
     return "\n".join(lines)
 
 
-def spiral(design):
+def spiral(design, cell="spiral"):
     # the kit's deck reads the bridged style's sizes right, so LVS compares them
     geometry = design.spiral
     sizes = (f"w={_um(geometry.width)} s={_um(geometry.spacing)} d={_um(geometry.inner_diameter)} "
              f"nr_r={geometry.turns}")
     # the substrate under the marker is the inductor's third terminal
-    return _subckt("spiral", ["LA", "LB", "VSS"], [f"XL1 LA LB VSS inductor2 {sizes}"], "spiral inductor")
+    title = "spiral inductor, turns strapped on TopMetal2 and TopMetal1" if cell == "spiral_strapped" else "spiral inductor"
+    return _subckt(cell, ["LA", "LB", "VSS"], [f"XL1 LA LB VSS inductor2 {sizes}"], title)
 
 
 def pair(design, cell):
@@ -158,8 +159,8 @@ def lcvco(design):
 
 
 def schematic(design, cell):
-    if cell == "spiral":
-        return spiral(design)
+    if cell in ("spiral", "spiral_strapped"):
+        return spiral(design, cell)
     if cell in ("pair_n", "pair_p"):
         return pair(design, cell)
     if cell in ("ring_sub", "ring_nwell"):

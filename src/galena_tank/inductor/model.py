@@ -18,7 +18,6 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 RASTER_UM = 0.25
 SHEET_FRINGE = 1.40
 SHEET_EXPONENT = 0.222
-FACTOR_GRID = np.unique(np.concatenate([np.geomspace(1e8, 4e10, 25), [F_DESIGN]]))
 
 
 @dataclass
@@ -46,19 +45,25 @@ class SpiralModel:
     def dc_resistance(self, temperature=stack.T_NOMINAL):
         return self.geometry.dc_resistance(temperature)
 
-    def ac_factor(self, frequency, temperature=stack.T_NOMINAL, crowding=True):
-        """Filament Rac/Rdc, solved on a fixed grid and interpolated in log frequency."""
+    def ac_factors(self, frequencies, temperature=stack.T_NOMINAL, crowding=True):
+        """Filament Rac/Rdc at each frequency, each solved once and kept."""
+        frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
         key = (float(temperature), bool(crowding))
-        if key not in self._factors:
-            self._factors[key] = np.array([self.filaments.ac_factor(f, temperature, coupled=crowding)
-                                           for f in FACTOR_GRID])
-        if frequency <= FACTOR_GRID[0]:
-            return float(np.interp(frequency, [0.0, FACTOR_GRID[0]], [1.0, self._factors[key][0]]))
-        return float(np.interp(math.log(frequency), np.log(FACTOR_GRID), self._factors[key]))
+        known = self._factors.setdefault(key, {})
+        missing = sorted({float(f) for f in frequencies} - set(known))
+        if missing:
+            known.update(zip(missing, self.filaments.ac_factors(missing, temperature, coupled=crowding)))
+        return np.array([known[float(f)] for f in frequencies])
+
+    def ac_factor(self, frequency, temperature=stack.T_NOMINAL, crowding=True):
+        return float(self.ac_factors([frequency], temperature, crowding)[0])
+
+    def series_resistances(self, frequencies, temperature=stack.T_NOMINAL, crowding=True):
+        metal = self.dc_resistance(temperature) - self.geometry.via_resistance()
+        return metal * self.ac_factors(frequencies, temperature, crowding) + self.geometry.via_resistance()
 
     def series_resistance(self, frequency, temperature=stack.T_NOMINAL, crowding=True):
-        metal = self.dc_resistance(temperature) - self.geometry.via_resistance()
-        return metal * self.ac_factor(frequency, temperature, crowding) + self.geometry.via_resistance()
+        return float(self.series_resistances([frequency], temperature, crowding)[0])
 
     def kuhn_resistance(self, frequency, temperature=stack.T_NOMINAL):
         """First-order current-crowding estimate after Kuhn and Ibrahim."""
@@ -71,7 +76,7 @@ class SpiralModel:
     def y_parameters(self, frequencies, temperature=stack.T_NOMINAL, crowding=True):
         frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
         omega = 2 * math.pi * frequencies
-        resistance = np.array([self.series_resistance(f, temperature, crowding) for f in frequencies])
+        resistance = self.series_resistances(frequencies, temperature, crowding)
         series = 1 / (resistance + 1j * omega * self.inductance) + 1j * omega * self.capacitance_series
         silicon = 1 / self.shunt.silicon_r + 1j * omega * self.shunt.silicon_c
         shunt = 1 / (1 / (1j * omega * self.shunt.oxide) + 1 / silicon)
@@ -87,11 +92,14 @@ class SpiralModel:
         return skrf.Network(frequency=frequency, s=skrf.network.y2s(y, z0=50), z0=50, name="spiral")
 
     def quality(self, frequencies, temperature=stack.T_NOMINAL, crowding=True):
-        return quality(self.network(frequencies, temperature, crowding))
+        """Im over Re of the input impedance with port 2 grounded, from the Y parameters."""
+        impedance = 1 / self.y_parameters(frequencies, temperature, crowding)[:, 0, 0]
+        return impedance.imag / impedance.real
 
     def effective_inductance(self, frequencies, temperature=stack.T_NOMINAL, crowding=True):
-        network = self.network(frequencies, temperature, crowding)
-        return (1 / network.y[:, 0, 0]).imag / (2 * math.pi * network.f)
+        frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+        impedance = 1 / self.y_parameters(frequencies, temperature, crowding)[:, 0, 0]
+        return impedance.imag / (2 * math.pi * frequencies)
 
 
 def quality(network):
@@ -145,22 +153,24 @@ def _raster(geometry):
 
 def _edge_fringe(height, thickness):
     """Fringe per edge element from runs of empty cells along each row."""
-    metal = np.isfinite(height)
+    rows, columns = height.shape
+    padded = np.zeros((rows, columns + 2), dtype=np.int8)
+    padded[:, 1:-1] = np.isfinite(height)
+    step = np.diff(padded.ravel())
+    # runs of metal along the rows, start cell and one past the end, in padded flat indices
+    starts = np.flatnonzero(step == 1) + 1
+    ends = np.flatnonzero(step == -1) + 1
+    row = starts // (columns + 2)
+    same_row = row[1:] == row[:-1]
+    gaps = np.where(same_row, (starts[1:] - ends[:-1]) * RASTER_UM, np.inf)
+    before = np.concatenate([[np.inf], gaps])
+    after = np.concatenate([gaps, [np.inf]])
     total = 0.0
-    for row_metal, row_height, row_thickness in zip(metal, height, thickness):
-        index = np.flatnonzero(row_metal)
-        if index.size == 0:
-            continue
-        breaks = np.flatnonzero(np.diff(index) > 1)
-        gaps = (index[breaks + 1] - index[breaks] - 1) * RASTER_UM
-        edges = [(index[0], math.inf), (index[-1], math.inf)]
-        for position, gap in zip(breaks, gaps):
-            edges.append((index[position], gap))
-            edges.append((index[position + 1], gap))
-        for cell, gap in edges:
-            h, t = row_height[cell], row_thickness[cell]
-            share = 1.0 if math.isinf(gap) else 2 / math.pi * math.atan(gap / (2 * h))
-            total += RASTER_UM * 1e-6 * _fringe_per_length(h, t) * share
+    for cells, gap in ((starts, before), (ends - 1, after)):
+        r, c = cells // (columns + 2), cells % (columns + 2) - 1
+        h, t = height[r, c], thickness[r, c]
+        share = np.where(np.isinf(gap), 1.0, 2 / math.pi * np.arctan(gap / (2 * h)))
+        total += float(np.sum(RASTER_UM * 1e-6 * _fringe_per_length(h, t) * share))
     return total
 
 
@@ -196,7 +206,7 @@ def substrate_depth(geometry):
     return math.sqrt(math.pi * outer) / 4
 
 
-def build(geometry, across=partial.ACROSS, through=partial.THROUGH, design=None):
+def build(geometry, across=None, through=None, design=None):
     terms = partial.summation(geometry)
     width, spacing = typical_pitch(geometry)
     if design is None:

@@ -161,6 +161,35 @@ def _levels(metals):
     return [Level(tuple(group)) for group in groups]
 
 
+def _split_straps(levels, metals, vias):
+    """Levels and their footprints, a strapped pair of layers parted where one crosses the other.
+
+    The strapped turns over a TopMetal1 underpass run on TopMetal2 alone across it, and the
+    underpass runs on TopMetal1 alone under them. Where the parts of the two layers that no
+    via joins overlap like that, they become levels of their own.
+    """
+    parted = []
+    for level in levels:
+        union = kdb.Region()
+        for name in level.layers:
+            union += metals[name]
+        union.merge()
+        via = VIA_LAYERS.get(tuple(reversed(level.layers))) if len(level.layers) == 2 else None
+        if via is None:
+            parted.append((level, union))
+            continue
+        upper, lower = level.layers
+        joined = (metals[upper] & metals[lower]).merged().interacting(vias[via])
+        rests = [(Level((name,)), (metals[name] - joined).merged()) for name in level.layers]
+        upper_rest, lower_rest = rests[0][1], rests[1][1]
+        if (upper_rest & lower_rest).is_empty() or (upper_rest ^ lower_rest).is_empty():
+            parted.append((level, union))
+            continue
+        parted.append((level, joined))
+        parted += [(item, rest) for item, rest in rests if not rest.is_empty()]
+    return parted
+
+
 def _check_stack(level):
     for item in level.metals:
         item.sheet_ohm()
@@ -217,8 +246,19 @@ def _graph(pieces, levels, vias):
                     point = ((low + high) / 2, at) if kind == "h" else (at, (low + high) / 2)
                     links[first].append((second, ("edge", point, high - low, kind)))
                     links[second].append((first, ("edge", point, high - low, kind)))
-    for upper in range(len(levels) - 1):
-        lower = upper + 1
+    # a strapped level and a part of one of its layers meet at an edge
+    for first_level, second_level in ((a, b) for a in by_level for b in by_level if a < b):
+        if not set(levels[first_level].layers) & set(levels[second_level].layers):
+            continue
+        for first in by_level[first_level]:
+            for second in by_level[second_level]:
+                edge = _shared_edge(pieces[first], pieces[second])
+                if edge:
+                    kind, at, low, high = edge
+                    point = ((low + high) / 2, at) if kind == "h" else (at, (low + high) / 2)
+                    links[first].append((second, ("edge", point, high - low, kind)))
+                    links[second].append((first, ("edge", point, high - low, kind)))
+    for upper, lower in ((a, b) for a in range(len(levels)) for b in range(len(levels)) if a != b):
         key = (levels[lower].layers[0], levels[upper].layers[-1])
         name = VIA_LAYERS.get(key)
         if name is None or name not in vias or vias[name].is_empty():
@@ -359,13 +399,10 @@ def read(path, cell_name=None):
         raise GeometryError(f"{path}: no metal under the IND marker")
     for level in levels:
         _check_stack(level)
-    footprints = []
-    for level in levels:
-        region = kdb.Region()
-        for name in level.layers:
-            region += metals[name]
-        footprints.append(region.merged())
     vias = {name: gds.region(layout, cell, name) & marker for name in set(VIA_LAYERS.values())}
+    parted = _split_straps(levels, metals, vias)
+    levels = [level for level, _ in parted]
+    footprints = [footprint for _, footprint in parted]
 
     ports = {}
     pins = gds.region(layout, cell, "IND.pin").merged()
@@ -423,14 +460,16 @@ def read(path, cell_name=None):
 
     crossing = 0.0
     crossing_levels = ()
-    for upper in range(len(footprints) - 1):
-        overlap = (footprints[upper] & footprints[upper + 1]).merged()
+    facing = [(a, b) for a in range(len(levels)) for b in range(len(levels))
+              if levels[a].top_um > levels[b].top_um and (levels[b].layers[0], levels[a].layers[-1]) in VIA_LAYERS]
+    for upper, lower in facing:
+        overlap = (footprints[upper] & footprints[lower]).merged()
         for polygon in overlap.each():
             joined = any(polygon.bbox().contains(kdb.Point(round(joint.point[0] * UM), round(joint.point[1] * UM)))
                          for joint in joints)
             if not joined:
                 crossing += polygon.area() / UM / UM
-                crossing_levels = (upper, upper + 1)
+                crossing_levels = (upper, lower)
     box = marker.bbox()
     return SpiralGeometry(levels, segments, joints, footprints, {name: (point.x / UM, point.y / UM)
                           for name, point in ports.items()}, crossing, crossing_levels,

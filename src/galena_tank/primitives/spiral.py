@@ -1,4 +1,5 @@
 """Square two-port spiral inductor on the top metals, marked for the kit's inductor2 extraction."""
+import dataclasses
 from dataclasses import dataclass
 
 import laygo2.object as lo
@@ -319,5 +320,12 @@ def draw(spiral, cell="spiral", underpass=None):
     return design
 
 
+# the strapped cell's underpass: with Metal5 the kit's deck finds no inductor (the deck study)
+STRAPPED_CELL_UNDERPASS = ("TopMetal1",)
+
+
 def layout(design, cell):
+    if cell == "spiral_strapped":
+        strapped = dataclasses.replace(design.spiral, stack="strapped")
+        return [draw(strapped, cell, underpass=STRAPPED_CELL_UNDERPASS)]
     return [draw(design.spiral, cell)]

@@ -93,9 +93,11 @@ def main():
     print("Cs {:.2f} fF, Cox {:.2f} fF, Csi {:.2f} fF, Rsi {:.0f} ohm each side, substrate depth {:.0f} um".format(
         lcvco.capacitance_series * 1e15, lcvco.shunt.oxide * 1e15, lcvco.shunt.silicon_c * 1e15,
         lcvco.shunt.silicon_r, lcvco.substrate_depth_um))
-    coarse = partial.Filaments(lcvco_read, across=6, through=2).ac_factor(2.4e9)
-    fine = lcvco.ac_factor(2.4e9)
-    print(f"AC factor at 2.4 GHz, 27 C: 10 by 3 {fine:.4f}, 6 by 2 {coarse:.4f} ({percent(coarse, fine):+.2f}%)")
+    model_split = lcvco.ac_factor(2.4e9)
+    for across, through in ((6, 2), (10, 3), (20, 6)):
+        other = partial.Filaments(lcvco_read, across=across, through=through).ac_factor(2.4e9)
+        print(f"AC factor at 2.4 GHz, 27 C: model's split {model_split:.4f}, {across} by {through} {other:.4f} "
+              f"({percent(other, model_split):+.2f}%)")
 
     # substrate slab
     for resistivity in SLAB_RESISTIVITIES:

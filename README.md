@@ -27,7 +27,7 @@ make DESIGN=design/wide.yaml BUILD=build-wide
 make check DESIGN=design/wide.yaml BUILD=build-wide
 ```
 
-Every size in a design file must be one the layout draws exactly, because the schematic carries it as written. Widths and lengths lie on the 10 nm grid (the spiral's on 5 nm), and an rppd is drawn as bars of at most 11 um in pairs, so its length must be a whole number of 10 nm for each bar (`bias_length: 66` is six bars of 11 um). The loader refuses any other size with one `error:` line naming the file and the field, and writes nothing.
+Every size in a design file must be one the layout draws exactly, because the schematic carries it as written. Widths and lengths lie on the 10 nm grid (the spiral's on 5 nm), and an rppd is drawn as bars of at most 11 um in pairs, so its length must be a whole number of 10 nm for each bar (`bias_length: 66` is six bars of 11 um). The loader refuses any other size with one `error:` line naming the file and the field, and writes nothing. It also refuses a spiral with more filaments along one axis than the spiral model solves (2,400), which for the 15 um line means more than 9 turns on the single stack or 10 on the strapped one.
 
 Each Python step takes the folder as `--build` (`.venv/bin/python -m galena_tank.vco.tables --build build-wide`), and `signoff/lcvco.toml` names its files through the `build` entry of `[vars]`, so `make check` runs `signoff run signoff/lcvco.toml -D build=build-wide --out build-wide/signoff/lcvco`. The tests read the folder from `BUILD`, which the Makefile exports. `make characterise` runs every study into `build-wide/characterise` in the same way.
 
@@ -54,8 +54,8 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `make` (the default goal, `make all`) | GDS, netlists, spiral model, extractions, LEF and symbol |
 | `make gds` | `build/gds/CELL.gds` for every cell |
 | `make netlist` | `build/netlist/CELL.spice`, the schematics used by LVS |
-| `make model` | `build/model/inductor2.lib`, the spiral's shunt branches, `build/model/spiral.s2p` and plots of Q and L |
-| `make pex` | `build/pex/spiral.spice`, our own extraction of the spiral cell, and `build/merged/CELL.spice`, our merged extraction of `lcvco_core` and `lcvco` |
+| `make model` | `build/model/inductor2.lib`, the spiral's shunt branches, `build/model/spiral.s2p` and plots of Q and L, and the same for the strapped cell in `build/model/strapped` |
+| `make pex` | `build/pex/spiral.spice` and `build/pex/spiral_strapped.spice`, our own extractions of the two spiral cells, and `build/merged/CELL.spice`, our merged extraction of `lcvco_core` and `lcvco` |
 | `make tables` | `build/calibration/tables/CORNER.csv`, frequency against code and VTUNE at every corner of the specification from VTUNE ramps on `build/merged/lcvco.spice`, and `swing.csv`, the start-up bench's swing at each corner |
 | `make veriloga` | `build/va/lcvco.va`, the behavioural model written from the tables, and `build/va/lcvco.osdi`, compiled by OpenVAF |
 | `make calibrate` | `build/calibration/calibration.md`, the code for 2.4 GHz at each corner by binary search on the tables, with that code run again over VTUNE at transistor level |
@@ -72,6 +72,7 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | Cell | Primitive | Drawn with |
 |---|---|---|
 | `spiral` | spiral inductor | laygo2 |
+| `spiral_strapped` | the same spiral with TopMetal1 strapped under its turns and a TopMetal1 underpass, signed off for comparison and used by no block | laygo2 |
 | `ring_sub`, `ring_nwell` | guard rings | laygo2 |
 | `pair_n`, `pair_p` | cross-coupled pairs | laygo2 |
 | `cap_bank` | 4-bit binary-weighted cap_cmim bank with NMOS switches, rppd bias and bit inverters | laygo2 |
