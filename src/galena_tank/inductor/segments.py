@@ -232,32 +232,32 @@ def _shared_edge(first, second):
     return None
 
 
+def _neighbours(by_level, levels):
+    """Pairs of pieces that may share an edge: on one level, or on levels with a metal in common."""
+    for indices in by_level.values():
+        for position, first in enumerate(indices):
+            for second in indices[position + 1:]:
+                yield first, second
+    # a strapped level and a part of one of its layers meet at an edge
+    for first_level, second_level in ((a, b) for a in by_level for b in by_level if a < b):
+        if set(levels[first_level].layers) & set(levels[second_level].layers):
+            for first in by_level[first_level]:
+                for second in by_level[second_level]:
+                    yield first, second
+
+
 def _graph(pieces, levels, vias):
     links = {index: [] for index in range(len(pieces))}
     by_level = {}
     for index, piece in enumerate(pieces):
         by_level.setdefault(piece.level, []).append(index)
-    for indices in by_level.values():
-        for position, first in enumerate(indices):
-            for second in indices[position + 1:]:
-                edge = _shared_edge(pieces[first], pieces[second])
-                if edge:
-                    kind, at, low, high = edge
-                    point = ((low + high) / 2, at) if kind == "h" else (at, (low + high) / 2)
-                    links[first].append((second, ("edge", point, high - low, kind)))
-                    links[second].append((first, ("edge", point, high - low, kind)))
-    # a strapped level and a part of one of its layers meet at an edge
-    for first_level, second_level in ((a, b) for a in by_level for b in by_level if a < b):
-        if not set(levels[first_level].layers) & set(levels[second_level].layers):
-            continue
-        for first in by_level[first_level]:
-            for second in by_level[second_level]:
-                edge = _shared_edge(pieces[first], pieces[second])
-                if edge:
-                    kind, at, low, high = edge
-                    point = ((low + high) / 2, at) if kind == "h" else (at, (low + high) / 2)
-                    links[first].append((second, ("edge", point, high - low, kind)))
-                    links[second].append((first, ("edge", point, high - low, kind)))
+    for first, second in _neighbours(by_level, levels):
+        edge = _shared_edge(pieces[first], pieces[second])
+        if edge:
+            kind, at, low, high = edge
+            point = ((low + high) / 2, at) if kind == "h" else (at, (low + high) / 2)
+            links[first].append((second, ("edge", point, high - low, kind)))
+            links[second].append((first, ("edge", point, high - low, kind)))
     for upper, lower in ((a, b) for a in range(len(levels)) for b in range(len(levels)) if a != b):
         key = (levels[lower].layers[0], levels[upper].layers[-1])
         name = VIA_LAYERS.get(key)
