@@ -507,3 +507,17 @@ CI may also get only two cores. We ran ``bash .ci/run`` on a clean clone of 32e9
 The wall time on two cores is 0.63 of the CPU time, because the tables, the calibration and the sign-off run two simulations at a time while the build and pytest run one.
 
 The plan's budget for four blocks is set on this host with room for a host 1.35 times slower. The whole run of four blocks must end within 44 minutes pinned to two cores, which is about 4,300 CPU s, with 600 for the install, build and pytest and 1,500 for lcvco. The first part is met (260.5 CPU s in the pinned run). lcvco's share is 2,537.5 CPU s in the last 8-core run and 3,116.7 in the pinned one, against 1,500, so ``plan:budget:ci_four_blocks`` stays on the pending list with its figure.
+
+What is left of lcvco's share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's 1,500 CPU s for lcvco is out of reach with the specification's corners and samples and the tolerances above. Split as in the run of bca23d4 (signoff's step above, and the steps of the first table), lcvco's 2,537.5 CPU s are 621.9 of frequency tables, 35.8 of calibration, 12.5 of our checks and the datasheet, and 1,867.3 of sign-off. Of that, tuning took 959.0, start-up 241.9, phase noise 249.1, DRC, LVS, extraction and LEF 35.0, and the faults and signoff's own work 382.3. The 8-cycle reading cuts tuning by 12.6%, about 120 CPU s, which brings the share to about 2,420 by that split. No clean-clone run of that commit on the developers' host was made, so 2,420 is an estimate and the measured best stays 2,537.5.
+
+Each part is held where it is by a study or by the specification:
+
+* The tables and the calibration take the 30 ns ramp, because the ramp study found no shorter one within 0.05% at every corner.
+* Tuning runs 7 corners and 30 samples of 32 points, as the specification names them, each at the shortest window that the window study keeps within 0.05%.
+* Start-up runs 7 corners and 30 samples at each slow corner, as the specification names them, each to the point where its envelope has settled.
+* The phase-noise transient is as long as its 0.4 dB spread between runs allows against a tolerance of 0.5 dB.
+
+Even if the faults and the phase-noise run cost nothing, the rest would still be about 1,790 CPU s, over 1,500. The row ``plan:budget:ci_four_blocks`` therefore stays on the pending list with the measured figure.

@@ -94,6 +94,10 @@ raises the line's share.
 We therefore draw ``lcvco``'s spiral in the bridged style on the single stack. The schematic's inductor2 carries
 w, s, d and nr_r from the YAML, and LVS compares them.
 
+The strapped spiral is signed off as a cell of its own, ``spiral_strapped``, drawn as the ``bridged_strapped_tm1`` case: the spiral of the design file on the strapped stack, with the underpass on TopMetal1 and the turns' TopMetal1 straps cut for one spacing either side of it, so the turns cross the underpass on TopMetal2 alone. Its schematic is the inductor2 line of ``spiral`` under its own name. ``signoff run signoff/lcvco.toml --only drc,lvs,pex`` on a build of this tree passed its DRC, matched 1 device and 3 ports in LVS (the kit's deck read its inductor2) and took our own extraction with 340.5 fF of wiring. No bench simulates the cell. ``make model`` models it into ``build/model/strapped`` for comparison (Thick metal, below).
+
+The model's reader groups TopMetal2 and TopMetal1 drawn on one footprint into a strapped level. In this cell the two layers also cross each other without a via, at the underpass, so the reader parts them there: the strapped parts, the TopMetal2 of the turns over the crossing and the TopMetal1 underpass become three levels, joined where they share a metal edge. Read whole, the cell would have shorted its turns through the underpass (a first reading gave 7 bars and 0.51 nH).
+
 Comparison against a schematic
 ------------------------------
 
@@ -131,7 +135,95 @@ The reader in ``galena_tank.inductor.segments`` takes the metal under the IND ma
 
 The current-sheet expression is Mohan's, L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2), with c1 = 1.27, c2 = 2.07, c3 = 0.18 and c4 = 0.13 for a square spiral, d_avg the mean of outer and inner diameter and rho the fill ratio.
 
-For the filaments, every bar is split into 10 strips across its width (narrower towards the edges) and 3 through each metal's thickness. That is 540 filaments for the plain 4-turn spiral of the checks below (18 bars) and 1,140 for the drawn spiral of ``design/lcvco.yaml`` (38 bars, with its bridges and jogs), as ``tests/cases/model/study.py`` prints them. The full partial-inductance matrix and the resistance vector give the impedance at each frequency, with the filaments of one bar in parallel and the bars in series. Solving each bar on its own gives skin effect alone, and solving them coupled adds current crowding between turns. The model's Rs uses the coupled result. A coarser split (6 by 2) moves the AC factor of the plain spiral at 2.4 GHz by 0.6% (1.329 against 1.338, same script).
+For the filaments, each bar is split into strips across its width and layers through each metal's thickness, and the counts come from the skin depth of the metal at 2.4 GHz and -40 C, where it conducts best and the skin is thinnest (1.61 um in TopMetal2, 1.69 um in TopMetal1, 1.87 um in Metal5). The strips are spaced as a cosine, so they are narrowest at the edges where skin effect and crowding act, and there are just enough of them for the edge strip to be no wider than a quarter of a skin depth. Their count grows as the square root of the width, 10 for the 15 um line and 17 to 23 for the 42.5 to 82.5 um jog pieces of the drawn spiral, so a wide bar gets wide strips in its middle, where the current is flat. Each metal gets equal layers no thicker than two thirds of its skin depth, which is 3 in TopMetal2, 2 in TopMetal1 and 1 in Metal5 and Metal4. That gives 530 filaments for the plain 4-turn spiral of the checks below (18 bars) and 1,294 for the drawn spiral of ``design/lcvco.yaml`` (38 bars, with its bridges and jogs), as ``tests/cases/model/study.py`` prints them.
+
+The filaments of one bar are in parallel and the bars are in series. Two crossed filaments have no partial inductance, so the filaments along x and those along y form two systems, which are solved apart without approximation. Each system is Z = R + j omega L with L symmetric, and one eigen decomposition of R^-1/2 L R^-1/2 gives the bars' impedance at any frequency from a few small products. A temperature scales each metal's resistance by its own coefficient. The metal with the most filaments in a system sets a common scale, which the decomposition takes as it is, and the others (the TopMetal1 bridges and underpass of the single stack) enter as a low-rank correction through the Woodbury identity, so the one decomposition serves every temperature too. Where the other metals hold more than a third of the filaments, as on strapped turns, a new decomposition is made for each temperature instead. ``tests/test_inductor_filaments.py`` holds both against one dense solve of all filaments to 1e-9. Solving each bar on its own gives skin effect alone, and solving them coupled adds current crowding between turns. The model's Rs uses the coupled result.
+
+On the plain spiral at 2.4 GHz and 27 C the AC factor is 1.3371 with the model's split, 1.3290 (-0.60%) with 6 strips by 2 layers in every bar and 1.3456 (+0.64%) with 20 by 6 (``study.py``). The finer split still raises it, so Rs from the model may read up to about 1% low.
+
+Speed and reach
+---------------
+
+The model used to solve the whole filament matrix at 26 frequencies for each temperature it was asked for, and refused more than 1,200 filaments, which stopped a 5-turn single spiral and the strapped 4-turn spiral. ``tests/cases/model/speed.py`` times both codes in one run, each in its own process on one thread, on spirals drawn beforehand. Its run on commit 22b4ae7 gave the table below. lcvco's spiral is the one drawn from ``design/lcvco.yaml``, Q is taken at 2.4 GHz, and the sweep builds 20 plain 4-turn spirals (widths 8 to 20 um, inner diameters 60 to 180 um) with their Q at 27 C. Over the sweep the two codes' Q differ by 0.25% at most. A model of lcvco's spiral with its Q at a temperature it has not solved takes under a second, and a new temperature on a model already built takes a few tens of milliseconds, because the decomposition is kept.
+
+.. list-table:: CPU seconds on one thread (``speed.py``, commit 22b4ae7 against e1b4794)
+   :header-rows: 1
+
+   * - Task
+     - Dense solves
+     - One decomposition per axis
+   * - lcvco's spiral: model and Q at 27 C
+     - 32.40
+     - 0.82
+   * - then Q at 60 C, a temperature not seen before
+     - 33.27
+     - 0.022
+   * - 20 spirals, each model and Q at 27 C
+     - 70.92
+     - 2.53
+
+A system may hold at most 2,400 filaments, where one decomposition takes about 12 s. The loader counts the filaments along each axis for the spiral and for the strapped cell from the design file's fields, bar by bar as the GDS reader will find them (``galena_tank.inductor.reach``), and refuses a spiral past that with one ``error:`` line naming ``spiral.turns``, before anything is written. The 15 um line of ``lcvco`` can have up to 9 turns on the single stack and 10 on the strapped one. ``tests/test_inductor_reach.py`` holds the count against nine drawn spirals and cells of both stacks and styles, where it lies 0 to 9% above the drawn count.
+
+The model before this change is kept as figures: Rdc, Rs and Q at 2.4 GHz at 27 C and 125 C of six spirals, in ``tests/fixtures/spiral_q_e1b4794.csv``, written by ``tests/cases/model/q_figures.py`` with the code of commit e1b4794. The new model is held within 1% of every Rs and Q there, and the largest change is 0.64%. The largest change is the drawn spiral's Rs at 27 C (+0.64%, Q -0.52%), where the jog pieces now get 17 to 23 strips in place of 10. The spiral_q row of sign-off moved by -0.36% to -0.69% (Spiral bench, below).
+
+Spirals from the design file
+----------------------------
+
+``tests/cases/model/spirals.py`` draws the spiral of ``design/lcvco.yaml`` with other turns and stacks, and the strapped cell, and prints the model's figures. Its run on commit 22b4ae7 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spiral
+     - Bars
+     - Filaments along x, y
+     - Ls (nH)
+     - Rdc at 27 C (ohm)
+     - Rs at 2.4 GHz, 27 C (ohm)
+     - Q at 2.4 GHz, 27 C
+     - Q at 2.4 GHz, 125 C
+   * - single, 2 turns
+     - 18
+     - 314, 250
+     - 0.762
+     - 0.769
+     - 0.968
+     - 11.63
+     - 9.16
+   * - single, 4 turns (lcvco)
+     - 38
+     - 764, 530
+     - 3.246
+     - 2.035
+     - 2.717
+     - 14.38
+     - 11.79
+   * - single, 6 turns
+     - 58
+     - 1278, 810
+     - 8.187
+     - 3.776
+     - 5.224
+     - 10.25
+     - 9.10
+   * - strapped, 4 turns, Metal5 underpass
+     - 26
+     - 642, 618
+     - 3.172
+     - 1.343
+     - 2.139
+     - 16.40
+     - 13.88
+   * - ``spiral_strapped`` cell, TopMetal1 underpass
+     - 39
+     - 840, 910
+     - 3.172
+     - 1.239
+     - 2.045
+     - 17.24
+     - 14.64
+
+L rises with turns, and at 2.4 GHz Q is highest at 4 turns, because 6 turns add more resistance and substrate loss than the inductance repays. The strapped turns have about two thirds of the single stack's Rdc and more Q. ``tests/test_inductor_q.py`` holds these trends on the four spirals of the design file.
 
 Stack numbers
 -------------
@@ -187,9 +279,9 @@ The drawn spiral
    * - Cs, and Cox, Csi, Rsi on each side
      - 8.75 fF, and 107.3 fF, 19.6 fF, 2693 ohm
    * - Q at 2.4 GHz, 27 C, with and without crowding
-     - 14.46 and 15.68
+     - 14.38 and 15.69
    * - Q at 2.4 GHz, 125 C, with and without crowding
-     - 11.83 and 12.77
+     - 11.79 and 12.78
 
 Checks
 ------
@@ -291,8 +383,8 @@ The checks run on spirals drawn by ``tests/cases/model/draw_spiral.py`` with the
      - 20%
    * - Q at 2.4 GHz, scikit-rf against ngspice AC
      - 15, 5, 90, 4 at 27 C
-     - 14.84
-     - 14.84
+     - 14.85
+     - 14.85
      - under 0.001%
      - 2%
    * -
@@ -306,7 +398,7 @@ The centre-line sum counts each corner as a full square, so the square count sit
 
 The closed form and the sum agree within 2% on every geometry tried, once the leads are short against the turns. The lcvco tank is sized from the sum for the drawn spiral, 3.246 nH from ``make model``, which is 5.4% under the closed form. The closed form knows nothing of the drawn spiral's leads, jogs and bridges.
 
-The trends of the inductor paper (Sections III-A1 to III-A3) are held by sweeps of the model in ``tests/test_inductor_q.py``, and ``study.py`` prints the same sweeps with the model's own 10 by 3 split. L rises with turns (0.93 to 16.13 nH over 2 to 8 turns) and with inner diameter (1.71 to 8.20 nH over 40 to 220 um). L moves by 21% while the width goes from 8 to 30 um at a fixed inner diameter, because the outer size grows with it, against a factor of 17.4 over the turn sweep. Q at 0.9 GHz rises with width (5.50 to 11.63), spacing from 2 to 10 um moves Q at 2 GHz by 2.6%, and Q of the plain lcvco spiral peaks at 16.27 near 3.8 GHz and falls through zero at self-resonance near 16.3 GHz. The tests take a coarser split (4 by 2) to save time, so their Q values differ a little from these.
+The trends of the inductor paper (Sections III-A1 to III-A3) are held by sweeps of the model in ``tests/test_inductor_q.py``, and ``study.py`` prints the same sweeps with the model's own split. L rises with turns (0.93 to 16.13 nH over 2 to 8 turns) and with inner diameter (1.71 to 8.20 nH over 40 to 220 um). L moves by 21% while the width goes from 8 to 30 um at a fixed inner diameter, because the outer size grows with it, against a factor of 17.4 over the turn sweep. Q at 0.9 GHz rises with width (5.51 to 11.62), spacing from 2 to 10 um moves Q at 2 GHz by 2.6%, and Q of the plain lcvco spiral peaks at 16.29 near 3.8 GHz and falls through zero at self-resonance near 16.3 GHz. The tests take a coarser split (4 by 2) to save time, so their Q values differ a little from these.
 
 Q of lcvco
 ----------
@@ -323,11 +415,11 @@ Q is Im/Re of the input impedance at LA with LB grounded, from the two-port that
      - 2.038 ohm
      - 2.779 ohm
    * - Rs with skin effect only
-     - 2.479 ohm
+     - 2.478 ohm
      - 3.191 ohm
    * - Rs with skin effect and crowding (model)
-     - 2.711 ohm
-     - 3.470 ohm
+     - 2.710 ohm
+     - 3.469 ohm
    * - Rs from Kuhn and Ibrahim's estimate
      - 10.00 ohm
      - 8.55 ohm
@@ -335,17 +427,19 @@ Q is Im/Re of the input impedance at LA with LB grounded, from the two-port that
      - 15.94
      - 12.99
    * - Q with crowding (model)
-     - 14.84
+     - 14.85
      - 12.11
 
-Crowding between turns adds 9% to Rs at 2.4 GHz and costs about 7% of Q (27 C, from the table). The first-order estimate Reff = Rdc (1 + 0.1 (w / wc)^2) with wc = 3.1 (W + S) Rsheet / (mu0 W^2) puts the critical frequency of 15 um TopMetal2 at 384 MHz (27 C), so 2.4 GHz is 6.3 times past it. The quadratic term is a low-frequency expansion and gives nearly four times the filament result there, so it is reported and not used. Q at 125 C with crowding is 12.11 for the plain spiral (``study.py``) and 11.83 for the drawn one (``make model``), well above 7 at 15 um width. A probe with TopMetal2 and TopMetal1 at their maximum sheet resistance in Section 2.13 gave 10.1 for the plain spiral. That probe is not kept, because the model takes its sheet resistances from the stack table and has no switch for the maximum values, so the figure has not been run again.
+Crowding between turns adds 9% to Rs at 2.4 GHz and costs about 7% of Q (27 C, from the table). The first-order estimate Reff = Rdc (1 + 0.1 (w / wc)^2) with wc = 3.1 (W + S) Rsheet / (mu0 W^2) puts the critical frequency of 15 um TopMetal2 at 384 MHz (27 C), so 2.4 GHz is 6.3 times past it. The quadratic term is a low-frequency expansion and gives nearly four times the filament result there, so it is reported and not used. Q at 125 C with crowding is 12.11 for the plain spiral (``study.py``) and 11.79 for the drawn one (``make model``), well above 7 at 15 um width. A probe with TopMetal2 and TopMetal1 at their maximum sheet resistance in Section 2.13 gave 10.1 for the plain spiral. That probe is not kept, because the model takes its sheet resistances from the stack table and has no switch for the maximum values, so the figure has not been run again.
 
 The Q and L plots, ``build/model/spiral_q.png`` and ``build/model/spiral_l.png``, are made by ``make model`` and not committed.
 
 Thick metal
 -----------
 
-The inductor paper found 1.7 times the Q with 2 um metal in place of 1.1 um (Section III-B). The same geometry on the strapped stack (TopMetal2 and TopMetal1 in parallel, Metal5 and Metal4 underpass) gives Q of 15.06 at 2 GHz against 13.71 on the single stack, a ratio of 1.10 (``study.py``). TopMetal2 is already 3 um thick, so strapping lowers the sheet resistance only to 6.8 mohm/sq, crowding and skin effect take back part of that, the Metal5 underpass is worse than TopMetal1, and Cox grows as the turns come closer to the substrate. The ratio gates nothing.
+The inductor paper found 1.7 times the Q with 2 um metal in place of 1.1 um (Section III-B). The same geometry on the strapped stack (TopMetal2 and TopMetal1 in parallel, Metal5 and Metal4 underpass) gives Q of 15.09 at 2 GHz against 13.72 on the single stack, a ratio of 1.10 (``study.py``). TopMetal2 is already 3 um thick, so strapping lowers the sheet resistance only to 6.8 mohm/sq, crowding and skin effect take back part of that, the Metal5 underpass is worse than TopMetal1, and Cox grows as the turns come closer to the substrate. The ratio gates nothing.
+
+The same comparison on the drawn cells that sign-off checks, at the design frequency, is in the table of Spirals from the design file. The strapped cell ``spiral_strapped`` has Q of 17.24 at 27 C and 14.64 at 125 C against 14.38 and 11.79 for ``spiral``, ratios of 1.20 and 1.24 (``spirals.py``, run named there). Its TopMetal1 underpass is better than the Metal5 one of the strapped stack (16.40 and 13.88), and it still falls well short of the paper's 1.7, for the reasons above. The comparison gates nothing, and ``lcvco`` keeps the single stack.
 
 Views
 -----
@@ -381,7 +475,7 @@ For the ``spiral`` cell, ``build/pex/spiral.spice`` holds 9.2 fF of lead capacit
 Spiral bench
 ------------
 
-``bench/spiral.sp`` drives LA with LB and the substrate grounded and writes the input impedance from 0.1 to 10.1 GHz. Its post script, ``galena_tank.inductor.q_post``, builds a one-port network with scikit-rf and prints Q as Im/Re and L as Im/omega at 2.4 GHz. The figures below are printed by ``signoff sim signoff/lcvco.toml spiral``, which runs this bench alone on the extraction above, as ``signoff run signoff/lcvco.toml`` does among its rows.
+``bench/spiral.sp`` drives LA with LB and the substrate grounded and writes the input impedance from 0.1 to 10.1 GHz. Its post script, ``galena_tank.inductor.q_post``, builds a one-port network with scikit-rf and prints Q as Im/Re and L as Im/omega at 2.4 GHz. The figures below are printed by ``signoff sim signoff/lcvco.toml spiral``, which runs this bench alone on the extraction above, as ``signoff run signoff/lcvco.toml`` does among its rows. They are from a build of commit 22b4ae7, and the last column gives q_2g4 from the model before the filament split came from the skin depth (signoff's run of bca23d4).
 
 .. list-table::
    :header-rows: 1
@@ -390,20 +484,24 @@ Spiral bench
      - Temperature
      - q_2g4
      - l_nh
+     - q_2g4 before
    * - tt, sf, fs
      - 27 C
-     - 14.42
+     - 14.35
      - 3.32
+     - 14.42 (-0.52%)
    * - ss_hot, ff_hot
      - 125 C
-     - 11.80
+     - 11.76
      - 3.32
+     - 11.80 (-0.36%)
    * - ss_cold, ff_cold
      - -40 C
-     - 17.13
+     - 17.01
      - 3.32
+     - 17.13 (-0.69%)
 
-The limit is 7, so ``spiral_q`` holds at every corner with the least margin at 125 C. The model alone gives 14.46 at 27 C and 11.83 at 125 C, and the small gap is Magic's lead capacitance and the fitted temperature coefficient of the model's resistor. The fault ``spiral_width_cut`` narrows the line to 5 um, and the spiral bench then reads 5.62 at ss_hot (and 6.99 at tt), so the row catches it. That figure comes from the fault's design built into a folder of its own (the spiral's GDS, netlist, model and extraction) and ``signoff sim signoff/lcvco.toml spiral -D build=FOLDER``.
+The limit is 7, so ``spiral_q`` holds at every corner with the least margin at 125 C. The model alone gives 14.38 at 27 C and 11.79 at 125 C, and the small gap is Magic's lead capacitance and the fitted temperature coefficient of the model's resistor. The fault ``spiral_width_cut`` narrows the line to 5 um, and the spiral bench then reads 5.62 at ss_hot (and 6.98 at tt, on a build of commit 22b4ae7), so the row catches it. That figure comes from the fault's design built into a folder of its own (the spiral's GDS, netlist, model and extraction) and ``signoff sim signoff/lcvco.toml spiral -D build=FOLDER``.
 
 Simulation cost
 ---------------
