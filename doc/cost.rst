@@ -508,6 +508,58 @@ The wall time on two cores is 0.63 of the CPU time, because the tables, the cali
 
 The plan's budget for four blocks is set on this host with room for a host 1.35 times slower. The whole run of four blocks must end within 44 minutes pinned to two cores, which is about 4,300 CPU s, with 600 for the install, build and pytest and 1,500 for lcvco. The first part is met (260.5 CPU s in the pinned run). lcvco's share is 2,537.5 CPU s in the last 8-core run and 3,116.7 in the pinned one, against 1,500, so ``plan:budget:ci_four_blocks`` stays on the pending list with its figure.
 
+The last pinned run was made on a third host (8 cores of an AMD EPYC at 2.0 GHz) with nothing else of ours running beside it. It ran ``bash .ci/run`` on a clean clone of ffa5304 with an empty HOME, pinned to two cores (``taskset -c 0,1``), and ended with exit 0, 1,337 tests passed and SIGNOFF OPEN, whose open items are the two ring LVS rows. It took 10,332.8 CPU s (10,194.5 user, 138.3 system) and 1 h 44 min 4 s of wall time. Most of its work is the same as in the run of 32e9ae6, apart from the spiral model, the strapped spiral cell and the 8-cycle tuning window. ``make veriloga`` runs the same decks on nearly the same netlists, and it took 2.93 times the CPU, so this host is about three times slower than the developers'. Its figures are therefore not set against the plan's budget, which is set on the developers' host.
+
+.. list-table:: CPU seconds of each step pinned to two cores, on two hosts
+   :header-rows: 1
+
+   * - Step
+     - 32e9ae6, developers' host
+     - ffa5304, third host
+     - Ratio
+   * - install
+     - 24.1
+     - 67.2
+     - 2.79
+   * - ``make all``
+     - 55.7
+     - 83.0
+     - 1.49
+   * - ``make veriloga``
+     - 918.7
+     - 2,692.3
+     - 2.93
+   * - pytest
+     - 180.7
+     - 539.6
+     - 2.99
+   * - ``make checks``
+     - 14.8
+     - 53.7
+     - 3.63
+   * - ``make calibrate``
+     - 46.4
+     - 157.0
+     - 3.38
+   * - ``signoff run``
+     - 2,134.3
+     - 6,732.1
+     - 3.15
+   * - ``make datasheet``
+     - 2.5
+     - 7.8
+     - 3.14
+   * - wall time
+     - 35 min 18 s
+     - 1 h 44 min 4 s
+     -
+   * - lcvco's share (all but install, build and pytest)
+     - 3,116.7
+     - 9,642.9
+     - 3.09
+
+``make all`` grew least, because it now builds the spiral model in about a second (Speed and reach, in the spiral notes), where the old model spent some 30 s of dense solves on each temperature it was asked for on this host.
+
 What is left of lcvco's share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
