@@ -171,10 +171,56 @@ def test_bias_resistor_bars(bank):
     assert (bars - flat(bank, "cap_bank", "pSD")).is_empty()
 
 
+def _row_axes(mims):
+    """Each row's axis, from the top: the lower row is turned over about the midline between the rows."""
+    if DESIGN.cap_bank.rows == 1:
+        return [0]
+    top = max(item.top for item in mims)
+    bottom = min(item.bottom for item in mims)
+    assert top + bottom < 0
+    return [0, top + bottom]
+
+
 def test_bank_halves_mirror(bank):
-    # the unit cells' MIMs sit in mirrored rows about y = 0
+    # each row's MIMs sit in mirrored rows about the row's axis, OUTP's above OUTN's in the top row
     mims = [polygon.bbox() for polygon in flat(bank, "cap_bank", "MIM").each()]
-    upper = sorted((item.left, item.bottom, item.top) for item in mims if item.bottom > 0)
-    lower = sorted((item.left, -item.top, -item.bottom) for item in mims if item.top < 0)
-    assert len(upper) == len(lower) == 16
-    assert [row[0] for row in upper] == [row[0] for row in lower]
+    axes = _row_axes(mims)
+    counts = [len(bits) for bits in bank_layout.row_bits(DESIGN.cap_bank.bits, DESIGN.cap_bank.rows)]
+    counts[-1] += 1
+    middle = axes[-1] // 2
+    for axis, count in zip(axes, counts):
+        own = [item for item in mims if (item.center().y > middle) == (axis == 0)] if len(axes) > 1 else mims
+        upper = sorted((item.left, item.bottom - axis, item.top - axis) for item in own if item.bottom > axis)
+        lower = sorted((item.left, axis - item.top, axis - item.bottom) for item in own if item.top < axis)
+        assert len(upper) == len(lower) == count
+        assert [row[0] for row in upper] == [row[0] for row in lower]
+        assert [row[1:] for row in upper] == [row[1:] for row in lower]
+
+
+@pytest.mark.parametrize("rows, expected", [
+    (1, [{3: 8, 2: 4, 1: 2, 0: 1}]),
+    (2, [{3: 4, 2: 2, 1: 1}, {3: 4, 2: 2, 1: 1, 0: 1}]),
+])
+def test_row_bits_split_every_bit_but_the_lsb(rows, expected):
+    plan = bank_layout.row_bits(4, rows)
+    assert [{bit: row.count(bit) for bit in set(row)} for row in plan] == expected
+    assert [row == sorted(row, reverse=True) for row in plan] == [True] * rows
+
+
+def test_lower_row_is_off_the_via_grid_fails():
+    with pytest.raises(ValueError, match="off the 10 nm grid"):
+        bank_layout.Flipped(bank_layout.Canvas("x"), -12345)
+
+
+def test_lower_row_boxes_come_back_in_its_own_coordinates():
+    canvas = bank_layout.Canvas("x")
+    lower = bank_layout.Flipped(canvas, -40000)
+    area = lower.rect("Metal1", [[1000, 2000], [3000, 5000]])
+    assert area.tolist() == [[1000, 2000], [3000, 5000]]
+    drawn = list(canvas.design.rects.values())
+    assert [list(map(list, item.xy)) for item in drawn] == [[[1000, -45000], [3000, -42000]]]
+    pins = lower.mos({"type": "n", "finger_width": 4000, "length": 130, "fingers": 2}, (0, -2000))
+    upright = bank_layout.Canvas("y").mos({"type": "n", "finger_width": 4000, "length": 130, "fingers": 2},
+                                          (0, -2000))
+    assert {name: area.tolist() for name, area in pins.items()} == \
+        {name: area.tolist() for name, area in upright.items()}

@@ -165,6 +165,29 @@ def test_bank_bits_other_than_four(data, bits):
         parse(data)
 
 
+@pytest.mark.parametrize("rows, message", [
+    (0, "must be positive, got 0"),
+    (3, "the bank is drawn in one row or in two, one turned over under the other, got 3"),
+])
+def test_bank_rows_other_than_one_or_two(data, rows, message):
+    data["cap_bank"]["rows"] = rows
+    with pytest.raises(DesignError, match=f"cap_bank.rows: {message}"):
+        parse(data)
+
+
+@pytest.mark.parametrize("rows, message", [(1.5, "expected a whole number"), ("two", "")])
+def test_bank_rows_garbled(data, rows, message):
+    data["cap_bank"]["rows"] = rows
+    with pytest.raises(DesignError, match=f"cap_bank.rows: {message}"):
+        parse(data)
+
+
+def test_bank_rows_missing(data):
+    del data["cap_bank"]["rows"]
+    with pytest.raises(DesignError, match="missing key: cap_bank.rows"):
+        parse(data)
+
+
 @pytest.mark.parametrize("key", ["unit_width", "unit_length", "fixed_width", "fixed_length"])
 def test_mim_just_under_minimum_width(data, key):
     data["cap_bank"][key] = 1.13
@@ -534,8 +557,8 @@ def test_reference_wider_than_array_names_fields(tmp_path, data, changes, parts)
 
 
 @pytest.mark.parametrize("changes, plate", [
-    ({"unit_width": 10.6}, "162.35 to 172.43 um"),
-    ({"switch_fingers": 6}, "171.54 to 180.36 um"),
+    ({"unit_width": 10.6}, "92.63 to 102.71 um"),
+    ({"switch_fingers": 6}, "106.15 to 114.97 um"),
 ])
 def test_bank_plate_in_crossing_names_fields(tmp_path, data, changes, plate):
     data["cap_bank"].update(changes)
@@ -548,7 +571,7 @@ def test_bank_plate_in_crossing_names_fields(tmp_path, data, changes, plate):
     assert lines[0].startswith(f"error: {path}: cap_bank.unit_width, switch_fingers, switch_length, bias_width "
                                f"and bias_length: "), lines[0]
     assert f"a top plate at x = {plate} of the bank now meets the OUTN crossing" in lines[0]
-    assert lines[0].endswith("needs TopMetal1 clear from 172.41 to 178.69 um")
+    assert lines[0].endswith("needs TopMetal1 clear from 102.7 to 108.98 um")
     assert not out.exists()
 
 

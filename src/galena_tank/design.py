@@ -43,6 +43,7 @@ LAYOUT_GRID_NM = 10
 # an rppd is drawn as bars of at most 11 um in series
 RPPD_BAR_MAX_NM = 11000
 
+BANK_ROWS = (1, 2)
 BANK_BITS = 4
 
 # bank bit inverters, fixed sizes in um
@@ -109,6 +110,7 @@ class CapBank:
     bias_length: float
     fixed_width: float
     fixed_length: float
+    rows: int
 
     @property
     def switch_width(self):
@@ -356,9 +358,12 @@ def _cap_bank(data):
     bank = _section(data, "cap_bank", CapBank,
                     positive=("unit_width", "unit_length", "switch_finger_width", "switch_length",
                               "bias_width", "bias_length", "fixed_width", "fixed_length"),
-                    whole=("bits", "switch_fingers"))
+                    whole=("bits", "switch_fingers", "rows"))
     if bank.bits != BANK_BITS:
         raise DesignError(f"cap_bank.bits: the bank has exactly {BANK_BITS} bits (B0 to B3), got {bank.bits}")
+    if bank.rows not in BANK_ROWS:
+        raise DesignError(f"cap_bank.rows: the bank is drawn in one row or in two, one turned over under the "
+                          f"other, got {bank.rows}")
     _mim("unit", bank.unit_width, bank.unit_length)
     _mim("fixed", bank.fixed_width, bank.fixed_length)
     if bank.bias_width < RPPD_MIN_WIDTH_UM:

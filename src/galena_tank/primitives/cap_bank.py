@@ -73,6 +73,40 @@ class Canvas:
         return list(self.subcells.values()) + [self.design]
 
 
+class Flipped:
+    """A canvas seen turned over about y = 0 and moved to dy: a generator draws on it in its own
+    coordinates, and every box it gets back is in those coordinates too."""
+
+    def __init__(self, canvas, dy):
+        if dy % 10:
+            raise ValueError(f"a turned-over row at {dy} nm is off the 10 nm grid of the via centres")
+        self.canvas = canvas
+        self.dy = dy
+
+    def flip(self, area):
+        (x0, y0), (x1, y1) = np.asarray(area, dtype=int)
+        return box(x0, self.dy - y0, x1, self.dy - y1)
+
+    def rect(self, layer, area, net=None):
+        return self.flip(self.canvas.rect(layer, self.flip(area), net))
+
+    def pin(self, net, layer, area):
+        self.canvas.pin(net, layer, self.flip(area))
+
+    def via(self, bottom, top, centre, width=0, height=0):
+        x, y = np.asarray(centre, dtype=int) // 10 * 10
+        return self.canvas.via(bottom, top, (x, self.dy - y), width, height)
+
+    def mos(self, params, xy, transform="R0"):
+        if transform != "R0":
+            raise ValueError("a turned-over row draws its MOS rows upright")
+        pins = self.canvas.mos(params, (xy[0], self.dy - xy[1]), "MX")
+        return {name: self.flip(area) for name, area in pins.items()}
+
+    def ring(self, cell, kind, opening, width, contact_pitch, net):
+        return self.flip(self.canvas.ring(cell, kind, self.flip(opening), width, contact_pitch, net))
+
+
 
 
 # bank floorplan, nm
@@ -317,41 +351,39 @@ def fixed(canvas, design, x0, plate_y, outp_bus, outn_bus):
     return right_strap + strap, tops
 
 
-def layout(design, cell="cap_bank"):
-    bank = design.cap_bank
-    canvas = Canvas(cell)
-    tracks = _tracks(bank.bits)
-    width, _ = ring_size(design)
+# a lower row starts this far right of the n-type inverter ring's left edge, past its VSS drop
+LOWER_ROW_INSET = 2400
+# Metal3 joins of a lower row's bit tracks, left of the bank
+JOIN_PITCH = 800
+JOIN_FIRST = 1000
+# OUTP bus joins of two rows, TopMetal2, clear of the OUTN bus between them
+OUTP_JOIN_GAP = 3000
 
-    p_ring = inverters(canvas, design, 0, "p", tracks, f"{cell}_ring_p")
-    n_ring = inverters(canvas, design, p_ring[1][0] + 2000, "n", tracks, f"{cell}_ring_n")
-    rings = [n_ring]
-    tops = []
-    x = n_ring[1][0] + GAP
-    for bit in reversed(range(bank.bits)):
-        for _ in range(2 ** bit):
-            outer, x, plates = unit(canvas, design, x, bit, tracks, f"{cell}_ring_switch")
-            rings.append(outer)
-            tops += plates
 
-    # substrate rings joined on Metal1 along the centre line
+def row_bits(bits, rows):
+    """The bit of each unit, row by row from the top; two rows split every bit but B0 evenly."""
+    if rows == 1:
+        return [[bit for bit in reversed(range(bits)) for _ in range(2 ** bit)]]
+    upper = [bit for bit in reversed(range(1, bits)) for _ in range(2 ** (bit - 1))]
+    return [upper, upper + [0]]
+
+
+def _units(canvas, design, x, bits, tracks, cell):
+    rings, tops = [], []
+    for bit in bits:
+        outer, x, plates = unit(canvas, design, x, bit, tracks, f"{cell}_ring_switch")
+        rings.append(outer)
+        tops += plates
+    return rings, tops, x
+
+
+def _join_rings(canvas, rings, width):
+    """Substrate rings joined on Metal1 along the row's centre line."""
     for left, right in zip(rings, rings[1:]):
         canvas.rect("Metal1", box(left[1][0] - width // 2, -300, right[0][0] + width // 2, 300), "VSS")
 
-    # buses above and below everything
-    extent_y = max(area[1][1] for area, _ in tops) + 1400
-    plate_y = rings[1][1][1] + 900
-    first = rings[1][0][0]
-    buses = {"OUTP": box(first, extent_y + 2000, first, extent_y + 2000 + BUS_HEIGHT),
-             "OUTN": box(first, -extent_y - 2000 - BUS_HEIGHT, first, -extent_y - 2000)}
-    right, fixed_tops = fixed(canvas, design, x + 1000, plate_y, buses["OUTP"], buses["OUTN"])
-    tops += fixed_tops
-    for net, area in buses.items():
-        area[1][0] = right
-        canvas.rect("TopMetal2", area, net)
-        canvas.pin(net, "TopMetal2", box(area[0][0], area[0][1], area[0][0] + 3000, area[1][1]))
 
-    # top plates up to their bus
+def _plates_to_buses(canvas, tops, buses):
     for plate, net in tops:
         canvas.via("TopMetal1", "TopMetal2", ((plate[0][0] + plate[1][0]) // 2, (plate[0][1] + plate[1][1]) // 2),
                    plate[1][0] - plate[0][0], plate[1][1] - plate[0][1])
@@ -360,12 +392,97 @@ def layout(design, cell="cap_bank"):
         high = max(plate[1][1], bus[1][1])
         canvas.rect("TopMetal2", box(plate[0][0], low, plate[1][0], high), net)
 
-    # bit tracks from the left edge over every unit
+
+def _buses(extent_y, left, right):
+    return {"OUTP": box(left, extent_y + 2000, right, extent_y + 2000 + BUS_HEIGHT),
+            "OUTN": box(left, -extent_y - 2000 - BUS_HEIGHT, right, -extent_y - 2000)}
+
+
+def layout(design, cell="cap_bank"):
+    bank = design.cap_bank
+    canvas = Canvas(cell)
+    tracks = _tracks(bank.bits)
+    width, _ = ring_size(design)
+    plan = row_bits(bank.bits, bank.rows)
+
+    p_ring = inverters(canvas, design, 0, "p", tracks, f"{cell}_ring_p")
+    n_ring = inverters(canvas, design, p_ring[1][0] + 2000, "n", tracks, f"{cell}_ring_n")
+    rings, tops, x = _units(canvas, design, n_ring[1][0] + GAP, plan[0], tracks, cell)
+    _join_rings(canvas, [n_ring] + rings, width)
+
+    # buses above and below everything
+    extent_y = max(area[1][1] for area, _ in tops) + 1400
+    plate_y = rings[0][1][1] + 900
+    first = rings[0][0][0]
+    if len(plan) == 1:
+        buses = _buses(extent_y, first, first)
+        right, fixed_tops = fixed(canvas, design, x + 1000, plate_y, buses["OUTP"], buses["OUTN"])
+        tops += fixed_tops
+        for net, area in buses.items():
+            area[1][0] = right
+            canvas.rect("TopMetal2", area, net)
+            canvas.pin(net, "TopMetal2", box(area[0][0], area[0][1], area[0][0] + 3000, area[1][1]))
+        _plates_to_buses(canvas, tops, buses)
+        for name, y in tracks.items():
+            canvas.rect("Metal4", box(0, y - TRACK_WIDTH // 2, x, y + TRACK_WIDTH // 2), name)
+    else:
+        _lower_row(canvas, design, cell, plan[1], tracks, n_ring, rings, tops, x, extent_y, plate_y)
+
     for name, y in tracks.items():
-        canvas.rect("Metal4", box(0, y - TRACK_WIDTH // 2, x, y + TRACK_WIDTH // 2), name)
         if not name.startswith("NB"):
             canvas.pin(name, "Metal4", box(0, y - TRACK_WIDTH // 2, 1000, y + TRACK_WIDTH // 2))
-
     for ring, net in ((p_ring, "VDD"), (n_ring, "VSS")):
         canvas.pin(net, "Metal1", box(ring[0][0], ring[0][1], ring[1][0], ring[0][1] + width))
     return canvas.designs()
+
+
+def _lower_row(canvas, design, cell, bits, tracks, n_ring, rings, tops, x, extent_y, plate_y):
+    """The second row turned over under the first, the two sharing the OUTN bus between them; their OUTP
+    buses are joined at both ends, their bit tracks at the left."""
+    width, _ = ring_size(design)
+    # the lower row's OUTN bus, turned over, lands on the upper row's
+    dy = -(2 * (extent_y + 2000) + BUS_HEIGHT)
+    lower = Flipped(canvas, dy)
+    start = n_ring[0][0] + LOWER_ROW_INSET
+    lower_rings, lower_tops, lower_x = _units(lower, design, start, bits, tracks, cell)
+    if max(area[1][1] for area, _ in lower_tops) + 1400 != extent_y:
+        raise ValueError("the two rows' units differ in height")
+    _join_rings(lower, lower_rings, width)
+
+    # the lower row's substrate rings to the n-type inverter ring, down its left edge
+    drop_x = n_ring[0][0] + 400
+    canvas.rect("Metal1", box(drop_x, dy - 300, drop_x + 1000, n_ring[0][1] + width // 2), "VSS")
+    lower.rect("Metal1", box(drop_x, -300, lower_rings[0][0][0] + width // 2, 300), "VSS")
+
+    lower_buses = _buses(extent_y, start, start)
+    right, fixed_tops = fixed(lower, design, lower_x + 1000, plate_y, lower_buses["OUTP"], lower_buses["OUTN"])
+    lower_tops += fixed_tops
+    right = max(right, x)
+    join_left = start - OUTP_JOIN_GAP - BUS_HEIGHT
+    join_right = right + OUTP_JOIN_GAP
+    upper_buses = _buses(extent_y, join_left, join_right + BUS_HEIGHT)
+    lower_buses["OUTP"] = box(join_left, lower_buses["OUTP"][0][1], join_right + BUS_HEIGHT, lower_buses["OUTP"][1][1])
+    upper_buses["OUTN"] = box(start, upper_buses["OUTN"][0][1], right, upper_buses["OUTN"][1][1])
+    lower_buses["OUTN"] = lower.flip(upper_buses["OUTN"])
+    for net in ("OUTP", "OUTN"):
+        canvas.rect("TopMetal2", upper_buses[net], net)
+    lower.rect("TopMetal2", lower_buses["OUTP"], "OUTP")
+    for join_x in (join_left, join_right):
+        canvas.rect("TopMetal2", box(join_x, upper_buses["OUTP"][1][1], join_x + BUS_HEIGHT,
+                                     lower.flip(lower_buses["OUTP"])[0][1]), "OUTP")
+    first = rings[0][0][0]
+    for net, area in upper_buses.items():
+        canvas.pin(net, "TopMetal2", box(first, area[0][1], first + 3000, area[1][1]))
+    _plates_to_buses(canvas, tops, upper_buses)
+    _plates_to_buses(lower, lower_tops, lower_buses)
+
+    # bit tracks over each row, the lower row's joined to the upper's on Metal3 left of the bank
+    for index, (name, y) in enumerate(tracks.items()):
+        join_x = -JOIN_FIRST - index * JOIN_PITCH
+        canvas.rect("Metal4", box(join_x - 250, y - TRACK_WIDTH // 2, x, y + TRACK_WIDTH // 2), name)
+        lower.rect("Metal4", box(join_x - 250, y - TRACK_WIDTH // 2, lower_x, y + TRACK_WIDTH // 2), name)
+        far = dy - y
+        canvas.rect("Metal3", box(join_x - TRACK_WIDTH // 2, min(y, far) - 150, join_x + TRACK_WIDTH // 2,
+                                  max(y, far) + 150), name)
+        canvas.via("Metal3", "Metal4", (join_x, y), 500, TRACK_WIDTH)
+        canvas.via("Metal3", "Metal4", (join_x, far), 500, TRACK_WIDTH)

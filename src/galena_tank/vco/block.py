@@ -23,7 +23,7 @@ RAIL_WIDTH = 1500
 TAIL_STRAPS = (-8000, -2000, 4000)
 TAIL_STRAP_WIDTH = 2000
 # bank column where OUTN drops through on TopMetal1, between the plates of two units
-BANK_CROSSING_X = 175550
+BANK_CROSSING_X = 105840
 CROSSING_WIDTH = 3000
 # block floorplan, nm
 LEAD_DROP = 8000

@@ -26,6 +26,6 @@ guard_ring:
   width: 1.0
   contact_pitch: 0.36
 
-cap_bank: {bits: 4, unit_width: 9.5, unit_length: 9.5, switch_finger_width: 4.0, switch_fingers: 8, switch_length: 0.13, bias_width: 0.5, bias_length: 66, fixed_width: 5.7, fixed_length: 5.7}
+cap_bank: {bits: 4, unit_width: 9.5, unit_length: 9.5, switch_finger_width: 4.0, switch_fingers: 8, switch_length: 0.13, bias_width: 0.5, bias_length: 66, fixed_width: 5.7, fixed_length: 5.7, rows: 1}
 varactor: {finger_width: 4.0, fingers: 19, length: 0.5}
 tail_mirror: {unit_finger_width: 5, unit_fingers: 2, length: 0.5, ratio: 10, pattern: TTTTTRTTTTTTTTTTRTTTTT, dummies: 2, resistor_width: 1.0, resistor_length: 19, switch_finger_width: 4, switch_fingers: 4}
