@@ -31,11 +31,13 @@ lcvco
 Floorplan
 ---------
 
-The spiral takes the top of the block, with both leads leaving its bottom edge 80 um apart. The core sits below on the spiral's symmetry axis. From the top down it holds the PMOS pair, the NMOS pair, the tail mirror turned upside down so that its output band faces the NMOS pair, the varactor pair, and the bank. OUTP and OUTN run as two 6 um TopMetal2 trunks 30 um apart, mirrored about the axis, from the spiral's leads down through the core. Each pair's OUTP and OUTN bands and each varactor's gate bar reach their trunk through a via stack. The OUTP trunk ends on the bank's OUTP bus. The OUTN trunk drops to TopMetal1 above the bank and runs under the OUTP bus, in the gap between two units' plates, to the bank's OUTN bus at the bottom.
+The spiral takes the top of the block, with both leads leaving its bottom edge 80 um apart. The core sits below on the spiral's symmetry axis. From the top down it holds the PMOS pair, the NMOS pair, the tail mirror turned upside down so that its output band faces the NMOS pair, the varactor pair, and the bank. The bank is drawn in two rows (``cap_bank.rows: 2`` in ``design/lcvco.yaml``): the upper row holds the bit inverters and half of the units of B3, B2 and B1, and the lower row, turned over under it, holds the other halves, the LSB unit and the fixed MIM halves. The two rows share the OUTN bus between them, and their OUTP buses, along the bank's top and bottom edges, are joined by TopMetal2 at both ends. OUTP and OUTN run as two 6 um TopMetal2 trunks 30 um apart, mirrored about the axis, from the spiral's leads down through the core. Each pair's OUTP and OUTN bands and each varactor's gate bar reach their trunk through a via stack. The OUTP trunk ends on the bank's upper OUTP bus. The OUTN trunk drops to TopMetal1 above the bank and runs under the OUTP bus, in the gap between two units' plates of the upper row, to the OUTN bus between the rows.
 
-The tail current leaves the NMOS pair's source band on three Metal3 straps to the mirror's output band. VSS runs down the left on Metal1 and joins each substrate ring. VDD runs beside it on Metal2 to the PMOS pair's n-well ring and the mirror's n-well ring. Both continue on rails above the bank to its inverter rings at the bank's left end. The spiral's substrate tie is joined to VSS by Metal1 that stays at least 20 um from the inductor marker.
+The tail current leaves the NMOS pair's source band on three Metal3 straps to the mirror's output band. VSS runs down the left on Metal1 and joins each substrate ring. VDD runs beside it on Metal2 to the PMOS pair's n-well ring and the mirror's n-well ring. Both continue on rails above the bank to its inverter rings at the upper row's left end. The lower row's substrate rings reach the inverters' substrate ring by a Metal1 drop at the bank's left end, and its bit and inverted-bit tracks reach the upper row's on Metal3 left of the bank. The spiral's substrate tie is joined to VSS by Metal1 that stays at least 20 um from the inductor marker.
 
-Nothing but the spiral's own metal lies within 20 um of the IND marker, and the core starts 35 um below it. The block measures 316.1 um by 400.0 um (126,425 um2 in signoff's area figure), which is 5.4% over the stretch goal of 120,000 um2. The bank's 316 um length sets the width.
+Nothing but the spiral's own metal lies within 20 um of the IND marker, and the core starts 35 um below it. The bank is 187.9 um long and 85.3 um tall, so the block's width is now the spiral's marker, 250.0 um, and the block measures 250.0 um by 441.9 um (110,463 um2; signoff's area figure, 1.1046e+05 um2, is from ``signoff run signoff/lcvco.toml --only drc,lvs,pex,lef`` on commit 384bd5f), 7.9% under the stretch row's 120,000 um2. The one-row bank of the earlier floorplan was 316 um long and set a width of 316.1 um (126,425 um2).
+
+The block is still over the plan's floorplan estimate of 0.07 to 0.10 mm2 (Budgets), and 100,000 um2 is not reached. The height is the spiral with its leads (270.2 um), the 14.8 um from the leads' ends to the core, the core column of pairs, tail and varactor (60.6 um), the 11 um that holds the supply rails above the bank, and the two bank rows (85.3 um). At the spiral's width of 250 um, 100,000 um2 needs a core no taller than about 115 um, so the bank would have to sit beside the 49 um core column rather than under it. Two rows of 189 um do not fit beside it within 250 um; four rows of about 95 um, two on each side of the column, would, with the buses and bit tracks carried across the column. That floorplan is not drawn. Three floorplans were measured: the one-row bank (126,425 um2), the two rows with the earlier 9.5 um units (110,102 um2) and the two rows with the present units (110,460 um2).
 
 The cells are placed as laygo2 instances and every wire is a laygo2 rectangle whose coordinates the generator works out from the placed cells' pins. No laygo2 router is used for the block.
 
@@ -244,6 +246,79 @@ The deck serves any block with lcvco's ports. Its ``.param`` lines give the bloc
      - 2.3360
 
 band_low holds with 7.4% of margin at ff_hot and band_high with 2.1% at ff_cold, where the pairs load the tank most (finding B1). The first layout had fixed MIM halves of 7.0 um and left the top at ff_cold 1.4% over 2.7 GHz, so the halves were cut to 6.6 um, as the tank notes record. The least overlap, 57.1% at ss_cold, is far over 30%.
+
+Band edges
+~~~~~~~~~~
+
+The corner crossings (the crossings notes) hold the band's edges more tightly than the specification's corners. With the one-row floorplan the top was 2.7302 GHz at ``ff_125_capwcs_resbcs``, 1.1% over 2.7 GHz, and the bottom 2.1192 GHz at ``ss_m40_capbcs_reswcs_1v08``, 3.7% under 2.2 GHz. Keeping 3% at both edges needs the band to end at 2.781 GHz or above and at 2.134 GHz or below at every corner and crossing, so the tuning range itself had to grow, and not only shift: the ratio of the top to the bottom had to rise from 1.288 to 1.303. Cutting the fixed MIM moves both edges up, by about twice as much at the top, and larger bank units move the bottom down and leave the top nearly alone, since an off unit adds only its switch's off-state to code 0.
+
+Each design below was built whole (``make all DESIGN=... BUILD=...``) and run at the two band points of the crossings study (code 15 at VTUNE = 0 and code 0 at VTUNE = VDD, read like the tuning bench) at all 44 crossings and at tt, ss_hot and ff_cold, the corners of the specification that no crossing equals, 47 cases in all, with ``tests/cases/band/probe.py BUILD OUT``. The worst bottom was always at ``ss_m40_capbcs_reswcs_1v08`` and the worst top at ``ff_125_capwcs_resbcs``. The first eight rows were run on 2026-12-25 with the layout generator of commit 384bd5f, by the same calls before the script was written into the tree; the last row is the script's own run on commit 384bd5f.
+
+.. list-table:: Band edges over 47 cases against the bank's sizes, two-row floorplan
+   :header-rows: 1
+
+   * - Units (um)
+     - Switch fingers (um)
+     - Fixed halves (um)
+     - Worst bottom (GHz)
+     - Worst top (GHz)
+     - Note
+   * - 9.5
+     - 4.0
+     - 6.6
+     - 2.1179 (3.73%)
+     - 2.7280 (1.04%)
+     - the earlier sizes
+   * - 9.65
+     - 4.0
+     - 5.45
+     - 2.1240 (3.45%)
+     - 2.7875 (3.24%)
+     -
+   * - 9.75
+     - 4.0
+     - 5.2
+     - 2.1169 (3.78%)
+     - 2.7987 (3.66%)
+     - unit Q 29.5 at ss_hot, under the tank budget's 30
+   * - 9.75
+     - 4.5
+     - 4.6
+     - 2.1259 (3.37%)
+     - 2.8060 (3.93%)
+     -
+   * - 9.75
+     - 4.5
+     - 4.8
+     - 2.1228 (3.51%)
+     - 2.7974 (3.61%)
+     -
+   * - 9.85
+     - 4.5
+     - 4.8
+     - 2.1113 (4.03%)
+     - 2.7964 (3.57%)
+     - unit Q 32.7 at ss_hot
+   * - 9.85
+     - 4.5
+     - 5.0
+     - 2.1081 (4.18%)
+     - 2.7875 (3.24%)
+     -
+   * - 9.85
+     - 4.5
+     - 4.6
+     - 2.1143 (3.89%)
+     - 2.8050 (3.89%)
+     - ``design/lcvco.yaml``
+   * - 9.85
+     - 4.5
+     - 4.6
+     - PROBE_LOW
+     - PROBE_HIGH
+     - the same design, the script's run
+
+The 4.5 um switch fingers hold the unit Q at 2.7 GHz over the tank budget's 30 with the larger units (the tank notes, Bank). They add about 0.8 fF of off-state to each unit, which the smaller fixed MIM takes back at the top. The layout's OUTN crossing between two plates of the upper row held for every design of the table.
 
 Every bench runs at a 10 ps maximum step, and the trapezoidal rule reads an LC oscillator's frequency low by about (omega h)^2 / 12, which is 0.19% at 2.4 GHz. The time-step study (``.venv/bin/python -m galena_tank.vco.timestep --jobs 2``, a step of ``make characterise``) runs fixed points of the tuning bench at 10, 5 and 2.5 ps on the same deck and takes the step-free frequency from the two finest by Richardson extrapolation. It fails unless each point's error at 10 ps is within 20% of (omega h)^2 / 12. The run below was made on commit 212595f with uncommitted changes in the tree and took 44 CPU s.
 

@@ -31,24 +31,26 @@ The fixed MIM of the budget is split in two halves between OUTP and OUTN, one ea
      - Size
      - Differential value (tt)
    * - unit cmim, each of two
-     - 9.5 x 9.5 um
-     - 136.9 fF each, 68.4 fF for the unit when on
+     - 9.85 x 9.85 um
+     - 147.1 fF each, 73.5 fF for the unit when on
    * - switch, one per unit
-     - 8 fingers of 4 um, L = 0.13 um
-     - 8.6 fF for the unit when off
+     - 8 fingers of 4.5 um, L = 0.13 um
+     - 9.4 fF for the unit when off
    * - bias rppd, two per unit
      - w = 0.5 um, 66 um in six bars of 11 um
      - about 35 kohm
    * - fixed MIM, each half
-     - 6.6 x 6.6 um (7.0 x 7.0 um in the budget below)
-     - 66.4 fF each, 133 fF for both, from the cmim's 1.5 fF/um2 and 0.04 fF/um at tt
+     - 4.6 x 4.6 um (6.6 x 6.6 um in the extracted figures below, 7.0 x 7.0 um in the budget's history)
+     - 32.5 fF each, 65.0 fF for both, from the cmim's 1.5 fF/um2 and 0.04 fF/um at tt
    * - bit inverters
      - NMOS 1 um, PMOS 2 um, L = 0.13 um
      -
 
 The loader refuses a bit count other than 4, a unit or fixed MIM under the kit's minimum width of 1.14 um or area of 1.30 um2 (MIM.a, MIM.f), and a bias resistor under 0.5 um wide (Rppd.a).
 
-The layout is one row. The four PMOS and the four NMOS of the inverters sit in an n-well ring and a substrate ring at the left end, then come the units from the MSB to the LSB, and the fixed MIM halves close the row. Each unit is mirrored about the row's centre line, with its OUTP cap and resistor above the switch and its OUTN cap and resistor below. Every switch has a substrate ring of its own, and the rings are joined on Metal1 along the centre line. The bit and inverted-bit lines run the length of the row as eight Metal4 tracks over the switches, and OUTP and OUTN run as TopMetal2 buses along the top and bottom edges. Source strips rise to a Metal2 bar above the gates and drain strips drop to one below, so that no wire of one switch node runs over the other's strips.
+The layout is one row or two (``cap_bank.rows``), and lcvco draws two. In one row, the four PMOS and the four NMOS of the inverters sit in an n-well ring and a substrate ring at the left end, then come the units from the MSB to the LSB, and the fixed MIM halves close the row. Each unit is mirrored about the row's centre line, with its OUTP cap and resistor above the switch and its OUTN cap and resistor below. Every switch has a substrate ring of its own, and the rings are joined on Metal1 along the centre line. The bit and inverted-bit lines run the length of the row as eight Metal4 tracks over the switches, and OUTP and OUTN run as TopMetal2 buses along the top and bottom edges. Source strips rise to a Metal2 bar above the gates and drain strips drop to one below, so that no wire of one switch node runs over the other's strips.
+
+In two rows, the upper row is the inverters and half of the units of B3, B2 and B1 (4, 2 and 1), and the lower row is the other halves, the LSB unit and the fixed MIM halves. The lower row is the same generator's drawing turned over about its centre line, so its OUTN bus lands on the upper row's, and the two rows share it. Their OUTP buses, along the cell's top and bottom edges, are joined by 3 um TopMetal2 straps at both ends, 3 um clear of the OUTN bus. The lower row's eight tracks are joined to the upper row's by Metal3 lines left of the bank, and its substrate rings reach the inverters' substrate ring by a Metal1 drop at the left end. ``tests/test_bank.py`` holds that each row's MIMs mirror about its own centre line and that the split puts 2^k units of bit k in the cell.
 
 Each bias resistor is drawn as an even number of straight bars joined in series by Metal1, so both of its ends sit beside the switch. Each bar is PolyRes over a GatPoly body with GatPoly heads, inside pSD, EXTBlock and SalBlock, with single contacts (no contact bars) 0.2 um from the SalBlock edge. LVS merges the bars into one resistor and does not compare resistor bodies. Each MIM is MIM over a Metal5 plate 0.6 um larger, with a Vmim array under a TopMetal1 top plate, then a TopVia2 array up to TopMetal2.
 
@@ -92,7 +94,7 @@ The first runs on the schematic netlists and the second on ``signoff extract sig
 
 Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase about 0.6 V. We take 0.6 V as the tank's common mode at every corner. Unit Q is Im(Y)/Re(Y) at 2.7 GHz of a bank with only that bit. The on and off figures of each bit come from a bank with only that bit, built by the same netlister, and the step is the whole cell's capacitance at code 2^k minus code 0.
 
-.. list-table:: Bank on the schematic with the 6.6 um fixed MIM halves, fF at 2.4 GHz, each corner with its own cap library, from the first command above
+.. list-table:: Bank on the schematic with the sizes above, fF at 2.4 GHz, each corner with its own cap library, from the first command above on commit 384bd5f
    :header-rows: 1
 
    * - Corner
@@ -103,42 +105,44 @@ Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase 
      - Code 0
      - Code 15
    * - tt, typ
-     - 8.6 / 68.4
-     - 59.8
-     - 478.6
-     - 43.3
-     - 261.5
-     - 1159.0
+     - 9.4 / 73.5
+     - 64.1
+     - 512.6
+     - 45.7
+     - 206.6
+     - 1167.8
    * - ss_hot, wcs
-     - 8.8 / 75.2
-     - 66.4
-     - 531.1
-     - 31.0
-     - 277.7
-     - 1273.5
+     - 9.7 / 80.8
+     - 71.1
+     - 568.9
+     - 32.7
+     - 216.4
+     - 1283.2
    * - ss_cold, wcs
-     - 8.7 / 75.2
-     - 66.4
-     - 531.4
-     - 41.9
-     - 276.8
-     - 1273.2
+     - 9.6 / 80.8
+     - 71.2
+     - 569.3
+     - 44.2
+     - 215.5
+     - 1282.9
    * - ff_hot, bcs
-     - 8.4 / 61.7
-     - 53.2
-     - 425.9
-     - 39.5
-     - 246.2
-     - 1044.7
+     - 9.3 / 66.3
+     - 57.0
+     - 456.0
+     - 41.6
+     - 197.7
+     - 1052.6
    * - ff_cold, bcs
-     - 8.4 / 61.6
-     - 53.3
-     - 426.1
-     - 53.7
-     - 245.4
-     - 1044.4
+     - 9.2 / 66.2
+     - 57.0
+     - 456.2
+     - 56.6
+     - 196.9
+     - 1052.2
 
-Every bit has the same unit Q, and the least is 31.0 at ss_hot against the limit of 30. The extracted figures in the rest of this section come from ``signoff extract signoff/lcvco.toml -D build=build --to build/extracted cap_bank varactor tail_mirror`` and the second command above (``--jobs 2``), run on commit bf370f4 with uncommitted changes in the tree on 2026-12-24 (4,063 CPU s, 39 minutes), with the 6.6 um fixed MIM halves. On the extracted cell, code 0 rises to 377.5 fF at tt (375.7 to 379.6 fF over the corners), from 261.5 fF on the schematic, and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic (the first command above) and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss was 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell of the 7.0 um halves at tt (an older run that is not repeated here), against about 2.2 mS for a 450 ohm tank.
+With the earlier sizes (9.5 um units, 4 um switch fingers, 6.6 um fixed halves) the same command gave an LSB of 8.6 / 68.4 fF, a unit Q of 43.3 at tt and 31.0 at ss_hot, and codes 0 and 15 at 261.5 and 1159.0 fF at tt. 9.85 um units with the 4 um fingers gave a unit Q of 29.5 at ss_hot (a probe with 9.75 um units), under the limit of 30, so the fingers were widened to 4.5 um, which gives 32.7.
+
+Every bit has the same unit Q, and the least is 32.7 at ss_hot against the limit of 30. The extracted figures in the rest of this section are of the earlier sizes and the one-row layout, and were not run again for the present bank. They come from ``signoff extract signoff/lcvco.toml -D build=build --to build/extracted cap_bank varactor tail_mirror`` and the second command above (``--jobs 2``), run on commit bf370f4 with uncommitted changes in the tree on 2026-12-24 (4,063 CPU s, 39 minutes), with the 6.6 um fixed MIM halves. On the extracted cell, code 0 rises to 377.5 fF at tt (375.7 to 379.6 fF over the corners), from 261.5 fF on the schematic, and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic (the first command above) and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss was 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell of the 7.0 um halves at tt (an older run that is not repeated here), against about 2.2 mS for a 450 ohm tank.
 
 .. list-table:: Varactor on the schematic, differential fF at 2.4 GHz, small signal / 0.4 V peak a side, from the first command above
    :header-rows: 1
@@ -178,7 +182,7 @@ The large-signal figure is the fundamental of the OUTP current over the last eig
 
 The cross-coupled pairs (150 um a side for both types, 30 fingers of 5 um, L = 0.13 um) were probed on the schematic by the same AC method at 0.6 V common mode with a 1.5 mA tail, ``bench/char_pairs.sp``. They give 392.8 fF at tt, 374.7 fF at ss_hot, 387.5 fF at ss_cold, 399.0 fF at ff_hot and 414.7 fF at ff_cold, in the present run and in the older one alike.
 
-A cmim of 9.5 x 9.5 um from the kit's cap_carea of 1.5 fF/um2 and its 0.04 fF/um of perimeter is 136.9 fF, and ``tests/test_bank.py`` checks that the simulated value at tt lies within 0.5% of it.
+A cmim of 9.85 x 9.85 um from the kit's cap_carea of 1.5 fF/um2 and its 0.04 fF/um of perimeter is 147.1 fF, and ``tests/test_bank.py`` checks that the simulated value at tt lies within 0.5% of it.
 
 Tank budget
 -----------
@@ -233,9 +237,9 @@ The inductance is 3.246 nH, the partial-inductance sum of the model for the draw
 
 Both edges are met on the extraction. The top is worst at ff_cold, 83.9 fF under its limit, and the bottom at ss_hot, 42.2 fF over. With the 7.0 um halves the same run gave 65.8 fF and 57.0 fF, and on their schematic the edges were 837.5 fF at ff_cold (194.3 fF of margin) and 1708.1 fF at ss_hot (20.0 fF of margin). With the 3.40 nH of the first model figure the fixed MIM halves were 5.7 um square, and the bottom edge then missed by 25 fF on the schematic once the drawn spiral's 3.246 nH was used, so the halves were raised to 7.0 um square. The 7.0 um figures come from ``make characterise JOBS=6`` with those halves and were written into these notes with commit 4734b4e on 2026-12-24.
 
-The block's own tuning bench then found what finding B1 predicted. With the 7.0 um halves the top of the band at ff_cold was 2.7386 GHz, only 1.4% over the limit, while the bottom kept 7.7% at ff_hot. The halves were cut to 6.6 um square, which took about 16 fF off the tank and moved the top to 2.758 GHz (2.1%) at ff_cold and the bottom to 2.037 GHz (7.4%) at ff_hot. The 7.0 um figures come from the signoff run written into these notes with commit ae381fd on 2026-12-24, and the 6.6 um ones are printed again by ``signoff sim signoff/lcvco.toml tune --samples 0`` on the present design. On the schematic, the first command above now gives the top edge as 819.4 fF at ff_cold (212.4 fF of margin) and the bottom edge as 1693.3 fF at ss_hot (5.2 fF of margin). The extracted budget above is for 6.6 um, and the block notes give the band as the tuning bench measures it.
+The block's own tuning bench then found what finding B1 predicted. With the 7.0 um halves the top of the band at ff_cold was 2.7386 GHz, only 1.4% over the limit, while the bottom kept 7.7% at ff_hot. The halves were cut to 6.6 um square, which took about 16 fF off the tank and moved the top to 2.758 GHz (2.1%) at ff_cold and the bottom to 2.037 GHz (7.4%) at ff_hot. The 7.0 um figures come from the signoff run written into these notes with commit ae381fd on 2026-12-24, and the 6.6 um ones are printed again by ``signoff sim signoff/lcvco.toml tune --samples 0`` on the present design. On the schematic, the first command above gave the top edge as 819.4 fF at ff_cold (212.4 fF of margin) and the bottom edge as 1693.3 fF at ss_hot (5.2 fF of margin) with the 6.6 um halves, and with the present sizes it gives 757.8 fF at ff_cold (274.0 fF of margin) and 1701.2 fF at ss_hot (13.1 fF of margin). The extracted budget above is for the earlier sizes. The band was re-centred on the block's own extraction, with the frequencies of its tuning bench, and the block notes (Band edges) give how.
 
-The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 66.4 fF on the schematic, 0.393 of 168.9 fF (first command above), and 60.8 fF on the extraction, 0.381 of 159.7 fF.
+The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 71.2 fF on the schematic with the present sizes, 0.421 of 168.9 fF (first command above), and was 66.4 fF (0.393) with the earlier ones and 60.8 fF on their extraction, 0.381 of 159.7 fF.
 
 The overlap of neighbouring codes is worked in frequency from the code 0 capacitance, the steps of each bit and the large-signal varactor curve, as the share of the smaller range. The least is always between codes 15 and 14.
 

@@ -6,7 +6,7 @@ A designer who places ``lcvco`` in a larger layout needs its LEF abstract, one w
 LEF abstract
 ------------
 
-``make lef`` reads ``build/gds/lcvco.gds`` and the port order of ``build/netlist/lcvco.spice`` and writes ``build/lef/lcvco.lef`` as a CLASS BLOCK macro. SIZE is the cell's bounding box, 316.07 um by 399.99 um in the file that ``make lef`` writes, and the geometry stays in GDS coordinates through ORIGIN.
+``make lef`` reads ``build/gds/lcvco.gds`` and the port order of ``build/netlist/lcvco.spice`` and writes ``build/lef/lcvco.lef`` as a CLASS BLOCK macro. SIZE is the cell's bounding box, 250 um by 441.85 um in the file that ``make lef`` writes on commit 384bd5f, and the geometry stays in GDS coordinates through ORIGIN.
 
 Each pin is the merged piece of metal under the port's label in the top cell, on the label's layer. OUTP and OUTN are cut where the spiral's inductor marker begins, so that a router joins the leads and never taps the winding. Every other piece of metal is written as obstruction, layer by layer, with gaps too narrow for a wire closed. The whole inductor marker is obstructed on every metal, which keeps routing out of the coil's field.
 

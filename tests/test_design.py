@@ -558,7 +558,7 @@ def test_reference_wider_than_array_names_fields(tmp_path, data, changes, parts)
 
 @pytest.mark.parametrize("changes, plate", [
     ({"unit_width": 10.6}, "92.63 to 102.71 um"),
-    ({"switch_fingers": 6}, "106.15 to 114.97 um"),
+    ({"switch_fingers": 6}, "105.98 to 114.8 um"),
 ])
 def test_bank_plate_in_crossing_names_fields(tmp_path, data, changes, plate):
     data["cap_bank"].update(changes)

@@ -28,20 +28,20 @@ guard_ring:
 
 cap_bank:
   bits: 4
-  unit_width: 9.85
-  unit_length: 9.85
-  switch_finger_width: 4.5
+  unit_width: 9.5
+  unit_length: 9.5
+  switch_finger_width: 4.2
   switch_fingers: 8
   switch_length: 0.13
   bias_width: 0.5
   bias_length: 66
-  fixed_width: 4.6
-  fixed_length: 4.6
+  fixed_width: 4.95
+  fixed_length: 4.95
   rows: 2
 
 varactor:
   finger_width: 4.0
-  fingers: 19
+  fingers: 24
   length: 0.5
 
 tail_mirror:
