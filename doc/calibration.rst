@@ -3,14 +3,14 @@ Calibration and the behavioural model
 
 A user of ``lcvco`` picks the bank code once at power-up and then locks with VTUNE. The code that puts 2.4 GHz in the middle of the varactor's range differs from corner to corner, so we keep one table of frequency against code and VTUNE for every corner of the specification. The tables feed two things: the Verilog-A model, and a binary search over the code that is then checked at transistor level. Nothing in this page is committed output. ``make tables``, ``make veriloga`` and ``make calibrate`` rebuild all of it from the extraction, and ``make check`` runs all three in CI.
 
-The tables, the Verilog-A model's check and the calibration below come from runs on commit 384bd5f, the two-row bank with the present sizes (the lcvco notes, Floorplan and Band edges), with ngspice 45 and signoff 1.6c, on 2026-12-25, on a host about three times slower than the one behind the cost figures at the end. The ramp study was not run again for this layout, so its table is of the earlier one. The commands that made them are named with each table.
+The tables, the Verilog-A model's check and the calibration below come from runs on commit 00f0963, the two-row bank with the present sizes (the lcvco notes, Floorplan and Band edges), with ngspice 45 and signoff 1.6c, on 2026-12-25, on a host about three times slower than the one behind the cost figures at the end. The ramp study was not run again for this layout, so its table is of the earlier one. The commands that made them are named with each table.
 
 Frequency tables
 ----------------
 
 Each corner gets one ngspice run on our merged extraction of ``lcvco`` (``bench/tune_table.sp``). For each code the tank is kicked near its final swing, settles for 2 ns with VTUNE at 0 V, and VTUNE is then held for 4 ns, ramped to 1.2 V over 30 ns and held for another 4 ns. Every whole cycle on the ramp gives one frequency at the VTUNE of its middle, and the two holds give the ends.
 
-A table point inside the range is a straight-line fit through the 6 cycles nearest it in VTUNE. The grid starts at 0.1 V steps and a step is halved wherever a straight line between its ends misses the ramp at its middle by more than 0.05%, down to 12.5 mV. The points therefore gather where the varactor moves (0.2 to 0.9 V at tt) and stay 0.1 V apart where it has saturated. A table whose straight lines still miss by more than 0.2% is refused. The first step (0 to 12.5 mV) of a few codes dips by up to 0.07% where the end hold meets the ramp's fit, while fixed points there rise (Corner crossings, Benches), so the tables are monotone in VTUNE only to within that.
+A table point inside the range is a straight-line fit through the 6 cycles nearest it in VTUNE. The grid starts at 0.1 V steps and a step is halved wherever a straight line between its ends misses the ramp at its middle by more than 0.05%, down to 12.5 mV. The points therefore gather where the varactor moves (0.2 to 0.9 V at tt) and stay 0.1 V apart where it has saturated. A table whose straight lines still miss by more than 0.2% is refused. The first step (0 to 12.5 mV) of a few codes dips by up to 0.06% where the end hold meets the ramp's fit, while fixed points there rise (Corner crossings, Benches), so the tables are monotone in VTUNE only to within that.
 
 A ramp is faster than a run per point because the tank never restarts, and 30 ns is slow enough to follow. The ramp study (``.venv/bin/python -m galena_tank.vco.ramp_study --jobs 2``, a step of ``make characterise``) builds the tables of tt and ff_cold with ramps of 30, 20, 15 and 10 ns and holds of 4 and 3 ns, and sets each against fixed points read like the tuning bench and against the same points run to 20 ns and read from 10 to 20 ns, where the tank has settled. Its run on commit 2ca9c99 with uncommitted changes in the tree (980 CPU s) gave these worst differences from the bench's fixed points:
 
@@ -38,7 +38,7 @@ A ramp is faster than a run per point because the tank never restarts, and 30 ns
      - -0.173%
      - 40 / 42
 
-Against the settled points the ramp's own error in mid-range is only -0.036% at 30 ns and -0.048% at 20 ns. The bench's fixed points read up to 0.10% above the settled tank at code 15 and 0.65 V at ff_cold, and the 0 V end of the table, read right after the kick, reads 0.10% (tt) to 0.12% (ff_cold) high against it at every ramp length. The study's rule was to shorten the ramp only where every fixed point stays within 0.1% at both corners. Not even 30 ns meets it at ff_cold, so it picked nothing and exits with 1, and the tables keep 30 ns and 4 ns. A 3 ns hold is barely readable and a 2 ns hold gives too few cycles. To check this, the table build also runs nine fixed points at tt between the grid's points, read like the tuning bench (every whole cycle from 2 ns to 8.5 ns at a fixed VTUNE). The table reads at most 0.093% low, at the steepest part of the curve, where the ramp's lag shows, and at most 0.090% low in the table build of commit 384bd5f.
+Against the settled points the ramp's own error in mid-range is only -0.036% at 30 ns and -0.048% at 20 ns. The bench's fixed points read up to 0.10% above the settled tank at code 15 and 0.65 V at ff_cold, and the 0 V end of the table, read right after the kick, reads 0.10% (tt) to 0.12% (ff_cold) high against it at every ramp length. The study's rule was to shorten the ramp only where every fixed point stays within 0.1% at both corners. Not even 30 ns meets it at ff_cold, so it picked nothing and exits with 1, and the tables keep 30 ns and 4 ns. A 3 ns hold is barely readable and a 2 ns hold gives too few cycles. To check this, the table build also runs nine fixed points at tt between the grid's points, read like the tuning bench (every whole cycle from 2 ns to 8.5 ns at a fixed VTUNE). The table reads at most 0.093% low, at the steepest part of the curve, where the ramp's lag shows, and at most 0.096% low in the table build of commit 00f0963.
 
 .. list-table:: ``.venv/bin/python -m galena_tank.vco.tables --jobs 4 --out build/calibration/tables`` (``make tables JOBS=4``)
    :header-rows: 1
@@ -50,49 +50,49 @@ Against the settled points the ramp's own error in mid-range is only -0.036% at 
      - Code 0 at 1.2 V (GHz)
      - Start-up swing (mV)
    * - tt
-     - 212
+     - 217
      - 0.056%
-     - 2.0075
-     - 2.8914
-     - 921.3
+     - 2.0106
+     - 2.8755
+     - 926.7
    * - ss_hot
      - 208
-     - 0.037%
-     - 1.9798
-     - 2.9533
-     - 734.9
+     - 0.046%
+     - 1.9868
+     - 2.9358
+     - 742.1
    * - ss_cold
-     - 209
-     - 0.049%
-     - 1.9766
-     - 2.9343
-     - 936.8
-   * - ff_hot
      - 208
-     - 0.044%
-     - 2.0339
-     - 2.8317
-     - 859.1
-   * - ff_cold
-     - 213
+     - 0.047%
+     - 1.9845
+     - 2.9167
+     - 945.8
+   * - ff_hot
+     - 209
      - 0.050%
-     - 2.0243
-     - 2.8164
-     - 1067.4
+     - 2.0325
+     - 2.8173
+     - 861.1
+   * - ff_cold
+     - 210
+     - 0.048%
+     - 2.0240
+     - 2.8016
+     - 1071.9
    * - sf
-     - 214
-     - 0.056%
-     - 2.0118
-     - 2.8925
-     - 890.6
+     - 219
+     - 0.057%
+     - 2.0153
+     - 2.8771
+     - 895.7
    * - fs
-     - 211
-     - 0.061%
-     - 2.0032
-     - 2.8898
-     - 951.2
+     - 212
+     - 0.060%
+     - 2.0058
+     - 2.8734
+     - 957.0
 
-The swing column is the start-up bench (``bench/startup.sp``, code 15 at VTUNE = 0) run by the table build at each corner on the same netlist. At ss_hot it gives 734.9 mV, the same as signoff's swing row in the signoff run of the same commit.
+The swing column is the start-up bench (``bench/startup.sp``, code 15 at VTUNE = 0) run by the table build at each corner on the same netlist. At ss_hot it gives 742.1 mV, the same as signoff's swing row in the signoff run of the same commit.
 
 The Verilog-A model
 -------------------
@@ -113,7 +113,7 @@ The model draws no supply current, has no start-up envelope, no supply pushing a
 
 The test ``tests/test_veriloga_block.py`` runs the model and the extraction at codes 0, 7 and 15 and VTUNE 0 and 1.2 V, at tt and at ff_cold, where the band's top lies. The extraction's points are fixed-VTUNE runs read like the tuning bench, so they are independent of the ramps behind the tables. Every point must agree within 1%.
 
-.. list-table:: ``.venv/bin/python -m galena_tank.vco.model_check --jobs 2``
+.. list-table:: ``.venv/bin/python -m galena_tank.vco.model_check --jobs 4``
    :header-rows: 1
 
    * - Corner
@@ -125,75 +125,75 @@ The test ``tests/test_veriloga_block.py`` runs the model and the extraction at c
    * - tt
      - 0
      - 0
-     - 2.68815
-     - 2.68795
-     - +0.008%
+     - 2.62794
+     - 2.62775
+     - +0.007%
    * - tt
      - 0
      - 1.2
-     - 2.89140
-     - 2.89164
-     - -0.008%
+     - 2.87554
+     - 2.87572
+     - -0.006%
    * - tt
      - 7
      - 0
-     - 2.29602
-     - 2.29550
-     - +0.022%
+     - 2.27737
+     - 2.27693
+     - +0.019%
    * - tt
      - 7
      - 1.2
-     - 2.42566
-     - 2.42655
-     - -0.037%
+     - 2.44131
+     - 2.44219
+     - -0.036%
    * - tt
      - 15
      - 0
-     - 2.00754
-     - 2.00681
-     - +0.037%
+     - 2.01060
+     - 2.00991
+     - +0.034%
    * - tt
      - 15
      - 1.2
-     - 2.09528
-     - 2.09650
-     - -0.058%
+     - 2.12452
+     - 2.12564
+     - -0.053%
    * - ff_cold
      - 0
      - 0
-     - 2.62312
-     - 2.62296
+     - 2.56626
+     - 2.56611
      - +0.006%
    * - ff_cold
      - 0
      - 1.2
-     - 2.81643
-     - 2.81675
-     - -0.012%
+     - 2.80158
+     - 2.80206
+     - -0.017%
    * - ff_cold
      - 7
      - 0
-     - 2.28467
-     - 2.28397
-     - +0.031%
+     - 2.26417
+     - 2.26358
+     - +0.026%
    * - ff_cold
      - 7
      - 1.2
-     - 2.41171
-     - 2.41314
-     - -0.059%
+     - 2.42492
+     - 2.42629
+     - -0.057%
    * - ff_cold
      - 15
      - 0
-     - 2.02430
-     - 2.02340
-     - +0.045%
+     - 2.02405
+     - 2.02327
+     - +0.038%
    * - ff_cold
      - 15
      - 1.2
-     - 2.11310
-     - 2.11530
-     - -0.104%
+     - 2.13915
+     - 2.14119
+     - -0.095%
 
 The model reads slightly high at VTUNE = 0 and slightly low at 1.2 V. The end holds of the table runs last 4 ns, and the tank is still settling a little from the kick and from the end of the ramp.
 
@@ -217,58 +217,58 @@ The chosen code is then run again on the extraction at VTUNE 0, 0.3, 0.6, 0.9 an
    * - tt
      - 6
      - 8 4 6 7
-     - 0.376
-     - 2.3416 to 2.4787
-     - 2.3411 to 2.4795
-     - 43%
+     - 0.373
+     - 2.3189 to 2.4915
+     - 2.3185 to 2.4923
+     - 47%
    * - ss_hot
      - 6
      - 8 4 6 7
-     - 0.411
-     - 2.3455 to 2.4844
-     - 2.3454 to 2.4847
-     - 39%
+     - 0.409
+     - 2.3248 to 2.4996
+     - 2.3246 to 2.4998
+     - 43%
    * - ss_cold
      - 6
      - 8 4 6 7
-     - 0.333
-     - 2.3437 to 2.4672
-     - 2.3433 to 2.4681
-     - 45%
+     - 0.331
+     - 2.3262 to 2.4821
+     - 2.3259 to 2.4828
+     - 47%
    * - ff_hot
      - 6
-     - 8 4 6 7
-     - 0.464
-     - 2.3323 to 2.4781
-     - 2.3316 to 2.4792
-     - 46%
+     - 8 4 6 5
+     - 0.462
+     - 2.3056 to 2.4886
+     - 2.3051 to 2.4897
+     - 51%
    * - ff_cold
      - 6
      - 8 4 6 5
-     - 0.361
-     - 2.3250 to 2.4589
-     - 2.3243 to 2.4602
-     - 56%
+     - 0.357
+     - 2.3007 to 2.4695
+     - 2.3002 to 2.4707
+     - 59%
    * - sf
      - 6
      - 8 4 6 7
-     - 0.369
-     - 2.3468 to 2.4818
-     - 2.3463 to 2.4825
-     - 39%
+     - 0.366
+     - 2.3246 to 2.4947
+     - 2.3242 to 2.4955
+     - 44%
    * - fs
      - 6
-     - 8 4 6 7
-     - 0.383
-     - 2.3359 to 2.4752
-     - 2.3355 to 2.4760
-     - 46%
+     - 8 4 6 5
+     - 0.380
+     - 2.3126 to 2.4879
+     - 2.3122 to 2.4886
+     - 50%
 
-2.4 GHz lies inside the chosen code's simulated range at every corner, between 39% and 56% of the way up. Every corner now takes code 6. With the earlier bank (one row, 9.5 um units, 6.6 um fixed halves) ff_cold took code 5 and every other corner code 6, at 39% to 67% of the way up. Mismatch samples are not calibrated, since the specification's calibration is by corner.
+2.4 GHz lies inside the chosen code's simulated range at every corner, between 43% and 59% of the way up. Every corner now takes code 6. With the earlier bank and varactor (one row, 6.6 um fixed halves, 19 varactor fingers) ff_cold took code 5 and every other corner code 6, at 39% to 67% of the way up. Mismatch samples are not calibrated, since the specification's calibration is by corner.
 
-The tables, the model and the transistor-level check all run at the benches' 10 ps maximum step, which reads the frequency low by about 0.19% at 2.4 GHz (the lcvco notes, Tuning, give the time-step study). The step-free range of each chosen code therefore lies about 4.5 MHz higher than printed, and 2.4 GHz sits lower in it than the last column says, about 39% rather than 43% at tt and about 52% rather than 56% at ff_cold. The check is against a range read low at both ends alike, so it errs on neither side while 2.4 GHz stays this far inside every range. The same holds for the code the search picks. The Verilog-A model gives the tables' frequencies, so it too reads about 0.19% low at 2.4 GHz.
+The tables, the model and the transistor-level check all run at the benches' 10 ps maximum step, which reads the frequency low by about 0.19% at 2.4 GHz (the lcvco notes, Tuning, give the time-step study). The step-free range of each chosen code therefore lies about 4.5 MHz higher than printed, and 2.4 GHz sits lower in it than the last column says, about 44% rather than 47% at tt and about 56% rather than 59% at ff_cold. The check is against a range read low at both ends alike, so it errs on neither side while 2.4 GHz stays this far inside every range. The same holds for the code the search picks. The Verilog-A model gives the tables' frequencies, so it too reads about 0.19% low at 2.4 GHz.
 
-The calibration table above equals what ``make calibrate JOBS=4`` printed on commit 384bd5f, on 2026-12-25.
+The calibration table above equals what ``make calibrate JOBS=4`` printed on commit 00f0963, on 2026-12-25.
 
 Cost
 ----
@@ -289,4 +289,4 @@ Cost
    * - ``tests/test_veriloga_block.py``: 12 fixed points and 12 model runs
      - 22
 
-The first row is the sum of the CPU column that ``make veriloga JOBS=3`` printed in ``build/calibration/tables/tables.md`` on commit 212595f, on 2026-12-24. The other rows are from an earlier measurement that no kept run prints. Together they add about 7.3 minutes to CI on a machine of 2 cores. On commit 384bd5f, on the host three times slower, the CPU column of ``tables.md`` summed to 2,074 s for the seven ramp runs and their start-up runs.
+The first row is the sum of the CPU column that ``make veriloga JOBS=3`` printed in ``build/calibration/tables/tables.md`` on commit 212595f, on 2026-12-24. The other rows are from an earlier measurement that no kept run prints. Together they add about 7.3 minutes to CI on a machine of 2 cores. On commit 00f0963, on the host three times slower, the CPU column of ``tables.md`` summed to 1,935 s for the seven ramp runs and their start-up runs.

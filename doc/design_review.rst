@@ -132,7 +132,7 @@ The third set of cases comes from hand calculations and small ngspice probes of 
      - In oscillation the pairs load the tank more than their small-signal capacitance. With 150 um pairs, a 10:1 tail and an ideal 3.246 nH coil the ff_cold top-edge tank oscillated at 2.715 to 2.740 GHz instead of the 2.842 GHz that the budget gives, because the pairs act as 489 to 507 fF instead of 415 fF. At the bottom edge they act 22 to 50 fF smaller, so the fixed MIM alone cannot keep 2% at both edges.
      - serious
      - The pairs' share of the budget is taken from a transient at each corner's own swing, the tuning range is widened until both edges keep 2% at every corner, and the fixed MIM re-centres the band. Holding the fast-corner current down keeps the pairs out of deep triode.
-     - ``band_high`` on the extraction, which the first layout met by only 1.4% at ff_cold. The fixed MIM halves were cut from 7.0 to 6.6 um, which left 2.1% at the top and 7.4% at the bottom (tank notes). The frequency hand check of the block notes puts the pairs' large-signal excess at tt at 22 to 56 fF.
+     - ``band_high`` on the extraction, which the first layout met by only 1.4% at ff_cold. The fixed MIM halves were cut from 7.0 to 6.6 um, which left 2.1% at the top and 7.4% at the bottom (tank notes). With the two-row floorplan, 4.95 um halves and a 24-finger varactor, the band keeps 3.8% at the top and 7.6% at the bottom over the corners, and 3.3% and 3.7% over the corner crossings (lcvco notes, Band edges). The frequency hand check of the block notes puts the pairs' large-signal excess at tt at 21 to 52 fF.
    * - B2
      - A start-up run that stops once its envelope has settled lets a dead oscillator pass. With loop gain 0.8 at ss_cold the seed decays in about 5 ns, the envelope reads flat after 25 ns, and the run would stop near 35 ns and print that as its start-up time.
      - serious

@@ -35,9 +35,9 @@ The spiral takes the top of the block, with both leads leaving its bottom edge 8
 
 The tail current leaves the NMOS pair's source band on three Metal3 straps to the mirror's output band. VSS runs down the left on Metal1 and joins each substrate ring. VDD runs beside it on Metal2 to the PMOS pair's n-well ring and the mirror's n-well ring. Both continue on rails above the bank to its inverter rings at the upper row's left end. The lower row's substrate rings reach the inverters' substrate ring by a Metal1 drop at the bank's left end, and its bit and inverted-bit tracks reach the upper row's on Metal3 left of the bank. The spiral's substrate tie is joined to VSS by Metal1 that stays at least 20 um from the inductor marker.
 
-Nothing but the spiral's own metal lies within 20 um of the IND marker, and the core starts 35 um below it. The bank is 187.9 um long and 85.3 um tall, so the block's width is now the spiral's marker, 250.0 um, and the block measures 250.0 um by 441.9 um (110,463 um2; signoff's area figure, 1.1046e+05 um2, is from ``signoff run signoff/lcvco.toml --only drc,lvs,pex,lef`` on commit 384bd5f), 7.9% under the stretch row's 120,000 um2. The one-row bank of the earlier floorplan was 316 um long and set a width of 316.1 um (126,425 um2).
+Nothing but the spiral's own metal lies within 20 um of the IND marker, and the core starts 35 um below it. The bank is 188.3 um long and 84.0 um tall, so the block's width is now the spiral's marker, 250.0 um, and the block measures 250.0 um by 440.6 um, which is 110,143 um2 and 8.2% under the stretch row's 120,000 um2. signoff's area figure, 1.1014e+05 um2, is from ``signoff run signoff/lcvco.toml --only drc,lvs,pex,lef`` on commit 00f0963. The one-row bank of the earlier floorplan was 316 um long and set a width of 316.1 um (126,425 um2).
 
-The block is still over the plan's floorplan estimate of 0.07 to 0.10 mm2 (Budgets), and 100,000 um2 is not reached. The height is the spiral with its leads (270.2 um), the 14.8 um from the leads' ends to the core, the core column of pairs, tail and varactor (60.6 um), the 11 um that holds the supply rails above the bank, and the two bank rows (85.3 um). At the spiral's width of 250 um, 100,000 um2 needs a core no taller than about 115 um, so the bank would have to sit beside the 49 um core column rather than under it. Two rows of 189 um do not fit beside it within 250 um; four rows of about 95 um, two on each side of the column, would, with the buses and bit tracks carried across the column. That floorplan is not drawn. Three floorplans were measured: the one-row bank (126,425 um2), the two rows with the earlier 9.5 um units (110,102 um2) and the two rows with the present units (110,460 um2).
+The block is still over the plan's floorplan estimate of 0.07 to 0.10 mm2 (Budgets), and 100,000 um2 is not reached. The height is the spiral with its leads (270.2 um), the 14.8 um from the leads' ends to the core, the core column of pairs, tail and varactor (60.6 um), the 11 um that holds the supply rails above the bank, and the two bank rows (84.0 um). At the spiral's width of 250 um, 100,000 um2 needs a core no taller than about 115 um, so the bank would have to sit beside the 49 um core column rather than under it. Two rows of 188 um do not fit beside it within 250 um. Four rows of about 95 um, two on each side of the column, would fit, with the buses and bit tracks carried across the column. That floorplan is not drawn. These floorplans were measured as the bounding box that signoff's area figure takes: the one-row bank (126,425 um2), the two rows with the earlier sizes (110,102 um2), the two rows with 9.85 um units (110,463 um2) and the present two rows (110,143 um2).
 
 The cells are placed as laygo2 instances and every wire is a laygo2 rectangle whose coordinates the generator works out from the placed cells' pins. No laygo2 router is used for the block.
 
@@ -48,7 +48,7 @@ signoff checks both cells on our own merged extraction (``make pex``, ``galena_t
 
 The merged extraction of the core was compared at tt with signoff's own Magic extraction of the core (``signoff extract``, every finger its own device). Each bench adds the same spiral extraction (inductor2 and its shunt branches) across OUTP and OUTN. The start-up run is code 15 at VTUNE = 0 from a 1 uA, 90 aC kick as EN rises at 5 ns, run to 255 ns. The tuning run is code 7 at VTUNE = 0.6 V from a 10 mA kick, read over 10 cycles after 2 ns.
 
-.. list-table:: Merged against signoff's extraction of the core, tt
+.. list-table:: Merged against signoff's extraction of the core, tt (``.venv/bin/python -m galena_tank.vco.block_study --jobs 4`` on commit 00f0963)
    :header-rows: 1
 
    * - Figure
@@ -57,41 +57,43 @@ The merged extraction of the core was compared at tt with signoff's own Magic ex
      - Difference
      - Limit
    * - start-up frequency (GHz)
-     - 2.0097
-     - 2.0222
-     - -0.62%
+     - 2.0087
+     - 2.0216
+     - -0.64%
      - 1%
    * - swing, peak differential (mV)
-     - 926.3
-     - 933.2
-     - -0.74%
+     - 927.0
+     - 933.8
+     - -0.72%
      - 3%
    * - supply current (mA)
      - 1.6118
-     - 1.6083
-     - +0.22%
+     - 1.6084
+     - +0.21%
      - 3%
    * - tuning frequency, code 7 at 0.6 V (GHz)
-     - 2.3901
-     - 2.4021
-     - -0.50%
+     - 2.4166
+     - 2.4284
+     - -0.48%
      - 1%
+
+With the one-row floorplan the same study gave -0.62%, -0.74%, +0.22% and -0.50%.
 
 First oscillation
 -----------------
 
-The block study's start-up run on ``lcvco``'s own extraction at tt (code 15, VTUNE = 0, run to 255 ns) oscillates at 2.0098 GHz with 926.5 mV of peak differential swing and 1.6122 mA from VDD. It reaches 90% of its final envelope 8.75 ns after EN crosses half supply. The rows of the specification over every corner are in the sections below.
+The block study's start-up run on ``lcvco``'s own extraction at tt (code 15, VTUNE = 0, run to 255 ns) oscillates at 2.0087 GHz with 927.0 mV of peak differential swing and 1.6117 mA from VDD. It reaches 90% of its final envelope 8.80 ns after EN crosses half supply. The rows of the specification over every corner are in the sections below.
 
-The figures of this section and the one before come from one run on commit 212595f with uncommitted changes in the tree, on 2026-12-24, with ngspice 45 and one thread a run::
+The figures of this section and the one before come from one run on commit 00f0963, on 2026-12-25, with ngspice 45 and one thread a run (1,606 CPU s, most of it the start-up run on signoff's extraction, where every finger is its own device)::
 
     make pex
-    .venv/bin/python -m galena_tank.vco.block_study --jobs 3
+    .venv/bin/python -m galena_tank.vco.block_study --jobs 4
 
 ``make characterise`` runs the same study. Its deck (``bench/char_block.sp``) has the start-up bench's sources and kick, but it is our own deck with the kit's models from ``galena_tank.vco.characterise`` rather than signoff's header, and it always runs the full 255 ns, so its figures are not signoff's. The start-up bench itself at tt, run alone as signoff runs it::
 
     signoff sim signoff/lcvco.toml startup --corner tt --samples 0
 
-printed startup_ns = 8.262, swing_mv = 926.13 and i_core_ma = 1.5938 on the same tree, with the start-up time then taken at the first half-cycle peak over 90% (Start-up, below). Interpolated between peaks, the same bench gives 8.155 ns at tt on a build of bca23d4. Without ``--samples 0``, ``signoff sim`` moves the bench's 30-sample row to tt and makes 31 runs. The 8.262 ns against 8.75 ns and the 1.5938 mA against 1.6122 mA have not been traced to one cause. The current is averaged over the last 25 ns of each run, which ends at 35 ns in signoff's run and at 255 ns in the block study's, and the start-up time is taken against the envelope of those same 25 ns.
+gives startup_ns = 8.119, swing_mv = 926.70 and i_core_ma = 1.5954 at tt in the signoff run of commit 00f0963, which runs the bench at every corner that way. Without ``--samples 0``, ``signoff sim`` moves the bench's 30-sample row to tt and makes 31 runs. The 8.119 ns against 8.80 ns and the 1.5954 mA against 1.6117 mA have not been traced to one cause. The current is averaged over the last 25 ns of each run, which ends at 35 ns in signoff's run and at 255 ns in the block study's, and the start-up time is taken against the envelope of those same 25 ns.
 
 Start-up
 --------
@@ -114,7 +116,7 @@ A run whose swing is under 400 mV, or that shows fewer than 20 whole cycles in t
 
 The interpolation matters because the peaks come every half period, about 3% of a start-up time of 8 ns, and taking the first peak over 90% would move the figure in those steps. ``tests/test_startup.py`` builds sine waves whose amplitude grows as an exponential with a known 90% time, placed 20 ps before and 20 ps after a peak, and holds the figure within 0.5% of that time. The first peak over 90% misses the second case by 0.9%.
 
-.. list-table:: Start-up rows on the extraction (``make check``, ``signoff run signoff/lcvco.toml``)
+.. list-table:: Start-up rows on the extraction (``signoff run signoff/lcvco.toml -j 4`` on commit 00f0963)
    :header-rows: 1
 
    * - Row
@@ -124,33 +126,31 @@ The interpolation matters because the peaks come every half period, about 3% of 
      - Margin
    * - core_current
      - at most 4 mA
-     - 1.998 mA
+     - 2.004 mA
      - ff_hot
      - 50%
    * - swing
      - at least 400 mV
-     - 739.7 mV
+     - 742.1 mV
      - ss_hot
-     - 85%
+     - 86%
    * - startup_time
      - at most 200 ns
-     - 10.94 ns
+     - 10.83 ns
      - ss_hot
      - 95%
    * - startup_time_mc, 30 samples at ss_hot and at ss_cold
      - at most 200 ns
-     - 11.22 ns
-     - ss_hot, sample 17
+     - 11.11 ns
+     - ss_hot, sample 6
      - 94%
-
-The two start-up time rows are from ``signoff sim signoff/lcvco.toml startup -j 3`` on a build of bca23d4 with the interpolating post script, and the current and swing from the same run, which printed them as the clean-clone run of bca23d4 did.
 
 The swing and current at each corner are in the tank notes, beside the pairs' large-signal loading.
 
 Second opinions
 ---------------
 
-``.venv/bin/python -m galena_tank.vco.hand`` (a step of ``make characterise``) works out hand-calculation figures for all three at tt and sets them against the bench's own arithmetic on one run of the extraction. That run is the block study's deck cut to 60 ns, so its start-up time (9.00 ns) and current (1.611 mA) are its own, beside the 8.75 ns and 8.262 ns of the runs above. The table equals what the study printed on commit 212595f with uncommitted changes in the tree, on 2026-12-24. The operating point (EN high, code 15, VTUNE = 0) comes from the schematic. The tank's conductance at the oscillation frequency comes from an AC run of the spiral's extraction, the bank and the varactor across OUTP and OUTN at the operating point's common mode.
+``.venv/bin/python -m galena_tank.vco.hand`` (a step of ``make characterise``) works out hand-calculation figures for all three at tt and sets them against the bench's own arithmetic on one run of the extraction. That run is the block study's deck cut to 60 ns, so its start-up time (8.815 ns) and current (1.611 mA) are its own, beside the 8.80 ns and 8.119 ns of the runs above. The table equals what the study printed on commit 00f0963, on 2026-12-25. The operating point (EN high, code 15, VTUNE = 0) comes from the schematic. The tank's conductance at the oscillation frequency comes from an AC run of the spiral's extraction, the bank and the varactor across OUTP and OUTN at the operating point's common mode.
 
 .. list-table:: Hand figures at tt
    :header-rows: 1
@@ -161,14 +161,14 @@ Second opinions
      - Difference
      - Limit
    * - swing (mV)
-     - 926.4
-     - 769.0
-     - -17.0%
+     - 926.9
+     - 768.4
+     - -17.1%
      - 20%
    * - start-up time (ns)
-     - 9.00
-     - 7.61
-     - -15.5%
+     - 8.815
+     - 7.613
+     - -13.6%
      - 33%
    * - core current (mA)
      - 1.611
@@ -176,9 +176,9 @@ Second opinions
      - +8.0%
      - 20%
 
-The swing's hand calculation is (4/pi) I Rp. I is the mirror ratio times the reference current, 1.582 mA. Rp is 382 ohm, from the passive tank's 1.953 mS and the pairs' output conductance at the balanced operating point, (0.806 + 0.525) / 2 mS. In oscillation each pair transistor is cut off for about half the cycle, so that figure overstates the loss. With half of it Rp is 437 ohm and the swing 881 mV, 5% under the bench.
+The swing's hand calculation is (4/pi) I Rp. I is the mirror ratio times the reference current, 1.582 mA. Rp is 382 ohm, from the passive tank's 1.955 mS and the pairs' output conductance at the balanced operating point, (0.806 + 0.525) / 2 mS. In oscillation each pair transistor is cut off for about half the cycle, so that figure overstates the loss. With half of it Rp is 437 ohm and the swing 880 mV, 5% under the bench.
 
-The start-up time's hand calculation is the 2.07 ns that BIAS takes to settle after EN (tail notes), plus the time to grow from the seed to 90% of the hand swing at the small-signal rate (gm - G) / 2C. The pairs' gm of 10.97 and 9.15 mS give a loop gain of 3.84 and a growth of 1.93 per ns. The seed is the 46 uV kick after it has decayed for those 2.07 ns in the passive tank, 16 uV. The bench is slower because gm rises with the tail current as BIAS settles, and the last stretch to 90% is no longer small-signal.
+The start-up time's hand calculation is the 2.07 ns that BIAS takes to settle after EN (tail notes), plus the time to grow from the seed to 90% of the hand swing at the small-signal rate (gm - G) / 2C. The pairs' gm of 10.97 and 9.15 mS give a loop gain of 3.84 and a growth of 1.92 per ns. The seed is the 46 uV kick after it has decayed for those 2.07 ns in the passive tank, 16 uV. The bench is slower because gm rises with the tail current as BIAS settles, and the last stretch to 90% is no longer small-signal.
 
 The core current's hand calculation is the mirror ratio plus one, times the reference (VDD - V(BIAS)) / R, with R = 4951 ohm from the kit's rppd formula. It is 8% high because the tail's drain sits lower in oscillation than the diode's 0.417 V, and the switch drops about 20 mV that the formula leaves out.
 
@@ -201,7 +201,7 @@ The deck serves any block with lcvco's ports. Its ``.param`` lines give the bloc
    * - f_center_ghz
      - code 7 at the tank capacitance halfway between its two ends of VTUNE, 1 / sqrt((1 / f_lo^2 + 1 / f_hi^2) / 2), which is where the varactor sits at half its range
 
-.. list-table:: Tuning figures on the extraction, each corner (``signoff sim signoff/lcvco.toml tune -j 6`` on a build of f849c3b, reading 8 cycles)
+.. list-table:: Tuning figures on the extraction, each corner (``signoff run signoff/lcvco.toml -j 4`` on commit 00f0963)
    :header-rows: 1
 
    * - Corner
@@ -210,119 +210,237 @@ The deck serves any block with lcvco's ports. Its ``.param`` lines give the bloc
      - Least overlap (%)
      - f_center (GHz)
    * - tt
-     - 2.0119
-     - 2.8192
-     - 66.2
-     - 2.3405
+     - 2.0106
+     - 2.8760
+     - 74.0
+     - 2.3558
    * - ss_hot
-     - 1.9846
-     - 2.8676
-     - 63.3
-     - 2.3374
+     - 1.9867
+     - 2.9352
+     - 71.7
+     - 2.3571
    * - ss_cold
-     - 1.9811
-     - 2.8483
-     - 57.1
-     - 2.3289
+     - 1.9843
+     - 2.9157
+     - 66.8
+     - 2.3503
    * - ff_hot
-     - 2.0377
-     - 2.7730
-     - 73.4
-     - 2.3434
+     - 2.0324
+     - 2.8190
+     - 79.6
+     - 2.3530
    * - ff_cold
-     - 2.0280
-     - 2.7579
-     - 70.1
-     - 2.3309
+     - 2.0238
+     - 2.8024
+     - 77.2
+     - 2.3415
    * - sf
-     - 2.0161
-     - 2.8206
-     - 65.5
-     - 2.3445
+     - 2.0153
+     - 2.8775
+     - 73.5
+     - 2.3603
    * - fs
-     - 2.0074
-     - 2.8168
-     - 66.9
-     - 2.3360
+     - 2.0055
+     - 2.8738
+     - 74.6
+     - 2.3508
 
-band_low holds with 7.4% of margin at ff_hot and band_high with 2.1% at ff_cold, where the pairs load the tank most (finding B1). The first layout had fixed MIM halves of 7.0 um and left the top at ff_cold 1.4% over 2.7 GHz, so the halves were cut to 6.6 um, as the tank notes record. The least overlap, 57.1% at ss_cold, is far over 30%.
+band_low holds with 7.6% of margin at ff_hot and band_high with 3.8% at ff_cold, where the pairs load the tank most (finding B1). The corner crossings hold both edges more tightly, and the band was re-centred for them (Band edges, below). The least overlap, 66.8% at ss_cold, is far over 30%. With the one-row floorplan the same figures were 7.4% at ff_hot, 2.1% at ff_cold and 57.2% at ss_cold.
 
 Band edges
 ~~~~~~~~~~
 
-The corner crossings (the crossings notes) hold the band's edges more tightly than the specification's corners. With the one-row floorplan the top was 2.7302 GHz at ``ff_125_capwcs_resbcs``, 1.1% over 2.7 GHz, and the bottom 2.1192 GHz at ``ss_m40_capbcs_reswcs_1v08``, 3.7% under 2.2 GHz. Keeping 3% at both edges needs the band to end at 2.781 GHz or above and at 2.134 GHz or below at every corner and crossing, so the tuning range itself had to grow, and not only shift: the ratio of the top to the bottom had to rise from 1.288 to 1.303. Cutting the fixed MIM moves both edges up, by about twice as much at the top, and larger bank units move the bottom down and leave the top nearly alone, since an off unit adds only its switch's off-state to code 0.
+The corner crossings (the crossings notes) hold the band's edges more tightly than the specification's corners. With the one-row floorplan the top was 2.7302 GHz at ``ff_125_capwcs_resbcs``, 1.1% over 2.7 GHz, and the bottom 2.1192 GHz at ``ss_m40_capbcs_reswcs_1v08``, 3.7% under 2.2 GHz. Keeping 3% at both edges needs the band to end at 2.781 GHz or above and at 2.134 GHz or below at every corner and crossing, so the tuning range itself had to grow, and not only shift: the ratio of the top to the bottom had to rise from 1.288 to 1.303. Cutting the fixed MIM moves both edges up, the top by about twice as much as the bottom. Larger bank units or a larger varactor move the bottom down and leave the top nearly alone. Every row but the band edges was to keep its margin, and the swing row is the one at risk, because its bench runs at code 15 and VTUNE = 0, the bottom of the band, where a lower frequency means a lower tank resistance.
 
-Each design below was built whole (``make all DESIGN=... BUILD=...``) and run at the two band points of the crossings study (code 15 at VTUNE = 0 and code 0 at VTUNE = VDD, read like the tuning bench) at all 44 crossings and at tt, ss_hot and ff_cold, the corners of the specification that no crossing equals, 47 cases in all, with ``tests/cases/band/probe.py BUILD OUT``. The worst bottom was always at ``ss_m40_capbcs_reswcs_1v08`` and the worst top at ``ff_125_capwcs_resbcs``. The first eight rows were run on 2026-12-25 with the layout generator of commit 384bd5f, by the same calls before the script was written into the tree; the last row is the script's own run on commit 384bd5f.
+Each design below was built whole (``make all DESIGN=... BUILD=...``) and run at the two band points of the crossings study (code 15 at VTUNE = 0 and code 0 at VTUNE = VDD, read like the tuning bench) at all 44 crossings and at tt, ss_hot and ff_cold, the corners of the specification that no crossing equals, 47 cases in all, with ``tests/cases/band/probe.py BUILD OUT``. The worst bottom was always at ``ss_m40_capbcs_reswcs_1v08`` and the worst top at ``ff_125_capwcs_resbcs``. The swing at ss_hot is from ``signoff sim signoff/lcvco.toml startup -D build=BUILD --corner tt,ss_hot,ss_cold --samples 0`` on the same build, and for the design with 9.85 um units and 4.6 um halves from its frequency tables' start-up run, which is the same bench. A dash means it was not run. The notes on the tank budget are from the schematic study of the tank notes (Tank budget) on each design. The earlier design gave 738.0 mV at ss_hot in ``signoff sim signoff/lcvco.toml tune startup pnoise --samples 0`` on a build of df0e0e0. Every row was run on 2026-12-25 with the layout generator of commit 384bd5f, by the same calls before the script was written into the tree, except the last, which is the script's own run.
 
-.. list-table:: Band edges over 47 cases against the bank's sizes, two-row floorplan
+.. list-table:: Band edges over 47 cases against the bank's and varactor's sizes, two-row floorplan
    :header-rows: 1
 
    * - Units (um)
      - Switch fingers (um)
      - Fixed halves (um)
+     - Varactor fingers
      - Worst bottom (GHz)
      - Worst top (GHz)
+     - Swing, ss_hot (mV)
      - Note
    * - 9.5
      - 4.0
      - 6.6
+     - 19
      - 2.1179 (3.73%)
      - 2.7280 (1.04%)
+     - -
      - the earlier sizes
    * - 9.65
      - 4.0
      - 5.45
+     - 19
      - 2.1240 (3.45%)
      - 2.7875 (3.24%)
-     -
+     - -
+     - 
    * - 9.75
      - 4.0
      - 5.2
+     - 19
      - 2.1169 (3.78%)
      - 2.7987 (3.66%)
-     - unit Q 29.5 at ss_hot, under the tank budget's 30
+     - -
+     - unit Q 29.5 at ss_hot, under 30
    * - 9.75
      - 4.5
      - 4.6
+     - 19
      - 2.1259 (3.37%)
      - 2.8060 (3.93%)
-     -
+     - 741.7
+     - tank budget's bottom edge missed by 6.9 fF
    * - 9.75
      - 4.5
      - 4.8
+     - 19
      - 2.1228 (3.51%)
      - 2.7974 (3.61%)
-     -
+     - -
+     - 
    * - 9.85
      - 4.5
      - 4.8
+     - 19
      - 2.1113 (4.03%)
      - 2.7964 (3.57%)
-     - unit Q 32.7 at ss_hot
+     - -
+     - 
    * - 9.85
      - 4.5
      - 5.0
+     - 19
      - 2.1081 (4.18%)
      - 2.7875 (3.24%)
-     -
+     - -
+     - 
    * - 9.85
      - 4.5
      - 4.6
+     - 19
      - 2.1143 (3.89%)
      - 2.8050 (3.89%)
+     - 734.9
+     - swing 3.1 mV under the earlier design's
+   * - 9.5
+     - 4.0
+     - 4.95
+     - 24
+     - 2.1191 (3.68%)
+     - 2.7945 (3.50%)
+     - 738.8
+     - 
+   * - 9.5
+     - 4.0
+     - 5.1
+     - 23
+     - 2.1224 (3.53%)
+     - 2.7906 (3.36%)
+     - 739.8
+     - tank budget's bottom edge missed by 2.0 fF
+   * - 9.5
+     - 4.2
+     - 4.95
+     - 24
+     - 2.1188 (3.69%)
+     - 2.7891 (3.30%)
+     - 742.1
      - ``design/lcvco.yaml``
-   * - 9.85
-     - 4.5
-     - 4.6
-     - PROBE_LOW
-     - PROBE_HIGH
-     - the same design, the script's run
+   * - 9.5
+     - 4.3
+     - 4.9
+     - 24
+     - 2.1194 (3.66%)
+     - 2.7825 (3.06%)
+     - 743.9
+     - 
+   * - 9.5
+     - 4.2
+     - 4.95
+     - 24
+     - 2.1188 (3.69%)
+     - 2.7891 (3.30%)
+     - -
+     - the same design, the script's run on commit 00f0963
 
-The 4.5 um switch fingers hold the unit Q at 2.7 GHz over the tank budget's 30 with the larger units (the tank notes, Bank). They add about 0.8 fF of off-state to each unit, which the smaller fixed MIM takes back at the top. The layout's OUTN crossing between two plates of the upper row held for every design of the table.
+The first eight designs widened the range with the bank's units. Their best balance (9.85 um units, 4.6 um halves) left 3.89% at both edges, but it lowered the bottom of the band, and the swing at ss_hot fell to 734.9 mV. With 4 um switch fingers, the larger units also took the unit Q at 2.7 GHz under the tank budget's 30, which the 4.5 um fingers restored. The last designs widen the range with the varactor instead, 24 fingers in place of 19, and keep the 9.5 um units, so the bottom stays near where it was, and 4.2 um switch fingers raise the unit Q to 32.7 at ss_hot, which takes less loss into the tank at code 15 and raises the swing to 742.1 mV. Wider fingers add off-state to every unit at code 0, and the top's margin fell from 3.50% with 4 um fingers to 3.30% with 4.2 um and to 3.06% with 4.3 um, where the fixed halves were 0.05 um smaller as well. ``design/lcvco.yaml`` takes the 24 fingers with 4.2 um switch fingers and 4.95 um halves. That leaves 3.69% at the bottom and 3.30% at the top over every corner and crossing, meets the tank budget's edges on the schematic, and keeps every other row at or over its earlier margin except the core current, which lost 0.1 points (Floorplan and band, below).
 
-Every bench runs at a 10 ps maximum step, and the trapezoidal rule reads an LC oscillator's frequency low by about (omega h)^2 / 12, which is 0.19% at 2.4 GHz. The time-step study (``.venv/bin/python -m galena_tank.vco.timestep --jobs 2``, a step of ``make characterise``) runs fixed points of the tuning bench at 10, 5 and 2.5 ps on the same deck and takes the step-free frequency from the two finest by Richardson extrapolation. It fails unless each point's error at 10 ps is within 20% of (omega h)^2 / 12. The run below was made on commit 212595f with uncommitted changes in the tree and took 44 CPU s.
+Floorplan and band
+~~~~~~~~~~~~~~~~~~
 
-.. list-table:: ``.venv/bin/python -m galena_tank.vco.timestep --jobs 2``
+The table sets the block before and after the two-row floorplan and the re-centred band. Before is a build of commit df0e0e0 (the one-row bank, 9.5 um units, 4 um switch fingers, 6.6 um fixed halves, 19 varactor fingers), run with ``signoff sim signoff/lcvco.toml tune startup pnoise --samples 0`` for the corners and ``signoff run signoff/lcvco.toml --only lvs`` for the area, on 2026-12-25. After is ``signoff run signoff/lcvco.toml -j 4`` on commit 00f0963, on the same day and host. The crossings rows are the crossings study's worst cases, from its run on commit 212595f before and on commit 00f0963 after (the crossings notes).
+
+.. list-table:: The block before and after, worst case of each figure
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Before (df0e0e0)
+     - After (00f0963)
+     - Change
+   * - area (um2)
+     - at most 120,000 (stretch)
+     - 126,424.8
+     - 110,142.5
+     - -12.9%
+   * - band_low, corners (GHz)
+     - at most 2.2
+     - 2.0379 at ff_hot (7.37%)
+     - 2.0324 at ff_hot (7.62%)
+     - margin +0.25 points
+   * - band_high, corners (GHz)
+     - at least 2.7
+     - 2.7583 at ff_cold (2.16%)
+     - 2.8024 at ff_cold (3.79%)
+     - margin +1.63 points
+   * - band_low, crossings (GHz)
+     - at most 2.2
+     - 2.1192 at ``ss_m40_capbcs_reswcs_1v08`` (3.67%)
+     - 2.1188 at ``ss_m40_capbcs_reswcs_1v08`` (3.69%)
+     - margin +0.02 points
+   * - band_high, crossings (GHz)
+     - at least 2.7
+     - 2.7302 at ``ff_125_capwcs_resbcs`` (1.12%)
+     - 2.7891 at ``ff_125_capwcs_resbcs`` (3.30%)
+     - margin +2.18 points
+   * - least code overlap (%)
+     - at least 30
+     - 57.2 at ss_cold
+     - 66.8 at ss_cold
+     - +9.6 points
+   * - core current (mA)
+     - at most 4
+     - 1.999 at ff_hot
+     - 2.004 at ff_hot
+     - +0.005 mA (+0.25%)
+   * - swing (mV)
+     - at least 400
+     - 738.0 at ss_hot
+     - 742.1 at ss_hot
+     - +4.1 mV
+   * - start-up time (ns)
+     - at most 200
+     - 10.95 at ss_hot
+     - 10.83 at ss_hot
+     - -0.12 ns
+   * - phase noise at 1 MHz, tt (dBc/Hz)
+     - at most -110 (stretch)
+     - -120.26
+     - -120.08
+     - +0.18 dB
+
+Every row but two keeps or gains its margin. The core current at ff_hot rose by 5 uA, which takes its margin from 50.0% to 49.9%. The phase noise at tt is 0.18 dB worse, less than the 0.4 dB by which runs with other noise sources moved it (the phase-noise notes, Limits of the method), so it is not known to have moved. The mismatch rows are not in the run before. After, the least overlap over 30 samples is 73.4% and the slowest start-up over the 60 samples of the slow corners 11.11 ns, against 11.22 ns in the run of bca23d4 that the start-up section gave before.
+
+Every bench runs at a 10 ps maximum step, and the trapezoidal rule reads an LC oscillator's frequency low by about (omega h)^2 / 12, which is 0.19% at 2.4 GHz. The time-step study (``.venv/bin/python -m galena_tank.vco.timestep --jobs 2``, a step of ``make characterise``) runs fixed points of the tuning bench at 10, 5 and 2.5 ps on the same deck and takes the step-free frequency from the two finest by Richardson extrapolation. It fails unless each point's error at 10 ps is within 20% of (omega h)^2 / 12. The run below was made on commit 00f0963 with ``--jobs 4`` and took 109 CPU s, on a host about three times slower than the earlier run's 44 CPU s.
+
+.. list-table:: ``.venv/bin/python -m galena_tank.vco.timestep --jobs 4``
    :header-rows: 1
 
    * - Point
@@ -333,49 +451,49 @@ Every bench runs at a 10 ps maximum step, and the trapezoidal rule reads an LC o
      - Error at 10 ps
      - (omega h)^2 / 12
    * - ff_cold, code 0, 1.2 V (band_high)
-     - 2.75776
-     - 2.76188
-     - 2.76320
-     - 2.76365
-     - 0.213%
-     - 0.251%
+     - 2.80206
+     - 2.80668
+     - 2.80805
+     - 2.80851
+     - 0.230%
+     - 0.259%
    * - ff_hot, code 15, 0 V (band_low)
-     - 2.03724
-     - 2.03927
-     - 2.03978
-     - 2.03995
-     - 0.133%
-     - 0.137%
+     - 2.03199
+     - 2.03400
+     - 2.03450
+     - 2.03467
+     - 0.131%
+     - 0.136%
    * - tt, code 7, 0 V
-     - 2.27884
-     - 2.28176
-     - 2.28249
-     - 2.28274
-     - 0.171%
+     - 2.27693
+     - 2.27984
+     - 2.28057
+     - 2.28081
+     - 0.170%
      - 0.171%
    * - tt, code 7, 1.2 V
-     - 2.40646
-     - 2.40988
-     - 2.41074
-     - 2.41102
-     - 0.189%
-     - 0.191%
+     - 2.44219
+     - 2.44576
+     - 2.44665
+     - 2.44695
+     - 0.194%
+     - 0.197%
    * - tt, code 7, 0.6 V
-     - 2.37875
-     - 2.38208
-     - 2.38292
-     - 2.38320
-     - 0.187%
-     - 0.187%
+     - 2.40548
+     - 2.40892
+     - 2.40979
+     - 2.41008
+     - 0.191%
+     - 0.191%
 
 Every figure of the tuning bench therefore reads low, and the rows err in different directions:
 
-* band_high is a lower bound, so it errs on the safe side. The top at ff_cold is 2.7637 GHz step-free against the 2.7578 GHz that signoff prints, 2.4% over 2.7 GHz rather than 2.1%.
-* band_low is an upper bound, so it errs on the unsafe side by the error. The bottom at ff_hot is 2.0400 GHz step-free, so its margin under 2.2 GHz is 7.3% rather than 7.4%.
-* code_overlap compares the two ends of neighbouring codes, which read low by nearly the same share (0.171% and 0.189% for code 7 at tt), so it is close to unchanged. We have not run the overlap itself at a finer step.
-* f_center reads about 0.18% low, so the 2.3404 GHz at tt is about 2.345 GHz step-free. code_spread is a ratio of the samples' spread to their mean, which the common error leaves unchanged to first order.
+* band_high is a lower bound, so it errs on the safe side. The top at ff_cold is 2.8085 GHz step-free against the 2.8024 GHz that signoff prints, 4.0% over 2.7 GHz rather than 3.8%.
+* band_low is an upper bound, so it errs on the unsafe side by the error. The bottom at ff_hot is 2.0347 GHz step-free, so its margin under 2.2 GHz is 7.5% rather than 7.6%. At the tightest crossing, 2.1188 GHz at 3.69%, the same 0.13% leaves 3.56%.
+* code_overlap compares the two ends of neighbouring codes, which read low by nearly the same share (0.170% and 0.194% for code 7 at tt), so it is close to unchanged. We have not run the overlap itself at a finer step.
+* f_center reads about 0.18% low, so the 2.3558 GHz at tt is about 2.360 GHz step-free. code_spread is a ratio of the samples' spread to their mean, which the common error leaves unchanged to first order.
 
-The frequency against 1/(2 pi sqrt(L C)) at tt and VTUNE = 0 is worked by ``.venv/bin/python -m galena_tank.vco.frequency_hand --jobs 3`` (a step of ``make characterise``), whose run on commit 212595f with uncommitted changes in the tree, on 2026-12-24, printed the table below. L is the model's 3.246 nH. C is Im(Y) / omega of an AC run at the oscillation frequency of the merged core at its operating point, with the spiral's shunt branches, its series capacitance and the 20 fF loads, and a 1 H inductor that holds OUTP and OUTN together at DC only. That sums every capacitance of the extraction with the devices' operating-point capacitances.
+The frequency against 1/(2 pi sqrt(L C)) at tt and VTUNE = 0 is worked by ``.venv/bin/python -m galena_tank.vco.frequency_hand --jobs 4`` (a step of ``make characterise``), whose run on commit 00f0963, on 2026-12-25, printed the table below. L is the model's 3.246 nH. C is Im(Y) / omega of an AC run at the oscillation frequency of the merged core at its operating point, with the spiral's shunt branches, its series capacitance and the 20 fF loads, and a 1 H inductor that holds OUTP and OUTN together at DC only. That sums every capacitance of the extraction with the devices' operating-point capacitances.
 
 .. list-table:: Transient frequency against 1/(2 pi sqrt(L C)), tt, VTUNE = 0
    :header-rows: 1
@@ -386,24 +504,24 @@ The frequency against 1/(2 pi sqrt(L C)) at tt and VTUNE = 0 is worked by ``.ven
      - 1/(2 pi sqrt(L C)) (GHz)
      - Difference
    * - 0
-     - 2.6381
-     - 1.0641
-     - 2.7080
-     - +2.65%
+     - 2.6347
+     - 1.0724
+     - 2.6975
+     - +2.38%
    * - 7
-     - 2.2876
-     - 1.4525
-     - 2.3178
-     - +1.32%
+     - 2.2849
+     - 1.4586
+     - 2.3130
+     - +1.23%
    * - 15
-     - 2.0170
-     - 1.8960
-     - 2.0287
-     - +0.58%
+     - 2.0155
+     - 1.8995
+     - 2.0269
+     - +0.56%
 
-Every code is within the 5% limit. The LC figure is high because the pairs' capacitance at the operating point is their small-signal value, while at a swing near 0.9 V they load the tank with more, as finding B1 found. Worked back from the transient frequency, the extra capacitance is about 56 fF at code 0 and 22 fF at code 15, and it is a larger share of the smaller tank, so the difference grows from code 15 to code 0.
+Every code is within the 5% limit. The LC figure is high because the pairs' capacitance at the operating point is their small-signal value, while at a swing near 0.9 V they load the tank with more, as finding B1 found. Worked back from the transient frequency, the extra capacitance is about 52 fF at code 0 and 21 fF at code 15, and it is a larger share of the smaller tank, so the difference grows from code 15 to code 0.
 
-The transient is read at the bench's 10 ps step and the LC figure has no step, so part of each difference is the step's. By (omega h)^2 / 12, which the time-step study above matches within 20%, the transient reads 0.23% low at code 0, 0.17% at code 7 and 0.13% at code 15, and the differences without it would be about 2.4%, 1.2% and 0.4%. The step inflates the difference, so the check errs on the safe side.
+The transient is read at the bench's 10 ps step and the LC figure has no step, so part of each difference is the step's. By (omega h)^2 / 12, which the time-step study above matches within 20%, the transient reads 0.23% low at code 0, 0.17% at code 7 and 0.13% at code 15, and the differences without it would be about 2.2%, 1.1% and 0.4%. The step inflates the difference, so the check errs on the safe side.
 
 Simulation cost and the CI budget
 ---------------------------------

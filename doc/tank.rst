@@ -31,17 +31,17 @@ The fixed MIM of the budget is split in two halves between OUTP and OUTN, one ea
      - Size
      - Differential value (tt)
    * - unit cmim, each of two
-     - 9.85 x 9.85 um
-     - 147.1 fF each, 73.5 fF for the unit when on
+     - 9.5 x 9.5 um
+     - 136.9 fF each, 68.4 fF for the unit when on
    * - switch, one per unit
-     - 8 fingers of 4.5 um, L = 0.13 um
-     - 9.4 fF for the unit when off
+     - 8 fingers of 4.2 um, L = 0.13 um
+     - 8.9 fF for the unit when off
    * - bias rppd, two per unit
      - w = 0.5 um, 66 um in six bars of 11 um
      - about 35 kohm
    * - fixed MIM, each half
-     - 4.6 x 4.6 um (6.6 x 6.6 um in the extracted figures below, 7.0 x 7.0 um in the budget's history)
-     - 32.5 fF each, 65.0 fF for both, from the cmim's 1.5 fF/um2 and 0.04 fF/um at tt
+     - 4.95 x 4.95 um (6.6 x 6.6 um in the extracted figures below, 7.0 x 7.0 um in the budget's history)
+     - 37.5 fF each, 75.1 fF for both, from the cmim's 1.5 fF/um2 and 0.04 fF/um at tt
    * - bit inverters
      - NMOS 1 um, PMOS 2 um, L = 0.13 um
      -
@@ -57,7 +57,7 @@ Each bias resistor is drawn as an even number of straight bars joined in series 
 Varactor
 --------
 
-Each side is one sg13_lv_nmos with its gate on the tank node and source and drain on VTUNE, bulk on VSS, drawn as one row of 19 fingers of 4 um at L = 0.5 um (38 um2 of gate a side). The two sides sit in their own substrate rings, mirrored about the cell's centre, and the schematic keeps each side as one device with w = 76 um and ng = 19. VTUNE joins the two rows on Metal2 across the rings. The loader refuses a varactor of zero finger width, fingers or length.
+Each side is one sg13_lv_nmos with its gate on the tank node and source and drain on VTUNE, bulk on VSS, drawn as one row of 24 fingers of 4 um at L = 0.5 um (48 um2 of gate a side, where it was 19 fingers before the band was re-centred). The two sides sit in their own substrate rings, mirrored about the cell's centre, and the schematic keeps each side as one device with w = 96 um and ng = 24. VTUNE joins the two rows on Metal2 across the rings. The loader refuses a varactor of zero finger width, fingers or length.
 
 .. list-table:: Ports of varactor
    :header-rows: 1
@@ -80,7 +80,7 @@ Both cells pass the kit's DRC and LVS in signoff::
     .venv/bin/python -m galena_tank.build netlist cap_bank varactor --out build/netlist
     signoff run signoff/lcvco.toml --only drc,lvs
 
-LVS reports 85 devices and 8 ports matched for cap_bank and 2 devices and 4 ports for varactor. signoff gives 13724 um2 for cap_bank and 331 um2 for varactor among the figures that the last command prints. Magic's extraction splits every finger into its own device.
+LVS reports 85 devices and 8 ports matched for cap_bank and 2 devices and 4 ports for varactor. signoff gives 15816 um2 for the two-row cap_bank and 404 um2 for varactor among the figures that the last command prints on commit 00f0963 (13724 um2 and 331 um2 for the one-row bank and the 19-finger varactor). Magic's extraction splits every finger into its own device.
 
 Characterisation
 ----------------
@@ -94,7 +94,7 @@ The first runs on the schematic netlists and the second on ``signoff extract sig
 
 Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase about 0.6 V. We take 0.6 V as the tank's common mode at every corner. Unit Q is Im(Y)/Re(Y) at 2.7 GHz of a bank with only that bit. The on and off figures of each bit come from a bank with only that bit, built by the same netlister, and the step is the whole cell's capacitance at code 2^k minus code 0.
 
-.. list-table:: Bank on the schematic with the sizes above, fF at 2.4 GHz, each corner with its own cap library, from the first command above on commit 384bd5f
+.. list-table:: Bank on the schematic with the sizes above, fF at 2.4 GHz, each corner with its own cap library, from the first command above on commit 00f0963
    :header-rows: 1
 
    * - Corner
@@ -105,46 +105,46 @@ Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase 
      - Code 0
      - Code 15
    * - tt, typ
-     - 9.4 / 73.5
-     - 64.1
-     - 512.6
-     - 45.7
-     - 206.6
-     - 1167.8
+     - 8.9 / 68.4
+     - 59.5
+     - 476.2
+     - 45.6
+     - 208.5
+     - 1101.3
    * - ss_hot, wcs
-     - 9.7 / 80.8
-     - 71.1
-     - 568.9
+     - 9.1 / 75.2
+     - 66.1
+     - 528.6
      - 32.7
-     - 216.4
-     - 1283.2
+     - 219.1
+     - 1210.1
    * - ss_cold, wcs
-     - 9.6 / 80.8
-     - 71.2
-     - 569.3
-     - 44.2
-     - 215.5
-     - 1282.9
+     - 9.1 / 75.2
+     - 66.1
+     - 528.9
+     - 44.1
+     - 218.2
+     - 1209.9
    * - ff_hot, bcs
-     - 9.3 / 66.3
-     - 57.0
-     - 456.0
+     - 8.7 / 61.7
+     - 52.9
+     - 423.5
      - 41.6
-     - 197.7
-     - 1052.6
+     - 198.7
+     - 992.8
    * - ff_cold, bcs
-     - 9.2 / 66.2
-     - 57.0
-     - 456.2
+     - 8.7 / 61.6
+     - 53.0
+     - 423.7
      - 56.6
-     - 196.9
-     - 1052.2
+     - 198.0
+     - 992.4
 
-With the earlier sizes (9.5 um units, 4 um switch fingers, 6.6 um fixed halves) the same command gave an LSB of 8.6 / 68.4 fF, a unit Q of 43.3 at tt and 31.0 at ss_hot, and codes 0 and 15 at 261.5 and 1159.0 fF at tt. 9.85 um units with the 4 um fingers gave a unit Q of 29.5 at ss_hot (a probe with 9.75 um units), under the limit of 30, so the fingers were widened to 4.5 um, which gives 32.7.
+With the earlier sizes (4 um switch fingers, 6.6 um fixed halves) the same command gave an LSB of 8.6 / 68.4 fF, a unit Q of 43.3 at tt and 31.0 at ss_hot, and codes 0 and 15 at 261.5 and 1159.0 fF at tt. The 4.2 um fingers raise the unit Q to 32.7 at ss_hot for 0.3 fF more of off-state a unit.
 
-Every bit has the same unit Q, and the least is 32.7 at ss_hot against the limit of 30. The extracted figures in the rest of this section are of the earlier sizes and the one-row layout, and were not run again for the present bank. They come from ``signoff extract signoff/lcvco.toml -D build=build --to build/extracted cap_bank varactor tail_mirror`` and the second command above (``--jobs 2``), run on commit bf370f4 with uncommitted changes in the tree on 2026-12-24 (4,063 CPU s, 39 minutes), with the 6.6 um fixed MIM halves. On the extracted cell, code 0 rises to 377.5 fF at tt (375.7 to 379.6 fF over the corners), from 261.5 fF on the schematic, and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic (the first command above) and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss was 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell of the 7.0 um halves at tt (an older run that is not repeated here), against about 2.2 mS for a 450 ohm tank.
+Every bit has the same unit Q, and the least is 32.7 at ss_hot against the limit of 30 (31.0 with the earlier 4 um fingers). The extracted figures in the rest of this section are of the earlier sizes and the one-row layout, and were not run again for the present bank. They come from ``signoff extract signoff/lcvco.toml -D build=build --to build/extracted cap_bank varactor tail_mirror`` and the second command above (``--jobs 2``), run on commit bf370f4 with uncommitted changes in the tree on 2026-12-24 (4,063 CPU s, 39 minutes), with the 6.6 um fixed MIM halves. On the extracted cell, code 0 rises to 377.5 fF at tt (375.7 to 379.6 fF over the corners), from 261.5 fF on the schematic, and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic (the first command above) and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss was 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell of the 7.0 um halves at tt (an older run that is not repeated here), against about 2.2 mS for a 450 ohm tank.
 
-.. list-table:: Varactor on the schematic, differential fF at 2.4 GHz, small signal / 0.4 V peak a side, from the first command above
+.. list-table:: Varactor on the schematic, differential fF at 2.4 GHz, small signal / 0.4 V peak a side, from the first command above on commit 00f0963
    :header-rows: 1
 
    * - VTUNE (V)
@@ -154,35 +154,35 @@ Every bit has the same unit Q, and the least is 32.7 at ss_hot against the limit
      - ff_hot
      - ff_cold
    * - 0
-     - 217.7 / 204.2
-     - 204.2 / 194.0
-     - 210.4 / 185.6
-     - 224.7 / 218.9
-     - 232.7 / 218.8
+     - 274.8 / 257.7
+     - 257.7 / 244.8
+     - 265.6 / 234.2
+     - 283.7 / 276.3
+     - 293.7 / 276.1
    * - 0.3
-     - 104.9 / 122.5
-     - 116.8 / 120.6
-     - 54.6 / 100.7
-     - 172.9 / 152.0
-     - 114.8 / 131.8
+     - 132.3 / 154.5
+     - 147.3 / 152.2
+     - 68.7 / 126.9
+     - 218.2 / 191.8
+     - 144.8 / 166.3
    * - 0.6
-     - 51.9 / 57.4
-     - 50.6 / 58.5
-     - 50.7 / 51.2
-     - 53.7 / 74.7
-     - 53.5 / 59.6
+     - 65.3 / 72.4
+     - 63.7 / 73.7
+     - 63.9 / 64.5
+     - 67.6 / 94.1
+     - 67.4 / 75.1
    * - 1.2
-     - 48.9 / 49.0
-     - 48.0 / 48.2
-     - 47.8 / 47.9
-     - 50.0 / 50.2
-     - 49.9 / 50.0
+     - 61.5 / 61.7
+     - 60.5 / 60.6
+     - 60.2 / 60.3
+     - 63.0 / 63.2
+     - 62.8 / 63.0
 
-The large-signal figure is the fundamental of the OUTP current over the last eight of twelve cycles of a 2.4 GHz drive, divided by omega and the 0.8 V differential peak. The tt small-signal range is 168.9 fF on the schematic and 159.7 fF on the extraction, which adds 10.6 fF at 1.2 V but only 1.5 fF at 0 V.
+The large-signal figure is the fundamental of the OUTP current over the last eight of twelve cycles of a 2.4 GHz drive, divided by omega and the 0.8 V differential peak. The tt small-signal range is 213.3 fF on the schematic. For the 19-finger varactor it was 168.9 fF on the schematic and 159.7 fF on the extraction, which added 10.6 fF at 1.2 V but only 1.5 fF at 0 V. The 24-finger varactor was not extracted alone.
 
 The cross-coupled pairs (150 um a side for both types, 30 fingers of 5 um, L = 0.13 um) were probed on the schematic by the same AC method at 0.6 V common mode with a 1.5 mA tail, ``bench/char_pairs.sp``. They give 392.8 fF at tt, 374.7 fF at ss_hot, 387.5 fF at ss_cold, 399.0 fF at ff_hot and 414.7 fF at ff_cold, in the present run and in the older one alike.
 
-A cmim of 9.85 x 9.85 um from the kit's cap_carea of 1.5 fF/um2 and its 0.04 fF/um of perimeter is 147.1 fF, and ``tests/test_bank.py`` checks that the simulated value at tt lies within 0.5% of it.
+A cmim of 9.5 x 9.5 um from the kit's cap_carea of 1.5 fF/um2 and its 0.04 fF/um of perimeter is 136.9 fF, and ``tests/test_bank.py`` checks that the simulated value at tt lies within 0.5% of it.
 
 Tank budget
 -----------
@@ -237,9 +237,9 @@ The inductance is 3.246 nH, the partial-inductance sum of the model for the draw
 
 Both edges are met on the extraction. The top is worst at ff_cold, 83.9 fF under its limit, and the bottom at ss_hot, 42.2 fF over. With the 7.0 um halves the same run gave 65.8 fF and 57.0 fF, and on their schematic the edges were 837.5 fF at ff_cold (194.3 fF of margin) and 1708.1 fF at ss_hot (20.0 fF of margin). With the 3.40 nH of the first model figure the fixed MIM halves were 5.7 um square, and the bottom edge then missed by 25 fF on the schematic once the drawn spiral's 3.246 nH was used, so the halves were raised to 7.0 um square. The 7.0 um figures come from ``make characterise JOBS=6`` with those halves and were written into these notes with commit 4734b4e on 2026-12-24.
 
-The block's own tuning bench then found what finding B1 predicted. With the 7.0 um halves the top of the band at ff_cold was 2.7386 GHz, only 1.4% over the limit, while the bottom kept 7.7% at ff_hot. The halves were cut to 6.6 um square, which took about 16 fF off the tank and moved the top to 2.758 GHz (2.1%) at ff_cold and the bottom to 2.037 GHz (7.4%) at ff_hot. The 7.0 um figures come from the signoff run written into these notes with commit ae381fd on 2026-12-24, and the 6.6 um ones are printed again by ``signoff sim signoff/lcvco.toml tune --samples 0`` on the present design. On the schematic, the first command above gave the top edge as 819.4 fF at ff_cold (212.4 fF of margin) and the bottom edge as 1693.3 fF at ss_hot (5.2 fF of margin) with the 6.6 um halves, and with the present sizes it gives 757.8 fF at ff_cold (274.0 fF of margin) and 1701.2 fF at ss_hot (13.1 fF of margin). The extracted budget above is for the earlier sizes. The band was re-centred on the block's own extraction, with the frequencies of its tuning bench, and the block notes (Band edges) give how.
+The block's own tuning bench then found what finding B1 predicted. With the 7.0 um halves the top of the band at ff_cold was 2.7386 GHz, only 1.4% over the limit, while the bottom kept 7.7% at ff_hot. The halves were cut to 6.6 um square, which took about 16 fF off the tank and moved the top to 2.758 GHz (2.1%) at ff_cold and the bottom to 2.037 GHz (7.4%) at ff_hot. The 7.0 um figures come from the signoff run written into these notes with commit ae381fd on 2026-12-24, and the 6.6 um ones are printed again by ``signoff sim signoff/lcvco.toml tune --samples 0`` on the present design. On the schematic, the first command above gave the top edge as 819.4 fF at ff_cold (212.4 fF of margin) and the bottom edge as 1693.3 fF at ss_hot (5.2 fF of margin) with the earlier sizes, and with the present sizes it gives 773.7 fF at ff_cold (258.1 fF of margin) and 1692.2 fF at ss_hot (4.1 fF of margin). The extracted budget above is for the earlier sizes. The band was re-centred on the block's own extraction, with the frequencies of its tuning bench, and the block notes (Band edges) give how.
 
-The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 71.2 fF on the schematic with the present sizes, 0.421 of 168.9 fF (first command above), and was 66.4 fF (0.393) with the earlier ones and 60.8 fF on their extraction, 0.381 of 159.7 fF.
+The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 66.1 fF on the schematic with the present sizes, 0.310 of the 24-finger varactor's 213.3 fF (first command above). With the 19-finger varactor it was 66.4 fF, 0.393 of 168.9 fF, and 60.8 fF on the extraction, 0.381 of 159.7 fF.
 
 The overlap of neighbouring codes is worked in frequency from the code 0 capacitance, the steps of each bit and the large-signal varactor curve, as the share of the smaller range. The least is always between codes 15 and 14.
 
@@ -270,7 +270,7 @@ The least overlap, 54.5% at ss_cold with cap_wcs, leaves 24.5 points over the 30
 Swing of the block at each corner
 ---------------------------------
 
-The start-up bench on ``lcvco``'s own extraction gives the tank's swing at code 15 and VTUNE = 0, the most capacitance. These are the swings at which the pairs' large-signal loading of finding B1 should be taken for the tuning work. The figures come from ``make check`` (``signoff run signoff/lcvco.toml``) with the 6.6 um fixed MIM halves, each corner with its own cap and res libraries, and ``signoff sim signoff/lcvco.toml startup``, which runs that bench alone on the same extraction, prints the same figures.
+The start-up bench on ``lcvco``'s own extraction gives the tank's swing at code 15 and VTUNE = 0, the most capacitance. These are the swings at which the pairs' large-signal loading of finding B1 should be taken for the tuning work. The figures come from ``signoff run signoff/lcvco.toml -j 4`` on commit 00f0963, with the present sizes, each corner with its own cap and res libraries. ``signoff sim signoff/lcvco.toml startup``, which runs that bench alone on the same extraction, prints the same figures.
 
 .. list-table:: Peak differential swing and supply current, code 15, VTUNE = 0
    :header-rows: 1
@@ -279,26 +279,26 @@ The start-up bench on ``lcvco``'s own extraction gives the tank's swing at code 
      - Swing (mV)
      - I(VDD) (mA)
    * - tt
-     - 926.1
-     - 1.594
+     - 926.7
+     - 1.595
    * - ss_hot
-     - 739.7
-     - 1.435
+     - 742.1
+     - 1.436
    * - ss_cold
-     - 942.8
-     - 1.251
+     - 945.8
+     - 1.256
    * - ff_hot
-     - 863.2
-     - 1.998
+     - 861.1
+     - 2.004
    * - ff_cold
-     - 1074.1
-     - 1.787
+     - 1071.9
+     - 1.785
    * - sf
-     - 895.3
-     - 1.543
+     - 895.7
+     - 1.541
    * - fs
-     - 956.4
-     - 1.644
+     - 957.0
+     - 1.648
 
 The swing passes 1.1 V only at ff_cold, which is where B1 found the pairs loading the tank as 489 to 507 fF. The other corners sit between 0.74 and 0.96 V, and only ss_hot is under the 0.8 V drive of the large-signal varactor figures above.
 

@@ -6,7 +6,7 @@ A designer who places ``lcvco`` in a larger layout needs its LEF abstract, one w
 LEF abstract
 ------------
 
-``make lef`` reads ``build/gds/lcvco.gds`` and the port order of ``build/netlist/lcvco.spice`` and writes ``build/lef/lcvco.lef`` as a CLASS BLOCK macro. SIZE is the cell's bounding box, 250 um by 441.85 um in the file that ``make lef`` writes on commit 384bd5f, and the geometry stays in GDS coordinates through ORIGIN.
+``make lef`` reads ``build/gds/lcvco.gds`` and the port order of ``build/netlist/lcvco.spice`` and writes ``build/lef/lcvco.lef`` as a CLASS BLOCK macro. SIZE is the cell's bounding box, 250 um by 440.57 um in the file that ``make lef`` writes on commit 00f0963, and the geometry stays in GDS coordinates through ORIGIN.
 
 Each pin is the merged piece of metal under the port's label in the top cell, on the label's layer. OUTP and OUTN are cut where the spiral's inductor marker begins, so that a router joins the leads and never taps the winding. Every other piece of metal is written as obstruction, layer by layer, with gaps too narrow for a wire closed. The whole inductor marker is obstructed on every metal, which keeps routing out of the coil's field.
 
@@ -39,7 +39,7 @@ xschem symbol
 
 ``make symbol`` writes ``build/xschem/lcvco.sym`` with the pins in the schematic's order. The inputs are on the left, OUTP and OUTN on the right, VDD on top and VSS below. The symbol is a subcircuit that netlists as ``x1 VDD VSS EN VTUNE B0 B1 B2 B3 OUTP OUTN lcvco`` and carries an ``.include`` of ``build/netlist/lcvco.spice``, so xschem never looks for a schematic of its own. The include is an absolute path, so the symbol must be rebuilt after the tree moves.
 
-``tests/cases/xschem/lcvco_tb.sch`` places the symbol with xschem's own sources, drives every input (code 7, VTUNE = 0.6 V, EN rising at 1 ns, a kick across the tank) and loads each output with 20 fF. ``tests/test_symbol.py`` netlists it with xschem in batch mode, checks that the netlist holds one lcvco with its nets in port order, then runs it at tt for 35 ns on the schematic. The test prints its figures, and ``.venv/bin/python -m pytest -s tests/test_symbol.py -k oscillates`` shows an oscillation of 1119.5 mV of differential swing at 2.4996 GHz. A missing xschem fails the test.
+``tests/cases/xschem/lcvco_tb.sch`` places the symbol with xschem's own sources, drives every input (code 7, VTUNE = 0.6 V, EN rising at 1 ns, a kick across the tank) and loads each output with 20 fF. ``tests/test_symbol.py`` netlists it with xschem in batch mode, checks that the netlist holds one lcvco with its nets in port order, then runs it at tt for 35 ns on the schematic. The test prints its figures, and ``.venv/bin/python -m pytest -s tests/test_symbol.py -k oscillates`` shows an oscillation of 1127.2 mV of differential swing at 2.5341 GHz on commit 00f0963 (1119.5 mV at 2.4996 GHz with the earlier bank and varactor). A missing xschem fails the test.
 
 Datasheet
 ---------

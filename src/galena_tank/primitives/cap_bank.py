@@ -74,8 +74,8 @@ class Canvas:
 
 
 class Flipped:
-    """A canvas seen turned over about y = 0 and moved to dy: a generator draws on it in its own
-    coordinates, and every box it gets back is in those coordinates too."""
+    """A canvas turned over about y = 0 and moved to dy. A generator draws on it in its own coordinates,
+    and every box it gets back is in those coordinates too."""
 
     def __init__(self, canvas, dy):
         if dy % 10:

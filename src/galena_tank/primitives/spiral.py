@@ -238,7 +238,8 @@ def _stack(drawing, box, layers):
 
 
 def draw(spiral, cell="spiral", underpass=None):
-    """The spiral as a laygo2 Design. underpass overrides the stack's underpass layers (the deck study uses it)."""
+    """The spiral as a laygo2 Design. underpass overrides the stack's underpass layers, for the deck study and the
+    strapped cell."""
     shape = outline(spiral)
     w, p = shape.width, shape.pitch
     underpass_layers = tuple(underpass) if underpass else UNDERPASS[spiral.stack]

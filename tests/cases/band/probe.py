@@ -5,7 +5,7 @@ Run from the project's root with PDK=ihp-sg13g2, after make all for the build fo
     .venv/bin/python tests/cases/band/probe.py BUILD OUT [JOBS]
 
 It prints the five lowest band_high and the five highest band_low cases, then the worst of each with its margin
-from the specification's limits. This is the probe of the band notes (lcvco notes, Band edges); it judges nothing.
+from the specification's limits. It judges nothing.
 """
 import json
 import os

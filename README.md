@@ -75,7 +75,7 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `spiral_strapped` | the same spiral with TopMetal1 strapped under its turns and a TopMetal1 underpass, signed off for comparison and used by no block | laygo2 |
 | `ring_sub`, `ring_nwell` | guard rings | laygo2 |
 | `pair_n`, `pair_p` | cross-coupled pairs | laygo2 |
-| `cap_bank` | 4-bit binary-weighted cap_cmim bank with NMOS switches, rppd bias and bit inverters | laygo2 |
+| `cap_bank` | 4-bit binary-weighted cap_cmim bank with NMOS switches, rppd bias and bit inverters, in one row or in two with the lower turned over | laygo2 |
 | `varactor` | sg13_lv_nmos varactor pair | laygo2 |
 | `tail_mirror` | common-centroid NMOS tail mirror with its rppd reference, PMOS switch, EN inverter and gate pulldown | laygo2 |
 | `lcvco_core` | the pairs, tail mirror, varactor and bank placed on the spiral's axis, with the tank trunks, tail straps and supplies | laygo2 instances, wires as laygo2 rectangles placed by the generator (no laygo2 router) |
