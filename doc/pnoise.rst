@@ -23,7 +23,7 @@ The 10 ps steps leave a timing error in each crossing of their own. On a clean s
 Figures
 -------
 
-.. list-table:: ``.venv/bin/python -m galena_tank.vco.pnoise --study --jobs 4 --out build/characterise/pnoise`` on commit 2805166 (uncommitted changes), ngspice 45, 2026-12-24
+.. list-table:: ``.venv/bin/python -m galena_tank.vco.pnoise --study --jobs 4 --out build/characterise/pnoise_study`` on commit 00f0963, ngspice 45, 2026-12-25
    :header-rows: 1
 
    * - Corner
@@ -34,65 +34,65 @@ Figures
      - Leeson (dBc/Hz)
      - Difference (dB)
    * - tt
-     - 2.3815
-     - 1041.0
-     - 1.977e-22
-     - -119.80
-     - -122.14
-     - +2.34
+     - 2.4083
+     - 1048.8
+     - 1.978e-22
+     - -120.08
+     - -122.01
+     - +1.93
    * - ss_hot
-     - 2.3757
-     - 884.1
-     - 2.256e-22
-     - -118.75
-     - -120.19
-     - +1.44
+     - 2.4061
+     - 892.8
+     - 2.257e-22
+     - -119.00
+     - -120.06
+     - +1.06
    * - ss_cold
-     - 2.3739
-     - 1044.5
-     - 1.293e-22
-     - -121.52
-     - -124.07
-     - +2.55
+     - 2.4086
+     - 1051.3
+     - 1.294e-22
+     - -121.44
+     - -123.88
+     - +2.44
    * - ff_hot
-     - 2.3709
-     - 993.2
-     - 2.918e-22
+     - 2.3878
+     - 1001.1
+     - 2.929e-22
      - -118.55
-     - -120.12
-     - +1.58
+     - -120.05
+     - +1.50
    * - ff_cold
-     - 2.3723
-     - 1157.3
-     - 1.821e-22
-     - -122.08
-     - -123.49
-     - +1.41
+     - 2.3943
+     - 1162.0
+     - 1.823e-22
+     - -121.33
+     - -123.36
+     - +2.03
    * - sf
-     - 2.3870
-     - 1009.3
-     - 1.951e-22
-     - -119.36
-     - -121.89
-     - +2.53
+     - 2.4150
+     - 1017.4
+     - 1.952e-22
+     - -119.44
+     - -121.76
+     - +2.31
    * - fs
-     - 2.3757
-     - 1070.8
-     - 2.014e-22
-     - -120.34
-     - -122.35
-     - +2.02
+     - 2.4015
+     - 1078.5
+     - 2.015e-22
+     - -120.72
+     - -122.22
+     - +1.51
 
-At tt the phase noise is -119.8 dBc/Hz, 9.8 dB better than the stretch row asks. The worst corner is ff_hot at -118.6 dBc/Hz. At tt the PMOS pair gives half the tank's noise current (1.00e-22 A²/Hz), the NMOS devices (the pair, the tail, the varactors and the bank switches) 7.5e-23, the resistors (the spiral's series and shunt branches among them) 2.1e-23, and other devices 1.7e-24, as the same study prints them.
+At tt the phase noise is -120.1 dBc/Hz, 10.1 dB better than the stretch row asks. The worst corner is ff_hot at -118.6 dBc/Hz. At tt the PMOS pair gives half the tank's noise current (1.00e-22 A²/Hz), the NMOS devices (the pair, the tail, the varactors and the bank switches) 7.5e-23, the resistors (the spiral's series and shunt branches among them) 2.1e-23, and other devices 1.8e-24, as the same study prints them. At code 7 and 0.6 V the block now runs at 2.408 GHz at tt, against 2.382 GHz before the band was re-centred. With the one-row bank and the 19-finger varactor (commit 2805166, 2026-12-24) the same study gave -119.80 dBc/Hz at tt, -118.55 at ff_hot and -122.08 at ff_cold. Every corner but ff_cold is within 0.3 dB of its figure here, and ff_cold is 0.75 dB worse now, which is more than the 0.4 dB that other noise sources moved a run (Limits of the method). The cause has not been looked into.
 
-The study also checks the linearity of the scaling at tt. With 10 times the noise power rather than 100 the result was -119.79 dBc/Hz against -119.80. In two earlier runs with 10 ps holds, which are not kept, 100 and 1,000 times gave -119.44 and -119.42.
+The study also checks the linearity of the scaling at tt. With 10 times the noise power rather than 100 the result was -120.09 dBc/Hz against -120.08 (-119.79 against -119.80 in the earlier run). In two earlier runs with 10 ps holds, which are not kept, 100 and 1,000 times gave -119.44 and -119.42.
 
 Second opinion
 --------------
 
 Leeson's expression is L = (2 F k T / Ps) (f0 / (2 Q df))². With the noise given as the tank current from ``.noise`` (i² = F 4 k T / Rp), Ps = A² / (2 Rp) and Rp = Q 2 pi f0 L, it becomes i² Rp² / A² (f0 / (2 Q df))². Q is the spiral model's at f0 and the corner's temperature, L is the model's 3.246 nH, and f0 and the peak swing A come from the transient. Q cancels, so the figure depends only on L, f0, A and the noise current.
 
-The transient reads 1.4 to 2.6 dB above Leeson at every corner, inside the 6 dB allowed. Leeson's linear picture holds the noise at its operating-point value all the time and lets only the half of it in phase with the tank's quadrature turn into phase noise. In the transient, the random sources are still stationary, but the tank's large swing converts noise near the harmonics into phase noise too, and the swing's own nonlinear capacitances (varactor, bank switches, junctions) turn amplitude noise into phase. Both add phase noise that Leeson leaves out.
+The transient reads 1.1 to 2.4 dB above Leeson at every corner, inside the 6 dB allowed. Leeson's linear picture holds the noise at its operating-point value all the time and lets only the half of it in phase with the tank's quadrature turn into phase noise. In the transient, the random sources are still stationary, but the tank's large swing converts noise near the harmonics into phase noise too, and the swing's own nonlinear capacitances (varactor, bank switches, junctions) turn amplitude noise into phase. Both add phase noise that Leeson leaves out.
 
 Limits of the method
 --------------------
@@ -105,4 +105,4 @@ Limits of the method
 Cost
 ----
 
-One run at a corner took about 530 CPU seconds in the study above, almost all of it the 1,040 ns transient (about 0.5 CPU s per simulated ns, against 0.2 in a run without the sources that is not kept, because the held samples put a breakpoint every 20 ps). The ``.noise`` run takes a few seconds. In CI it runs at tt only. There, with the merged bias chains and KLU for the transient, ``signoff sim signoff/lcvco.toml pnoise -j 4`` took 249.1 CPU s in the clone of the clean-clone run of bca23d4 (the cost notes, Cost of CI), about 2 minutes on a machine of 2 cores.
+One run at a corner took about 530 CPU seconds in the earlier study, almost all of it the 1,040 ns transient (about 0.5 CPU s per simulated ns, against 0.2 in a run without the sources that is not kept, because the held samples put a breakpoint every 20 ps). In the study above, on a host about three times slower, a run took 743 to 862 CPU s with four at a time. The ``.noise`` run takes a few seconds. In CI it runs at tt only. There, with the merged bias chains and KLU for the transient, ``signoff sim signoff/lcvco.toml pnoise -j 4`` took 249.1 CPU s in the clone of the clean-clone run of bca23d4 (the cost notes, Cost of CI), about 2 minutes on a machine of 2 cores.
