@@ -31,7 +31,7 @@ lcvco
 Floorplan
 ---------
 
-The spiral takes the top of the block, with both leads leaving its bottom edge 80 um apart. The core sits below on the spiral's symmetry axis. From the top down it holds the PMOS pair, the NMOS pair, the tail mirror turned upside down so that its output band faces the NMOS pair, the varactor pair, and the bank. The bank is drawn in two rows (``cap_bank.rows: 2`` in ``design/lcvco.yaml``): the upper row holds the bit inverters and half of the units of B3, B2 and B1, and the lower row, turned over under it, holds the other halves, the LSB unit and the fixed MIM halves. The two rows share the OUTN bus between them, and their OUTP buses, along the bank's top and bottom edges, are joined by TopMetal2 at both ends. OUTP and OUTN run as two 6 um TopMetal2 trunks 30 um apart, mirrored about the axis, from the spiral's leads down through the core. Each pair's OUTP and OUTN bands and each varactor's gate bar reach their trunk through a via stack. The OUTP trunk ends on the bank's upper OUTP bus. The OUTN trunk drops to TopMetal1 above the bank and runs under the OUTP bus, in the gap between two units' plates of the upper row, to the OUTN bus between the rows.
+The spiral takes the top of the block, with both leads leaving its bottom edge 80 um apart. The core sits below on the spiral's symmetry axis. From the top down it holds the PMOS pair, the NMOS pair, the tail mirror turned upside down so that its output band faces the NMOS pair, the varactor pair, and the bank. The bank is drawn in two rows (``cap_bank.rows: 2`` in ``design/lcvco.yaml``). The upper row holds the bit inverters and half of the units of B3, B2 and B1, and the lower row, turned over under it, holds the other halves, the LSB unit and the fixed MIM halves. The two rows share the OUTN bus between them, and their OUTP buses, along the bank's top and bottom edges, are joined by TopMetal2 at both ends. OUTP and OUTN run as two 6 um TopMetal2 trunks 30 um apart, mirrored about the axis, from the spiral's leads down through the core. Each pair's OUTP and OUTN bands and each varactor's gate bar reach their trunk through a via stack. The OUTP trunk ends on the bank's upper OUTP bus. The OUTN trunk drops to TopMetal1 above the bank and runs under the OUTP bus, in the gap between two units' plates of the upper row, to the OUTN bus between the rows.
 
 The tail current leaves the NMOS pair's source band on three Metal3 straps to the mirror's output band. VSS runs down the left on Metal1 and joins each substrate ring. VDD runs beside it on Metal2 to the PMOS pair's n-well ring and the mirror's n-well ring. Both continue on rails above the bank to its inverter rings at the upper row's left end. The lower row's substrate rings reach the inverters' substrate ring by a Metal1 drop at the bank's left end, and its bit and inverted-bit tracks reach the upper row's on Metal3 left of the bank. The spiral's substrate tie is joined to VSS by Metal1 that stays at least 20 um from the inductor marker.
 
@@ -250,7 +250,7 @@ band_low holds with 7.6% of margin at ff_hot and band_high with 3.8% at ff_cold,
 Band edges
 ~~~~~~~~~~
 
-The corner crossings (the crossings notes) hold the band's edges more tightly than the specification's corners. With the one-row floorplan the top was 2.7302 GHz at ``ff_125_capwcs_resbcs``, 1.1% over 2.7 GHz, and the bottom 2.1192 GHz at ``ss_m40_capbcs_reswcs_1v08``, 3.7% under 2.2 GHz. Keeping 3% at both edges needs the band to end at 2.781 GHz or above and at 2.134 GHz or below at every corner and crossing, so the tuning range itself had to grow, and not only shift: the ratio of the top to the bottom had to rise from 1.288 to 1.303. Cutting the fixed MIM moves both edges up, the top by about twice as much as the bottom. Larger bank units or a larger varactor move the bottom down and leave the top nearly alone. Every row but the band edges was to keep its margin, and the swing row is the one at risk, because its bench runs at code 15 and VTUNE = 0, the bottom of the band, where a lower frequency means a lower tank resistance.
+The corner crossings (the crossings notes) hold the band's edges more tightly than the specification's corners. With the one-row floorplan the top was 2.7302 GHz at ``ff_125_capwcs_resbcs``, 1.1% over 2.7 GHz, and the bottom 2.1192 GHz at ``ss_m40_capbcs_reswcs_1v08``, 3.7% under 2.2 GHz. Keeping 3% at both edges needs the band to end at 2.781 GHz or above and at 2.134 GHz or below at every corner and crossing, so the tuning range itself had to grow, and not only shift. The ratio of the top to the bottom had to rise from 1.288 to 1.303. Cutting the fixed MIM moves both edges up, the top by about twice as much as the bottom. Larger bank units or a larger varactor move the bottom down and leave the top nearly alone. Every row but the band edges was to keep its margin, and the swing row is the one at risk, because its bench runs at code 15 and VTUNE = 0, the bottom of the band, where a lower frequency means a lower tank resistance.
 
 Each design below was built whole (``make all DESIGN=... BUILD=...``) and run at the two band points of the crossings study (code 15 at VTUNE = 0 and code 0 at VTUNE = VDD, read like the tuning bench) at all 44 crossings and at tt, ss_hot and ff_cold, the corners of the specification that no crossing equals, 47 cases in all, with ``tests/cases/band/probe.py BUILD OUT``. The worst bottom was always at ``ss_m40_capbcs_reswcs_1v08`` and the worst top at ``ff_125_capwcs_resbcs``. The swing at ss_hot is from ``signoff sim signoff/lcvco.toml startup -D build=BUILD --corner tt,ss_hot,ss_cold --samples 0`` on the same build, and for the design with 9.85 um units and 4.6 um halves from its frequency tables' start-up run, which is the same bench. A dash means it was not run. The notes on the tank budget are from the schematic study of the tank notes (Tank budget) on each design. The earlier design gave 738.0 mV at ss_hot in ``signoff sim signoff/lcvco.toml tune startup pnoise --samples 0`` on a build of df0e0e0. Every row was run on 2026-12-25 with the layout generator of commit 384bd5f, by the same calls before the script was written into the tree, except the last, which is the script's own run.
 
