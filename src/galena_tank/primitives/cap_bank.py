@@ -107,8 +107,6 @@ class Flipped:
         return self.flip(self.canvas.ring(cell, kind, self.flip(opening), width, contact_pitch, net))
 
 
-
-
 # bank floorplan, nm
 TRACK_WIDTH = 300
 TRACK_PITCH = 600
@@ -361,7 +359,7 @@ OUTP_JOIN_GAP = 3000
 
 
 def row_bits(bits, rows):
-    """The bit of each unit, row by row from the top; two rows split every bit but B0 evenly."""
+    """The bit of each unit, row by row from the top. Two rows split every bit but B0 evenly."""
     if rows == 1:
         return [[bit for bit in reversed(range(bits)) for _ in range(2 ** bit)]]
     upper = [bit for bit in reversed(range(1, bits)) for _ in range(2 ** (bit - 1))]
@@ -437,8 +435,8 @@ def layout(design, cell="cap_bank"):
 
 
 def _lower_row(canvas, design, cell, bits, tracks, n_ring, rings, tops, x, extent_y, plate_y):
-    """The second row turned over under the first, the two sharing the OUTN bus between them; their OUTP
-    buses are joined at both ends, their bit tracks at the left."""
+    """The second row turned over under the first. The two share the OUTN bus between them, and their OUTP
+    buses are joined at both ends and their bit tracks at the left."""
     width, _ = ring_size(design)
     # the lower row's OUTN bus, turned over, lands on the upper row's
     dy = -(2 * (extent_y + 2000) + BUS_HEIGHT)
