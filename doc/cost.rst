@@ -560,6 +560,34 @@ The last pinned run was made on a third host (8 cores of an AMD EPYC at 2.0 GHz)
 
 ``make all`` grew least, because it now builds the spiral model in about a second (Speed and reach, in the spiral notes), where the old model spent some 30 s of dense solves on each temperature it was asked for on this host.
 
+The two-row floorplan and the re-centred band (commit 39892fc) were run the same way on a clean clone with an empty HOME on 2026-12-25, on all 8 cores of a host of the same kind (an AMD EPYC) rather than pinned, with nothing else of ours running beside it. The run ended with exit 0, 1,346 tests passed and SIGNOFF OPEN, whose open items are the two ring LVS rows. It took 6,015.3 CPU s (5,946.6 user, 68.6 system) and 37 min 4 s of wall time by ``/usr/bin/time -v``.
+
+.. list-table:: CPU seconds of each step, clean clone of 39892fc, 8 cores
+   :header-rows: 1
+
+   * - Step
+     - CPU (s)
+   * - install
+     - 35.7
+   * - ``make all``
+     - 49.6
+   * - ``make veriloga``
+     - 1,235.2
+   * - pytest
+     - 294.0
+   * - ``make checks``
+     - 30.3
+   * - ``make calibrate``
+     - 76.2
+   * - ``signoff run``
+     - 4,290.5
+   * - ``make datasheet``
+     - 3.8
+   * - lcvco's share (all but install, build and pytest)
+     - 5,636.0
+
+Against the pinned run of ffa5304 above, ``make veriloga`` took 0.46 times the CPU and ``signoff run`` 0.64 times, so the two hosts differ by more than the layout does, and these figures are not set against the developers' host either. The layout adds no simulation, since the bank's devices and the benches are the same in number.
+
 What is left of lcvco's share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
