@@ -40,7 +40,7 @@ The fixed MIM of the budget is split in two halves between OUTP and OUTN, one ea
      - w = 0.5 um, 66 um in six bars of 11 um
      - about 35 kohm
    * - fixed MIM, each half
-     - 4.95 x 4.95 um (6.6 x 6.6 um in the extracted figures below, 7.0 x 7.0 um in the budget's history)
+     - 4.95 x 4.95 um (6.6 x 6.6 um before the band was re-centred, 7.0 x 7.0 um earlier still)
      - 37.5 fF each, 75.1 fF for both, from the cmim's 1.5 fF/um2 and 0.04 fF/um at tt
    * - bit inverters
      - NMOS 1 um, PMOS 2 um, L = 0.13 um
@@ -142,7 +142,7 @@ Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase 
 
 With the earlier sizes (4 um switch fingers, 6.6 um fixed halves) the same command gave an LSB of 8.6 / 68.4 fF, a unit Q of 43.3 at tt and 31.0 at ss_hot, and codes 0 and 15 at 261.5 and 1159.0 fF at tt. The 4.2 um fingers raise the unit Q to 32.7 at ss_hot for 0.3 fF more of off-state a unit.
 
-Every bit has the same unit Q, and the least is 32.7 at ss_hot against the limit of 30 (31.0 with the earlier 4 um fingers). The extracted figures in the rest of this section are of the earlier sizes and the one-row layout, and were not run again for the present bank. They come from ``signoff extract signoff/lcvco.toml -D build=build --to build/extracted cap_bank varactor tail_mirror`` and the second command above (``--jobs 2``), run on commit bf370f4 with uncommitted changes in the tree on 2026-12-24 (4,063 CPU s, 39 minutes), with the 6.6 um fixed MIM halves. On the extracted cell, code 0 rises to 377.5 fF at tt (375.7 to 379.6 fF over the corners), from 261.5 fF on the schematic, and the LSB step falls to 54.4 fF at tt. Most of the rise is wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic (the first command above) and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss was 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell of the 7.0 um halves at tt (an older run that is not repeated here), against about 2.2 mS for a 450 ohm tank.
+Every bit has the same unit Q, and the least is 32.7 at ss_hot against the limit of 30 (31.0 with the earlier 4 um fingers). The extracted figures in the rest of this section come from ``signoff extract signoff/lcvco.toml -D build=build --to build/extracted cap_bank varactor tail_mirror`` and the second command above with ``--jobs 8``, run on commit 39892fc on 2026-12-25 (8,808 CPU s, 20 minutes, on a host about three times slower than the earlier run's). On the extracted two-row cell, code 0 rises to 331.1 fF at tt (329.3 to 333.3 fF over the corners with typical MIM), from 208.5 fF on the schematic, and the LSB step falls to 54.1 fF at tt. The one-row cell with the 6.6 um halves gave 377.5 fF and 54.4 fF (commit bf370f4, 2026-12-24), a rise of 116.0 fF against the present 122.6 fF. In that earlier run most of the rise was wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. The split was not worked again for the two rows. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic (the first command above) and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss was 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell of the 7.0 um halves at tt (an older run that is not repeated here), against about 2.2 mS for a 450 ohm tank.
 
 .. list-table:: Varactor on the schematic, differential fF at 2.4 GHz, small signal / 0.4 V peak a side, from the first command above on commit 00f0963
    :header-rows: 1
@@ -178,7 +178,7 @@ Every bit has the same unit Q, and the least is 32.7 at ss_hot against the limit
      - 63.0 / 63.2
      - 62.8 / 63.0
 
-The large-signal figure is the fundamental of the OUTP current over the last eight of twelve cycles of a 2.4 GHz drive, divided by omega and the 0.8 V differential peak. The tt small-signal range is 213.3 fF on the schematic. For the 19-finger varactor it was 168.9 fF on the schematic and 159.7 fF on the extraction, which added 10.6 fF at 1.2 V but only 1.5 fF at 0 V. The 24-finger varactor was not extracted alone.
+The large-signal figure is the fundamental of the OUTP current over the last eight of twelve cycles of a 2.4 GHz drive, divided by omega and the 0.8 V differential peak. The tt small-signal range is 213.3 fF on the schematic. For the 19-finger varactor it was 168.9 fF on the schematic and 159.7 fF on the extraction, which added 10.6 fF at 1.2 V but only 1.5 fF at 0 V. On the extraction the 24-finger varactor's tt range is 201.7 fF, and the extraction adds 13.7 fF at 1.2 V and 2.1 fF at 0 V (commit 39892fc).
 
 The cross-coupled pairs (150 um a side for both types, 30 fingers of 5 um, L = 0.13 um) were probed on the schematic by the same AC method at 0.6 V common mode with a 1.5 mA tail, ``bench/char_pairs.sp``. They give 392.8 fF at tt, 374.7 fF at ss_hot, 387.5 fF at ss_cold, 399.0 fF at ff_hot and 414.7 fF at ff_cold, in the present run and in the older one alike.
 
@@ -189,7 +189,7 @@ Tank budget
 
 The inductance is 3.246 nH, the partial-inductance sum of the model for the drawn spiral, which ``make characterise`` reads from ``build/model/inductor2.lib``. The top edge needs at most 1031.8 fF (2.75 GHz) with code 0, the varactor at its least and the bank at cap_wcs, and the bottom edge needs at least 1688.1 fF (2.15 GHz) with code 15, the varactor at its most and the bank at cap_bcs. Each edge takes the devices at every corner with the cap library of the edge, and the varactor figure, small or large signal, that is worse for that edge. Beside the probes, we add 10 fF for the 20 fF loads and 70 fF for the spiral and the block's wiring, which is the plan's estimate until the block is extracted.
 
-.. list-table:: Band edges, fF, on the extracted bank and varactor with the 6.6 um fixed MIM halves
+.. list-table:: Band edges, fF, on the extracted bank and varactor with the present sizes (commit 39892fc)
    :header-rows: 1
 
    * - Corner
@@ -201,71 +201,71 @@ The inductance is 3.246 nH, the partial-inductance sum of the model for the draw
      - Bottom
    * - tt
      - 392.8
-     - 59.7 / 206.3
-     - 394.7
-     - 927.1 (2.901 GHz)
-     - 1078.6
-     - 1757.6 (2.107 GHz)
+     - 75.4 / 260.6
+     - 342.7
+     - 890.9 (2.960 GHz)
+     - 1033.4
+     - 1766.8 (2.102 GHz)
    * - ss_hot
      - 374.7
-     - 59.1 / 197.0
-     - 396.8
-     - 910.6 (2.927 GHz)
-     - 1078.7
-     - 1730.3 (2.124 GHz)
+     - 74.7 / 248.8
+     - 345.0
+     - 874.3 (2.987 GHz)
+     - 1033.5
+     - 1737.0 (2.120 GHz)
    * - ss_cold
      - 387.5
-     - 58.8 / 188.8
-     - 395.8
-     - 922.1 (2.909 GHz)
-     - 1078.4
-     - 1734.6 (2.121 GHz)
+     - 74.2 / 238.5
+     - 343.9
+     - 885.7 (2.968 GHz)
+     - 1033.2
+     - 1739.2 (2.118 GHz)
    * - ff_hot
      - 399.0
-     - 60.7 / 220.1
-     - 393.8
-     - 933.4 (2.891 GHz)
-     - 1078.7
-     - 1777.8 (2.095 GHz)
+     - 76.6 / 278.0
+     - 341.8
+     - 897.4 (2.949 GHz)
+     - 1033.6
+     - 1790.6 (2.088 GHz)
    * - ff_cold
      - 414.7
-     - 60.4 / 219.7
-     - 392.9
-     - 947.9 (2.869 GHz)
-     - 1078.4
-     - 1792.8 (2.086 GHz)
+     - 76.3 / 277.6
+     - 340.9
+     - 911.8 (2.925 GHz)
+     - 1033.3
+     - 1805.5 (2.079 GHz)
 
-Both edges are met on the extraction. The top is worst at ff_cold, 83.9 fF under its limit, and the bottom at ss_hot, 42.2 fF over. With the 7.0 um halves the same run gave 65.8 fF and 57.0 fF, and on their schematic the edges were 837.5 fF at ff_cold (194.3 fF of margin) and 1708.1 fF at ss_hot (20.0 fF of margin). With the 3.40 nH of the first model figure the fixed MIM halves were 5.7 um square, and the bottom edge then missed by 25 fF on the schematic once the drawn spiral's 3.246 nH was used, so the halves were raised to 7.0 um square. The 7.0 um figures come from ``make characterise JOBS=6`` with those halves and were written into these notes with commit 4734b4e on 2026-12-24.
+Both edges are met on the extraction. The top is worst at ff_cold, 120.0 fF under its limit, and the bottom at ss_hot, 48.9 fF over. With the 6.6 um halves, the 4 um fingers and the 19-finger varactor of the one-row cell the same run gave 83.9 fF and 42.2 fF. With the 7.0 um halves the same run gave 65.8 fF and 57.0 fF, and on their schematic the edges were 837.5 fF at ff_cold (194.3 fF of margin) and 1708.1 fF at ss_hot (20.0 fF of margin). With the 3.40 nH of the first model figure the fixed MIM halves were 5.7 um square, and the bottom edge then missed by 25 fF on the schematic once the drawn spiral's 3.246 nH was used, so the halves were raised to 7.0 um square. The 7.0 um figures come from ``make characterise JOBS=6`` with those halves and were written into these notes with commit 4734b4e on 2026-12-24.
 
-The block's own tuning bench then found what finding B1 predicted. With the 7.0 um halves the top of the band at ff_cold was 2.7386 GHz, only 1.4% over the limit, while the bottom kept 7.7% at ff_hot. The halves were cut to 6.6 um square, which took about 16 fF off the tank and moved the top to 2.758 GHz (2.1%) at ff_cold and the bottom to 2.037 GHz (7.4%) at ff_hot. The 7.0 um figures come from the signoff run written into these notes with commit ae381fd on 2026-12-24, and the 6.6 um ones are printed again by ``signoff sim signoff/lcvco.toml tune --samples 0`` on the present design. On the schematic, the first command above gave the top edge as 819.4 fF at ff_cold (212.4 fF of margin) and the bottom edge as 1693.3 fF at ss_hot (5.2 fF of margin) with the earlier sizes, and with the present sizes it gives 773.7 fF at ff_cold (258.1 fF of margin) and 1692.2 fF at ss_hot (4.1 fF of margin). The extracted budget above is for the earlier sizes. The band was re-centred on the block's own extraction, with the frequencies of its tuning bench, and the block notes (Band edges) give how.
+The block's own tuning bench then found what finding B1 predicted. With the 7.0 um halves the top of the band at ff_cold was 2.7386 GHz, only 1.4% over the limit, while the bottom kept 7.7% at ff_hot. The halves were cut to 6.6 um square, which took about 16 fF off the tank and moved the top to 2.758 GHz (2.1%) at ff_cold and the bottom to 2.037 GHz (7.4%) at ff_hot. The 7.0 um figures come from the signoff run written into these notes with commit ae381fd on 2026-12-24, and the 6.6 um ones were printed again, as 2.7583 and 2.0379 GHz, by ``signoff sim signoff/lcvco.toml tune startup pnoise --samples 0`` on a build of df0e0e0. With the present sizes the signoff run of commit 00f0963 gives 2.802 GHz (3.8%) at ff_cold and 2.032 GHz (7.6%) at ff_hot. On the schematic, the first command above gave the top edge as 819.4 fF at ff_cold (212.4 fF of margin) and the bottom edge as 1693.3 fF at ss_hot (5.2 fF of margin) with the earlier sizes, and with the present sizes it gives 773.7 fF at ff_cold (258.1 fF of margin) and 1692.2 fF at ss_hot (4.1 fF of margin). The band was re-centred on the block's own extraction, with the frequencies of its tuning bench, and the block notes (Band edges) give how.
 
-The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 66.1 fF on the schematic with the present sizes, 0.310 of the 24-finger varactor's 213.3 fF (first command above). With the 19-finger varactor it was 66.4 fF, 0.393 of 168.9 fF, and 60.8 fF on the extraction, 0.381 of 159.7 fF.
+The LSB must be at most 0.45 of the tt small-signal varactor range. At the slow corners (cap_wcs) the LSB step is 66.1 fF on the schematic with the present sizes, 0.310 of the 24-finger varactor's 213.3 fF (first command above), and 60.5 fF on the extraction, 0.300 of 201.7 fF. With the 19-finger varactor it was 66.4 fF, 0.393 of 168.9 fF, and 60.8 fF on the extraction, 0.381 of 159.7 fF.
 
 The overlap of neighbouring codes is worked in frequency from the code 0 capacitance, the steps of each bit and the large-signal varactor curve, as the share of the smaller range. The least is always between codes 15 and 14.
 
-.. list-table:: Least code overlap and band on the extraction with the 6.6 um fixed MIM halves
+.. list-table:: Least code overlap and band on the extraction with the present sizes (commit 39892fc)
    :header-rows: 1
 
    * - Corner
      - cap_bcs: band (GHz), overlap
      - cap_wcs: band (GHz), overlap
    * - tt
-     - 2.107 to 2.958, 68.7%
-     - 1.982 to 2.901, 59.9%
+     - 2.101 to 3.000, 75.8%
+     - 1.983 to 2.960, 68.9%
    * - ss_hot
-     - 2.124 to 2.986, 66.7%
-     - 1.996 to 2.927, 57.3%
+     - 2.119 to 3.030, 74.2%
+     - 1.998 to 2.987, 66.9%
    * - ss_cold
-     - 2.121 to 2.966, 64.5%
-     - 1.993 to 2.909, 54.5%
+     - 2.118 to 3.009, 72.5%
+     - 1.997 to 2.968, 64.7%
    * - ff_hot
-     - 2.095 to 2.947, 71.3%
-     - 1.972 to 2.891, 63.2%
+     - 2.087 to 2.989, 77.9%
+     - 1.971 to 2.949, 71.5%
    * - ff_cold
-     - 2.086 to 2.923, 71.3%
-     - 1.965 to 2.869, 63.2%
+     - 2.079 to 2.964, 77.8%
+     - 1.964 to 2.925, 71.5%
 
-The least overlap, 54.5% at ss_cold with cap_wcs, leaves 24.5 points over the 30% limit before mismatch.
+The least overlap, 64.7% at ss_cold with cap_wcs, leaves 34.7 points over the 30% limit before mismatch (54.5% with the one-row cell's sizes).
 
 Swing of the block at each corner
 ---------------------------------
