@@ -14,19 +14,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 from galena_tank.vco import crossings
 
-LOW_LIMIT_GHZ = 2.2
-HIGH_LIMIT_GHZ = 2.7
-
 
 def cases():
     items = crossings.crossing_list()
-    corners = crossings.spec_corners()
     listed = {item["corner"] for item in items}
-    for name, corner in corners.items():
+    for name, corner in crossings.spec_corners().items():
         if name not in listed:
-            items.append({"name": name, "process": corner["process"], "temp": corner["temp"],
-                          "cap": corner.get("cap", "typ"), "res": corner.get("res", "typ"), "vdd": corner["vdd"],
-                          "lists": [], "corner": name})
+            items.append(dict(corner, lists=[], corner=name))
     return items
 
 
@@ -50,11 +44,12 @@ def main(build, out, jobs=8):
         print(f"high {name} {corner or ''} {figures['f_high_ghz']:.4f}")
     for name, corner, figures, _ in sorted(results, key=lambda item: -item[2]["f_low_ghz"])[:5]:
         print(f"low {name} {corner or ''} {figures['f_low_ghz']:.4f}")
+    limits = crossings.spec_limits()
     low = max(results, key=lambda item: item[2]["f_low_ghz"])
     high = min(results, key=lambda item: item[2]["f_high_ghz"])
     f_low, f_high = low[2]["f_low_ghz"], high[2]["f_high_ghz"]
-    print(f"worst low {f_low:.4f} at {low[0]} ({100 * (LOW_LIMIT_GHZ - f_low) / LOW_LIMIT_GHZ:.2f}%), "
-          f"high {f_high:.4f} at {high[0]} ({100 * (f_high - HIGH_LIMIT_GHZ) / HIGH_LIMIT_GHZ:.2f}%), "
+    print(f"worst low {f_low:.4f} at {low[0]} ({100 * (limits['band_low'] - f_low) / limits['band_low']:.2f}%), "
+          f"high {f_high:.4f} at {high[0]} ({100 * (f_high - limits['band_high']) / limits['band_high']:.2f}%), "
           f"{len(results)} cases, ngspice CPU {sum(item[3] for item in results):.0f} s")
 
 
