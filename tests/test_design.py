@@ -1,6 +1,8 @@
 import copy
 import dataclasses
+import glob
 import os
+import re
 import subprocess
 import sys
 
@@ -120,6 +122,68 @@ def test_swapped_pair_types(data):
     data["pair_n"]["type"], data["pair_p"]["type"] = "p", "n"
     with pytest.raises(DesignError, match="pair_n must be of type n"):
         parse(data)
+
+
+# a pair's wiring: optional, cross where absent
+
+def test_wiring_defaults_to_cross(data):
+    assert "wiring" not in data["pair_n"] and "wiring" not in data["pair_p"]
+    design = parse(data)
+    assert design.pair_n.wiring == design.pair_p.wiring == "cross"
+
+
+def test_designs_without_wiring_load_as_cross():
+    # every design file of the project but ringvco's pair case, none of which gives the key
+    paths = [DESIGN] + sorted(glob.glob(os.path.join(ROOT, "tests", "cases", "**", "*.yaml"), recursive=True))
+    designs = []
+    for path in paths:
+        with open(path) as handle:
+            try:
+                data = yaml.safe_load(handle)
+            except yaml.YAMLError:
+                continue
+        if isinstance(data, dict) and "pair_n" in data and not path.endswith(os.path.join("pair", "ringvco.yaml")):
+            assert "wiring" not in data["pair_n"] and "wiring" not in data["pair_p"], path
+            designs.append(load(path))
+    assert len(designs) > 5
+    assert all(design.pair_n.wiring == design.pair_p.wiring == "cross" for design in designs)
+
+
+@pytest.mark.parametrize("section", ["pair_n", "pair_p"])
+@pytest.mark.parametrize("wiring", ["cross", "differential"])
+def test_wiring_loads(data, section, wiring):
+    data[section]["wiring"] = wiring
+    assert getattr(parse(data), section).wiring == wiring
+
+
+@pytest.mark.parametrize("value, shown", [
+    ("crossed", "'crossed'"), ("Differential", "'Differential'"), (1, "1"), (0.5, "0.5"), ("", "''"),
+    (None, "None"), (True, "True"), (["cross"], "['cross']"),
+])
+def test_unknown_wiring(data, value, shown):
+    data["pair_n"]["wiring"] = value
+    with pytest.raises(DesignError, match=re.escape(f"pair_n.wiring: unknown wiring {shown}, expected cross or "
+                                                    f"differential")):
+        parse(data)
+
+
+@pytest.mark.parametrize("view", ["gds", "netlist"])
+@pytest.mark.parametrize("text, shown", [("straight", "'straight'"), ("2", "2"), ('""', "''"), ("", "None")])
+def test_unknown_wiring_refused(capsys, tmp_path, view, text, shown):
+    with open(DESIGN) as handle:
+        design = handle.read()
+    path = tmp_path / "wiring.yaml"
+    path.write_text(design.replace("pair_p:\n  type: p\n", f"pair_p:\n  type: p\n  wiring: {text}\n"))
+    _refused(capsys, path, tmp_path / "out", view, ["pair_p"], f"pair_p.wiring: unknown wiring {shown}")
+
+
+@pytest.mark.parametrize("view", ["gds", "netlist"])
+@pytest.mark.parametrize("cell", ["lcvco_core", "lcvco"])
+def test_lcvco_refuses_a_differential_pair(capsys, tmp_path, data, view, cell):
+    data["pair_n"]["wiring"] = "differential"
+    path = _write(tmp_path, data)
+    _refused(capsys, path, tmp_path / "out", view, [cell],
+             "pair_n.wiring: lcvco_core cross-couples its pairs, so it needs wiring cross, got differential")
 
 
 def test_not_yaml():
@@ -360,6 +424,13 @@ LIMITS = [
 ]
 LIMIT_IDS = [f"{section}.{key}={under}" for section, key, _, under, _ in LIMITS]
 
+# a differential pair's fingers, under three bands and beside the two gate bands
+DIFFERENTIAL_LIMITS = [
+    ("pair_n", "finger_width", 2.1, 2.09, "pair_n.finger_width: 2.09 um is under 2.1 um"),
+    ("pair_p", "finger_width", 2.1, 2.09, "pair_p.finger_width: 2.09 um is under 2.1 um"),
+]
+DIFFERENTIAL_IDS = [f"{section}.{key}={under}" for section, key, _, under, _ in DIFFERENTIAL_LIMITS]
+
 
 def _limit_data(data, section, key, value):
     if section == "spiral":
@@ -397,6 +468,49 @@ def test_generator_refuses_step_under(data, section, key, least, under, lead):
         except build.GENERATOR_ERRORS as error:
             refused.append(str(error))
     assert refused
+
+
+def _differential(data, section, key, value):
+    data[section].update({"wiring": "differential", key: value})
+    return data
+
+
+@pytest.mark.parametrize("section, key, least, under, lead", DIFFERENTIAL_LIMITS, ids=DIFFERENTIAL_IDS)
+def test_least_differential_value_builds(tmp_path, data, section, key, least, under, lead):
+    path = _write(tmp_path, _differential(data, section, key, least))
+    out = tmp_path / "out"
+    assert build.main(["gds", "--design", str(path), "--out", str(out), *SECTION_CELLS[section]]) == 0
+    assert sorted(os.listdir(out)) == sorted(f"{cell}.gds" for cell in SECTION_CELLS[section])
+
+
+@pytest.mark.parametrize("view", ["gds", "netlist"])
+@pytest.mark.parametrize("section, key, least, under, lead", DIFFERENTIAL_LIMITS, ids=DIFFERENTIAL_IDS)
+def test_differential_step_under_refused(capsys, tmp_path, data, view, section, key, least, under, lead):
+    path = _write(tmp_path, _differential(data, section, key, under))
+    _refused(capsys, path, tmp_path / "out", view, SECTION_CELLS[section], lead)
+
+
+@pytest.mark.parametrize("section, key, least, under, lead", DIFFERENTIAL_LIMITS, ids=DIFFERENTIAL_IDS)
+def test_generator_refuses_differential_step_under(section, key, least, under, lead):
+    design = load(DESIGN)
+    changes = {"wiring": "differential", key: under}
+    design = dataclasses.replace(design, **{section: dataclasses.replace(getattr(design, section), **changes)})
+    refused = []
+    for cell in SECTION_CELLS[section]:
+        try:
+            build._layout(design, cell)
+        except build.GENERATOR_ERRORS as error:
+            refused.append(str(error))
+    assert refused
+
+
+def test_cross_coupled_pair_may_be_narrower(data):
+    # 1.74 um fingers are too narrow for a differential pair only
+    data["pair_n"]["finger_width"] = 1.74
+    assert parse(data).pair_n.finger_width == 1.74
+    data["pair_n"]["wiring"] = "differential"
+    with pytest.raises(DesignError, match="pair_n.finger_width: 1.74 um is under 2.1 um"):
+        parse(data)
 
 
 # sizes off the 10 nm layout grid, which the layout would round up while the netlist keeps them as given

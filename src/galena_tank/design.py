@@ -1,6 +1,6 @@
 """Load and check the design YAML, the one design input."""
 import math
-from dataclasses import dataclass, fields
+from dataclasses import MISSING, dataclass, fields
 
 import yaml
 
@@ -10,6 +10,9 @@ from .tech.rules import MIN_FINGER_WIDTH, MIN_LENGTH, rule
 STACKS = ("single", "strapped")
 SPIRAL_STYLES = ("one_piece", "bridged")
 MOS_TYPES = ("n", "p")
+
+# a pair's gates: each tied to the other device's drain, or each on an input of its own
+PAIR_WIRINGS = ("cross", "differential")
 
 # spiral drawing grid and the TopMetal2 rules TM2.a and TM2.b
 SPIRAL_GRID_NM = 5
@@ -32,6 +35,11 @@ MOS_MIN_FINGER_WIDTH_UM = max(MIN_FINGER_WIDTH, rule("Cnt.a") + 2 * rule("Cnt.c"
 # The pairs and the mirror array run three Metal2 bands over each finger. Under this width the
 # middle band gets no room for its Via1 and the row cannot be drawn.
 BANDED_MIN_FINGER_WIDTH_UM = 1.74
+
+# A differential pair's gates take two Metal2 bands of their own beyond the three, and the outer
+# drain bands stop short of them, so its fingers must be wider: under this width a band gets no room
+# for its Via1 (the generator draws every width on the grid from here to 12 um, of either type).
+DIFFERENTIAL_MIN_FINGER_WIDTH_UM = 2.1
 
 # guard rings, whose one width must also suit the ntap rings (NBL.a)
 RING_MIN_WIDTH_UM = rule("NBL.a") / 1000
@@ -82,6 +90,8 @@ class Pair:
     fingers: int
     length: float
     dummies: int
+    # optional in the file, and cross where it is absent
+    wiring: str = "cross"
 
     @property
     def device(self):
@@ -195,7 +205,9 @@ def _section(data, name, kind, positive=(), whole=(), non_negative=()):
     if not isinstance(section, dict):
         raise DesignError(f"{name}: expected a mapping of parameters")
     wanted = [field.name for field in fields(kind)]
-    for key in wanted:
+    # a field with a default may be left out of the file
+    required = [field.name for field in fields(kind) if field.default is MISSING]
+    for key in required:
         if key not in section:
             raise DesignError(f"missing key: {name}.{key}")
     unknown = sorted(set(section) - set(wanted), key=str)
@@ -203,6 +215,8 @@ def _section(data, name, kind, positive=(), whole=(), non_negative=()):
         raise DesignError(f"unknown key: {name}.{unknown[0]}")
     values = {}
     for key in wanted:
+        if key not in section:
+            continue
         value = section[key]
         if key in positive or key in whole or key in non_negative:
             if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -327,12 +341,27 @@ def _pair(data, name):
         raise DesignError(f"{name}.type: unknown type {pair.type!r}, expected n or p")
     if pair.type != name[-1]:
         raise DesignError(f"{name}.type: {name} must be of type {name[-1]}, got {pair.type}")
+    if not isinstance(pair.wiring, str) or pair.wiring not in PAIR_WIRINGS:
+        raise DesignError(f"{name}.wiring: unknown wiring {pair.wiring!r}, expected cross or differential")
     if pair.fingers % 2:
         raise DesignError(f"{name}.fingers: {pair.fingers} is odd, but each unit of two fingers must share "
                           f"its drain")
-    _finger(f"{name}.finger_width", pair.finger_width, banded=True)
+    if pair.wiring == "differential":
+        _at_least(f"{name}.finger_width", pair.finger_width, DIFFERENTIAL_MIN_FINGER_WIDTH_UM,
+                  "the least width under three Metal2 bands beside the two gate bands of a differential pair")
+    else:
+        _finger(f"{name}.finger_width", pair.finger_width, banded=True)
     _gate(f"{name}.length", pair.length)
     return pair
+
+
+def need_cross_coupled(design, user):
+    """Refuse a design whose pairs are not both cross-coupled, for a block (user) that cross-couples them."""
+    for name in ("pair_n", "pair_p"):
+        wiring = getattr(design, name).wiring
+        if wiring != "cross":
+            raise DesignError(f"{name}.wiring: {user} cross-couples its pairs, so it needs wiring cross, "
+                              f"got {wiring}")
 
 
 def _guard_ring(data):

@@ -1,6 +1,6 @@
 """Schematic netlists of every cell, written from the design YAML apart from the layout generators."""
 from .design import (INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM, PULLDOWN_LENGTH_UM,
-                     PULLDOWN_WIDTH_UM, SWITCH_LENGTH_UM)
+                     PULLDOWN_WIDTH_UM, SWITCH_LENGTH_UM, need_cross_coupled)
 
 
 def _um(value):
@@ -34,16 +34,26 @@ def spiral(design, cell="spiral"):
 def pair(design, cell):
     params = getattr(design, cell)
     if params.type == "n":
-        ports = ["OUTP", "OUTN", "TAIL", "VSS"]
+        rails = ["TAIL", "VSS"]
         source, bulk = "TAIL", "VSS"
     else:
-        ports = ["OUTP", "OUTN", "VDD"]
+        rails = ["VDD"]
         source, bulk = "VDD", "VDD"
+    # M1 drains into OUTP and M2 into OUTN; a differential pair's gates take the inputs in place of
+    # the other drain, INN where the cross-coupled pair has OUTN and INP where it has OUTP
+    if params.wiring == "differential":
+        ports = ["OUTP", "OUTN", "INP", "INN"] + rails
+        gates = ("INN", "INP")
+        title = f"differential {params.type}MOS pair"
+    else:
+        ports = ["OUTP", "OUTN"] + rails
+        gates = ("OUTN", "OUTP")
+        title = f"cross-coupled {params.type}MOS pair"
     body = [
-        _mos("M1", "OUTP", "OUTN", source, bulk, params, params.fingers),
-        _mos("M2", "OUTN", "OUTP", source, bulk, params, params.fingers),
+        _mos("M1", "OUTP", gates[0], source, bulk, params, params.fingers),
+        _mos("M2", "OUTN", gates[1], source, bulk, params, params.fingers),
     ]
-    return _subckt(cell, ports, body, f"cross-coupled {params.type}MOS pair")
+    return _subckt(cell, ports, body, title)
 
 
 def ring(design, cell):
@@ -149,6 +159,7 @@ def core_instances():
 
 def lcvco_core(design):
     """Everything of the block but the spiral, with the primitives as subcircuits."""
+    need_cross_coupled(design, "lcvco_core")
     parts = [pair(design, "pair_p"), pair(design, "pair_n"), tail_mirror(design), varactor(design), cap_bank(design)]
     return "\n".join(parts + [_subckt("lcvco_core", CORE_PORTS, core_instances(), "VCO core")])
 

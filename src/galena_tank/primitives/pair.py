@@ -1,8 +1,9 @@
-"""Cross-coupled MOS pair, interleaved on one row and ringed by its tie."""
+"""MOS pair, cross-coupled or differential, interleaved on one row and ringed by its tie."""
 import numpy as np
 import laygo2.object as lo
 from laygo2.object.database import Design
 
+from ..design import PAIR_WIRINGS
 from ..design import centroid_offset as design_centroid_offset
 from ..tech.grids import placement_grid
 from ..tech.rules import rule
@@ -55,6 +56,8 @@ def _params(design, cell):
     if pair.fingers % 2:
         raise PairError(f"{cell}: fingers must be even, so that each unit of two fingers shares its drain, "
                         f"got {pair.fingers}")
+    if pair.wiring not in PAIR_WIRINGS:
+        raise PairError(f"{cell}: wiring must be cross or differential, got {pair.wiring!r}")
     return {
         "type": pair.type,
         "finger_width": snap(pair.finger_width * 1000),
@@ -64,11 +67,14 @@ def _params(design, cell):
     }
 
 
-def banded_row(params, bands_nets, strip_net):
+def banded_row(params, bands_nets, strip_net, gate_nets=None):
     """A MOS row under three Metal2 bands: low, middle and high.
 
     strip_net(column) names the net of each source/drain column. A gate drawn on top ('t' in
-    gate_sides) lands on the high band and one drawn below on the low band.
+    gate_sides) lands on the high band and one drawn below on the low band. With gate_nets, a pair
+    (low, high) of nets, the gates below land instead on a band of the low gate net under the low
+    band, and those on top on one of the high gate net over the high band; the outer bands then stop
+    BAND_SPACE short of the gate bands and carry only their strips.
     """
     row = mos.generate(name="MOS", params=params)
     placement_grid(params["length"]).place(row, [0, 0])
@@ -79,28 +85,59 @@ def banded_row(params, bands_nets, strip_net):
     gates = {name: pin.xy for name, pin in pins.items() if name.startswith("G")}
     gate_via = via.generate(params={"bottom": "Metal1", "top": "Metal2"})
     reach = gate_via.bbox[1][1] + rule("Mn.c1") - GATE_PAD_HEIGHT // 2
-    # an outer band reaches over the gate contacts on its side, or stops at the strips where there are none
+    # an outer band reaches over the gate contacts on its side, or stops at the strips where there are none;
+    # these are also the outer edges of the gate bands
     below = [box[0][1] for box in gates.values() if box[1][1] <= 0]
     above = [box[1][1] for box in gates.values() if box[0][1] >= width]
-    low_edge = min(below) - reach if below else min(box[0][1] for box in strips.values())
-    high_edge = max(above) + reach if above else max(box[1][1] for box in strips.values())
+    strip_low = min(box[0][1] for box in strips.values())
+    strip_high = max(box[1][1] for box in strips.values())
+    low_edge = min(below) - reach if below else strip_low
+    high_edge = max(above) + reach if above else strip_high
 
-    # The outer bands also run over the gate contacts, so the middle one gets more of the row
-    # and all three come out about equally wide.
-    least = snap(2 * rule("V1.c1") + rule("V1.a")) + min(box[0][1] for box in strips.values())
+    # With gate bands, each runs from the outer edge to the inner edge of the gate vias' Metal2 on its
+    # side, and the outer band beside it stops BAND_SPACE short of it.
+    gate_bands = {}
+    drain_low, drain_high = low_edge, high_edge
+    if gate_nets:
+        pad = gate_via.pins["Metal2"].xy
+        low_gate_net, high_gate_net = gate_nets
+        if below:
+            inner = max((box[0][1] + box[1][1]) // 2 for box in gates.values() if box[1][1] <= 0) + pad[1][1]
+            gate_bands[low_gate_net] = (low_edge, inner)
+            drain_low = max(strip_low, inner + BAND_SPACE)
+        if above:
+            inner = min((box[0][1] + box[1][1]) // 2 for box in gates.values() if box[0][1] >= width) + pad[0][1]
+            gate_bands[high_gate_net] = (inner, high_edge)
+            drain_high = min(strip_high, inner - BAND_SPACE)
+
+    via_room = snap(2 * rule("V1.c1") + rule("V1.a"))
     room = width - 2 * BAND_SPACE
-    middle = min(snap((room + 2 * (high_edge - width)) / 3), room - 2 * least)
-    if middle < least:
-        raise TemplateError(f"finger width {width / 1000:g} um leaves no room for three Metal2 bands")
+    if gate_bands:
+        # Bands and row are symmetric about the middle of the fingers. The three bands share what lies
+        # between the gate bands about equally, and each holds at least one Via1 over the strips.
+        least = via_room + max(drain_low, width - drain_high)
+        middle = min(snap((room + 2 * (drain_high - width)) / 3), room - 2 * least)
+        short = middle < via_room
+    else:
+        # The outer bands also run over the gate contacts, so the middle one gets more of the row
+        # and all three come out about equally wide.
+        least = via_room + strip_low
+        middle = min(snap((room + 2 * (high_edge - width)) / 3), room - 2 * least)
+        short = middle < least
+    if short:
+        raise TemplateError(f"finger width {width / 1000:g} um leaves no room for three Metal2 bands"
+                            + (" beside the two gate bands" if gate_bands else ""))
     outer = (room - middle) // 2 // GRID * GRID
     left = min(box[0][0] for box in strips.values()) - STRIP_WIDTH
     right = max(box[1][0] for box in strips.values()) + STRIP_WIDTH
     low_net, middle_net, high_net = bands_nets
     bands = {
-        low_net: [[left, low_edge], [right, outer]],
+        low_net: [[left, drain_low], [right, outer]],
         middle_net: [[left, outer + BAND_SPACE], [right, width - outer - BAND_SPACE]],
-        high_net: [[left, width - outer], [right, high_edge]],
+        high_net: [[left, width - outer], [right, drain_high]],
     }
+    for net, (low, high) in gate_bands.items():
+        bands[net] = [[left, low], [right, high]]
 
     shapes = Shapes()
     vias = []
@@ -129,17 +166,22 @@ def core(design, cell):
     pattern = interleave(params["fingers"] // 4)
     params["gate_sides"] = "".join("tt" if item == "A" else "bb" for item in pattern)
 
-    # OUTP below, the sources in the middle, OUTN above
+    # OUTP below, the sources in the middle, OUTN above. Device A (M1) drains into OUTP and has its
+    # gates on top, B (M2) the other way round.
     def strip_net(column):
         if column % 2 == 0:
             return names["source"]
         return "OUTP" if pattern[(column - 1) // 2] == "A" else "OUTN"
 
+    # cross-coupled: A's gates on OUTN and B's on OUTP, under the outer bands; differential: A's on
+    # INN above OUTN and B's on INP below OUTP, on bands of their own
+    wiring = getattr(design, cell).wiring
+    gate_nets = ("INP", "INN") if wiring == "differential" else None
     try:
-        parts = banded_row(params, ("OUTP", names["source"], "OUTN"), strip_net)
+        parts = banded_row(params, ("OUTP", names["source"], "OUTN"), strip_net, gate_nets)
     except TemplateError as error:
         raise PairError(f"{cell}: {error}") from None
-    return {"params": params, "names": names, "pattern": pattern, **parts}
+    return {"params": params, "names": names, "pattern": pattern, "wiring": wiring, **parts}
 
 
 def extent(parts):

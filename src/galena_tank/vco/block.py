@@ -3,6 +3,7 @@ import numpy as np
 import klayout.db as kdb
 import laygo2.object as lo
 
+from ..design import need_cross_coupled
 from ..primitives import cap_bank, pair, spiral, tail_mirror, varactor
 from ..primitives.cap_bank import Canvas, box
 from ..tech import gds
@@ -115,6 +116,7 @@ def _tap(x, band, width=TRUNK_WIDTH - 1000):
 
 
 def core(design, cell=CORE):
+    need_cross_coupled(design, cell)
     canvas = Canvas(cell)
     cells = {
         "pair_p": Cell(pair.layout(design, "pair_p"), "pair_p"),

@@ -29,6 +29,8 @@ make check DESIGN=design/wide.yaml BUILD=build-wide
 
 Every size in a design file must be one the layout draws exactly, because the schematic carries it as written. Widths and lengths lie on the 10 nm grid (the spiral's on 5 nm), and an rppd is drawn as bars of at most 11 um in pairs, so its length must be a whole number of 10 nm for each bar (`bias_length: 66` is six bars of 11 um). The loader refuses any other size with one `error:` line naming the file and the field, and writes nothing. It also refuses a spiral with more filaments along one axis than the spiral model solves (2,400), which for the 15 um line means more than 9 turns on the single stack or 10 on the strapped one.
 
+The `pair_n` and `pair_p` sections take an optional `wiring`, `cross` where it is absent. `differential` puts each device's gates on an input of its own: the cell gets the ports `OUTP OUTN INP INN` before its rails, M1 (drain OUTP) takes INN and M2 (drain OUTN) INP, and the gates land on Metal2 bands of their own beyond the OUTP and OUTN bands, so the fingers must be at least 2.1 um wide (1.74 um for a cross-coupled pair). lcvco cross-couples its pairs and refuses a design that does not. `tests/cases/pair/ringvco.yaml` holds ringvco's pairs, a differential NMOS pair and a narrow cross-coupled PMOS pair.
+
 Each Python step takes the folder as `--build` (`.venv/bin/python -m galena_tank.vco.tables --build build-wide`), and `signoff/lcvco.toml` names its files through the `build` entry of `[vars]`, so `make check` runs `signoff run signoff/lcvco.toml -D build=build-wide --out build-wide/signoff/lcvco`. The tests read the folder from `BUILD`, which the Makefile exports. `make characterise` runs every study into `build-wide/characterise` in the same way.
 
 ## Tools
@@ -74,7 +76,7 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `spiral` | spiral inductor | laygo2 |
 | `spiral_strapped` | the same spiral with TopMetal1 strapped under its turns and a TopMetal1 underpass, signed off for comparison and used by no block | laygo2 |
 | `ring_sub`, `ring_nwell` | guard rings | laygo2 |
-| `pair_n`, `pair_p` | cross-coupled pairs | laygo2 |
+| `pair_n`, `pair_p` | cross-coupled pairs, or differential pairs with `wiring: differential` | laygo2 |
 | `cap_bank` | 4-bit binary-weighted cap_cmim bank with NMOS switches, rppd bias and bit inverters, in one row or in two with the lower turned over | laygo2 |
 | `varactor` | sg13_lv_nmos varactor pair | laygo2 |
 | `tail_mirror` | common-centroid NMOS tail mirror with its rppd reference, PMOS switch, EN inverter and gate pulldown | laygo2 |
