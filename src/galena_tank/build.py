@@ -23,9 +23,14 @@ CELLS = {
     "cap_bank": "galena_tank.primitives.cap_bank",
     "varactor": "galena_tank.primitives.varactor",
     "tail_mirror": "galena_tank.primitives.tail_mirror",
+    "load": "galena_tank.primitives.load",
+    "bias": "galena_tank.primitives.bias",
     "lcvco_core": "galena_tank.vco.block",
     "lcvco": "galena_tank.vco.block",
 }
+
+# cells drawn from a section of the same name that a design may leave out
+OPTIONAL_CELLS = ("load", "bias")
 
 
 def _layout(design, cell):
@@ -72,10 +77,13 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    cells = args.cells or list(CELLS)
+    cells = args.cells or [cell for cell in CELLS if cell not in OPTIONAL_CELLS or getattr(design, cell) is not None]
     for cell in cells:
         if cell not in CELLS:
             print(f"error: unknown cell {cell}", file=sys.stderr)
+            return 2
+        if cell in OPTIONAL_CELLS and getattr(design, cell) is None:
+            print(f"error: {args.design}: {cell}: the design has no {cell} section", file=sys.stderr)
             return 2
 
     # everything is generated in memory first, so a failure leaves no file behind

@@ -40,8 +40,9 @@ RING_MIN_CONTACT_PITCH_UM = (rule("Cnt.a") + rule("Cnt.b1")) / 1000
 # every generator but the spiral's snaps its sizes up to this grid (tech.templates.GRID)
 LAYOUT_GRID_NM = 10
 
-# an rppd is drawn as bars of at most 11 um in series
+# an rppd is drawn as bars of at most 11 um in series, each at least the SalBlock length of Rppd.e
 RPPD_BAR_MAX_NM = 11000
+RPPD_BAR_MIN_UM = 0.5
 
 BANK_ROWS = (1, 2)
 BANK_BITS = 4
@@ -59,6 +60,9 @@ SWITCH_LENGTH_UM = 0.13
 # the tail's output resistance and matching must not rest on the shortest channel
 MIRROR_MIN_LENGTH_UM = 0.5
 MIRROR_UNITS = ("T", "R")
+
+# a ring stage's switched load: slice j is 1/2^j of the longest
+LOAD_SLICES = 4
 
 
 class DesignError(ValueError):
@@ -160,6 +164,31 @@ class TailMirror:
 
 
 @dataclass(frozen=True)
+class Load:
+    resistor_width: float
+    fixed_length: float
+    slice_length: float
+    switch_finger_width: float
+    switch_length: float
+
+    def slice(self, bit):
+        """Length in um of the rppd switched by bit."""
+        return self.slice_length / 2 ** bit
+
+
+@dataclass(frozen=True)
+class Bias:
+    resistor_width: float
+    resistor_length: float
+    switch_finger_width: float
+    switch_fingers: int
+
+    @property
+    def switch_width(self):
+        return self.switch_finger_width * self.switch_fingers
+
+
+@dataclass(frozen=True)
 class Design:
     spiral: Spiral
     pair_n: Pair
@@ -168,6 +197,9 @@ class Design:
     cap_bank: CapBank
     varactor: Varactor
     tail_mirror: TailMirror
+    # ring oscillator sections, which an lcvco design leaves out
+    load: Load = None
+    bias: Bias = None
 
 
 SECTIONS = tuple(field.name for field in fields(Design))
@@ -181,10 +213,14 @@ GRID_SIZES = {
                  "fixed_length"),
     "varactor": ("finger_width", "length"),
     "tail_mirror": ("unit_finger_width", "length", "resistor_width", "switch_finger_width"),
+    "load": ("resistor_width", "switch_finger_width", "switch_length"),
+    "bias": ("resistor_width", "switch_finger_width"),
 }
 RPPD_LENGTHS = {
     "cap_bank": ("bias_length",),
     "tail_mirror": ("resistor_length",),
+    "load": ("fixed_length", "slice_length"),
+    "bias": ("resistor_length",),
 }
 
 
@@ -249,23 +285,42 @@ def _on_grid(value, step):
     return abs(steps - round(steps)) < 1e-6
 
 
+def _size_grid(field, value):
+    if not _on_grid(value, LAYOUT_GRID_NM):
+        raise DesignError(f"{field}: {value:.10g} um is off the {LAYOUT_GRID_NM} nm layout grid")
+
+
+def _rppd_grid(field, length):
+    count = rppd_bars(length)
+    if not _on_grid(length, LAYOUT_GRID_NM * count):
+        raise DesignError(
+            f"{field}: {length:.10g} um is drawn as {count} bars of {length / count:.6g} um, so each "
+            f"of the {count} bars would be rounded to the {LAYOUT_GRID_NM} nm layout grid (with {count} "
+            f"bars the length must be a multiple of {LAYOUT_GRID_NM * count / 1000:g} um)")
+
+
+def _section_grid(name, section):
+    for key in GRID_SIZES.get(name, ()):
+        _size_grid(f"{name}.{key}", getattr(section, key))
+    for key in RPPD_LENGTHS.get(name, ()):
+        _rppd_grid(f"{name}.{key}", getattr(section, key))
+
+
 def _layout_grid(design):
     # The layout rounds each size up to the grid but the netlist keeps the file's value, so LVS would
     # compare two different circuits. An rppd length is split into bars before each bar is snapped.
     for name, keys in GRID_SIZES.items():
+        section = getattr(design, name, None)
+        if section is None:
+            continue
         for key in keys:
-            value = getattr(getattr(design, name), key)
-            if not _on_grid(value, LAYOUT_GRID_NM):
-                raise DesignError(f"{name}.{key}: {value:.10g} um is off the {LAYOUT_GRID_NM} nm layout grid")
+            _size_grid(f"{name}.{key}", getattr(section, key))
     for name, keys in RPPD_LENGTHS.items():
+        section = getattr(design, name, None)
+        if section is None:
+            continue
         for key in keys:
-            length = getattr(getattr(design, name), key)
-            count = rppd_bars(length)
-            if not _on_grid(length, LAYOUT_GRID_NM * count):
-                raise DesignError(
-                    f"{name}.{key}: {length:.10g} um is drawn as {count} bars of {length / count:.6g} um, so each "
-                    f"of the {count} bars would be rounded to the {LAYOUT_GRID_NM} nm layout grid (with {count} "
-                    f"bars the length must be a multiple of {LAYOUT_GRID_NM * count / 1000:g} um)")
+            _rppd_grid(f"{name}.{key}", getattr(section, key))
 
 
 def parse(data):
@@ -284,7 +339,9 @@ def parse(data):
     bank = _cap_bank(data)
     varactor = _varactor(data)
     mirror = _tail_mirror(data)
-    design = Design(spiral=spiral, guard_ring=ring, cap_bank=bank, varactor=varactor, tail_mirror=mirror, **pairs)
+    optional = {name: loader(data) for name, loader in (("load", _load), ("bias", _bias)) if name in data}
+    design = Design(spiral=spiral, guard_ring=ring, cap_bank=bank, varactor=varactor, tail_mirror=mirror, **pairs,
+                    **optional)
     _layout_grid(design)
     return design
 
@@ -439,6 +496,82 @@ def _tail_mirror(data):
             f"tail_mirror.resistor_width: {mirror.resistor_width} um is under the kit's minimum rppd width of "
             f"{RPPD_MIN_WIDTH_UM} um (Rppd.a)")
     return mirror
+
+
+def _rppd_width(field, width):
+    if width < RPPD_MIN_WIDTH_UM:
+        raise DesignError(f"{field}: {width} um is under the kit's minimum rppd width of {RPPD_MIN_WIDTH_UM} um "
+                          f"(Rppd.a)")
+
+
+def _rppd_bar(field, length, what="the length"):
+    count = rppd_bars(length)
+    if length / count < RPPD_BAR_MIN_UM - 1e-9:
+        raise DesignError(f"{field}: {what} {length:.10g} um is drawn as {count} bars of {length / count:.6g} um, "
+                          f"under the kit's least SalBlock length of {RPPD_BAR_MIN_UM:g} um (Rppd.e)")
+
+
+def slices_drawn(slice_length):
+    """Whether every slice of a load with this longest slice is drawn exactly and long enough."""
+    for bit in range(LOAD_SLICES):
+        length = slice_length / 2 ** bit
+        count = rppd_bars(length)
+        if not _on_grid(length, LAYOUT_GRID_NM * count) or length / count < RPPD_BAR_MIN_UM - 1e-9:
+            return False
+    return True
+
+
+def nearest_slice_lengths(slice_length, reach_um=10):
+    """The drawable slice lengths nearest below and above slice_length, in um, None where there is none."""
+    start = round(slice_length * 1000 / LAYOUT_GRID_NM)
+    steps = round(reach_um * 1000 / LAYOUT_GRID_NM)
+    below = next((step for step in range(start, start - steps, -1)
+                  if step > 0 and step * LAYOUT_GRID_NM / 1000 < slice_length
+                  and slices_drawn(step * LAYOUT_GRID_NM / 1000)), None)
+    above = next((step for step in range(start, start + steps)
+                  if step * LAYOUT_GRID_NM / 1000 > slice_length and slices_drawn(step * LAYOUT_GRID_NM / 1000)),
+                 None)
+    return tuple(None if step is None else step * LAYOUT_GRID_NM / 1000 for step in (below, above))
+
+
+def _slices(load):
+    for bit in range(LOAD_SLICES):
+        length = load.slice(bit)
+        count = rppd_bars(length)
+        short = length / count < RPPD_BAR_MIN_UM - 1e-9
+        if _on_grid(length, LAYOUT_GRID_NM * count) and not short:
+            continue
+        near = [f"{value:g} um" for value in nearest_slice_lengths(load.slice_length) if value is not None]
+        if short:
+            problem = f"under the kit's least SalBlock length of {RPPD_BAR_MIN_UM:g} um (Rppd.e)"
+        else:
+            problem = f"so each bar would be rounded to the {LAYOUT_GRID_NM} nm layout grid"
+        hint = f". The nearest slice lengths whose {LOAD_SLICES} slices are all drawn exactly are " \
+               f"{' and '.join(near)}" if near else ""
+        raise DesignError(
+            f"load.slice_length: slice {bit} (B{bit}) is {load.slice_length:.10g} / {2 ** bit} = {length:.10g} um, "
+            f"drawn as {count} bars of {length / count:.6g} um, {problem}{hint}")
+
+
+def _load(data):
+    load = _section(data, "load", Load, positive=tuple(field.name for field in fields(Load)))
+    _rppd_width("load.resistor_width", load.resistor_width)
+    _finger("load.switch_finger_width", load.switch_finger_width)
+    _gate("load.switch_length", load.switch_length)
+    _rppd_bar("load.fixed_length", load.fixed_length)
+    _slices(load)
+    _section_grid("load", load)
+    return load
+
+
+def _bias(data):
+    bias = _section(data, "bias", Bias, positive=tuple(field.name for field in fields(Bias)),
+                    whole=("switch_fingers",))
+    _rppd_width("bias.resistor_width", bias.resistor_width)
+    _finger("bias.switch_finger_width", bias.switch_finger_width)
+    _rppd_bar("bias.resistor_length", bias.resistor_length)
+    _section_grid("bias", bias)
+    return bias
 
 
 class _Loader(yaml.SafeLoader):

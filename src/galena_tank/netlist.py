@@ -1,5 +1,5 @@
 """Schematic netlists of every cell, written from the design YAML apart from the layout generators."""
-from .design import (INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM, PULLDOWN_LENGTH_UM,
+from .design import (INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM, LOAD_SLICES, PULLDOWN_LENGTH_UM,
                      PULLDOWN_WIDTH_UM, SWITCH_LENGTH_UM)
 
 
@@ -133,6 +133,58 @@ def tail_mirror(design):
     return _subckt("tail_mirror", ["TAIL", "EN", "VDD", "VSS"], body, "tail mirror with reference and enable")
 
 
+def _resistor(name, one, two, width, length):
+    return f"X{name} {one} {two} VSS rppd w={_um(width)} l={_um(length)} b=0"
+
+
+LOAD_PORTS = ["OUTP", "OUTN"] + [f"B{bit}" for bit in range(LOAD_SLICES)] + ["VDD", "VSS"]
+
+
+def load(design):
+    """One stage's loads. A set bit turns its PMOS off, so the slice leaves the output and the load rises."""
+    params = design.load
+    body = []
+    for side in "PN":
+        output = f"OUT{side}"
+        body.append(_resistor(f"RF{side}", "VDD", output, params.resistor_width, params.fixed_length))
+        for bit in range(LOAD_SLICES):
+            fingers = 2 ** bit
+            node = f"X{side}{bit}"
+            body.append(_device(f"S{side}{bit}", node, f"B{bit}", "VDD", "VDD", "sg13_lv_pmos",
+                                params.switch_finger_width * fingers, params.switch_length, fingers))
+            body.append(_resistor(f"R{side}{bit}", node, output, params.resistor_width, params.slice(bit)))
+    return _subckt("load", LOAD_PORTS, body, "switched rppd loads")
+
+
+BIAS_PORTS = (["BIAS"] + [f"G{bit}" for bit in range(LOAD_SLICES)] + ["EN"] + [f"B{bit}" for bit in range(LOAD_SLICES)]
+              + ["VDD", "VSS"])
+
+
+def bias(design):
+    """The ring's reference with its enable, and a gate line for each slice, held at BIAS while its bit is clear."""
+    params = design.bias
+    body = [
+        _device("SW", "TOP", "ENB", "VDD", "VDD", "sg13_lv_pmos",
+                params.switch_width, SWITCH_LENGTH_UM, params.switch_fingers),
+        _resistor("RREF", "TOP", "BIAS", params.resistor_width, params.resistor_length),
+        _device("PD", "BIAS", "ENB", "VSS", "VSS", "sg13_lv_nmos", PULLDOWN_WIDTH_UM, PULLDOWN_LENGTH_UM, 1),
+        _device("IN", "ENB", "EN", "VSS", "VSS", "sg13_lv_nmos", INVERTER_N_WIDTH_UM, INVERTER_LENGTH_UM, 1),
+        _device("IP", "ENB", "EN", "VDD", "VDD", "sg13_lv_pmos", INVERTER_P_WIDTH_UM, INVERTER_LENGTH_UM, 1),
+    ]
+    for bit in range(LOAD_SLICES):
+        body += [
+            _device(f"NI{bit}", f"NB{bit}", f"B{bit}", "VSS", "VSS", "sg13_lv_nmos",
+                    INVERTER_N_WIDTH_UM, INVERTER_LENGTH_UM, 1),
+            _device(f"PI{bit}", f"NB{bit}", f"B{bit}", "VDD", "VDD", "sg13_lv_pmos",
+                    INVERTER_P_WIDTH_UM, INVERTER_LENGTH_UM, 1),
+            _device(f"G{bit}", f"G{bit}", f"NB{bit}", "BIAS", "VSS", "sg13_lv_nmos",
+                    PULLDOWN_WIDTH_UM, PULLDOWN_LENGTH_UM, 1),
+            _device(f"Q{bit}", f"G{bit}", f"B{bit}", "VSS", "VSS", "sg13_lv_nmos",
+                    PULLDOWN_WIDTH_UM, PULLDOWN_LENGTH_UM, 1),
+        ]
+    return _subckt("bias", BIAS_PORTS, body, "ring bias with enable and slice gates")
+
+
 CORE_PORTS = ["OUTP", "OUTN", "VTUNE", "EN", "B0", "B1", "B2", "B3", "VDD", "VSS"]
 BLOCK_PORTS = ["VDD", "VSS", "EN", "VTUNE", "B0", "B1", "B2", "B3", "OUTP", "OUTN"]
 
@@ -171,6 +223,10 @@ def schematic(design, cell):
         return varactor(design)
     if cell == "tail_mirror":
         return tail_mirror(design)
+    if cell == "load":
+        return load(design)
+    if cell == "bias":
+        return bias(design)
     if cell == "lcvco_core":
         return lcvco_core(design)
     if cell == "lcvco":
