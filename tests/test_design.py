@@ -439,12 +439,14 @@ def test_loader_grid_is_the_layout_grid():
 
 
 def test_every_size_is_checked_and_tested():
-    # every length in um but the spiral's, which has its own 5 nm grid, and the mirror's ratio
-    sizes = {(section.name, item.name) for section in dataclasses.fields(Design)
+    # every length in um but the spiral's, which has its own 5 nm grid, and the mirror's ratio; the sections
+    # that a design may leave out are tested with their primitives
+    required = [section for section in dataclasses.fields(Design) if section.default is dataclasses.MISSING]
+    sizes = {(section.name, item.name) for section in required
              for item in dataclasses.fields(section.type) if item.type is float}
     sizes -= {(section, key) for section, key in sizes if section == "spiral"} | {("tail_mirror", "ratio")}
     checked = {(section, key) for table in (GRID_SIZES, RPPD_LENGTHS) for section, keys in table.items()
-               for key in keys}
+               for key in keys if section in {item.name for item in required}}
     tested = {(section, key) for section, key, *_ in GRID_CASES + BAR_CASES}
     assert checked == sizes
     assert tested == sizes

@@ -504,53 +504,55 @@ def _rppd_width(field, width):
                           f"(Rppd.a)")
 
 
-def _rppd_bar(field, length, what="the length"):
+def _rppd_bar(field, length):
     count = rppd_bars(length)
     if length / count < RPPD_BAR_MIN_UM - 1e-9:
-        raise DesignError(f"{field}: {what} {length:.10g} um is drawn as {count} bars of {length / count:.6g} um, "
+        raise DesignError(f"{field}: {length:.10g} um is drawn as {count} bars of {length / count:.6g} um, "
                           f"under the kit's least SalBlock length of {RPPD_BAR_MIN_UM:g} um (Rppd.e)")
 
 
+def _slice_problem(length):
+    """Why a slice of this length cannot be drawn exactly, or None."""
+    count = rppd_bars(length)
+    if length / count < RPPD_BAR_MIN_UM - 1e-9:
+        return f"under the kit's least SalBlock length of {RPPD_BAR_MIN_UM:g} um (Rppd.e)"
+    if not _on_grid(length, LAYOUT_GRID_NM * count):
+        return f"so each bar would be rounded to the {LAYOUT_GRID_NM} nm layout grid"
+    return None
+
+
 def slices_drawn(slice_length):
-    """Whether every slice of a load with this longest slice is drawn exactly and long enough."""
-    for bit in range(LOAD_SLICES):
-        length = slice_length / 2 ** bit
-        count = rppd_bars(length)
-        if not _on_grid(length, LAYOUT_GRID_NM * count) or length / count < RPPD_BAR_MIN_UM - 1e-9:
-            return False
-    return True
+    """Whether every slice of a load with this longest slice is drawn exactly."""
+    return all(_slice_problem(slice_length / 2 ** bit) is None for bit in range(LOAD_SLICES))
 
 
 def nearest_slice_lengths(slice_length, reach_um=10):
     """The drawable slice lengths nearest below and above slice_length, in um, None where there is none."""
     start = round(slice_length * 1000 / LAYOUT_GRID_NM)
     steps = round(reach_um * 1000 / LAYOUT_GRID_NM)
-    below = next((step for step in range(start, start - steps, -1)
-                  if step > 0 and step * LAYOUT_GRID_NM / 1000 < slice_length
-                  and slices_drawn(step * LAYOUT_GRID_NM / 1000)), None)
-    above = next((step for step in range(start, start + steps)
-                  if step * LAYOUT_GRID_NM / 1000 > slice_length and slices_drawn(step * LAYOUT_GRID_NM / 1000)),
-                 None)
-    return tuple(None if step is None else step * LAYOUT_GRID_NM / 1000 for step in (below, above))
+    lengths = [step * LAYOUT_GRID_NM / 1000 for step in range(max(start - steps, 1), start + steps)]
+    below = [length for length in lengths if length < slice_length and slices_drawn(length)]
+    above = [length for length in lengths if length > slice_length and slices_drawn(length)]
+    return (below[-1] if below else None), (above[0] if above else None)
 
 
 def _slices(load):
     for bit in range(LOAD_SLICES):
         length = load.slice(bit)
-        count = rppd_bars(length)
-        short = length / count < RPPD_BAR_MIN_UM - 1e-9
-        if _on_grid(length, LAYOUT_GRID_NM * count) and not short:
+        problem = _slice_problem(length)
+        if problem is None:
             continue
+        count = rppd_bars(length)
+        share = f"{load.slice_length:.10g} / {2 ** bit} = " if bit else ""
         near = [f"{value:g} um" for value in nearest_slice_lengths(load.slice_length) if value is not None]
-        if short:
-            problem = f"under the kit's least SalBlock length of {RPPD_BAR_MIN_UM:g} um (Rppd.e)"
-        else:
-            problem = f"so each bar would be rounded to the {LAYOUT_GRID_NM} nm layout grid"
-        hint = f". The nearest slice lengths whose {LOAD_SLICES} slices are all drawn exactly are " \
-               f"{' and '.join(near)}" if near else ""
+        hint = ""
+        if near:
+            words = "values that draw every slice exactly are" if len(near) > 1 else \
+                "value that draws every slice exactly is"
+            hint = f". The nearest {words} {' and '.join(near)}"
         raise DesignError(
-            f"load.slice_length: slice {bit} (B{bit}) is {load.slice_length:.10g} / {2 ** bit} = {length:.10g} um, "
-            f"drawn as {count} bars of {length / count:.6g} um, {problem}{hint}")
+            f"load.slice_length: slice {bit} (B{bit}) is {share}{length:.10g} um, drawn as {count} bars of "
+            f"{length / count:.6g} um, {problem}{hint}")
 
 
 def _load(data):

@@ -78,6 +78,8 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `cap_bank` | 4-bit binary-weighted cap_cmim bank with NMOS switches, rppd bias and bit inverters, in one row or in two with the lower turned over | laygo2 |
 | `varactor` | sg13_lv_nmos varactor pair | laygo2 |
 | `tail_mirror` | common-centroid NMOS tail mirror with its rppd reference, PMOS switch, EN inverter and gate pulldown | laygo2 |
+| `load` | a ring stage's rppd loads, a fixed one and four binary slices on each side, each slice switched off at its VDD end by a PMOS when its bit is set | laygo2 |
+| `bias` | the ring's rppd reference with its PMOS enable switch, EN inverter and pulldown, and for each bit an inverter, a pass switch from BIAS to its gate line and a pulldown | laygo2 |
 | `lcvco_core` | the pairs, tail mirror, varactor and bank placed on the spiral's axis, with the tank trunks, tail straps and supplies | laygo2 instances, wires as laygo2 rectangles placed by the generator (no laygo2 router) |
 | `lcvco` | the spiral beside `lcvco_core`, with the leads mirrored about the axis | laygo2 instances and rectangles |
 
