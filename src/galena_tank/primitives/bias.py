@@ -47,7 +47,9 @@ def devices(design):
 
 def pass_ring(canvas, design, x0, base, devices, cell):
     """NMOS switches in one substrate ring whose outer box starts at (x0, base), their sources joined on a
-    Metal1 bus under the row. Returns the ring's outer box and the terminals to route: net, x and y of each."""
+    Metal1 bus under the row. Returns the ring's outer box and the terminals to route: net, x and y of each.
+
+    ring_of_devices ties every source to its ring, which suits no switch whose source is BIAS."""
     width, contact_pitch = guard_ring.size(design)
     tallest = max(params["finger_width"] for _, params, _ in devices)
     bus_top = base + width + guard_ring.RING_CLEARANCE + BUS_WIDTH

@@ -100,7 +100,10 @@ def layout(design, cell="load"):
             first, last = rppd(canvas, x0, head_y, resistor_width, bar_length, count, up=False, pitch=pitch)
             inner, outer = (last, first) if side == "P" else (first, last)
             for net, head in ((inner_net, inner), (outer_net, outer)):
-                net = net if net == "VDD" else f"{net}{side}" if net == "OUT" else f"X{side}{net[1:]}"
+                if net == "OUT":
+                    net = f"OUT{side}"
+                elif net != "VDD":
+                    net = f"X{side}{net[1:]}"
                 heads.append((net, side, head))
         bottom = min(bottom, head_y - bar_length)
 
@@ -132,7 +135,8 @@ def layout(design, cell="load"):
     # substrate ring round everything, for the resistors' body and VSS
     top = tracks[f"B{LOAD_SLICES - 1}"] + TRACK_WIDTH // 2 + 200
     left, right = width, right_inner + group_width + RESISTOR_REACH + OUTER_CLEARANCE
-    opening = box(left, bottom - RESISTOR_MARGIN - OUTER_CLEARANCE, right, top + OUTER_CLEARANCE)
+    low = min(bottom - RESISTOR_MARGIN, ring[0][1])
+    opening = box(left, low - OUTER_CLEARANCE, right, top + OUTER_CLEARANCE)
     outer = canvas.ring(f"{cell}_ring_sub", "substrate", opening, width, contact_pitch, "VSS")
 
     # the bit tracks run out to the left edge for their pins
