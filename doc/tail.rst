@@ -42,6 +42,40 @@ The tail and reference devices are units of two 5 um fingers on one row, at L = 
 
 The reference branch sits above the array. The pulldown and the inverter's NMOS share a second substrate ring, and the inverter's PMOS and the switch share an n-well ring. The rppd is drawn as two bars of 9.5 um joined in series, right of the n-well ring, with both heads on top. Each terminal rises on Metal3 to its own Metal2 track above everything (EN, ENB, TOP and BIAS), and BIAS drops on Metal3 beside the resistor onto the array's gate band.
 
+Binary slices
+-------------
+
+The ring oscillator sets its band with binary-weighted slices of the tail current, so the same cell can carry switched units beside the fixed ones. The pattern then also holds the digits 0 to 3, one per unit of a slice, and digit j must appear exactly 2^j times. A pattern holds either all four slices or none. Slice j's devices have their gates on Gj, which the level above ties to BIAS to turn the slice on and pulls to VSS to turn it off. ``ratio`` still counts the fixed T units per R unit and leaves the slices out. Besides the T and R check above, the loader refuses a pattern in which any slice's centroid lies more than half a unit from the centre of the row, and names the slice that is worst.
+
+With ``reference: false`` the cell is the array alone, and BIAS becomes a port that one shared reference drives. The rppd, the switch, the pulldown and the inverter are then left out, and the loader refuses ``resistor_width``, ``resistor_length``, ``switch_finger_width`` and ``switch_fingers`` rather than ignoring them. ``reference`` is true unless it is given, so lcvco's file is unchanged. A ringvco stage uses this form, for example:
+
+.. code-block:: yaml
+
+   tail_mirror:
+     unit_finger_width: 2.0
+     unit_fingers: 2
+     length: 0.5
+     ratio: 6
+     pattern: T3T2T3T1T3T2R303R2T3T1T3T2T3T
+     dummies: 2
+     reference: false
+
+.. list-table:: Ports of tail_mirror with slices and without its reference
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - TAIL
+     - mirror output
+   * - BIAS
+     - mirror gate, the diode-connected R units' drain
+   * - G0 to G3
+     - gates of slices 0 to 3, at BIAS for on and at VSS for off
+   * - VSS
+     - ground and substrate
+
+The schematic holds the T units as XT, the R units as XR and each slice's units as one device, XS0 to XS3. With the reference kept, the ports are TAIL, EN, G0 to G3, VDD and VSS. In the layout the slice units stay on the same row, but their gates are drawn below it. Those gates get no via to the TAIL band that runs over them, and each drops on Metal1 to its own Metal2 track under the row, G0 nearest. The tracks run out over the substrate ring on both sides, and each carries its pin. The row's three bands need fingers of at least 1.74 um, so the stage uses 2 um fingers rather than 1 um.
+
 Characterisation
 ----------------
 

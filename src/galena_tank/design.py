@@ -1,6 +1,6 @@
 """Load and check the design YAML, the one design input."""
 import math
-from dataclasses import dataclass, fields
+from dataclasses import MISSING, dataclass, fields
 
 import yaml
 
@@ -59,6 +59,10 @@ SWITCH_LENGTH_UM = 0.13
 # the tail's output resistance and matching must not rest on the shortest channel
 MIRROR_MIN_LENGTH_UM = 0.5
 MIRROR_UNITS = ("T", "R")
+MIRROR_SLICES = ("0", "1", "2", "3")
+
+# the switch branch, which a mirror without its reference leaves out
+REFERENCE_KEYS = ("resistor_width", "resistor_length", "switch_finger_width", "switch_fingers")
 
 
 class DesignError(ValueError):
@@ -144,9 +148,15 @@ class TailMirror:
     resistor_length: float
     switch_finger_width: float
     switch_fingers: int
+    reference: bool = True
 
     def units(self, kind):
         return self.pattern.count(kind)
+
+    @property
+    def slices(self):
+        """Bits whose slice units the pattern holds, in order."""
+        return [int(digit) for digit in MIRROR_SLICES if digit in self.pattern]
 
     def width(self, kind):
         return self.unit_finger_width * self.unit_fingers * self.units(kind)
@@ -188,21 +198,27 @@ RPPD_LENGTHS = {
 }
 
 
-def _section(data, name, kind, positive=(), whole=(), non_negative=()):
+def _section(data, name, kind, positive=(), whole=(), non_negative=(), unused=()):
+    """One section as kind. A key with a default may be left out, and a key in unused is left as None."""
     if name not in data:
         raise DesignError(f"missing key: {name}")
     section = data[name]
     if not isinstance(section, dict):
         raise DesignError(f"{name}: expected a mapping of parameters")
-    wanted = [field.name for field in fields(kind)]
+    known = [field.name for field in fields(kind)]
+    defaults = {field.name: field.default for field in fields(kind) if field.default is not MISSING}
+    wanted = [key for key in known if key not in unused]
     for key in wanted:
-        if key not in section:
+        if key not in section and key not in defaults:
             raise DesignError(f"missing key: {name}.{key}")
-    unknown = sorted(set(section) - set(wanted), key=str)
+    unknown = sorted(set(section) - set(known), key=str)
     if unknown:
         raise DesignError(f"unknown key: {name}.{unknown[0]}")
-    values = {}
+    values = {key: None for key in unused}
     for key in wanted:
+        if key not in section:
+            values[key] = defaults[key]
+            continue
         value = section[key]
         if key in positive or key in whole or key in non_negative:
             if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -255,11 +271,15 @@ def _layout_grid(design):
     for name, keys in GRID_SIZES.items():
         for key in keys:
             value = getattr(getattr(design, name), key)
+            if value is None:
+                continue
             if not _on_grid(value, LAYOUT_GRID_NM):
                 raise DesignError(f"{name}.{key}: {value:.10g} um is off the {LAYOUT_GRID_NM} nm layout grid")
     for name, keys in RPPD_LENGTHS.items():
         for key in keys:
             length = getattr(getattr(design, name), key)
+            if length is None:
+                continue
             count = rppd_bars(length)
             if not _on_grid(length, LAYOUT_GRID_NM * count):
                 raise DesignError(
@@ -395,8 +415,50 @@ def centroid_offset(pattern, first="T", second="R"):
     return sum(places[first]) / len(places[first]) - sum(places[second]) / len(places[second])
 
 
+def _reference(section):
+    """Whether the mirror has its reference branch, and the keys that it then has no use for."""
+    if not isinstance(section, dict) or "reference" not in section:
+        return True, ()
+    reference = section["reference"]
+    if not isinstance(reference, bool):
+        raise DesignError(f"tail_mirror.reference: expected true or false, got {reference!r}")
+    if reference:
+        return True, ()
+    for key in REFERENCE_KEYS:
+        if key in section:
+            raise DesignError(f"tail_mirror.{key}: belongs to the reference branch, which reference: false "
+                              f"leaves out, so the key must be removed")
+    return False, REFERENCE_KEYS
+
+
+def _slice_counts(pattern):
+    counts = {bit: pattern.count(digit) for bit, digit in enumerate(MIRROR_SLICES)}
+    if not any(counts.values()):
+        return
+    for bit, count in counts.items():
+        if count != 2 ** bit:
+            raise DesignError(f"tail_mirror.pattern: slice {bit} has {count} units where it needs exactly "
+                              f"{2 ** bit}, and a pattern holds either every slice or none")
+
+
+def _slice_centroids(pattern):
+    """Each slice about the centre of the whole array, the worst one named."""
+    if not any(digit in pattern for digit in MIRROR_SLICES):
+        return
+    centre = (len(pattern) - 1) / 2
+    offsets = {}
+    for bit, digit in enumerate(MIRROR_SLICES):
+        places = [index for index, item in enumerate(pattern) if item == digit]
+        offsets[bit] = sum(places) / len(places) - centre
+    worst = max(offsets, key=lambda bit: abs(offsets[bit]))
+    if abs(offsets[worst]) > 0.5 + 1e-9:
+        raise DesignError(f"tail_mirror.pattern: the centroid of slice {worst} is {offsets[worst]:+.3g} units "
+                          f"from the centre of the array, more than half a unit")
+
+
 def _tail_mirror(data):
     section = data.get("tail_mirror")
+    reference, unused = _reference(section)
     if isinstance(section, dict):
         for key in ("unit_fingers", "switch_fingers"):
             if section.get(key) == 0 and not isinstance(section.get(key), bool):
@@ -407,34 +469,37 @@ def _tail_mirror(data):
     mirror = _section(data, "tail_mirror", TailMirror,
                       positive=("unit_finger_width", "length", "ratio", "resistor_width", "resistor_length",
                                 "switch_finger_width", "unit_fingers", "switch_fingers", "dummies"),
-                      whole=("unit_fingers", "switch_fingers", "dummies"))
+                      whole=("unit_fingers", "switch_fingers", "dummies"), unused=unused)
     if mirror.unit_fingers % 2:
         raise DesignError(f"tail_mirror.unit_fingers: {mirror.unit_fingers} is odd, but each unit must begin and "
                           f"end on a source so that neighbouring units share it")
     if mirror.length < MIRROR_MIN_LENGTH_UM:
         raise DesignError(f"tail_mirror.length: {mirror.length} um is under {MIRROR_MIN_LENGTH_UM} um")
     _finger("tail_mirror.unit_finger_width", mirror.unit_finger_width, banded=True)
-    _finger("tail_mirror.switch_finger_width", mirror.switch_finger_width)
+    if reference:
+        _finger("tail_mirror.switch_finger_width", mirror.switch_finger_width)
 
     pattern = mirror.pattern
-    if not isinstance(pattern, str) or not pattern or set(pattern) - set(MIRROR_UNITS):
-        raise DesignError(f"tail_mirror.pattern: expected a string of T (tail) and R (reference) units, "
-                          f"got {pattern!r}")
-    tail, reference = mirror.units("T"), mirror.units("R")
-    if not tail or not reference:
+    if not isinstance(pattern, str) or not pattern or set(pattern) - set(MIRROR_UNITS + MIRROR_SLICES):
+        raise DesignError(f"tail_mirror.pattern: expected a string of T (tail), R (reference) and 0 to 3 (slice) "
+                          f"units, got {pattern!r}")
+    tail, reference_units = mirror.units("T"), mirror.units("R")
+    if not tail or not reference_units:
         raise DesignError(f"tail_mirror.pattern: {pattern!r} needs at least one T and one R unit")
-    wanted = mirror.ratio * reference
+    wanted = mirror.ratio * reference_units
     if abs(wanted - round(wanted)) > 1e-9:
-        raise DesignError(f"tail_mirror.ratio: {mirror.ratio} times {reference} reference units is "
+        raise DesignError(f"tail_mirror.ratio: {mirror.ratio} times {reference_units} reference units is "
                           f"{wanted:g}, no whole number of tail units")
     if round(wanted) != tail:
-        raise DesignError(f"tail_mirror.ratio: {mirror.ratio} times {reference} reference units is "
+        raise DesignError(f"tail_mirror.ratio: {mirror.ratio} times {reference_units} reference units is "
                           f"{round(wanted)} tail units, but the pattern holds {tail}")
+    _slice_counts(pattern)
     offset = centroid_offset(pattern)
     if abs(offset) > 1e-9:
         raise DesignError(f"tail_mirror.pattern: the centroids of T and R are {offset:+.3g} units apart, "
                           f"so the pattern is not common-centroid")
-    if mirror.resistor_width < RPPD_MIN_WIDTH_UM:
+    _slice_centroids(pattern)
+    if reference and mirror.resistor_width < RPPD_MIN_WIDTH_UM:
         raise DesignError(
             f"tail_mirror.resistor_width: {mirror.resistor_width} um is under the kit's minimum rppd width of "
             f"{RPPD_MIN_WIDTH_UM} um (Rppd.a)")

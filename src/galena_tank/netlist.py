@@ -116,13 +116,27 @@ def varactor(design):
 
 
 def tail_mirror(design):
-    """Tail mirror with its rppd reference. EN high closes the switch, EN low pulls the mirror gate to VSS."""
+    """Tail mirror with its rppd reference. EN high closes the switch, EN low pulls the mirror gate to VSS.
+
+    Slice j's units have their gates on Gj, which is tied to BIAS to turn the slice on and to VSS to turn it off.
+    Without the reference, BIAS is a port and the cell is the array alone.
+    """
     mirror = design.tail_mirror
     body = [
         _device("T", "TAIL", "BIAS", "VSS", "VSS", "sg13_lv_nmos",
                 mirror.width("T"), mirror.length, mirror.fingers("T")),
         _device("R", "BIAS", "BIAS", "VSS", "VSS", "sg13_lv_nmos",
                 mirror.width("R"), mirror.length, mirror.fingers("R")),
+    ]
+    for bit in mirror.slices:
+        body.append(_device(f"S{bit}", "TAIL", f"G{bit}", "VSS", "VSS", "sg13_lv_nmos",
+                            mirror.width(str(bit)), mirror.length, mirror.fingers(str(bit))))
+    gates = [f"G{bit}" for bit in mirror.slices]
+    if not mirror.reference:
+        title = "tail mirror with binary slices" if gates else "tail mirror array"
+        return _subckt("tail_mirror", ["TAIL", "BIAS", *gates, "VSS"], body, title)
+
+    body += [
         _device("SW", "TOP", "ENB", "VDD", "VDD", "sg13_lv_pmos",
                 mirror.switch_width, SWITCH_LENGTH_UM, mirror.switch_fingers),
         f"XRREF TOP BIAS VSS rppd w={_um(mirror.resistor_width)} l={_um(mirror.resistor_length)} b=0",
@@ -130,7 +144,8 @@ def tail_mirror(design):
         _device("IN", "ENB", "EN", "VSS", "VSS", "sg13_lv_nmos", INVERTER_N_WIDTH_UM, INVERTER_LENGTH_UM, 1),
         _device("IP", "ENB", "EN", "VDD", "VDD", "sg13_lv_pmos", INVERTER_P_WIDTH_UM, INVERTER_LENGTH_UM, 1),
     ]
-    return _subckt("tail_mirror", ["TAIL", "EN", "VDD", "VSS"], body, "tail mirror with reference and enable")
+    title = "tail mirror with binary slices, reference and enable" if gates else "tail mirror with reference and enable"
+    return _subckt("tail_mirror", ["TAIL", "EN", *gates, "VDD", "VSS"], body, title)
 
 
 CORE_PORTS = ["OUTP", "OUTN", "VTUNE", "EN", "B0", "B1", "B2", "B3", "VDD", "VSS"]

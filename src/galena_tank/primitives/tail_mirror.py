@@ -1,9 +1,9 @@
-"""Tail mirror: tail and diode units in one common-centroid array, with the rppd reference and its enable."""
+"""Tail mirror: tail, diode and binary slice units on one common-centroid row, with or without the rppd reference."""
 import numpy as np
 
-from ..design import INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM, PULLDOWN_LENGTH_UM, \
-    PULLDOWN_WIDTH_UM, SWITCH_LENGTH_UM
-from ..tech.templates import STRIP_WIDTH, TemplateError, poly_pitch, snap
+from ..design import INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM, MIRROR_SLICES, \
+    PULLDOWN_LENGTH_UM, PULLDOWN_WIDTH_UM, SWITCH_LENGTH_UM
+from ..tech.templates import GATE_PAD_WIDTH, STRIP_WIDTH, TemplateError, poly_pitch, snap
 from . import guard_ring
 from .cap_bank import Canvas, bars, box, rppd
 from .pair import banded_row, extent
@@ -26,8 +26,14 @@ class MirrorError(ValueError):
 
 
 def array_params(mirror):
-    return {"type": "n", "finger_width": snap(mirror.unit_finger_width * 1000), "length": snap(mirror.length * 1000),
-            "fingers": mirror.unit_fingers * len(mirror.pattern), "dummies": mirror.dummies}
+    params = {"type": "n", "finger_width": snap(mirror.unit_finger_width * 1000),
+              "length": snap(mirror.length * 1000), "fingers": mirror.unit_fingers * len(mirror.pattern),
+              "dummies": mirror.dummies}
+    # slice gates below the row, the rest on the BIAS band above
+    if mirror.slices:
+        params["gate_sides"] = "".join("b" if unit in MIRROR_SLICES else "t" for unit in mirror.pattern
+                                       for _ in range(mirror.unit_fingers))
+    return params
 
 
 def unit_of_column(mirror, column):
@@ -37,29 +43,51 @@ def unit_of_column(mirror, column):
     return mirror.pattern[(column - 1) // mirror.unit_fingers]
 
 
+def slice_gates(mirror):
+    """Gate slots of each slice, by bit."""
+    gates = {bit: [] for bit in mirror.slices}
+    for slot in range(mirror.unit_fingers * len(mirror.pattern)):
+        unit = mirror.pattern[slot // mirror.unit_fingers]
+        if unit in MIRROR_SLICES:
+            gates[int(unit)].append(slot)
+    return gates
+
+
 def array(canvas, design):
-    """Tail and reference units on one row in a substrate ring; returns the ring box and the bands."""
+    """Tail, reference and slice units on one row in a substrate ring.
+
+    Returns the ring box, the bands and the slice gate tracks.
+    """
     mirror = design.tail_mirror
     params = array_params(mirror)
 
-    # TAIL below, the sources in the middle, BIAS above with every gate
+    # TAIL below, the sources in the middle, BIAS above with the tail and reference gates
     def strip_net(column):
         unit = unit_of_column(mirror, column)
         if unit is None:
             return "VSS"
-        return "TAIL" if unit == "T" else "BIAS"
+        return "BIAS" if unit == "R" else "TAIL"
 
     try:
         parts = banded_row(params, ("TAIL", "VSS", "BIAS"), strip_net)
     except TemplateError as error:
         raise MirrorError(f"tail_mirror: {error}") from None
+
+    # The slice gates sit under the TAIL band, so they lose the band's gate vias and drop on Metal1 instead.
+    gates = slice_gates(mirror)
+    dropped = {f"VG{slot}" for slots in gates.values() for slot in slots}
     canvas.design.append(parts["row"])
     for stack in parts["vias"]:
-        canvas.design.append(stack)
+        if stack.name not in dropped:
+            canvas.design.append(stack)
     for rect in parts["shapes"].elements.values():
         canvas.design.append(rect)
 
     low, high = extent(parts)
+    tracks = {}
+    if gates:
+        tracks = {bit: low[1] - (index + 1) * TRACK_PITCH for index, bit in enumerate(gates)}
+        low = np.array([low[0], min(tracks.values()) - TRACK_WIDTH // 2])
     origin, ring = guard_ring.around(design, low, high, poly_pitch(params["length"]), "substrate", "VSS")
     width = ring["width"]
     opening = box(origin[0] + width, origin[1] + width,
@@ -80,7 +108,20 @@ def array(canvas, design):
     canvas.rect("Metal2", box(outer[0][0], band[0][1], outer[1][0], band[1][1]), "VSS")
     for x in (outer[0][0] + width // 2, outer[1][0] - width // 2):
         canvas.via("Metal1", "Metal2", (x, (band[0][1] + band[1][1]) // 2), width, band[1][1] - band[0][1])
-    return outer, {net: box(*np.asarray(area).flatten()) for net, area in parts["bands"].items()}
+
+    # slice gates down on Metal1 to their tracks, which run out over the ring
+    pins = parts["row"].pins
+    lines = {}
+    for bit, slots in gates.items():
+        y = tracks[bit]
+        for slot in slots:
+            pad = np.asarray(pins[f"G{slot}"].xy) + parts["row"].xy
+            x = (pad[0][0] + pad[1][0]) // 2
+            canvas.rect("Metal1", box(x - GATE_PAD_WIDTH // 2, y, x + GATE_PAD_WIDTH // 2, pad[1][1]), f"G{bit}")
+            canvas.via("Metal1", "Metal2", (x, y), 0, TRACK_WIDTH)
+        lines[f"G{bit}"] = canvas.rect("Metal2", box(outer[0][0], y - TRACK_WIDTH // 2, outer[1][0],
+                                                     y + TRACK_WIDTH // 2), f"G{bit}")
+    return outer, {net: box(*np.asarray(area).flatten()) for net, area in parts["bands"].items()}, lines
 
 
 def small_devices(design):
@@ -166,7 +207,16 @@ def layout(design, cell="tail_mirror"):
     canvas = Canvas(cell)
     width, _ = guard_ring.size(design)
 
-    array_ring, bands = array(canvas, design)
+    array_ring, bands, lines = array(canvas, design)
+    for net, line in lines.items():
+        canvas.pin(net, "Metal2", line)
+    if not mirror.reference:
+        canvas.pin("TAIL", "Metal2", bands["TAIL"])
+        canvas.pin("BIAS", "Metal2", bands["BIAS"])
+        canvas.pin("VSS", "Metal1", box(array_ring[0][0], array_ring[0][1], array_ring[1][0],
+                                        array_ring[0][1] + width))
+        return canvas.designs()
+
     base = array_ring[1][1] + ARRAY_GAP
     devices = small_devices(design)
     n_ring, terminals = ring_of_devices(canvas, design, array_ring[0][0], base, "n", devices["n"],
