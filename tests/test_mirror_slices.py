@@ -1,5 +1,7 @@
 import hashlib
 import os
+import subprocess
+import sys
 
 import klayout.db as kdb
 import pytest
@@ -295,3 +297,32 @@ def test_lcvco_mirror_unchanged():
     # the flat geometry and labels of lcvco's tail_mirror as drawn before the slices existed
     layout = build(tail_mirror.layout(load(LCVCO_PATH), "tail_mirror"))
     assert _digest(layout, "tail_mirror") == "3ae91fce3e01c4319e25d1c07f09bd3d6eda882d600439559f0bca1e6ee83ec0"
+
+
+def test_slices_with_reference_have_every_port_on_metal(data, lcvco_data):
+    del data["tail_mirror"]["reference"]
+    data["tail_mirror"].update({key: lcvco_data["tail_mirror"][key] for key in REFERENCE_KEYS})
+    found = labels(build(tail_mirror.layout(parse(data), "tail_mirror")), "tail_mirror")
+    assert set(found) == {"TAIL", "EN", "G0", "G1", "G2", "G3", "VDD", "VSS"}
+    assert all(found.values())
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("pattern", "T3T2T3T1T3T2R303R2T3T1T3T2TT", "tail_mirror.pattern: slice 3 has 7 units"),
+    ("pattern", "T3T2T3T1T3T2R033R2T3T1T3T2T3T", "tail_mirror.pattern: the centroid of slice 0 is -1 units"),
+    ("reference", "off", "tail_mirror.reference: expected true or false"),
+    ("switch_fingers", 4, "tail_mirror.switch_fingers: belongs to the reference branch"),
+])
+def test_bad_slices_write_nothing(tmp_path, data, key, value, message):
+    data["tail_mirror"][key] = value
+    bad = tmp_path / "bad.yaml"
+    bad.write_text(yaml.safe_dump(data))
+    out = tmp_path / "out"
+    for view in ("gds", "netlist"):
+        result = subprocess.run(
+            [sys.executable, "-m", "galena_tank.build", view, "--design", str(bad), "--out", str(out), "tail_mirror"],
+            capture_output=True, text=True, env={**os.environ, "PYTHONPATH": os.path.join(ROOT, "src")},
+        )
+        assert result.returncode == 2
+        assert message in result.stderr
+        assert not out.exists()

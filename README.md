@@ -77,7 +77,7 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `pair_n`, `pair_p` | cross-coupled pairs | laygo2 |
 | `cap_bank` | 4-bit binary-weighted cap_cmim bank with NMOS switches, rppd bias and bit inverters, in one row or in two with the lower turned over | laygo2 |
 | `varactor` | sg13_lv_nmos varactor pair | laygo2 |
-| `tail_mirror` | common-centroid NMOS tail mirror with its rppd reference, PMOS switch, EN inverter and gate pulldown | laygo2 |
+| `tail_mirror` | common-centroid NMOS tail mirror with its rppd reference, PMOS switch, EN inverter and gate pulldown, or with binary-weighted output slices and without the reference (Tail mirror, Binary slices) | laygo2 |
 | `lcvco_core` | the pairs, tail mirror, varactor and bank placed on the spiral's axis, with the tank trunks, tail straps and supplies | laygo2 instances, wires as laygo2 rectangles placed by the generator (no laygo2 router) |
 | `lcvco` | the spiral beside `lcvco_core`, with the leads mirrored about the axis | laygo2 instances and rectangles |
 
