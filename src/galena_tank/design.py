@@ -61,7 +61,7 @@ MIRROR_MIN_LENGTH_UM = 0.5
 MIRROR_UNITS = ("T", "R")
 MIRROR_SLICES = ("0", "1", "2", "3")
 
-# the switch branch, which a mirror without its reference leaves out
+# sizes of the reference branch, which a mirror without its reference leaves out
 REFERENCE_KEYS = ("resistor_width", "resistor_length", "switch_finger_width", "switch_fingers")
 
 
