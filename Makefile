@@ -75,8 +75,8 @@ checks: gds
 # frequency against code and VTUNE at every corner, from VTUNE ramps on our own extraction of lcvco
 TABLES = $(BUILD)/calibration/tables/swing.csv
 
-$(TABLES): $(BUILD)/merged/lcvco.spice bench/tune_table.sp bench/startup.sp
-	$(PYTHON) -m galena_tank.vco.tables --build $(BUILD) --jobs $(JOBS) --out $(BUILD)/calibration/tables
+$(TABLES): $(BUILD)/merged/lcvco.spice bench/lcvco/tune_table.sp bench/lcvco/startup.sp bench/osc/startup.ctl
+	$(PYTHON) -m galena_tank.osc.tables --build $(BUILD) --jobs $(JOBS) --out $(BUILD)/calibration/tables
 
 $(BUILD)/merged/lcvco.spice:
 	@echo "error: no $@; run make pex first" >&2; exit 1
@@ -85,12 +85,12 @@ tables: $(TABLES)
 
 # behavioural model from the tables, for ngspice through OpenVAF
 veriloga: $(TABLES)
-	$(PYTHON) -m galena_tank.vco.veriloga --build $(BUILD) --tables $(BUILD)/calibration/tables \
+	$(PYTHON) -m galena_tank.osc.veriloga --build $(BUILD) --tables $(BUILD)/calibration/tables \
 		--limits signoff/lcvco.limits.toml --out $(BUILD)/va/lcvco.va --osdi $(BUILD)/va/lcvco.osdi
 
 # the code for 2.4 GHz at each corner, then that code over VTUNE at transistor level
 calibrate: $(TABLES)
-	$(PYTHON) -m galena_tank.vco.calibration --build $(BUILD) --jobs $(JOBS) --tables $(BUILD)/calibration/tables \
+	$(PYTHON) -m galena_tank.osc.calibration --build $(BUILD) --jobs $(JOBS) --tables $(BUILD)/calibration/tables \
 		--out $(BUILD)/calibration
 
 # the datasheet from signoff's last run, the tables and the spiral bench
@@ -103,23 +103,23 @@ STUDY = --build $(BUILD) --jobs $(JOBS)
 
 characterise: netlist model pex
 	@status=0; \
-	$(PYTHON) -m galena_tank.vco.characterise $(STUDY) --design $(DESIGN) --out $(BUILD)/characterise || status=1; \
-	$(PYTHON) -m galena_tank.vco.tail $(STUDY) --design $(DESIGN) --out $(BUILD)/characterise/tail || status=1; \
+	$(PYTHON) -m galena_tank.lcvco.characterise $(STUDY) --design $(DESIGN) --out $(BUILD)/characterise || status=1; \
+	$(PYTHON) -m galena_tank.lcvco.tail $(STUDY) --design $(DESIGN) --out $(BUILD)/characterise/tail || status=1; \
 	signoff extract signoff/lcvco.toml $(SIGNOFF_FLAGS) --to $(BUILD)/extracted cap_bank varactor tail_mirror \
 		|| status=1; \
-	$(PYTHON) -m galena_tank.vco.characterise $(STUDY) --design $(DESIGN) --extracted $(BUILD)/extracted \
+	$(PYTHON) -m galena_tank.lcvco.characterise $(STUDY) --design $(DESIGN) --extracted $(BUILD)/extracted \
 		--out $(BUILD)/characterise/extracted || status=1; \
-	$(PYTHON) -m galena_tank.vco.tail $(STUDY) --design $(DESIGN) --extracted $(BUILD)/extracted/tail_mirror.spice \
+	$(PYTHON) -m galena_tank.lcvco.tail $(STUDY) --design $(DESIGN) --extracted $(BUILD)/extracted/tail_mirror.spice \
 		--out $(BUILD)/characterise/extracted/tail || status=1; \
-	$(PYTHON) -m galena_tank.vco.cost $(STUDY) || status=1; \
-	$(PYTHON) -m galena_tank.vco.block_study $(STUDY) || status=1; \
-	$(PYTHON) -m galena_tank.vco.hand --build $(BUILD) --design $(DESIGN) || status=1; \
-	$(PYTHON) -m galena_tank.vco.frequency_hand $(STUDY) || status=1; \
-	$(PYTHON) -m galena_tank.vco.timestep $(STUDY) || status=1; \
-	$(PYTHON) -m galena_tank.vco.window_study $(STUDY) || status=1; \
-	$(PYTHON) -m galena_tank.vco.ramp_study $(STUDY) || status=1; \
-	$(PYTHON) -m galena_tank.vco.crossings $(STUDY) || status=1; \
-	$(PYTHON) -m galena_tank.vco.pnoise --study $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.lcvco.cost $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.lcvco.block_study $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.lcvco.hand --build $(BUILD) --design $(DESIGN) || status=1; \
+	$(PYTHON) -m galena_tank.lcvco.frequency_hand $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.lcvco.timestep $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.lcvco.window_study $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.lcvco.ramp_study $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.lcvco.crossings $(STUDY) || status=1; \
+	$(PYTHON) -m galena_tank.lcvco.pnoise_study $(STUDY) || status=1; \
 	$(SUBMAKE) veriloga calibrate || status=1; \
 	exit $$status
 

@@ -6,7 +6,8 @@ import pytest
 
 from galena_tank import netlist
 from galena_tank.design import load
-from galena_tank.vco import characterise as ch
+from galena_tank.lcvco import characterise as ch
+from galena_tank.osc import ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = load(os.path.join(ROOT, "design", "lcvco.yaml"))
@@ -57,16 +58,16 @@ def test_cmim_hand_check(tmp_path):
     # one unit cmim at tt against its drawn area and perimeter
     width, length = DESIGN.cap_bank.unit_width, DESIGN.cap_bank.unit_length
     expected = CMIM_AREA_F_PER_UM2 * width * length + CMIM_PERIMETER_F_PER_UM * 2 * (width + length)
-    corner = ch.corners(os.path.join(ROOT, "signoff", "lcvco.limits.toml"))["tt"]
+    corner = ngspice.corners(os.path.join(ROOT, "signoff", "lcvco.limits.toml"))["tt"]
     text = "\n".join([
-        "* one cmim", ch.models(corner),
+        "* one cmim", ngspice.models(corner),
         "VP p 0 dc 0 ac 1",
         f"XC p 0 cap_cmim w={width}u l={length}u",
         ".control", "set num_threads=1", "ac lin 1 100e6 100e6",
         "let re_c_0 = real(-i(vp))", "let im_c_0 = imag(-i(vp))", "print re_c_0 im_c_0",
         "quit", ".endc", ".end", "",
     ])
-    log = ch.run(str(tmp_path / "cmim"), text)
+    log = ngspice.run(str(tmp_path / "cmim"), text)
     admittance = ch.parse_admittances(log, ["c"], 1)["c"][0]
     simulated = admittance.imag / (2 * math.pi * 100e6)
     assert simulated == pytest.approx(expected, rel=0.005)

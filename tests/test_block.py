@@ -5,8 +5,8 @@ import pytest
 
 from galena_tank import netlist
 from galena_tank.design import load
+from galena_tank.lcvco import block
 from galena_tank.tech.layers import LAYERS
-from galena_tank.vco import block
 
 from test_bank import build, labels
 

@@ -5,8 +5,8 @@ import pytest
 from galena_tank import merged, netlist
 from galena_tank.design import load
 from galena_tank.inductor.extract import ExtractionError
-from galena_tank.vco import block_study
-from galena_tank.vco.characterise import CharacteriseError
+from galena_tank.lcvco import block_study
+from galena_tank.osc.ngspice import CharacteriseError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = load(os.path.join(ROOT, "design", "lcvco.yaml"))

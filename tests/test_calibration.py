@@ -2,9 +2,9 @@ import os
 
 import pytest
 
-from galena_tank.vco import calibration, tables
-from galena_tank.vco.calibration import CalibrationError
-from galena_tank.vco.tables import TableError
+from galena_tank.osc import calibration, tables
+from galena_tank.osc.calibration import CalibrationError
+from galena_tank.osc.tables import TableError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "calibration")

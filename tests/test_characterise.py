@@ -4,8 +4,9 @@ import os
 import numpy as np
 import pytest
 
-from galena_tank.vco import characterise as ch
-from galena_tank.vco.characterise import CharacteriseError
+from galena_tank.lcvco import characterise as ch
+from galena_tank.osc import ngspice
+from galena_tank.osc.ngspice import CharacteriseError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "bank")
@@ -171,14 +172,14 @@ def test_fundamental_of_a_short_run_fails():
 
 def test_deck_with_unfilled_value_fails():
     with pytest.raises(CharacteriseError, match="no value for @NETLIST@"):
-        ch.deck(os.path.join(ch.BENCH, "char_varactor.sp"), {"MODELS": "", "VDD": 1.2})
+        ngspice.deck(os.path.join(ngspice.BENCH, "lcvco", "char_varactor.sp"), {"MODELS": "", "VDD": 1.2})
 
 
 def test_missing_corner_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
     with pytest.raises(CharacteriseError, match="no corner ss_hot"):
-        ch.corners(str(limits))
+        ngspice.corners(str(limits))
 
 
 def _shares(steps):

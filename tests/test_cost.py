@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from galena_tank import paths
-from galena_tank.vco import characterise, cost
-from galena_tank.vco.characterise import CharacteriseError
+from galena_tank.lcvco import cost
+from galena_tank.osc import ngspice
+from galena_tank.osc.ngspice import CharacteriseError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "cost")
@@ -212,7 +213,7 @@ def _stand_in(monkeypatch, cpu_tran, cpu_op, log="ngspice_tran.txt", wave=None):
                 handle.write(_text(wave))
         return _text(log), next(tran)
 
-    monkeypatch.setattr(characterise, "run_timed", run_timed)
+    monkeypatch.setattr(ngspice, "run_timed", run_timed)
 
 
 def _measure(tmp_path, repeats=3):

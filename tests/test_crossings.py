@@ -4,8 +4,9 @@ import os
 import pytest
 
 from galena_tank import paths
-from galena_tank.vco import crossings, tables
-from galena_tank.vco.crossings import CrossingError
+from galena_tank.lcvco import crossings
+from galena_tank.lcvco.crossings import CrossingError
+from galena_tank.osc import tables
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "crossings")

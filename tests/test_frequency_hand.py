@@ -3,8 +3,8 @@ import os
 
 import pytest
 
-from galena_tank.vco import frequency_hand
-from galena_tank.vco.characterise import CharacteriseError
+from galena_tank.lcvco import frequency_hand
+from galena_tank.osc.ngspice import CharacteriseError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from galena_tank.vco import hand
-from galena_tank.vco.characterise import CharacteriseError
+from galena_tank.lcvco import hand
+from galena_tank.osc.ngspice import CharacteriseError
 
 OP = {"gm_n": 10e-3, "gds_n": 0.8e-3, "gm_p": 9e-3, "gds_p": 0.5e-3, "i_tail": 1.4e-3, "v_bias": 0.42,
       "v_outp": 0.69, "v_outn": 0.69}

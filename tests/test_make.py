@@ -57,8 +57,8 @@ def test_every_step_of_check_names_the_variant_folder():
     for step in ("galena_tank.build gds --design tests/cases/design/variant.yaml --out build-variant/gds",
                  "galena_tank.inductor.model --gds build-variant/gds/spiral.gds --out build-variant/model",
                  "--out build-variant/lef/lcvco.lef", "--out build-variant/xschem/lcvco.sym",
-                 "--out build-variant/merged/$cell.spice", "galena_tank.vco.tables --build build-variant",
-                 "galena_tank.vco.veriloga --build build-variant", "galena_tank.vco.calibration --build build-variant",
+                 "--out build-variant/merged/$cell.spice", "galena_tank.osc.tables --build build-variant",
+                 "galena_tank.osc.veriloga --build build-variant", "galena_tank.osc.calibration --build build-variant",
                  "galena_tank.checks all --gds build-variant/gds",
                  "galena_tank.views.datasheet --build build-variant --design tests/cases/design/variant.yaml",
                  "--spec build-variant/signoff/lcvco/spec",
@@ -69,10 +69,10 @@ def test_every_step_of_check_names_the_variant_folder():
 
 def test_every_study_names_the_variant_folder():
     text = dry_run("characterise")
-    studies = re.findall(r"-m galena_tank\.vco\.(\w+)", text)
+    studies = re.findall(r"-m galena_tank\.lcvco\.(\w+)", text)
     assert len(studies) == 13, studies
     for line in text.splitlines():
-        if "-m galena_tank.vco." in line:
+        if "-m galena_tank.lcvco." in line:
             assert "--build build-variant" in line, line
     assert not re.search(r"(?<![\w-])build/", text), "a study names the main build"
     assert "signoff extract signoff/lcvco.toml -D build=build-variant --to build-variant/extracted" in text

@@ -4,9 +4,10 @@ import os
 import numpy as np
 import pytest
 
-from galena_tank.vco import pnoise
-from galena_tank.vco.pnoise import NoiseError
-from galena_tank.vco.startup import BenchError
+from galena_tank.lcvco import pnoise_study
+from galena_tank.osc import pnoise
+from galena_tank.osc.pnoise import NoiseError
+from galena_tank.osc.startup import BenchError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NAMES = ["frequency", "inoise_spectrum", "onoise_n.xdut.x0.nsg13_lv_pmos", "onoise_n.xdut.x0.nsg13_lv_pmos_idid",
@@ -161,4 +162,4 @@ def test_leeson_against_the_tank_capacitance():
     capacitance = 1 / ((2 * math.pi * frequency) ** 2 * inductance)
     expected = 10 * math.log10(density / (4 * capacitance ** 2 * (2 * math.pi * 1e6) ** 2 * swing ** 2))
     for quality in (5.0, 12.0):
-        assert pnoise.leeson_dbc(density, frequency, inductance, quality, swing) == pytest.approx(expected, abs=1e-9)
+        assert pnoise_study.leeson_dbc(density, frequency, inductance, quality, swing) == pytest.approx(expected, abs=1e-9)

@@ -4,8 +4,9 @@ import os
 import numpy as np
 import pytest
 
-from galena_tank.vco import characterise, ramp_study, startup, tables
-from galena_tank.vco.ramp_study import Outcome, StudyError
+from galena_tank.lcvco import ramp_study
+from galena_tank.lcvco.ramp_study import Outcome, StudyError
+from galena_tank.osc import ngspice, startup, tables
 
 VDD = 1.2
 LIMITS = "signoff/lcvco.limits.toml"
@@ -220,11 +221,11 @@ def _fake_points(points, stop_ns):
 
 
 def _corner():
-    return characterise.corners(LIMITS)["tt"]
+    return ngspice.corners(LIMITS)["tt"]
 
 
 def test_ramp_outcome_meets_points_on_the_curve(monkeypatch, tmp_path):
-    monkeypatch.setattr(characterise, "run_timed", _fake_run(LONG))
+    monkeypatch.setattr(ngspice, "run_timed", _fake_run(LONG))
     fixed = {(7, 0.65): float(_curve(0.65)), (7, 0.0): float(_curve(0.0)), (7, VDD): float(_curve(VDD))}
     found = ramp_study.ramp_outcome(str(tmp_path), _corner(), LONG, fixed, fixed)
     assert found.refusal == "" and found.seconds == 12.5
@@ -235,35 +236,35 @@ def test_ramp_outcome_meets_points_on_the_curve(monkeypatch, tmp_path):
 
 def test_ramp_outcome_refuses_holds_too_short_to_read(monkeypatch, tmp_path):
     lengths = tables.Ramp(hold=1.0, ramp=30.0, tail=4.0)
-    monkeypatch.setattr(characterise, "run_timed", _fake_run(lengths))
+    monkeypatch.setattr(ngspice, "run_timed", _fake_run(lengths))
     found = ramp_study.ramp_outcome(str(tmp_path), _corner(), lengths, {(7, 0.65): 2.3e9}, {(7, 0.65): 2.3e9})
     assert "whole cycles" in found.refusal and found.differences == {}
     assert not ramp_study.passes(found)
 
 
 def test_ramp_outcome_without_waves_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(characterise, "run_timed", _fake_run(LONG, write=False))
+    monkeypatch.setattr(ngspice, "run_timed", _fake_run(LONG, write=False))
     with pytest.raises(startup.BenchError, match="cannot read"):
         ramp_study.ramp_outcome(str(tmp_path), _corner(), LONG, {(7, 0.65): 2.3e9}, {(7, 0.65): 2.3e9})
 
 
 def test_ramp_outcome_with_a_garbled_wave_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(characterise, "run_timed", _fake_run(LONG))
-    original = characterise.run_timed
+    monkeypatch.setattr(ngspice, "run_timed", _fake_run(LONG))
+    original = ngspice.run_timed
 
     def garble(folder, text):
         result = original(folder, text)
         with open(os.path.join(folder, "wave_3.txt"), "a") as handle:
             handle.write("4.1e-08 nan?\n")
         return result
-    monkeypatch.setattr(characterise, "run_timed", garble)
+    monkeypatch.setattr(ngspice, "run_timed", garble)
     with pytest.raises(startup.BenchError, match="wave_3.txt"):
         ramp_study.ramp_outcome(str(tmp_path), _corner(), LONG, {(7, 0.65): 2.3e9}, {(7, 0.65): 2.3e9})
 
 
 def test_settled_points_read_the_late_cycles(monkeypatch, tmp_path):
     points = [(7, 0.0), (7, 0.65)]
-    monkeypatch.setattr(characterise, "run_timed", _fake_points(points, ramp_study.SETTLED_STOP_NS))
+    monkeypatch.setattr(ngspice, "run_timed", _fake_points(points, ramp_study.SETTLED_STOP_NS))
     found, seconds = ramp_study.run_settled(str(tmp_path), _corner(), points)
     assert seconds == 3.0
     for point in points:
@@ -280,7 +281,7 @@ def test_settled_points_cut_short_fail(monkeypatch, tmp_path):
         rows = np.loadtxt(path)
         np.savetxt(path, rows[rows[:, 0] < 15e-9])
         return result
-    monkeypatch.setattr(characterise, "run_timed", short)
+    monkeypatch.setattr(ngspice, "run_timed", short)
     with pytest.raises(StudyError, match="before 20 ns"):
         ramp_study.run_settled(str(tmp_path), _corner(), points)
 

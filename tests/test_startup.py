@@ -6,8 +6,8 @@ import sys
 import numpy as np
 import pytest
 
-from galena_tank.vco import startup
-from galena_tank.vco.startup import BenchError
+from galena_tank.osc import startup
+from galena_tank.osc.startup import BenchError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "startup")
@@ -190,7 +190,7 @@ def test_bad_output_fails(name, words):
 def test_post_script_prints_the_figures(tmp_path):
     data = _run(_growth(0.8, 2e-9))
     np.savetxt(tmp_path / "startup.txt", data)
-    result = subprocess.run([sys.executable, "-m", "galena_tank.vco.startup"], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "galena_tank.osc.startup"], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
                                  "PYTHONPATH": os.path.join(ROOT, "src")})
     assert result.returncode == 0, result.stderr
@@ -200,7 +200,7 @@ def test_post_script_prints_the_figures(tmp_path):
 
 def test_post_script_fails_on_garbled_output(tmp_path):
     (tmp_path / "startup.txt").write_text("0 1 2 3 x\n1 2 3 4 5\n")
-    result = subprocess.run([sys.executable, "-m", "galena_tank.vco.startup"], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "galena_tank.osc.startup"], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
                                  "PYTHONPATH": os.path.join(ROOT, "src")})
     assert result.returncode != 0

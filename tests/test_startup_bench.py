@@ -5,10 +5,10 @@ import sys
 import numpy as np
 import pytest
 
-from galena_tank.vco import characterise, startup
+from galena_tank.osc import ngspice, startup
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH = os.path.join(ROOT, "bench", "startup.sp")
+BENCH = os.path.join(ROOT, "bench", "lcvco", "startup.sp")
 STANDIN = os.path.join(ROOT, "tests", "cases", "startup", "standin.spice")
 
 # the stand-in's tank loses 2.55 mS, so the envelope grows at (gain - 2.55 mS) / 3.82 pF
@@ -19,8 +19,7 @@ FAST_LIVE = "5m"
 
 def deck(gain):
     """The start-up bench as signoff runs it, with the stand-in in place of the block."""
-    with open(BENCH) as handle:
-        title, body = handle.read().split("\n", 1)
+    title, body = ngspice.bench_text(BENCH).split("\n", 1)
     with open(STANDIN) as handle:
         standin = handle.read().replace("@GAIN@", gain)
     return "\n".join([title, standin, body.replace("{vdd}", "1.2")])
@@ -28,10 +27,10 @@ def deck(gain):
 
 def run(tmp_path, gain):
     """Last simulated time in ns and the post script's figures."""
-    log, _ = characterise.run_timed(str(tmp_path), deck(gain))
-    characterise.check_log(log)
+    log, _ = ngspice.run_timed(str(tmp_path), deck(gain))
+    ngspice.check_log(log)
     data = startup.read_waveform(os.path.join(tmp_path, "startup.txt"))
-    result = subprocess.run([sys.executable, "-m", "galena_tank.vco.startup"], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "galena_tank.osc.startup"], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in

@@ -7,11 +7,12 @@ import time
 import numpy as np
 import pytest
 
+from galena_tank.lcvco import block_study
+from galena_tank.osc import ngspice, startup
+from galena_tank.osc.startup import BenchError
 from galena_tank.views import symbol, xschem
 from galena_tank.views.symbol import SymbolError
 from galena_tank.views.xschem import XschemError
-from galena_tank.vco import block_study, characterise, startup
-from galena_tank.vco.startup import BenchError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "xschem")
@@ -242,8 +243,8 @@ def test_testbench_netlists_and_oscillates(tmp_path):
     assert f".include {os.path.abspath(netlist)}" in text.splitlines()
 
     # short transient at tt
-    corner = characterise.corners(LIMITS)["tt"]
-    deck = xschem.deck(text, [characterise.models(corner), f".include {os.path.abspath(model)}"])
+    corner = ngspice.corners(LIMITS)["tt"]
+    deck = xschem.deck(text, [ngspice.models(corner), f".include {os.path.abspath(model)}"])
     wave, ngspice_s = block_study.run(str(tmp_path / "run"), deck)
     figures = xschem.oscillation(startup.read_waveform(wave))
 

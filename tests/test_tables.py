@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from galena_tank.vco import characterise, tables
-from galena_tank.vco.tables import TableError
+from galena_tank.osc import ngspice, tables
+from galena_tank.osc.tables import TableError
 
 VDD = 1.2
 LIMITS = "signoff/lcvco.limits.toml"
@@ -49,7 +49,7 @@ def test_ramp_gives_the_curve_within_a_twentieth_of_a_percent():
 def test_shorter_lengths_reach_the_deck_and_the_reading():
     lengths = tables.Ramp(hold=3.0, ramp=20.0, tail=3.0)
     assert tables.ramp_times(lengths) == (5.0, 25.0, 28.0)
-    deck = tables.ramp_deck(characterise.corners(LIMITS)["tt"], lengths=lengths)
+    deck = tables.ramp_deck(ngspice.corners(LIMITS)["tt"], lengths=lengths)
     assert "pwl(0 0 5.0n 0 25.0n 1.2 28.0n 1.2)" in deck and deck.count("tran 10p 28.0n 0 10p") == 16
     vtune, frequency, low, high = tables.ramp_samples(*_waveform(lengths=lengths), VDD, lengths)
     assert low == pytest.approx(_curve(0.0), rel=2e-4)
@@ -196,7 +196,7 @@ def test_swings_and_corners(tmp_path):
 
 
 def test_decks():
-    corner = characterise.corners(LIMITS)["ss_hot"]
+    corner = ngspice.corners(LIMITS)["ss_hot"]
     ramp = tables.ramp_deck(corner)
     assert ramp.startswith("* lcvco frequency table")
     assert ramp.count("tran 10p") == 16 and ramp.count("wrdata wave_") == 16

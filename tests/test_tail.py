@@ -6,9 +6,9 @@ import pytest
 
 from galena_tank import netlist
 from galena_tank.design import load
-from galena_tank.vco import characterise
-from galena_tank.vco import tail
-from galena_tank.vco.characterise import CharacteriseError
+from galena_tank.lcvco import tail
+from galena_tank.osc import ngspice
+from galena_tank.osc.ngspice import CharacteriseError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "tail")
@@ -271,7 +271,7 @@ def test_missing_extraction_fails(design, tmp_path):
 def test_tt_dc_point_and_hand_check(design, tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is missing, so the tail mirror's DC point cannot run")
-    corner = characterise.corners(os.path.join(ROOT, "signoff", "lcvco.limits.toml"))["tt"]
+    corner = ngspice.corners(os.path.join(ROOT, "signoff", "lcvco.limits.toml"))["tt"]
     path, schematic = tail.mirror_netlist(design, tmp_path / "netlist")
     figures = tail.dc_run(corner, str(tmp_path / "dc"), tail.bench_values(path, schematic))
     resistor = tail.kit_resistance(schematic)

@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from galena_tank.vco import tables, timestep
-from galena_tank.vco.timestep import StepError
+from galena_tank.lcvco import timestep
+from galena_tank.lcvco.timestep import StepError
+from galena_tank.osc import tables
 
 
 def row(measured, hand, label="tt code 7 at 0.6 V"):

@@ -6,12 +6,12 @@ import sys
 
 import pytest
 
-from galena_tank.vco import tune
-from galena_tank.vco.tune import BenchError
+from galena_tank.osc import ngspice, tune
+from galena_tank.osc.tune import BenchError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "tune")
-BENCH = os.path.join(ROOT, "bench", "tune.sp")
+BENCH = os.path.join(ROOT, "bench", "lcvco", "tune.sp")
 VDD = 1.2
 STEP = 10e-12
 # the run limit at the bench's own tune_floor of 1 GHz
@@ -140,7 +140,7 @@ def test_bad_output_fails(name, words):
 
 def test_post_script(tmp_path):
     (tmp_path / "tune.txt").write_text(_lines(_points()))
-    result = subprocess.run([sys.executable, "-m", "galena_tank.vco.tune"], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "galena_tank.osc.tune"], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
                                  "PYTHONPATH": os.path.join(ROOT, "src")})
     assert result.returncode == 0, result.stderr
@@ -152,7 +152,7 @@ def test_post_script_fails_on_a_short_file(tmp_path):
     points = _points()
     del points[(0, 0.0)]
     (tmp_path / "tune.txt").write_text(_lines(points))
-    result = subprocess.run([sys.executable, "-m", "galena_tank.vco.tune"], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "galena_tank.osc.tune"], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
                                  "PYTHONPATH": os.path.join(ROOT, "src")})
     assert result.returncode != 0
@@ -163,7 +163,7 @@ def test_post_script_fails_on_a_short_point(tmp_path):
     lines = _lines(_points()).splitlines()
     lines[5] = " ".join(lines[5].split()[:5] + ["short", "8", "1.3e-08"])
     (tmp_path / "tune.txt").write_text("\n".join(lines) + "\n")
-    result = subprocess.run([sys.executable, "-m", "galena_tank.vco.tune"], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "galena_tank.osc.tune"], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
                                  "PYTHONPATH": os.path.join(ROOT, "src")})
     assert result.returncode != 0
@@ -173,11 +173,16 @@ def test_post_script_fails_on_a_short_point(tmp_path):
 
 # the bench itself, on the stand-in oscillator
 
-def _cards(path):
-    """A deck as signoff passes it on: no title, comments or .end."""
-    with open(path) as handle:
-        lines = [line.strip() for line in handle.read().split("\n")[1:]]
-    return [line for line in lines if line and not line.startswith("*") and line.lower() != ".end"]
+def _cards(path, title=True):
+    """A deck as signoff passes it on: its includes read in, and no title, comments or .end."""
+    lines = [line.strip() for line in ngspice.bench_text(path).split("\n")[1 if title else 0:]]
+    cards = []
+    for line in lines:
+        if line.lower().startswith(".include "):
+            cards += _cards(line.split(None, 1)[1], title=False)
+        elif line and not line.startswith("*") and line.lower() != ".end":
+            cards.append(line)
+    return cards
 
 
 def _run(folder, params, control=None):

@@ -8,9 +8,9 @@ import sys
 import numpy as np
 import pytest
 
-from galena_tank.vco import characterise, startup, tables, veriloga
-from galena_tank.vco.startup import BenchError
-from galena_tank.vco.veriloga import ModelError
+from galena_tank.osc import ngspice, startup, tables, veriloga
+from galena_tank.osc.startup import BenchError
+from galena_tank.osc.veriloga import ModelError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "veriloga")
@@ -116,7 +116,7 @@ def test_corner_order_follows_the_limits_file(folder, tmp_path):
 # bad inputs
 
 def _cli(tables_folder, out, limits=LIMITS, osdi=None, path=None):
-    command = [sys.executable, "-m", "galena_tank.vco.veriloga", "--tables", str(tables_folder),
+    command = [sys.executable, "-m", "galena_tank.osc.veriloga", "--tables", str(tables_folder),
                "--limits", str(limits), "--out", str(out)]
     if osdi:
         command += ["--osdi", str(osdi)]
@@ -294,8 +294,8 @@ def test_phase_holds_over_a_long_run(model, read):
     folder = str(model["runs"] / "long")
     text = veriloga.deck(model["osdi"], 0, 9, 0.45).replace("tran 5.0p 11.0n 1.0n 5.0p", "tran 5p 300n 290n 5p")
     assert "300n" in text
-    log, _ = characterise.run_timed(folder, text)
-    characterise.check_log(log)
+    log, _ = ngspice.run_timed(folder, text)
+    ngspice.check_log(log)
     data = startup.read_waveform(os.path.join(folder, veriloga.WAVEFORM), columns=3)
     rising = startup.crossings(data[:, 0], data[:, 1] - data[:, 2], rising_only=True)
     expected = tables.interpolate(read["tt"], 9, 0.45)

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from galena_tank.vco import model_check
+from galena_tank.osc import model_check
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

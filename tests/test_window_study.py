@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from galena_tank.vco import ramp_study, startup, tune, window_study
-from galena_tank.vco.window_study import StudyError
+from galena_tank.lcvco import ramp_study, window_study
+from galena_tank.lcvco.window_study import StudyError
+from galena_tank.osc import startup, tune
 
 F = 2.4e9
 

@@ -10,7 +10,7 @@ from .primitives.pair import PairError
 from .primitives.tail_mirror import MirrorError
 from .tech.export import Writer
 from .tech.templates import TemplateError
-from .vco.block import BlockError
+from .lcvco.block import BlockError
 
 # cell name, module with layout(design) and its schematic writer
 CELLS = {
@@ -23,8 +23,8 @@ CELLS = {
     "cap_bank": "galena_tank.primitives.cap_bank",
     "varactor": "galena_tank.primitives.varactor",
     "tail_mirror": "galena_tank.primitives.tail_mirror",
-    "lcvco_core": "galena_tank.vco.block",
-    "lcvco": "galena_tank.vco.block",
+    "lcvco_core": "galena_tank.lcvco.block",
+    "lcvco": "galena_tank.lcvco.block",
 }
 
 

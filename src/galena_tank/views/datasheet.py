@@ -12,15 +12,16 @@ import tomllib
 import numpy as np
 
 from .. import paths
-from ..vco import characterise, startup, tables
+from ..lcvco.description import BLOCK
+from ..osc import ngspice, startup, tables
+from ..osc.ngspice import CharacteriseError
 from . import symbol
-from ..vco.characterise import CharacteriseError
 
 CELL = "lcvco"
 DESIGN = "design/lcvco.yaml"
 LIMITS = "signoff/lcvco.limits.toml"
 PENDING = "signoff/pending"
-SPIRAL_BENCH = os.path.join(characterise.BENCH, "spiral.sp")
+SPIRAL_BENCH = BLOCK.bench("spiral.sp")
 SPIRAL_TEMPERATURES = (27, 125)
 TARGET_GHZ = 2.4
 
@@ -258,7 +259,7 @@ def spiral_runs(out, limits=LIMITS):
     """Q and L of the extracted spiral against frequency from the spiral bench, at 27 C and 125 C."""
     from ..inductor import q_post
 
-    corner = dict(characterise.corners(limits)["tt"])
+    corner = dict(ngspice.corners(limits)["tt"])
     with open(SPIRAL_BENCH) as handle:
         title, body = handle.read().split("\n", 1)
     library = os.path.abspath(paths.build(*SPIRAL_LIBRARY))
@@ -267,12 +268,12 @@ def spiral_runs(out, limits=LIMITS):
     for temperature in SPIRAL_TEMPERATURES:
         corner["temp"] = temperature
         folder = os.path.join(out, "runs", f"spiral_{temperature}")
-        deck = "\n".join([title, characterise.models(corner), f".include {library}", f".include {netlist}", body])
+        deck = "\n".join([title, ngspice.models(corner), f".include {library}", f".include {netlist}", body])
         path = os.path.join(folder, "zin.txt")
         if os.path.exists(path):
             os.remove(path)
-        log = characterise.run(folder, deck)
-        characterise.check_log(log)
+        log = ngspice.run(folder, deck)
+        ngspice.check_log(log)
         try:
             frequency, impedance = q_post.read_impedance(path)
         except q_post.BenchError as error:
@@ -480,7 +481,7 @@ def document(context):
               f"125 C ({context['run']}, {context['date']}).", "",
               f"![Frequency against VTUNE]({context['images']['tuning']})", "",
               f"Frequency against VTUNE for every code at {', '.join(TUNING_CORNERS)}, from the frequency tables "
-              f"(`python -m galena_tank.vco.tables` into `{paths.build(*TABLES)}`, {context['run']}, "
+              f"(`python -m galena_tank.osc.tables` into `{paths.build(*TABLES)}`, {context['run']}, "
               f"{context['tables_date']}).", "",
               f"![Start-up]({context['images']['startup']})", "",
               f"The start-up bench at {STARTUP_CORNER}, the slowest start, on `{paths.build(*MERGED)}` "

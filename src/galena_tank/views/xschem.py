@@ -6,8 +6,8 @@ import subprocess
 
 import numpy as np
 
-from ..vco import startup
-from ..vco.startup import BenchError
+from ..osc import startup
+from ..osc.startup import BenchError
 from .symbol import cards
 
 XSCHEM = "xschem"

@@ -12,7 +12,7 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from galena_tank.vco import crossings
+from galena_tank.lcvco import crossings
 
 
 def cases():

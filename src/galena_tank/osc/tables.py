@@ -1,4 +1,4 @@
-"""Frequency of lcvco against code and VTUNE at each corner, from VTUNE ramps on our own extraction."""
+"""Frequency of an oscillator against code and VTUNE at each corner, from VTUNE ramps on our own extraction."""
 import argparse
 import math
 import os
@@ -9,16 +9,13 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import paths
-from . import block_study, characterise, startup
-from .characterise import CharacteriseError
+from . import blocks, ngspice, startup
+from .ngspice import CharacteriseError
 
-CODES = 16
+CODES = blocks.CODES
 BITS = 4
 HEADER = "code,vtune_v,frequency_hz"
 SWING_HEADER = "corner,swing_mv"
-
-TABLE_BENCH = os.path.join(characterise.BENCH, "tune_table.sp")
-STARTUP_BENCH = os.path.join(characterise.BENCH, "startup.sp")
 
 # each code: kick, settle, hold VTUNE at 0, ramp to the supply, hold there
 SETTLE_NS = 2.0
@@ -78,8 +75,9 @@ def table_path(folder, corner):
     return os.path.join(folder, f"{corner}.csv")
 
 
-def write_table(path, corner, table, command):
-    lines = [f"# lcvco frequency against code and VTUNE at {corner}, written by {command}", HEADER]
+def write_table(path, corner, table, command, block=None):
+    name = (block or blocks.current()).name
+    lines = [f"# {name} frequency against code and VTUNE at {corner}, written by {command}", HEADER]
     for code in sorted(table):
         for vtune, frequency in zip(*table[code]):
             lines.append(f"{code},{vtune:.5f},{frequency:.7e}")
@@ -129,8 +127,9 @@ def read_table(path, vdd=1.2):
     return table
 
 
-def write_swings(path, swings, command):
-    lines = [f"# start-up bench swing of lcvco at each corner, written by {command}", SWING_HEADER]
+def write_swings(path, swings, command, block=None):
+    name = (block or blocks.current()).name
+    lines = [f"# start-up bench swing of {name} at each corner, written by {command}", SWING_HEADER]
     lines += [f"{corner},{swing:.3f}" for corner, swing in swings.items()]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -172,13 +171,16 @@ def interpolate(table, code, vtune):
 
 # decks
 
-def netlist_path():
-    return paths.build("merged", "lcvco.spice")
+def netlist_path(block=None):
+    return (block or blocks.current()).netlist_path()
 
 
-def includes(netlist=None, model=None):
-    netlist, model = netlist or netlist_path(), model or block_study.model_path()
-    return "\n".join([f".include {os.path.abspath(model)}", f".include {os.path.abspath(netlist)}"])
+def includes(netlist=None, model=None, block=None):
+    """The block's model files, or model in their place, then its netlist."""
+    block = block or blocks.current()
+    files = [model] if model else block.include_paths()
+    files.append(netlist or block.netlist_path())
+    return "\n".join(f".include {os.path.abspath(path)}" for path in files)
 
 
 def bits(code, vdd):
@@ -189,39 +191,41 @@ def ramp_times(lengths=None):
     return (lengths or Ramp()).times()
 
 
-def ramp_deck(corner, netlist=None, lengths=None):
+def ramp_deck(corner, netlist=None, lengths=None, block=None):
+    block = block or blocks.current()
     vdd = corner["vdd"]
     start, end, stop = ramp_times(lengths)
     runs = []
     for code in range(CODES):
         runs += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bits(code, vdd))]
         runs += [f"tran 10p {stop}n 0 10p", f"wrdata wave_{code}.txt v(outp)-v(outn)", "destroy all"]
-    return characterise.deck(TABLE_BENCH, {
-        "MODELS": characterise.models(corner), "INCLUDES": includes(netlist), "VDD": vdd,
+    return ngspice.deck(block.bench("tune_table.sp"), {
+        "MODELS": ngspice.models(corner), "INCLUDES": includes(netlist, block=block), "VDD": vdd,
         "VTUNE_SOURCE": f"pwl(0 0 {start}n 0 {end}n {vdd} {stop}n {vdd})", "RUNS": "\n".join(runs),
     })
 
 
-def stepped_deck(corner, points, netlist=None, model=None):
+def stepped_deck(corner, points, netlist=None, model=None, block=None):
     """One run of fixed (code, VTUNE) points, each read like the tuning bench."""
+    block = block or blocks.current()
     vdd = corner["vdd"]
     runs = []
     for index, (code, vtune) in enumerate(points):
         runs += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bits(code, vdd))]
         runs += [f"alter vtune dc = {vtune}", f"tran 10p {STEP_STOP_NS}n 0 10p",
                  f"wrdata point_{index}.txt v(outp)-v(outn)", "destroy all"]
-    return characterise.deck(TABLE_BENCH, {
-        "MODELS": characterise.models(corner), "INCLUDES": includes(netlist, model), "VDD": vdd,
+    return ngspice.deck(block.bench("tune_table.sp"), {
+        "MODELS": ngspice.models(corner), "INCLUDES": includes(netlist, model, block), "VDD": vdd,
         "VTUNE_SOURCE": "0", "RUNS": "\n".join(runs),
     })
 
 
-def startup_deck(corner, netlist=None, model=None):
+def startup_deck(corner, netlist=None, model=None, block=None):
     """The start-up bench as signoff runs it: the kit's models and the netlists after the title line."""
-    with open(STARTUP_BENCH) as handle:
-        title, body = handle.read().split("\n", 1)
+    block = block or blocks.current()
+    title, body = ngspice.bench_text(block.bench("startup.sp")).split("\n", 1)
     body = body.replace("{vdd}", str(corner["vdd"]))
-    return "\n".join([title, characterise.models(corner), includes(netlist, model), body])
+    return "\n".join([title, ngspice.models(corner), includes(netlist, model, block), body])
 
 
 # measurements
@@ -320,13 +324,13 @@ def step_frequency(time, difference):
 
 # runs
 
-def run_ramp(folder, corner, netlist=None, lengths=None):
+def run_ramp(folder, corner, netlist=None, lengths=None, block=None):
     for code in range(CODES):
         path = os.path.join(folder, f"wave_{code}.txt")
         if os.path.exists(path):
             os.remove(path)
-    log, seconds = characterise.run_timed(folder, ramp_deck(corner, netlist, lengths))
-    characterise.check_log(log)
+    log, seconds = ngspice.run_timed(folder, ramp_deck(corner, netlist, lengths, block))
+    ngspice.check_log(log)
     return (*measure_ramp(folder, corner["vdd"], lengths), seconds)
 
 
@@ -345,25 +349,26 @@ def run_points(folder, text, count):
         path = os.path.join(folder, f"point_{index}.txt")
         if os.path.exists(path):
             os.remove(path)
-    log, seconds = characterise.run_timed(folder, text)
-    characterise.check_log(log)
+    log, seconds = ngspice.run_timed(folder, text)
+    ngspice.check_log(log)
     return [read_difference(os.path.join(folder, f"point_{index}.txt")) for index in range(count)], seconds
 
 
-def run_stepped(folder, corner, points, netlist=None):
-    waves, seconds = run_points(folder, stepped_deck(corner, points, netlist), len(points))
+def run_stepped(folder, corner, points, netlist=None, block=None):
+    waves, seconds = run_points(folder, stepped_deck(corner, points, netlist, block=block), len(points))
     return {point: step_frequency(*wave) for point, wave in zip(points, waves)}, seconds
 
 
-def run_swing(folder, corner, netlist=None):
+def run_swing(folder, corner, netlist=None, block=None):
+    block = block or blocks.current()
     path = os.path.join(folder, "startup.txt")
     if os.path.exists(path):
         os.remove(path)
-    log, seconds = characterise.run_timed(folder, startup_deck(corner, netlist))
-    characterise.check_log(log)
+    log, seconds = ngspice.run_timed(folder, startup_deck(corner, netlist, block=block))
+    ngspice.check_log(log)
     figures = startup.measure(startup.read_waveform(path), corner["vdd"])
     if figures["swing_mv"] < startup.STARTED_MV:
-        raise TableError(f"lcvco does not start at {corner['name']}: swing {figures['swing_mv']:.1f} mV")
+        raise TableError(f"{block.name} does not start at {corner['name']}: swing {figures['swing_mv']:.1f} mV")
     return figures["swing_mv"], seconds
 
 
@@ -372,11 +377,12 @@ CHECK_CORNER = "tt"
 CHECK_POINTS = [(code, vtune) for code in (0, 7, 15) for vtune in (0.35, 0.65, 0.95)]
 
 
-def build(out, jobs=2, limits="signoff/lcvco.limits.toml", netlist=None, command="python -m galena_tank.vco.tables"):
-    netlist = netlist or netlist_path()
+def build(out, jobs=2, limits=None, netlist=None, command="python -m galena_tank.osc.tables", block=None):
+    block = block or blocks.current()
+    netlist = netlist or block.netlist_path()
     if not os.path.exists(netlist):
         raise TableError(f"no netlist {netlist}")
-    found = characterise.corners(limits)
+    found = ngspice.corners(limits or block.limits)
     names = list(found)
     tasks = [("ramp", name) for name in names] + [("swing", name) for name in names] + [("check", CHECK_CORNER)]
 
@@ -384,18 +390,18 @@ def build(out, jobs=2, limits="signoff/lcvco.limits.toml", netlist=None, command
         kind, name = task
         folder = os.path.join(out, "runs", f"{kind}_{name}")
         if kind == "ramp":
-            return task, run_ramp(folder, found[name], netlist)
+            return task, run_ramp(folder, found[name], netlist, block=block)
         if kind == "swing":
-            return task, run_swing(folder, found[name], netlist)
-        return task, run_stepped(folder, found[name], CHECK_POINTS, netlist)
+            return task, run_swing(folder, found[name], netlist, block)
+        return task, run_stepped(folder, found[name], CHECK_POINTS, netlist, block)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(pool.map(one, tasks))
 
     swings = {name: results[("swing", name)][0] for name in names}
     for name in names:
-        write_table(table_path(out, name), name, results[("ramp", name)][0], command)
-    write_swings(os.path.join(out, "swing.csv"), swings, command)
+        write_table(table_path(out, name), name, results[("ramp", name)][0], command, block)
+    write_swings(os.path.join(out, "swing.csv"), swings, command, block)
 
     # the written files are read back, so the report and the check see what the model sees
     tables, swings = read_all(out, names, found[CHECK_CORNER]["vdd"])
@@ -407,8 +413,9 @@ def build(out, jobs=2, limits="signoff/lcvco.limits.toml", netlist=None, command
     return results, tables, swings, rows
 
 
-def report(results, tables, swings, rows, command, netlist=None):
-    lines = ["# lcvco frequency tables", "", f"Made by `{command}` on `{netlist or netlist_path()}`.", "",
+def report(results, tables, swings, rows, command, netlist=None, block=None):
+    block = block or blocks.current()
+    lines = [f"# {block.name} frequency tables", "", f"Made by `{command}` on `{netlist or block.netlist_path()}`.", "",
              "| Corner | Points | Worst miss of a straight line | f at code 15, 0 V (GHz) | f at code 0, 1.2 V (GHz) | "
              "Swing (mV) | CPU (s) |", "|---|---|---|---|---|---|---|"]
     for name, table in tables.items():
@@ -426,19 +433,21 @@ def report(results, tables, swings, rows, command, netlist=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.tables")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.osc.tables")
+    blocks.add_argument(parser)
     paths.add_argument(parser)
     parser.add_argument("--out", help="default BUILD/calibration/tables")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
-    parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
+    parser.add_argument("--limits", help="default the block's own")
     args = parser.parse_args(argv)
     paths.use(args.build)
     args.out = args.out or paths.build("calibration", "tables")
     os.makedirs(args.out, exist_ok=True)
-    command = ("python -m galena_tank.vco.tables " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
+    command = ("python -m galena_tank.osc.tables " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:
+        blocks.use(args.block)
         results, tables, swings, rows = build(args.out, args.jobs, args.limits, command=command)
-    except (TableError, CharacteriseError, startup.BenchError) as error:
+    except (TableError, CharacteriseError, startup.BenchError, blocks.BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     text = report(results, tables, swings, rows, command)

@@ -12,8 +12,8 @@ import numpy as np
 
 from .. import merged, paths
 from ..inductor.extract import ExtractionError
-from . import characterise
-from .characterise import CharacteriseError
+from ..osc import ngspice
+from ..osc.ngspice import CharacteriseError
 from .tail import check_log, ngspice_version, read_table
 
 CELLS = ("cap_bank", "pair_n", "pair_p")
@@ -169,7 +169,7 @@ def counts(path, cell):
 # benches
 
 def _common(corner):
-    return {"models": characterise.models(corner), "vdd": corner["vdd"], "inductance": L_TANK_H,
+    return {"models": ngspice.models(corner), "vdd": corner["vdd"], "inductance": L_TANK_H,
             "resistance": R_TANK_OHM, "capacitance": C_TANK_F,
             "kick": f"{KICK_V * C_TANK_F / KICK_S:.6g}", "kick_width": f"{KICK_S:g}"}
 
@@ -214,7 +214,7 @@ def cases(paths):
 
 def measured_run(folder, text):
     """Log and CPU seconds (user and system) of one ngspice run."""
-    log, cpu = characterise.run_timed(folder, text)
+    log, cpu = ngspice.run_timed(folder, text)
     check_log(log)
     return log, cpu
 
@@ -258,7 +258,7 @@ def _measure(folder, name, kind, stop, transient_text, op_text, repeats):
 
 
 def study(paths, limits, out, jobs=2, repeats=REPEATS):
-    corner = characterise.corners(limits)["tt"]
+    corner = ngspice.corners(limits)["tt"]
     counted = {key: counts(path, key[0]) for key, path in paths.items()}
     paths = {**paths, **variants(paths, os.path.join(out, "netlist"))}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -298,7 +298,7 @@ def report(results, counted, repeats):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.cost")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.lcvco.cost")
     paths.add_argument(parser)
     parser.add_argument("--out", help="default BUILD/characterise/cost")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")

@@ -1,4 +1,4 @@
-"""Start-up figures of the VCO from one transient: start-up time, swing, core current and frequency."""
+"""Start-up figures of an oscillator from one transient: start-up time, swing, core current and frequency."""
 import os
 import sys
 

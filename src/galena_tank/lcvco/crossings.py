@@ -9,10 +9,10 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import paths
-from . import characterise, startup, tables
-from .characterise import CharacteriseError
-from .startup import BenchError
-from .tables import TableError
+from ..osc import ngspice, startup, tables
+from ..osc.ngspice import CharacteriseError
+from ..osc.startup import BenchError
+from ..osc.tables import TableError
 
 LIMITS = "signoff/lcvco.limits.toml"
 LIBRARIES = ("typ", "bcs", "wcs")
@@ -228,8 +228,8 @@ def run_startup(folder, crossing, netlist, model):
     path = os.path.join(folder, "startup.txt")
     if os.path.exists(path):
         os.remove(path)
-    log, seconds = characterise.run_timed(folder, startup_deck(crossing, netlist, model))
-    characterise.check_log(log)
+    log, seconds = ngspice.run_timed(folder, startup_deck(crossing, netlist, model))
+    ngspice.check_log(log)
 
     # a run that never starts reads as the whole run with its small swing, which the judge then misses
     figures = startup.measure(startup.read_waveform(path), crossing["vdd"])
@@ -341,7 +341,7 @@ def report(results, limits, command, wall=None, netlist=None, model=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.crossings")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.lcvco.crossings")
     paths.add_argument(parser)
     parser.add_argument("--out", help="default BUILD/characterise/crossings")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
@@ -349,7 +349,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     paths.use(args.build)
     args.out = args.out or paths.build("characterise", "crossings")
-    command = ("python -m galena_tank.vco.crossings " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
+    command = ("python -m galena_tank.lcvco.crossings " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:
         results, limits, wall = study(args.out, args.jobs, args.limits)
         text = report(results, limits, command, wall)

@@ -8,8 +8,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import paths
-from . import block_study, characterise, startup
-from .characterise import CharacteriseError
+from ..osc import ngspice, startup
+from ..osc.ngspice import CharacteriseError
+from . import block_study, characterise
 
 CODES = (0, 7, 15)
 TOLERANCE = 0.05
@@ -79,7 +80,7 @@ def compare(simulated, worked, tolerance=TOLERANCE):
 
 
 def study(out, jobs=2, corner_name="tt", limits="signoff/lcvco.limits.toml"):
-    corner = characterise.corners(limits)[corner_name]
+    corner = ngspice.corners(limits)[corner_name]
     vdd = corner["vdd"]
     merged, core = paths.build("merged", "lcvco.spice"), paths.build("merged", "lcvco_core.spice")
     for path in (merged, core, block_study.spiral_path(), block_study.model_path()):
@@ -101,8 +102,8 @@ def study(out, jobs=2, corner_name="tt", limits="signoff/lcvco.limits.toml"):
     worked, capacitances = {}, {}
     for code in CODES:
         bits = {f"b{bit}": vdd if code >> bit & 1 else 0 for bit in range(4)}
-        log = characterise.run(os.path.join(out, f"ac_{code}"), (CAPACITANCE_DECK + block_study.TANK_ADMITTANCE).format(
-            code=code, models=characterise.models(corner), core=os.path.abspath(core),
+        log = ngspice.run(os.path.join(out, f"ac_{code}"), (CAPACITANCE_DECK + block_study.TANK_ADMITTANCE).format(
+            code=code, models=ngspice.models(corner), core=os.path.abspath(core),
             vdd=vdd, shunt="\n".join(shunt), series=series, frequency=simulated[code], **bits))
         admittance = characterise.parse_admittances(log, ["tank"], 1)["tank"][0]
         capacitance = admittance.imag / (2 * math.pi * simulated[code])
@@ -123,7 +124,7 @@ def report(simulated, worked, capacitances, inductance, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.frequency_hand")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.lcvco.frequency_hand")
     paths.add_argument(parser)
     parser.add_argument("--out", help="default BUILD/characterise/frequency")
     parser.add_argument("--jobs", type=int, default=2)
@@ -131,7 +132,7 @@ def main(argv=None):
     paths.use(args.build)
     args.out = args.out or paths.build("characterise", "frequency")
     os.makedirs(args.out, exist_ok=True)
-    command = "python -m galena_tank.vco.frequency_hand " + " ".join(argv if argv is not None else sys.argv[1:])
+    command = "python -m galena_tank.lcvco.frequency_hand " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         simulated, worked, capacitances, inductance = study(args.out, args.jobs)
         rows = compare(simulated, worked)

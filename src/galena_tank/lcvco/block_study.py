@@ -8,10 +8,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import paths
-from . import characterise, startup
-from .characterise import CharacteriseError
+from ..osc import ngspice, startup
+from ..osc.ngspice import CharacteriseError
+from .description import BLOCK
 
-BENCH = os.path.join(characterise.BENCH, "char_block.sp")
+BENCH = BLOCK.bench("char_block.sp")
 
 
 def model_path():
@@ -59,8 +60,8 @@ def deck(cell, netlist, code, vtune, kick, stop_ns, corner, vdd=1.2):
     if cell == "lcvco_core":
         includes.append(f".include {os.path.abspath(spiral_path())}")
     bits = {f"B{bit}": vdd if code >> bit & 1 else 0 for bit in range(4)}
-    return characterise.deck(BENCH, {
-        "MODELS": characterise.models(corner), "INCLUDES": "\n".join(includes), "DUT": DUTS[cell],
+    return ngspice.deck(BENCH, {
+        "MODELS": ngspice.models(corner), "INCLUDES": "\n".join(includes), "DUT": DUTS[cell],
         "VDD": vdd, "EN": f"{EN_AT_NS}n", "VTUNE": vtune, "KICK": kick, "KICK_AT": f"{EN_AT_NS + 0.05}n",
         "STOP": f"{stop_ns}n", **bits,
     })
@@ -71,8 +72,8 @@ def run(folder, text):
     output = os.path.join(folder, "wave.txt")
     if os.path.exists(output):
         os.remove(output)
-    log, seconds = characterise.run_timed(folder, text)
-    characterise.check_log(log)
+    log, seconds = ngspice.run_timed(folder, text)
+    ngspice.check_log(log)
     return output, seconds
 
 
@@ -122,7 +123,7 @@ def signoff_extraction(out, limits):
 
 
 def study(out, jobs, corner_name="tt", limits="signoff/lcvco.limits.toml", code_tune=7):
-    corner = characterise.corners(limits)[corner_name]
+    corner = ngspice.corners(limits)[corner_name]
     netlists = {
         "own": ("lcvco", paths.build("merged", "lcvco.spice")),
         "core_merged": ("lcvco_core", paths.build("merged", "lcvco_core.spice")),
@@ -197,7 +198,7 @@ def report(results, rows, out, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.block_study")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.lcvco.block_study")
     paths.add_argument(parser)
     parser.add_argument("--out", help="default BUILD/characterise/block")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
@@ -205,7 +206,7 @@ def main(argv=None):
     paths.use(args.build)
     args.out = args.out or paths.build("characterise", "block")
     os.makedirs(args.out, exist_ok=True)
-    command = "python -m galena_tank.vco.block_study " + " ".join(argv if argv is not None else sys.argv[1:])
+    command = "python -m galena_tank.lcvco.block_study " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         results = study(args.out, args.jobs)
         rows, misses = compare(results)

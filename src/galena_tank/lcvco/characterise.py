@@ -4,22 +4,16 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from .. import netlist, paths
 from ..design import DesignError, load
+from ..osc.ngspice import CORNERS, CharacteriseError, corners, deck, models, run
+from .description import BLOCK
 
-BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))),
-                     "bench")
-
-KIT = "ihp-sg13g2"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 SLOW_CORNERS = ("ss_hot", "ss_cold")
 VTUNE = [round(0.1 * step, 2) for step in range(13)]
 
@@ -44,84 +38,6 @@ SPIRAL_AND_WIRING_F = 70e-15
 FOURIER_CYCLES = 8
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class CharacteriseError(RuntimeError):
-    """A run failed or its output cannot be read."""
-
-
-def corners(limits_path, cap=None):
-    """The spec's corners by name, each with its process, temperature and res and cap libraries."""
-    with open(limits_path, "rb") as handle:
-        table = tomllib.load(handle)
-    found = {}
-    for corner in table.get("corner", []):
-        found[corner["name"]] = {
-            "name": corner["name"],
-            "process": corner["process"],
-            "vdd": corner["vdd"],
-            "temp": corner["temp"],
-            "res": corner.get("res", "typ"),
-            "cap": cap or corner.get("cap", "typ"),
-        }
-    missing = [name for name in CORNERS if name not in found]
-    if missing:
-        raise CharacteriseError(f"{limits_path}: no corner {missing[0]}")
-    return found
-
-
-# runs
-
-def models(corner):
-    root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT, "libs.tech", "ngspice", "models")
-    return "\n".join([
-        f".lib {root}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {root}/cornerCAP.lib cap_{corner['cap']}",
-        f".lib {root}/cornerRES.lib res_{corner['res']}",
-        f".temp {corner['temp']}",
-    ])
-
-
-def deck(bench, values):
-    with open(bench) as handle:
-        text = handle.read()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise CharacteriseError(f"{bench}: no value for {left[0]}")
-    return text
-
-
-def run_timed(folder, text):
-    """One ngspice run in its own folder, beside a copy of the kit's .spiceinit; its log and CPU seconds."""
-    os.makedirs(folder, exist_ok=True)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(os.path.join(pdk_root, KIT, "libs.tech", "ngspice", ".spiceinit"), os.path.join(folder, ".spiceinit"))
-    with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(text)
-    env = {**os.environ, "PDK_ROOT": pdk_root, "PDK": KIT, "OMP_NUM_THREADS": "1"}
-    path = os.path.join(folder, "run.log")
-    with open(path, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    with open(path) as handle:
-        log = handle.read()
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise CharacteriseError(f"{folder}: ngspice exited with {code}")
-    return log, usage.ru_utime + usage.ru_stime
-
-
-def run(folder, text):
-    return run_timed(folder, text)[0]
-
-
-def check_log(log):
-    found = re.search(r"^.*(?:\bError\b|\bERROR\b|Timestep too small|aborted).*$", log, re.MULTILINE)
-    if found:
-        raise CharacteriseError(f"ngspice: {found.group(0).strip()}")
 
 
 def parse_admittances(log, tags, points):
@@ -312,14 +228,14 @@ def _values(corner, **paths):
 
 
 def _bank_study(corner, folder, netlists, bits):
-    log = run(os.path.join(folder, "cell"), deck(os.path.join(BENCH, "char_bank.sp"),
+    log = run(os.path.join(folder, "cell"), deck(BLOCK.bench("char_bank.sp"),
                                                  _values(corner, netlist=netlists["cap_bank"])))
     cell = parse_admittances(log, ["c0", "c15"] + [f"c{2 ** bit}" for bit in range(bits)], 2)
-    log = run(os.path.join(folder, "bits"), deck(os.path.join(BENCH, "char_bank_bit.sp"),
+    log = run(os.path.join(folder, "bits"), deck(BLOCK.bench("char_bank_bit.sp"),
                                                  _values(corner, bits=netlists["bank_bits"])))
     single = parse_admittances(log, [f"b{bit}{state}" for bit in range(bits) for state in ("on", "off")], 2)
     tran_folder = os.path.join(folder, "large")
-    run(tran_folder, deck(os.path.join(BENCH, "char_bank_tran.sp"), _values(corner, netlist=netlists["cap_bank"])))
+    run(tran_folder, deck(BLOCK.bench("char_bank_tran.sp"), _values(corner, netlist=netlists["cap_bank"])))
     time, currents = read_currents(os.path.join(tran_folder, "currents.txt"), 2)
     large = [large_signal_capacitance(fundamental(time, -currents[:, index], F_TANK, FOURIER_CYCLES),
                                       F_TANK, 2 * SWING_PEAK_V) for index in range(2)]
@@ -339,11 +255,11 @@ def _bank_study(corner, folder, netlists, bits):
 
 def _varactor_study(corner, folder, netlists):
     values = _values(corner, netlist=netlists["varactor"])
-    log = run(os.path.join(folder, "small"), deck(os.path.join(BENCH, "char_varactor.sp"), values))
+    log = run(os.path.join(folder, "small"), deck(BLOCK.bench("char_varactor.sp"), values))
     table = parse_admittances(log, [f"v{index}" for index in range(len(VTUNE))], 1)
     small = [capacitance(table[f"v{index}"][0], F_TANK) for index in range(len(VTUNE))]
     tran_folder = os.path.join(folder, "large")
-    run(tran_folder, deck(os.path.join(BENCH, "char_varactor_tran.sp"), values))
+    run(tran_folder, deck(BLOCK.bench("char_varactor_tran.sp"), values))
     time, currents = read_currents(os.path.join(tran_folder, "currents.txt"), len(VTUNE))
     # wrdata holds the source currents, which flow out of the cell
     large = [large_signal_capacitance(fundamental(time, -currents[:, index], F_TANK, FOURIER_CYCLES),
@@ -352,7 +268,7 @@ def _varactor_study(corner, folder, netlists):
 
 
 def _pairs_study(corner, folder, netlists):
-    log = run(folder, deck(os.path.join(BENCH, "char_pairs.sp"),
+    log = run(folder, deck(BLOCK.bench("char_pairs.sp"),
                            _values(corner, pair_n=netlists["pair_n"], pair_p=netlists["pair_p"])))
     return capacitance(parse_admittances(log, ["pair"], 1)["pair"][0], F_TANK)
 
@@ -490,7 +406,7 @@ def report(results, design):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.characterise")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.lcvco.characterise")
     parser.add_argument("--design", default="design/lcvco.yaml")
     parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
     paths.add_argument(parser)

@@ -1,4 +1,4 @@
-"""Verilog-A behavioural model of lcvco from the calibration tables, and its frequency in ngspice."""
+"""Verilog-A behavioural model of an oscillator from its calibration tables, and its frequency in ngspice."""
 import argparse
 import os
 import re
@@ -8,15 +8,13 @@ import sys
 import tomllib
 
 from .. import paths
-from . import characterise, startup, tables
-from .characterise import CharacteriseError
+from . import blocks, ngspice, startup, tables
+from .ngspice import CharacteriseError
 from .startup import BenchError
 from .tables import TableError
 
-MODULE = "lcvco"
-PORTS = ("VDD", "VSS", "EN", "VTUNE", "B0", "B1", "B2", "B3", "OUTP", "OUTN")
 BITS = 4
-CODES = 16
+CODES = blocks.CODES
 OUTPUT_OHMS = 100.0
 # the phase node holds cycles on 1 pF, so 2.4 GHz is 2.4 mA into it
 CYCLE_FARADS = 1e-12
@@ -47,7 +45,7 @@ def corner_index(limits_path, name):
 
 def _corners(limits_path):
     try:
-        return characterise.corners(limits_path)
+        return ngspice.corners(limits_path)
     except OSError as error:
         raise ModelError(f"cannot read {limits_path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
@@ -92,17 +90,18 @@ def _segments(voltages, frequencies, indent):
     return lines
 
 
-def model_text(names, by_corner, swings, command):
+def model_text(names, by_corner, swings, command, block=None):
+    block = block or blocks.current()
     mapping = ", ".join(f"{index} {name}" for index, name in enumerate(names))
-    ports = ", ".join(PORTS)
+    ports = ", ".join(block.ports)
     lines = [
-        f"// {MODULE} behavioural model from the calibration tables, written by {command}",
+        f"// {block.name} behavioural model from the calibration tables, written by {command}",
         f"// corner: {mapping}",
         "",
         '`include "disciplines.vams"',
         '`include "constants.vams"',
         "",
-        f"module {MODULE}({ports});",
+        f"module {block.name}({ports});",
         f"    inout {ports};",
         f"    electrical {ports};",
         "    electrical phase;",
@@ -190,11 +189,11 @@ def compile_model(va_path, osdi_path, openvaf=None):
             os.remove(temporary)
 
 
-def build(tables_folder, limits_path, va_path, osdi_path=None, command=None):
+def build(tables_folder, limits_path, va_path, osdi_path=None, command=None, block=None):
     """Read every corner, then write the model and compile it where osdi_path is given."""
     names, by_corner, swings = read_inputs(tables_folder, limits_path)
     openvaf = compiler() if osdi_path else None
-    _write(va_path, model_text(names, by_corner, swings, command or "python -m galena_tank.vco.veriloga"))
+    _write(va_path, model_text(names, by_corner, swings, command or "python -m galena_tank.osc.veriloga", block))
     if osdi_path:
         compile_model(va_path, osdi_path, openvaf)
     return names
@@ -202,18 +201,19 @@ def build(tables_folder, limits_path, va_path, osdi_path=None, command=None):
 
 # ngspice
 
-def deck(osdi, corner_index, code, vtune, vdd=1.2, enabled=True):
+def deck(osdi, corner_index, code, vtune, vdd=1.2, enabled=True, block=None):
+    block = block or blocks.current()
     if not 0 <= code < CODES:
         raise ModelError(f"code {code} is not a 4-bit code")
     bits = "\n".join(f"VB{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(BITS))
     stop = RUN_START_NS + RUN_WINDOW_NS
-    return f"""{MODULE} behavioural model, corner {corner_index}, code {code}, VTUNE = {vtune} V
-.model vco {MODULE} corner={corner_index}
+    return f"""{block.name} behavioural model, corner {corner_index}, code {code}, VTUNE = {vtune} V
+.model vco {block.name} corner={corner_index}
 VDD vdd 0 {vdd}
 VEN en 0 {vdd if enabled else 0}
 VTUNE vtune 0 {vtune}
 {bits}
-NVCO vdd 0 en vtune b0 b1 b2 b3 outp outn vco
+NVCO {block.nodes()} vco
 
 .control
 pre_osdi {os.path.abspath(osdi)}
@@ -226,7 +226,7 @@ wrdata {WAVEFORM} v(outp) v(outn)
 """
 
 
-def osdi_waveform(osdi, folder, corner_index, code, vtune, vdd=1.2, enabled=True):
+def osdi_waveform(osdi, folder, corner_index, code, vtune, vdd=1.2, enabled=True, block=None):
     """Time and V(OUTP) - V(OUTN) over the window of one transient of the compiled model."""
     if not os.path.exists(osdi):
         raise ModelError(f"no compiled model {osdi}")
@@ -234,8 +234,8 @@ def osdi_waveform(osdi, folder, corner_index, code, vtune, vdd=1.2, enabled=True
     if os.path.exists(path):
         os.remove(path)
     try:
-        log, _ = characterise.run_timed(folder, deck(osdi, corner_index, code, vtune, vdd, enabled))
-        characterise.check_log(log)
+        log, _ = ngspice.run_timed(folder, deck(osdi, corner_index, code, vtune, vdd, enabled, block))
+        ngspice.check_log(log)
         data = startup.read_waveform(path, columns=3)
     except (CharacteriseError, BenchError) as error:
         raise ModelError(f"{folder}: {error}{_log_error(folder)}") from None
@@ -255,9 +255,9 @@ def _log_error(folder):
     return f" ({found[0]})" if found else ""
 
 
-def osdi_frequency(osdi, folder, corner_index, code, vtune, vdd=1.2):
+def osdi_frequency(osdi, folder, corner_index, code, vtune, vdd=1.2, block=None):
     """Frequency in Hz of V(OUTP) - V(OUTN), from its rising zero crossings."""
-    time, difference = osdi_waveform(osdi, folder, corner_index, code, vtune, vdd)
+    time, difference = osdi_waveform(osdi, folder, corner_index, code, vtune, vdd, block=block)
     try:
         return startup.frequency(time, difference, LEAST_CYCLES)
     except BenchError as error:
@@ -265,19 +265,22 @@ def osdi_frequency(osdi, folder, corner_index, code, vtune, vdd=1.2):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.veriloga")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.osc.veriloga")
+    blocks.add_argument(parser)
     paths.add_argument(parser)
     parser.add_argument("--tables", help="default BUILD/calibration/tables")
-    parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
-    parser.add_argument("--out", help="default BUILD/va/lcvco.va")
+    parser.add_argument("--limits", help="default the block's own")
+    parser.add_argument("--out", help="default BUILD/va/BLOCK.va")
     parser.add_argument("--osdi", help="compile the model with OpenVAF to this file")
     args = parser.parse_args(argv)
     paths.use(args.build)
     args.tables = args.tables or paths.build("calibration", "tables")
-    args.out = args.out or paths.build("va", "lcvco.va")
     try:
-        names = build(args.tables, args.limits, args.out, args.osdi)
-    except ModelError as error:
+        blocks.use(args.block)
+        block = blocks.current()
+        args.out = args.out or paths.build("va", f"{block.name}.va")
+        names = build(args.tables, args.limits or block.limits, args.out, args.osdi)
+    except (ModelError, blocks.BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     written = args.out + (f" and {args.osdi}" if args.osdi else "")

@@ -10,8 +10,11 @@ import numpy as np
 
 from .. import netlist, paths
 from ..design import DesignError, load
+from ..osc import ngspice
+from ..osc.ngspice import CORNERS, KIT, CharacteriseError, check_log
 from . import characterise
-from .characterise import BENCH, CORNERS, KIT, NUMBER, CharacteriseError, check_log
+from .characterise import NUMBER
+from .description import BLOCK
 
 PORTS = ("TAIL", "EN", "VDD", "VSS")
 TAIL_VOLTAGES = (0.2, 0.3, 0.4, 0.5, 0.6)
@@ -235,19 +238,19 @@ def _fresh_run(folder, bench, values, output, columns):
     path = os.path.join(folder, output)
     if os.path.exists(path):
         os.remove(path)
-    log = characterise.run(folder, characterise.deck(os.path.join(BENCH, bench), values))
+    log = ngspice.run(folder, ngspice.deck(BLOCK.bench(bench), values))
     check_log(log)
     return read_table(path, columns), ngspice_version(log)
 
 
 def dc_run(corner, folder, values):
-    values = dict(values, MODELS=characterise.models(corner), VDD=corner["vdd"])
+    values = dict(values, MODELS=ngspice.models(corner), VDD=corner["vdd"])
     table, version = _fresh_run(folder, "char_tail_dc.sp", values, "dc.txt", DC_COLUMNS)
     return dict(dc_figures(table), version=version)
 
 
 def enable_run(corner, folder, values):
-    values = dict(values, MODELS=characterise.models(corner), VDD=corner["vdd"])
+    values = dict(values, MODELS=ngspice.models(corner), VDD=corner["vdd"])
     waveform, _ = _fresh_run(folder, "char_tail_enable.sp", values, "enable.txt", ENABLE_COLUMNS)
     if waveform["time"][-1] < STOP_S * (1 - 1e-9):
         raise CharacteriseError(f"{folder}: the enable run stops at {waveform['time'][-1] * 1e9:.3f} ns")
@@ -288,7 +291,7 @@ def mirror_netlist(design, folder, extracted=None):
 
 
 def study(design, limits_path, out, jobs=2, extracted=None):
-    by_name = characterise.corners(limits_path)
+    by_name = ngspice.corners(limits_path)
     path, schematic = mirror_netlist(design, os.path.join(out, "netlist"), extracted)
     values = bench_values(path, schematic)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -360,7 +363,7 @@ def _serial(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.tail")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.lcvco.tail")
     parser.add_argument("--design", default="design/lcvco.yaml")
     parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
     paths.add_argument(parser)
@@ -370,7 +373,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     paths.use(args.build)
     args.out = args.out or paths.build("characterise", "tail")
-    command = "python -m galena_tank.vco.tail " + " ".join(argv if argv is not None else sys.argv[1:])
+    command = "python -m galena_tank.lcvco.tail " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         design = load(args.design)
         results = study(design, args.limits, args.out, args.jobs, args.extracted)

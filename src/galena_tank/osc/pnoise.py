@@ -1,17 +1,16 @@
-"""Phase noise of lcvco at 1 MHz offset, from the diffusion of its zero crossings under its devices' noise."""
+"""Phase noise of an oscillator at 1 MHz offset, from the diffusion of its zero crossings under its devices' noise."""
 import argparse
 import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from .. import paths
-from . import characterise, startup
+from . import blocks, ngspice, startup
 
-# the operating point: the centre code near the middle of VTUNE
-CODE = 7
+# the operating point: the block's centre code near the middle of VTUNE
 VTUNE_V = 0.6
 OFFSET_HZ = 1e6
 
@@ -43,31 +42,37 @@ def stop_ns(offset=OFFSET_HZ):
     return SETTLE_NS + (1 + MARGIN) * 1e9 / offset
 
 
-def sources(vdd, code=CODE, vtune=VTUNE_V):
+def sources(vdd, code=None, vtune=VTUNE_V, block=None):
+    block = block or blocks.current()
+    code = block.centre_code if code is None else code
     bits = "\n".join(f"VB{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))
     return "\n".join([f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", f"VTUNE vtune 0 {vtune}", bits,
-                      "Xdut vdd 0 en vtune b0 b1 b2 b3 outp outn lcvco", "CLP outp 0 20f", "CLN outn 0 20f"])
+                      block.instance(), "CLP outp 0 20f", "CLN outn 0 20f"])
 
 
-def noise_deck(header, netlist, vdd, frequency=2.4e9):
+def noise_deck(header, netlist, vdd, frequency=None, block=None):
+    block = block or blocks.current()
+    frequency = frequency or block.target_hz
     return "\n".join([
-        "lcvco noise at the operating point, referred to a current across the tank",
+        f"{block.name} noise at the operating point, referred to a current across the tank",
         # ngspice has no .noise under KLU, which the header may choose for the transients
-        f".include {header}", ".option sparse", f".include {netlist}", sources(vdd),
+        f".include {header}", ".option sparse", f".include {netlist}", sources(vdd, block=block),
         "IIN outn outp dc 0 ac 1",
         ".control", "set num_threads=1", f"noise v(outp,outn) iin lin 1 {frequency:g} {frequency:g} 1",
         "setplot noise1", "set filetype=ascii", "write noise.raw", "quit", ".endc", ".end", ""])
 
 
-def transient_deck(header, netlist, vdd, densities, scale=SCALE, stop=None, seed=SEED):
+def transient_deck(header, netlist, vdd, densities, scale=SCALE, stop=None, seed=SEED, block=None):
     """The block kicked near its final swing, with one random current source across the tank for each group.
 
     trnoise gives a new sequence on every run whatever the seed, so the sources are trrandom's Gaussian
     samples held for SOURCE_STEP_PS, whose one-sided density well below 1/step is 2 sigma^2 step.
     """
+    block = block or blocks.current()
     step = SOURCE_STEP_PS * 1e-12
-    lines = ["lcvco phase-noise transient", f".include {header}", f".include {netlist}", f".option seed={seed}",
-             sources(vdd), "IKICK outn outp pulse(0 10m 100p 10p 10p 80p 1)"]
+    lines = [f"{block.name} phase-noise transient", f".include {header}", f".include {netlist}",
+             f".option seed={seed}", sources(vdd, block=block),
+             f"IKICK outn outp pulse(0 {block.kick():.4g} 100p 10p 10p 80p 1)"]
     for index, (name, density) in enumerate(sorted(densities.items())):
         sigma = math.sqrt(density * scale / (2 * step))
         lines.append(f"* {name}: {density:.4e} A2/Hz, times {scale:g}")
@@ -222,21 +227,9 @@ def read_difference(path):
     return data[:, 0], data[:, 1]
 
 
-# second opinion
-
-def leeson_dbc(current_density, frequency, inductance, quality, swing, offset=OFFSET_HZ):
-    """Leeson's expression with the tank noise current from .noise, Rp = Q w L and the peak swing.
-
-    With the noise given as a current, Q cancels: L = i^2 Rp^2 / A^2 (f0 / 2 Q df)^2 = i^2 (w L f0)^2 / (2 A df)^2.
-    """
-    parallel = quality * 2 * math.pi * frequency * inductance
-    value = current_density * parallel ** 2 / swing ** 2 * (frequency / (2 * quality * offset)) ** 2
-    return 10 * math.log10(value)
-
-
 # runs
 
-def run(folder, header, netlist, vdd, scale=SCALE, stop=None):
+def run(folder, header, netlist, vdd, scale=SCALE, stop=None, block=None):
     """The noise run, then the transient; the figures, the groups' densities and the CPU seconds."""
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
     for path in (header, netlist):
@@ -248,18 +241,19 @@ def run(folder, header, netlist, vdd, scale=SCALE, stop=None):
     for path in (raw, wave):
         if os.path.exists(path):
             os.remove(path)
-    log, noise_seconds = characterise.run_timed(os.path.dirname(raw), noise_deck(header, netlist, vdd))
-    characterise.check_log(log)
+    log, noise_seconds = ngspice.run_timed(os.path.dirname(raw), noise_deck(header, netlist, vdd, block=block))
+    ngspice.check_log(log)
     densities, total = device_densities(read_raw(raw))
     groups = grouped(densities)
-    log, seconds = characterise.run_timed(os.path.dirname(wave), transient_deck(header, netlist, vdd, groups, scale, stop))
-    characterise.check_log(log)
+    text = transient_deck(header, netlist, vdd, groups, scale, stop, block=block)
+    log, seconds = ngspice.run_timed(os.path.dirname(wave), text)
+    ngspice.check_log(log)
     figures = measure(*read_difference(wave), scale)
     figures["density_a2_hz"] = total
     return figures, groups, densities, noise_seconds + seconds
 
 
-def command():
+def command(block=None):
     """The pnoise bench's command: signoff's header and netlist in, pn_1mhz_dbc out."""
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -269,8 +263,8 @@ def command():
         print(f"error: signoff's environment lacks {error}", file=sys.stderr)
         return 1
     try:
-        figures, groups, _, seconds = run(folder, header, netlist, vdd)
-    except (NoiseError, characterise.CharacteriseError, startup.BenchError) as error:
+        figures, groups, _, seconds = run(folder, header, netlist, vdd, block=block)
+    except (NoiseError, ngspice.CharacteriseError, startup.BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(folder, "pnoise.md"), "w") as handle:
@@ -280,32 +274,15 @@ def command():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.pnoise")
-    parser.add_argument("--study", action="store_true", help="every corner on our own extraction, with Leeson beside")
-    paths.add_argument(parser)
-    parser.add_argument("--out", help="default BUILD/characterise/pnoise")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.osc.pnoise")
+    blocks.add_argument(parser)
     args = parser.parse_args(argv)
-    paths.use(args.build)
-    args.out = args.out or paths.build("characterise", "pnoise")
-    if not args.study:
-        return command()
-    text = ("python -m galena_tank.vco.pnoise " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:
-        results = study(args.out, args.jobs)
-    except (NoiseError, characterise.CharacteriseError, startup.BenchError) as error:
+        block = blocks.load(args.block)
+    except blocks.BlockError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    written = study_report(results, text)
-    with open(os.path.join(args.out, "pnoise.md"), "w") as handle:
-        handle.write(written)
-    print(written)
-    apart = [name for name, result in results.items() if abs(result["difference_db"]) > LEESON_LIMIT_DB]
-    if apart:
-        print(f"error: Leeson's expression differs by more than {LEESON_LIMIT_DB:g} dB at {', '.join(apart)}",
-              file=sys.stderr)
-        return 1
-    return 0
+    return command(block)
 
 
 def report(figures, groups, seconds):
@@ -322,39 +299,20 @@ def report(figures, groups, seconds):
 
 
 
-def header_text(corner, model=None):
-    """The models of one corner and the spiral's model, as signoff's header gives them."""
-    model = model or paths.build("model", "inductor2.lib")
-    return "\n".join([f"* {corner['name']}", characterise.models(corner), f".include {os.path.abspath(model)}", ""])
+
+# every corner on our own extraction
+
+def header_text(corner, block=None):
+    """The models of one corner and the block's own model files, as signoff's header gives them."""
+    block = block or blocks.current()
+    includes = [f".include {os.path.abspath(path)}" for path in block.include_paths()]
+    return "\n".join([f"* {corner['name']}", ngspice.models(corner), *includes, ""])
 
 
-# the study: every corner, Leeson beside, and the scale at tt
-
-LEESON_LIMIT_DB = 6.0
-SCALE_CHECK = (SCALE / 10, SCALE)
-
-
-def model_quality(path, frequency, temperature):
-    """Q of the spiral model's series branch at one frequency and temperature."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NoiseError(f"cannot read {path}: {error.strerror}") from None
-    found = re.findall(r"^R\S*\s+\S+\s+\S+\s+(\S+)\s+tc1=(\S+)\s+tc2=(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise NoiseError(f"{path}: expected one series resistor with tc1 and tc2, found {len(found)}")
-    resistance, first, second = (float(value) for value in found[0])
-    rise = temperature - 27.0
-    resistance *= 1 + first * rise + second * rise ** 2
-    return 2 * math.pi * frequency * characterise.model_inductance(path) / resistance
-
-
-def study(out, jobs=2, limits="signoff/lcvco.limits.toml"):
-    from concurrent.futures import ThreadPoolExecutor
-
-    found = characterise.corners(limits)
-    tasks = [(name, SCALE) for name in found] + [("tt", SCALE_CHECK[0])]
+def corner_runs(out, tasks, jobs=2, limits=None, block=None):
+    """{(corner, scale): run()} for each (corner, scale) task, each in its own folder under out."""
+    block = block or blocks.current()
+    found = ngspice.corners(limits or block.limits)
 
     def one(task):
         name, scale = task
@@ -362,42 +320,11 @@ def study(out, jobs=2, limits="signoff/lcvco.limits.toml"):
         os.makedirs(folder, exist_ok=True)
         header = os.path.join(folder, "header.spice")
         with open(header, "w") as handle:
-            handle.write(header_text(found[name]))
-        return task, run(folder, header, paths.build("merged", "lcvco.spice"), found[name]["vdd"], scale)
+            handle.write(header_text(found[name], block))
+        return task, run(folder, header, block.netlist_path(), found[name]["vdd"], scale, block=block)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = dict(pool.map(one, tasks))
-    model = paths.build("model", "inductor2.lib")
-    inductance = characterise.model_inductance(model)
-    results = {}
-    for (name, scale), (figures, groups, _, seconds) in runs.items():
-        if scale != SCALE:
-            continue
-        quality = model_quality(model, figures["f_hz"], found[name]["temp"])
-        leeson = leeson_dbc(figures["density_a2_hz"], figures["f_hz"], inductance, quality, figures["swing_v"])
-        results[name] = {**figures, "groups": groups, "cpu_s": seconds, "quality": quality, "leeson_dbc": leeson,
-                         "difference_db": figures["pn_1mhz_dbc"] - leeson}
-    results["tt"]["scale_check_dbc"] = runs[("tt", SCALE_CHECK[0])][0]["pn_1mhz_dbc"]
-    return results
-
-
-def study_report(results, command_text):
-    netlist = paths.build("merged", "lcvco.spice")
-    lines = [f"Made by `{command_text}` on `{netlist}`, code {CODE} at VTUNE = {VTUNE_V} V, noise power times "
-             f"{SCALE:g}.", "",
-             "| Corner | f (GHz) | Swing (mV) | Noise current (A2/Hz) | c (s) | Phase noise at 1 MHz (dBc/Hz) | "
-             "Spiral Q | Leeson (dBc/Hz) | Difference (dB) | CPU (s) |", "|---|---|---|---|---|---|---|---|---|---|"]
-    for name, result in results.items():
-        lines.append(f"| {name} | {result['f_hz'] / 1e9:.4f} | {result['swing_v'] * 1e3:.1f} | "
-                     f"{result['density_a2_hz']:.3e} | {result['c_s']:.3e} | {result['pn_1mhz_dbc']:.2f} | "
-                     f"{result['quality']:.2f} | {result['leeson_dbc']:.2f} | {result['difference_db']:+.2f} | "
-                     f"{result['cpu_s']:.0f} |")
-    tt = results["tt"]
-    lines += ["", f"At tt with the noise power times {SCALE_CHECK[0]:g} rather than {SCALE:g}: "
-              f"{tt['scale_check_dbc']:.2f} dBc/Hz against {tt['pn_1mhz_dbc']:.2f}.", "",
-              "| Devices at tt | Noise current across the tank (A2/Hz) |", "|---|---|"]
-    lines += [f"| {name} | {density:.3e} |" for name, density in sorted(tt["groups"].items())]
-    return "\n".join(lines) + "\n"
+        return dict(pool.map(one, tasks)), found
 
 
 if __name__ == "__main__":

@@ -8,8 +8,9 @@ import sys
 
 from .. import netlist, paths
 from ..design import load
-from . import block_study, characterise, startup, tail
-from .characterise import CharacteriseError
+from ..osc import ngspice, startup
+from ..osc.ngspice import CharacteriseError
+from . import block_study, characterise, tail
 
 # the start-up bench's own kick: 1 uA for 90 ps
 KICK_C = 1e-6 * 90e-12
@@ -134,7 +135,7 @@ def compare(simulated, worked):
 
 def study(out, corner_name="tt", limits="signoff/lcvco.limits.toml", design_path="design/lcvco.yaml"):
     design = load(design_path)
-    corner = characterise.corners(limits)[corner_name]
+    corner = ngspice.corners(limits)[corner_name]
     vdd = corner["vdd"]
     merged = paths.build("merged", "lcvco.spice")
     for path in (paths.build("netlist", "lcvco.spice"), block_study.model_path(), block_study.spiral_path(), merged):
@@ -146,14 +147,14 @@ def study(out, corner_name="tt", limits="signoff/lcvco.limits.toml", design_path
         "lcvco", merged, 15, 0.0, 1e-6, 60, corner))
     simulated = startup.measure(startup.read_waveform(wave), vdd, run_ns=startup.RUN_NS)
 
-    models = characterise.models(corner)
+    models = ngspice.models(corner)
     schematic = os.path.abspath(paths.build("netlist", "lcvco.spice"))
     model = os.path.abspath(block_study.model_path())
-    log = characterise.run(os.path.join(out, "op"), OP_DECK.format(models=models, model=model, netlist=schematic,
+    log = ngspice.run(os.path.join(out, "op"), OP_DECK.format(models=models, model=model, netlist=schematic,
                                                                     vdd=vdd))
     op = operating_point(log)
     common_mode = (op["v_outp"] + op["v_outn"]) / 2
-    log = characterise.run(os.path.join(out, "tank"), (TANK_DECK + block_study.TANK_ADMITTANCE).format(
+    log = ngspice.run(os.path.join(out, "tank"), (TANK_DECK + block_study.TANK_ADMITTANCE).format(
         models=models, model=model, spiral=os.path.abspath(block_study.spiral_path()), netlist=schematic, vdd=vdd,
         common_mode=common_mode, frequency=simulated["f_ghz"] * 1e9))
     tank = characterise.parse_admittances(log, ["tank"], 1)["tank"][0]
@@ -187,7 +188,7 @@ def report(simulated, op, tank, worked, rows, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.hand")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.lcvco.hand")
     paths.add_argument(parser)
     parser.add_argument("--design", default="design/lcvco.yaml")
     parser.add_argument("--out", help="default BUILD/characterise/hand")
@@ -195,7 +196,7 @@ def main(argv=None):
     paths.use(args.build)
     args.out = args.out or paths.build("characterise", "hand")
     os.makedirs(args.out, exist_ok=True)
-    command = "python -m galena_tank.vco.hand " + " ".join(argv if argv is not None else sys.argv[1:])
+    command = "python -m galena_tank.lcvco.hand " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         simulated, op, tank, worked = study(args.out, design_path=args.design)
         rows = compare(simulated, worked)

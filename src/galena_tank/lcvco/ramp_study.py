@@ -8,9 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from .. import paths
-from . import characterise, tables
-from .characterise import CharacteriseError
-from .startup import BenchError
+from ..osc import ngspice, tables
+from ..osc.ngspice import CharacteriseError
+from ..osc.startup import BenchError
 
 LIMITS = "signoff/lcvco.limits.toml"
 CORNERS = ("tt", "ff_cold")
@@ -172,8 +172,8 @@ def ramp_outcome(folder, corner, lengths, fixed, settled, netlist=None):
         path = os.path.join(folder, f"wave_{code}.txt")
         if os.path.exists(path):
             os.remove(path)
-    log, seconds = characterise.run_timed(folder, tables.ramp_deck(corner, netlist, lengths))
-    characterise.check_log(log)
+    log, seconds = ngspice.run_timed(folder, tables.ramp_deck(corner, netlist, lengths))
+    ngspice.check_log(log)
     outcome = Outcome(corner["name"], lengths, seconds)
 
     # a table the ramp cannot give is a result of the study, and a wave that is missing or garbled is not
@@ -183,7 +183,7 @@ def ramp_outcome(folder, corner, lengths, fixed, settled, netlist=None):
         outcome.refusal = str(error)
         return outcome
     path = os.path.join(folder, "table.csv")
-    tables.write_table(path, corner["name"], table, "python -m galena_tank.vco.ramp_study")
+    tables.write_table(path, corner["name"], table, "python -m galena_tank.lcvco.ramp_study")
     outcome.table = tables.read_table(path, corner["vdd"])
     outcome.differences = differences(outcome.table, fixed)
     outcome.settled = differences(outcome.table, settled)
@@ -192,7 +192,7 @@ def ramp_outcome(folder, corner, lengths, fixed, settled, netlist=None):
 
 def study(out, jobs=2, limits_path=LIMITS, netlist=None, corners=CORNERS, lengths=None):
     lengths = lengths or study_lengths()
-    found = characterise.corners(limits_path)
+    found = ngspice.corners(limits_path)
     netlist = netlist or tables.netlist_path()
     for path in (netlist, tables.block_study.model_path()):
         if not os.path.exists(path):
@@ -293,7 +293,7 @@ def report(outcomes, readings, vdd, command, cpu, wall, corners=CORNERS, limit=L
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.ramp_study")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.lcvco.ramp_study")
     paths.add_argument(parser)
     parser.add_argument("--out", help="default BUILD/characterise/ramp_study")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
@@ -305,11 +305,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     paths.use(args.build)
     args.out = args.out or paths.build("characterise", "ramp_study")
-    command = ("python -m galena_tank.vco.ramp_study " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
+    command = ("python -m galena_tank.lcvco.ramp_study " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:
         lengths = study_lengths(args.ramps, args.holds)
         outcomes, readings, cpu, wall = study(args.out, args.jobs, args.limits, args.netlist, args.corners, lengths)
-        vdd = characterise.corners(args.limits)[args.corners[0]]["vdd"]
+        vdd = ngspice.corners(args.limits)[args.corners[0]]["vdd"]
         text, chosen = report(outcomes, readings, vdd, command, cpu, wall, args.corners)
     except (StudyError, tables.TableError, CharacteriseError, BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -7,9 +7,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import paths
-from . import characterise, tables
-from .startup import BenchError
-from .characterise import CharacteriseError
+from ..osc import ngspice, tables
+from ..osc.ngspice import CharacteriseError
+from ..osc.startup import BenchError
 
 LIMITS = "signoff/lcvco.limits.toml"
 
@@ -102,7 +102,7 @@ def rows_from(found, points=POINTS, steps=STEPS_PS, bench_step=BENCH_STEP_PS):
 
 
 def study(out, jobs=2, limits_path=LIMITS, netlist=None, points=POINTS, steps=STEPS_PS):
-    corners = characterise.corners(limits_path)
+    corners = ngspice.corners(limits_path)
     netlist = netlist or tables.netlist_path()
     for path in (netlist, tables.block_study.model_path()):
         if not os.path.exists(path):
@@ -156,7 +156,7 @@ def report(rows, misses, command, cpu, wall, steps=STEPS_PS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.timestep")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.lcvco.timestep")
     paths.add_argument(parser)
     parser.add_argument("--out", help="default BUILD/characterise/timestep")
     parser.add_argument("--jobs", type=int, default=2)
@@ -164,7 +164,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     paths.use(args.build)
     args.out = args.out or paths.build("characterise", "timestep")
-    command = "python -m galena_tank.vco.timestep " + " ".join(argv if argv is not None else sys.argv[1:])
+    command = "python -m galena_tank.lcvco.timestep " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         rows, cpu, wall = study(args.out, args.jobs, netlist=args.netlist)
     except (StepError, CharacteriseError, BenchError, tables.TableError, OSError) as error:

@@ -7,9 +7,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import paths
-from . import characterise, ramp_study, startup, tables, tune
-from .characterise import CharacteriseError
-from .startup import BenchError
+from ..osc import ngspice, startup, tables, tune
+from ..osc.ngspice import CharacteriseError
+from ..osc.startup import BenchError
+from . import ramp_study
 
 LIMITS = "signoff/lcvco.limits.toml"
 
@@ -84,7 +85,7 @@ def tuning_points(vdd):
 
 def study(out, jobs=2, limits_path=LIMITS, netlist=None, corner_names=None, chosen=None):
     """Worst share of each window at each corner, against the bench's reading and against the settled tank."""
-    corners = characterise.corners(limits_path)
+    corners = ngspice.corners(limits_path)
     names = list(corner_names or corners)
     for name in names:
         if name not in corners:
@@ -155,7 +156,7 @@ def report(worsts, settled, command, cpu, wall, tolerance=TOLERANCE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.window_study")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.lcvco.window_study")
     paths.add_argument(parser)
     parser.add_argument("--out", help="default BUILD/characterise/window_study")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
@@ -165,7 +166,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     paths.use(args.build)
     args.out = args.out or paths.build("characterise", "window_study")
-    command = ("python -m galena_tank.vco.window_study " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
+    arguments = argv if argv is not None else sys.argv[1:]
+    command = ("python -m galena_tank.lcvco.window_study " + " ".join(arguments)).strip()
     try:
         worsts, settled, cpu, wall = study(args.out, args.jobs, args.limits, args.netlist, args.corners)
         text, chosen = report(worsts, settled, command, cpu, wall)

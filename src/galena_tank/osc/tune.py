@@ -1,14 +1,15 @@
-"""Tuning figures of the VCO from the frequency of every code at the two ends of VTUNE."""
+"""Tuning figures of an oscillator from the frequency of every code at the two ends of VTUNE."""
+import argparse
 import math
 import os
 import sys
 
-from . import startup
+from . import blocks, startup
 
-CODES = 16
+CODES = blocks.CODES
 BITS = 4
-CENTRE_CODE = 7
-# the first and the ninth rising crossing after 2 ns give 8 cycles, as tune_rises in the bench
+CENTRE_CODE = blocks.CENTRE_CODE
+# the first and the ninth rising crossing after 2 ns give 8 cycles, as tune_rises in each block's bench
 RISES = 9
 
 
@@ -99,22 +100,26 @@ def centre(code_ranges, code=CENTRE_CODE):
     return 1 / math.sqrt((1 / low ** 2 + 1 / high ** 2) / 2)
 
 
-def figures(points, vdd):
+def figures(points, vdd, centre_code=CENTRE_CODE):
     code_ranges = ranges(points, vdd)
     shares = overlaps(code_ranges)
     return {
         "f_min_ghz": min(low for low, _ in code_ranges.values()) / 1e9,
         "f_max_ghz": max(high for _, high in code_ranges.values()) / 1e9,
         "overlap_min_pct": min(share for _, share in shares),
-        "f_center_ghz": centre(code_ranges) / 1e9,
+        "f_center_ghz": centre(code_ranges, centre_code) / 1e9,
     }
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.osc.tune")
+    blocks.add_argument(parser)
+    args = parser.parse_args(argv)
     try:
+        block = blocks.load(args.block)
         folder, vdd = startup.run_supply()
-        result = figures(read_points(os.path.join(folder, "tune.txt"), vdd), vdd)
-    except (BenchError, startup.BenchError) as error:
+        result = figures(read_points(os.path.join(folder, "tune.txt"), vdd), vdd, block.centre_code)
+    except (BenchError, startup.BenchError, blocks.BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"f_min_ghz = {result['f_min_ghz']:.5f}")

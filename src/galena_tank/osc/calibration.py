@@ -1,4 +1,4 @@
-"""Bank code of lcvco for a target frequency at each corner, by a binary search on the VTUNE tables."""
+"""Bank code of an oscillator for a target frequency at each corner, by a binary search on the VTUNE tables."""
 import argparse
 import math
 import os
@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from .. import paths
-from . import characterise, startup, tables, tune
-from .characterise import CharacteriseError
+from . import blocks, ngspice, startup, tables, tune
+from .ngspice import CharacteriseError
 
 CODES = tables.CODES
 TARGET_HZ = 2.4e9
@@ -66,12 +66,15 @@ def half_range_vtune(table, vdd, code=tune.CENTRE_CODE):
     return found[0]
 
 
-def search(table, vdd, target_hz=TARGET_HZ):
-    """The code whose centre lies nearest target_hz, taking the lower code number on a tie."""
+def search(table, vdd, target_hz=TARGET_HZ, centre_code=tune.CENTRE_CODE):
+    """The code whose centre lies nearest target_hz, taking the lower code number on a tie.
+
+    Every code's centre is read at the VTUNE that puts centre_code halfway through its range.
+    """
     missing = [code for code in range(CODES) if code not in table]
     if missing:
         raise CalibrationError(f"no rows for codes {missing}")
-    v_half = half_range_vtune(table, vdd)
+    v_half = half_range_vtune(table, vdd, centre_code)
     centres = [tables.interpolate(table, code, v_half) for code in range(CODES)]
 
     # direction, then every step the same way
@@ -120,7 +123,7 @@ def search(table, vdd, target_hz=TARGET_HZ):
                        low_hz=low, high_hz=high, share=(target_hz - low) / (high - low), probes=tuple(probes))
 
 
-def calibrate(folder, corner_names, vdd=1.2, target_hz=TARGET_HZ):
+def calibrate(folder, corner_names, vdd=1.2, target_hz=TARGET_HZ, centre_code=tune.CENTRE_CODE):
     """{corner: Calibration} for every named corner of a tables folder."""
     if not corner_names:
         raise CalibrationError(f"{folder}: no corners to calibrate")
@@ -128,7 +131,7 @@ def calibrate(folder, corner_names, vdd=1.2, target_hz=TARGET_HZ):
     results = {}
     for corner in corner_names:
         try:
-            results[corner] = search(corner_tables[corner], vdd, target_hz)
+            results[corner] = search(corner_tables[corner], vdd, target_hz, centre_code)
         except (CalibrationError, tables.TableError) as error:
             raise CalibrationError(f"{corner}: {error}") from None
     return results
@@ -150,16 +153,18 @@ def holds(low, high, target_hz=TARGET_HZ):
     return low <= target_hz <= high
 
 
-def verify(out, picked, limits="signoff/lcvco.limits.toml", jobs=2, netlist=None):
+def verify(out, picked, limits=None, jobs=2, netlist=None, block=None):
     """{corner: (low, high, CPU s)} of each picked code over VTUNE on the extraction."""
-    found = characterise.corners(limits)
+    block = block or blocks.current()
+    limits = limits or block.limits
+    found = ngspice.corners(limits)
     for corner in picked:
         if corner not in found:
             raise CalibrationError(f"{limits}: no corner {corner}")
 
     def one(corner):
         points = [(picked[corner].code, vtune) for vtune in CHECK_VTUNE]
-        measured, seconds = tables.run_stepped(os.path.join(out, "runs", corner), found[corner], points, netlist)
+        measured, seconds = tables.run_stepped(os.path.join(out, "runs", corner), found[corner], points, netlist, block)
         return corner, (*simulated_range(measured), seconds)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -167,8 +172,9 @@ def verify(out, picked, limits="signoff/lcvco.limits.toml", jobs=2, netlist=None
 
 
 def report(picked, simulated, command):
+    target = next(iter(picked.values())).target_hz if picked else TARGET_HZ
     lines = ["| Corner | Code | Probes | VTUNE at half range (V) | Table range (GHz) | Simulated range (GHz) | "
-             "2.4 GHz at | Inside |", "|---|---|---|---|---|---|---|---|"]
+             f"{target / 1e9:g} GHz at | Inside |", "|---|---|---|---|---|---|---|---|"]
     for corner, result in picked.items():
         low, high, _ = simulated[corner]
         share = (result.target_hz - low) / (high - low)
@@ -180,36 +186,40 @@ def report(picked, simulated, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.calibration")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.osc.calibration")
+    blocks.add_argument(parser)
     paths.add_argument(parser)
     parser.add_argument("--tables", help="default BUILD/calibration/tables")
     parser.add_argument("--out", help="default BUILD/calibration")
-    parser.add_argument("--limits", default="signoff/lcvco.limits.toml")
+    parser.add_argument("--limits", help="default the block's own")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
     paths.use(args.build)
     args.tables = args.tables or paths.build("calibration", "tables")
     args.out = args.out or paths.build("calibration")
     os.makedirs(args.out, exist_ok=True)
-    command = ("python -m galena_tank.vco.calibration " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
+    command = ("python -m galena_tank.osc.calibration " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:
-        found = characterise.corners(args.limits)
+        blocks.use(args.block)
+        block = blocks.current()
+        args.limits = args.limits or block.limits
+        found = ngspice.corners(args.limits)
         supplies = {corner["vdd"] for corner in found.values()}
         if len(supplies) != 1:
             raise CalibrationError(f"{args.limits}: corners at {len(supplies)} supplies, one expected")
-        picked = calibrate(args.tables, list(found), supplies.pop())
-        simulated = verify(args.out, picked, args.limits, args.jobs)
-    except (CalibrationError, tables.TableError, CharacteriseError, startup.BenchError) as error:
+        picked = calibrate(args.tables, list(found), supplies.pop(), block.target_hz, block.centre_code)
+        simulated = verify(args.out, picked, args.limits, args.jobs, block=block)
+    except (CalibrationError, tables.TableError, CharacteriseError, startup.BenchError, blocks.BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     text = report(picked, simulated, command)
     with open(os.path.join(args.out, "calibration.md"), "w") as handle:
         handle.write(text)
     print(text)
-    outside = [corner for corner, (low, high, _) in simulated.items() if not holds(low, high)]
+    outside = [corner for corner, (low, high, _) in simulated.items() if not holds(low, high, block.target_hz)]
     if outside:
-        print(f"error: 2.4 GHz lies outside the chosen code's simulated range at {', '.join(outside)}",
-              file=sys.stderr)
+        print(f"error: {block.target_hz / 1e9:g} GHz lies outside the chosen code's simulated range at "
+              f"{', '.join(outside)}", file=sys.stderr)
         return 1
     return 0
 

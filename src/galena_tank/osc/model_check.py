@@ -5,8 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import paths
-from . import characterise, startup, tables, veriloga
-from .characterise import CharacteriseError
+from . import blocks, ngspice, startup, tables, veriloga
+from .ngspice import CharacteriseError
 
 # tt, and ff_cold where the band's top lies
 CORNERS = ("tt", "ff_cold")
@@ -18,17 +18,20 @@ class ModelCheckError(RuntimeError):
     """The model or the extraction cannot be run."""
 
 
-def compare(out, osdi=None, corners=CORNERS, points=POINTS, limits="signoff/lcvco.limits.toml", netlist=None, jobs=2):
+def compare(out, osdi=None, corners=CORNERS, points=POINTS, limits=None, netlist=None, jobs=2, block=None):
     """Rows of corner, code, VTUNE, model and extraction frequencies and their difference."""
-    osdi = osdi or paths.build("va", "lcvco.osdi")
-    netlist = netlist or tables.netlist_path()
+    block = block or blocks.current()
+    osdi = osdi or paths.build("va", f"{block.name}.osdi")
+    netlist = netlist or block.netlist_path()
+    limits = limits or block.limits
     for path in (osdi, netlist):
         if not os.path.exists(path):
             raise ModelCheckError(f"no {path}; make veriloga builds it from the extraction")
-    found = characterise.corners(limits)
+    found = ngspice.corners(limits)
 
     def one(name):
-        measured, _ = tables.run_stepped(os.path.join(out, "extraction", name), found[name], list(points), netlist)
+        measured, _ = tables.run_stepped(os.path.join(out, "extraction", name), found[name], list(points), netlist,
+                                         block)
         return name, measured
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -38,7 +41,7 @@ def compare(out, osdi=None, corners=CORNERS, points=POINTS, limits="signoff/lcvc
         index = veriloga.corner_index(limits, name)
         for code, vtune in points:
             folder = os.path.join(out, "model", f"{name}_{code}_{vtune:g}")
-            model = veriloga.osdi_frequency(osdi, folder, index, code, vtune)
+            model = veriloga.osdi_frequency(osdi, folder, index, code, vtune, block=block)
             extraction = simulated[name][(code, vtune)]
             rows.append((name, code, vtune, model, extraction, (model - extraction) / extraction))
     return rows
@@ -58,17 +61,20 @@ def report(rows, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m galena_tank.vco.model_check")
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.osc.model_check")
+    blocks.add_argument(parser)
     paths.add_argument(parser)
     parser.add_argument("--out", help="default BUILD/va/check")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
     paths.use(args.build)
     args.out = args.out or paths.build("va", "check")
-    command = ("python -m galena_tank.vco.model_check " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
+    command = ("python -m galena_tank.osc.model_check " + " ".join(argv if argv is not None else sys.argv[1:])).strip()
     try:
+        blocks.use(args.block)
         rows = compare(args.out, jobs=args.jobs)
-    except (ModelCheckError, veriloga.ModelError, tables.TableError, CharacteriseError, startup.BenchError) as error:
+    except (ModelCheckError, veriloga.ModelError, tables.TableError, CharacteriseError, startup.BenchError,
+            blocks.BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     text = report(rows, command)
