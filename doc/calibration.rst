@@ -8,13 +8,13 @@ The tables, the Verilog-A model's check and the calibration below come from runs
 Frequency tables
 ----------------
 
-Each corner gets one ngspice run on our merged extraction of ``lcvco`` (``bench/tune_table.sp``). For each code the tank is kicked near its final swing, settles for 2 ns with VTUNE at 0 V, and VTUNE is then held for 4 ns, ramped to 1.2 V over 30 ns and held for another 4 ns. Every whole cycle on the ramp gives one frequency at the VTUNE of its middle, and the two holds give the ends.
+Each corner gets one ngspice run on our merged extraction of ``lcvco`` (``bench/lcvco/tune_table.sp``). For each code the tank is kicked near its final swing, settles for 2 ns with VTUNE at 0 V, and VTUNE is then held for 4 ns, ramped to 1.2 V over 30 ns and held for another 4 ns. Every whole cycle on the ramp gives one frequency at the VTUNE of its middle, and the two holds give the ends.
 
 A table point inside the range is a straight-line fit through the 6 cycles nearest it in VTUNE. The grid starts at 0.1 V steps and a step is halved wherever a straight line between its ends misses the ramp at its middle by more than 0.05%, down to 12.5 mV. The points therefore gather where the varactor moves (0.2 to 0.9 V at tt) and stay 0.1 V apart where it has saturated. A table whose straight lines still miss by more than 0.2% is refused. The first step (0 to 12.5 mV) of a few codes dips by up to 0.06% where the end hold meets the ramp's fit, while fixed points there rise (Corner crossings, Benches), so the tables are monotone in VTUNE only to within that.
 
-A ramp is faster than a run per point because the tank never restarts, and 30 ns is slow enough to follow. The ramp study (``.venv/bin/python -m galena_tank.vco.ramp_study --jobs 2``, a step of ``make characterise``) builds the tables of tt and ff_cold with ramps of 30, 20, 15 and 10 ns and holds of 4 and 3 ns, and sets each against fixed points read like the tuning bench and against the same points run to 20 ns and read from 10 to 20 ns, where the tank has settled. Its run on commit 2ca9c99 with uncommitted changes in the tree (980 CPU s) gave these worst differences from the bench's fixed points:
+A ramp is faster than a run per point because the tank never restarts, and 30 ns is slow enough to follow. The ramp study (``.venv/bin/python -m galena_tank.lcvco.ramp_study --jobs 2``, a step of ``make characterise``) builds the tables of tt and ff_cold with ramps of 30, 20, 15 and 10 ns and holds of 4 and 3 ns, and sets each against fixed points read like the tuning bench and against the same points run to 20 ns and read from 10 to 20 ns, where the tank has settled. Its run on commit 2ca9c99 with uncommitted changes in the tree (980 CPU s) gave these worst differences from the bench's fixed points:
 
-.. list-table:: ``.venv/bin/python -m galena_tank.vco.ramp_study --jobs 2``
+.. list-table:: ``.venv/bin/python -m galena_tank.lcvco.ramp_study --jobs 2``
    :header-rows: 1
 
    * - Ramp / hold (ns)
@@ -40,7 +40,7 @@ A ramp is faster than a run per point because the tank never restarts, and 30 ns
 
 Against the settled points the ramp's own error in mid-range is only -0.036% at 30 ns and -0.048% at 20 ns. The bench's fixed points read up to 0.10% above the settled tank at code 15 and 0.65 V at ff_cold, and the 0 V end of the table, read right after the kick, reads 0.10% (tt) to 0.12% (ff_cold) high against it at every ramp length. The study's rule was to shorten the ramp only where every fixed point stays within 0.1% at both corners. Not even 30 ns meets it at ff_cold, so it picked nothing and exits with 1, and the tables keep 30 ns and 4 ns. A 3 ns hold is barely readable and a 2 ns hold gives too few cycles. To check this, the table build also runs nine fixed points at tt between the grid's points, read like the tuning bench (every whole cycle from 2 ns to 8.5 ns at a fixed VTUNE). The table reads at most 0.093% low, at the steepest part of the curve, where the ramp's lag shows, and at most 0.096% low in the table build of commit 00f0963.
 
-.. list-table:: ``.venv/bin/python -m galena_tank.vco.tables --jobs 4 --out build/calibration/tables`` (``make tables JOBS=4``)
+.. list-table:: ``.venv/bin/python -m galena_tank.osc.tables --jobs 4 --out build/calibration/tables`` (``make tables JOBS=4``)
    :header-rows: 1
 
    * - Corner
@@ -92,7 +92,7 @@ Against the settled points the ramp's own error in mid-range is only -0.036% at 
      - 2.8734
      - 957.0
 
-The swing column is the start-up bench (``bench/startup.sp``, code 15 at VTUNE = 0) run by the table build at each corner on the same netlist. At ss_hot it gives 742.1 mV, the same as signoff's swing row in the signoff run of the same commit.
+The swing column is the start-up bench (``bench/lcvco/startup.sp``, code 15 at VTUNE = 0) run by the table build at each corner on the same netlist. At ss_hot it gives 742.1 mV, the same as signoff's swing row in the signoff run of the same commit.
 
 The Verilog-A model
 -------------------
@@ -113,7 +113,7 @@ The model draws no supply current, has no start-up envelope, no supply pushing a
 
 The test ``tests/test_veriloga_block.py`` runs the model and the extraction at codes 0, 7 and 15 and VTUNE 0 and 1.2 V, at tt and at ff_cold, where the band's top lies. The extraction's points are fixed-VTUNE runs read like the tuning bench, so they are independent of the ramps behind the tables. Every point must agree within 1%.
 
-.. list-table:: ``.venv/bin/python -m galena_tank.vco.model_check --jobs 4``
+.. list-table:: ``.venv/bin/python -m galena_tank.osc.model_check --jobs 4``
    :header-rows: 1
 
    * - Corner
@@ -204,7 +204,7 @@ At each corner the search first finds the VTUNE where the varactor sits at half 
 
 The chosen code is then run again on the extraction at VTUNE 0, 0.3, 0.6, 0.9 and 1.2 V, read like the tuning bench, and 2.4 GHz must lie between the least and greatest of the five. The last column places 2.4 GHz in that range, from 0% at its low end to 100% at its high end.
 
-.. list-table:: ``.venv/bin/python -m galena_tank.vco.calibration --jobs 4 --tables build/calibration/tables --out build/calibration``
+.. list-table:: ``.venv/bin/python -m galena_tank.osc.calibration --jobs 4 --tables build/calibration/tables --out build/calibration``
    :header-rows: 1
 
    * - Corner

@@ -60,7 +60,7 @@ Results
 The figures come from one run of the study on this machine (8 cores, ngspice 45), two single-thread runs at a time::
 
     make all PYTHON=.venv/bin/python
-    .venv/bin/python -m galena_tank.vco.cost --out build/characterise/cost --jobs 2
+    .venv/bin/python -m galena_tank.lcvco.cost --out build/characterise/cost --jobs 2
 
 The study and these figures were committed together in 24fb0cd on 2026-12-24, so the run was made on the tree just before that commit with the study not yet committed. It has not been run again since, and every table in this section and the next two is from that one run. The study runs ``signoff extract signoff/lcvco.toml cap_bank pair_n pair_p`` and our merged extraction itself, and writes ``cost.csv``, ``counts.csv`` and ``results.json``.
 
@@ -383,7 +383,7 @@ The start-up rows are not from those two runs. The bench then took the start-up 
 Run length of a tuning point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tuning bench kicks each point to about 0.5 V, and the tank's amplitude and frequency then settle over several nanoseconds. The window study (``.venv/bin/python -m galena_tank.vco.window_study --jobs 6``, a step of ``make characterise``) runs every tuning point at every corner of the specification to 16 ns on our merged extraction and reads each window against the bench's former reading of 10 cycles after 2 ns. A window is kept where no point moves by more than 0.05%, the tolerance for frequencies stated above. Its run on commit f849c3b with this change in the tree (586 CPU s) gave:
+The tuning bench kicks each point to about 0.5 V, and the tank's amplitude and frequency then settle over several nanoseconds. The window study (``.venv/bin/python -m galena_tank.lcvco.window_study --jobs 6``, a step of ``make characterise``) runs every tuning point at every corner of the specification to 16 ns on our merged extraction and reads each window against the bench's former reading of 10 cycles after 2 ns. A window is kept where no point moves by more than 0.05%, the tolerance for frequencies stated above. Its run on commit f849c3b with this change in the tree (586 CPU s) gave:
 
 .. list-table:: Worst change of a point's frequency against 10 cycles after 2 ns, over the seven corners
    :header-rows: 1

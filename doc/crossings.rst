@@ -22,7 +22,7 @@ Two of the passives-against-transistors crossings (``ss_m40_capbcs_resbcs`` and 
 Benches
 -------
 
-At each crossing the shortest bench of each kind is run on our merged extraction of ``lcvco``. The start-up bench is the one signoff runs (``bench/startup.sp``, code 15, VTUNE = 0, EN rising at 5 ns) and gives the start-up time, the swing and the core current. The band edges come from a single run of two fixed points, code 15 at VTUNE = 0 and code 0 at VTUNE = VDD. Each point is kicked near its final swing and read over 10 cycles after 2 ns, like the tuning bench. At a 1.08 V crossing the supply source, EN, the high level of each bit and the top VTUNE point are all 1.08 V. Every run has its own folder and one ngspice thread, and ``--jobs`` runs go at once (two unless set). The merged netlist and the spiral model are read from the build folder (``merged/lcvco.spice`` and ``model/inductor2.lib`` under ``build`` unless ``--build`` names another).
+At each crossing the shortest bench of each kind is run on our merged extraction of ``lcvco``. The start-up bench is the one signoff runs (``bench/lcvco/startup.sp``, code 15, VTUNE = 0, EN rising at 5 ns) and gives the start-up time, the swing and the core current. The band edges come from a single run of two fixed points, code 15 at VTUNE = 0 and code 0 at VTUNE = VDD. Each point is kicked near its final swing and read over 10 cycles after 2 ns, like the tuning bench. At a 1.08 V crossing the supply source, EN, the high level of each bit and the top VTUNE point are all 1.08 V. Every run has its own folder and one ngspice thread, and ``--jobs`` runs go at once (two unless set). The merged netlist and the spiral model are read from the build folder (``merged/lcvco.spice`` and ``model/inductor2.lib`` under ``build`` unless ``--build`` names another).
 
 The two fixed points stand for band_low and band_high only because the frequency falls with the code and rises with VTUNE. The frequency tables at every corner of the specification show this for the code at every VTUNE. In VTUNE the tables of commit 00f0963 show it everywhere except the first step (0 to 12.5 mV) of code 15 at tt, sf and fs and of code 12 at tt and sf, where the table falls by up to 0.05%. That dip is the tables' reading error at the end hold, not the tank. On the earlier layout, fixed points on code 15 at tt (``tables.run_stepped`` at 0, 12.5, 25 and 50 mV) rise steadily through 2.01112, 2.01182, 2.01261 and 2.01443 GHz, and codes 12 and 15 at ff_cold rise from 0 to 12.5 mV in the same way. The crossings themselves are not checked for this, since each has only the two points. The frequency tables are made at 1.2 V only, so at 1.08 V the ordering is assumed and not shown.
 
@@ -31,11 +31,11 @@ Results
 
 Every figure below comes from one run of::
 
-    python -m galena_tank.vco.crossings --jobs 4
+    python -m galena_tank.lcvco.crossings --jobs 4
 
 with PDK=ihp-sg13g2 in the environment, on commit 00f0963 (the two-row bank with the sizes of the lcvco notes, Band edges), with ngspice 45 on 2026-12-25. It read ``build/merged/lcvco.spice`` and ``build/model/inductor2.lib`` and exited with 0. The command writes the same table with each crossing's libraries, verdict and CPU time to ``crossings.md`` in its output folder (``build/characterise/crossings`` unless ``--out`` is given) and exits with 1 if any crossing misses a row or any run fails. A run that fails is reported as failed and never as met.
 
-.. list-table:: ``python -m galena_tank.vco.crossings --jobs 4``
+.. list-table:: ``python -m galena_tank.lcvco.crossings --jobs 4``
    :header-rows: 1
 
    * - Crossing

@@ -48,7 +48,7 @@ signoff checks both cells on our own merged extraction (``make pex``, ``galena_t
 
 The merged extraction of the core was compared at tt with signoff's own Magic extraction of the core (``signoff extract``, every finger its own device). Each bench adds the same spiral extraction (inductor2 and its shunt branches) across OUTP and OUTN. The start-up run is code 15 at VTUNE = 0 from a 1 uA, 90 aC kick as EN rises at 5 ns, run to 255 ns. The tuning run is code 7 at VTUNE = 0.6 V from a 10 mA kick, read over 10 cycles after 2 ns.
 
-.. list-table:: Merged against signoff's extraction of the core, tt (``.venv/bin/python -m galena_tank.vco.block_study --jobs 4`` on commit 00f0963)
+.. list-table:: Merged against signoff's extraction of the core, tt (``.venv/bin/python -m galena_tank.lcvco.block_study --jobs 4`` on commit 00f0963)
    :header-rows: 1
 
    * - Figure
@@ -87,9 +87,9 @@ The block study's start-up run on ``lcvco``'s own extraction at tt (code 15, VTU
 The figures of this section and the one before come from one run on commit 00f0963, on 2026-12-25, with ngspice 45 and one thread a run (1,606 CPU s, most of it the start-up run on signoff's extraction, where every finger is its own device)::
 
     make pex
-    .venv/bin/python -m galena_tank.vco.block_study --jobs 4
+    .venv/bin/python -m galena_tank.lcvco.block_study --jobs 4
 
-``make characterise`` runs the same study. Its deck (``bench/char_block.sp``) has the start-up bench's sources and kick, but it is our own deck with the kit's models from ``galena_tank.vco.characterise`` rather than signoff's header, and it always runs the full 255 ns, so its figures are not signoff's. The start-up bench itself at tt, run alone as signoff runs it::
+``make characterise`` runs the same study. Its deck (``bench/lcvco/char_block.sp``) has the start-up bench's sources and kick, but it is our own deck with the kit's models from ``galena_tank.osc.ngspice`` rather than signoff's header, and it always runs the full 255 ns, so its figures are not signoff's. The start-up bench itself at tt, run alone as signoff runs it::
 
     signoff sim signoff/lcvco.toml startup --corner tt --samples 0
 
@@ -98,7 +98,7 @@ gives startup_ns = 8.119, swing_mv = 926.70 and i_core_ma = 1.5954 at tt in the 
 Start-up
 --------
 
-The start-up bench (``bench/startup.sp``) runs ``lcvco``'s own extraction at code 15 and VTUNE = 0, the most capacitance and the lowest tank resistance. EN rises at 5 ns, a 90 aC kick (about 46 uV on the tank's 1.95 pF) lands across the tank as EN crosses half supply, and the run may last 255 ns at a 10 ps maximum step. Its control section checks every 5 ns from 35 ns on and stops the run once the peaks of the older and the newer half of the last 25 ns both exceed 400 mV and agree within 1%. It also stops a run whose newer peak is under 400 mV and more than 10% under the older one at three checks running. The bias settles within 3 ns of EN (the tail notes), so such a run is dead, and it ends at 45 ns instead of 255 ns. ``tests/test_startup_bench.py`` runs the bench on a stand-in tank whose start takes 162 ns and holds that it is not cut short, and on a dead one that ends at 45 ns. The post script (``galena_tank.vco.startup``) then reads the waveform.
+The start-up bench (``bench/lcvco/startup.sp``) runs ``lcvco``'s own extraction at code 15 and VTUNE = 0, the most capacitance and the lowest tank resistance. EN rises at 5 ns, a 90 aC kick (about 46 uV on the tank's 1.95 pF) lands across the tank as EN crosses half supply, and the run may last 255 ns at a 10 ps maximum step. Its control section (``bench/osc/startup.ctl``, which every oscillator's start-up bench includes) checks every 5 ns from 35 ns on and stops the run once the peaks of the older and the newer half of the last 25 ns both exceed 400 mV and agree within 1%. It also stops a run whose newer peak is under 400 mV and more than 10% under the older one at three checks running. The bias settles within 3 ns of EN (the tail notes), so such a run is dead, and it ends at 45 ns instead of 255 ns. ``tests/test_startup_bench.py`` runs the bench on a stand-in tank whose start takes 162 ns and holds that it is not cut short, and on a dead one that ends at 45 ns. The post script (``galena_tank.osc.startup``) then reads the waveform.
 
 .. list-table:: Figures of the start-up bench
    :header-rows: 1
@@ -150,7 +150,7 @@ The swing and current at each corner are in the tank notes, beside the pairs' la
 Second opinions
 ---------------
 
-``.venv/bin/python -m galena_tank.vco.hand`` (a step of ``make characterise``) works out hand-calculation figures for all three at tt and sets them against the bench's own arithmetic on one run of the extraction. That run is the block study's deck cut to 60 ns, so its start-up time (8.815 ns) and current (1.611 mA) are its own, beside the 8.80 ns and 8.119 ns of the runs above. The table equals what the study printed on commit 00f0963, on 2026-12-25. The operating point (EN high, code 15, VTUNE = 0) comes from the schematic. The tank's conductance at the oscillation frequency comes from an AC run of the spiral's extraction, the bank and the varactor across OUTP and OUTN at the operating point's common mode.
+``.venv/bin/python -m galena_tank.lcvco.hand`` (a step of ``make characterise``) works out hand-calculation figures for all three at tt and sets them against the bench's own arithmetic on one run of the extraction. That run is the block study's deck cut to 60 ns, so its start-up time (8.815 ns) and current (1.611 mA) are its own, beside the 8.80 ns and 8.119 ns of the runs above. The table equals what the study printed on commit 00f0963, on 2026-12-25. The operating point (EN high, code 15, VTUNE = 0) comes from the schematic. The tank's conductance at the oscillation frequency comes from an AC run of the spiral's extraction, the bank and the varactor across OUTP and OUTN at the operating point's common mode.
 
 .. list-table:: Hand figures at tt
    :header-rows: 1
@@ -185,7 +185,7 @@ The core current's hand calculation is the mirror ratio plus one, times the refe
 Tuning
 ------
 
-The tuning bench (``bench/tune.sp``) runs every code at VTUNE = 0 and 1.2 V in one ngspice run, 32 transients of ``lcvco``'s own extraction with EN high from the start. Each starts from a 10 mA, 90 ps kick (about 0.5 V across the tank, near the final swing) at a 10 ps maximum step. Its frequency is 8 over the time between the first and the ninth rising zero crossing of V(OUTP) - V(OUTN) after 2 ns, and each run stops on the time point after that ninth crossing, 5.69 ns on average at tt. A point that has not made nine crossings by 11 ns, which holds down to 1 GHz, is written as short, and the post script (``galena_tank.vco.tune``) then fails the run. Otherwise it works the four figures. The bench read 10 cycles until the run-length study of the cost notes (Levers) showed that 8 move no frequency by more than 0.03%.
+The tuning bench (``bench/lcvco/tune.sp``) runs every code at VTUNE = 0 and 1.2 V in one ngspice run, 32 transients of ``lcvco``'s own extraction with EN high from the start. Each starts from a 10 mA, 90 ps kick (about 0.5 V across the tank, near the final swing) at a 10 ps maximum step. Its frequency is 8 over the time between the first and the ninth rising zero crossing of V(OUTP) - V(OUTN) after 2 ns, and each run stops on the time point after that ninth crossing, 5.69 ns on average at tt. A point that has not made nine crossings by 11 ns, which holds down to 1 GHz, is written as short, and the post script (``galena_tank.osc.tune``) then fails the run. Otherwise it works the four figures. The deck holds only the block's sources, loads, kick and the settings ``tune_tank``, ``tune_floor`` and ``tune_rises``, and it includes the control section from ``bench/osc/tune.ctl``, which every oscillator's tuning bench shares. The bench read 10 cycles until the run-length study of the cost notes (Levers) showed that 8 move no frequency by more than 0.03%.
 
 The deck serves any block with lcvco's ports. Its ``.param`` lines give the block's tank capacitance (``tune_tank``, 1.8 pF for lcvco), which sizes the kick at 0.5 V across it, and the slowest frequency it is meant for (``tune_floor``, 1 GHz), which sets the run limit together with the number of rising crossings it reads (``tune_rises``, 9). The run is held first at its 200th point and then at each sign change of V(OUTP) - V(OUTN), because a stop on time would plant a breakpoint and change the time steps. ``tests/test_tune.py`` runs it on a stand-in tank at 1.45 to 1.65 GHz and at 2.9 to 3.3 GHz, and holds that each point's figure equals that of a run to the limit. At tt and ff_cold, ``signoff sim signoff/lcvco.toml tune --corner C --samples 0`` printed exactly the figures of the 8.5 ns bench it replaced (2.01151, 2.81875, 66.018 and 2.34042 at tt) in 19% less CPU.
 
@@ -438,9 +438,9 @@ The table sets the block before and after the two-row floorplan and the re-centr
 
 Every row but two keeps or gains its margin. The core current at ff_hot rose by 5 uA, which takes its margin from 50.0% to 49.9%. The phase noise at tt is 0.18 dB worse, less than the 0.4 dB by which runs with other noise sources moved it (the phase-noise notes, Limits of the method), so it is not known to have moved. The mismatch rows are not in the run before. After, the least overlap over 30 samples is 73.4% and the slowest start-up over the 60 samples of the slow corners 11.11 ns, against 11.22 ns in the run of bca23d4 that the start-up section gave before.
 
-Every bench runs at a 10 ps maximum step, and the trapezoidal rule reads an LC oscillator's frequency low by about (omega h)^2 / 12, which is 0.19% at 2.4 GHz. The time-step study (``.venv/bin/python -m galena_tank.vco.timestep --jobs 2``, a step of ``make characterise``) runs fixed points of the tuning bench at 10, 5 and 2.5 ps on the same deck and takes the step-free frequency from the two finest by Richardson extrapolation. It fails unless each point's error at 10 ps is within 20% of (omega h)^2 / 12. The run below was made on commit 00f0963 with ``--jobs 4`` and took 109 CPU s, on a host about three times slower than the earlier run's 44 CPU s.
+Every bench runs at a 10 ps maximum step, and the trapezoidal rule reads an LC oscillator's frequency low by about (omega h)^2 / 12, which is 0.19% at 2.4 GHz. The time-step study (``.venv/bin/python -m galena_tank.lcvco.timestep --jobs 2``, a step of ``make characterise``) runs fixed points of the tuning bench at 10, 5 and 2.5 ps on the same deck and takes the step-free frequency from the two finest by Richardson extrapolation. It fails unless each point's error at 10 ps is within 20% of (omega h)^2 / 12. The run below was made on commit 00f0963 with ``--jobs 4`` and took 109 CPU s, on a host about three times slower than the earlier run's 44 CPU s.
 
-.. list-table:: ``.venv/bin/python -m galena_tank.vco.timestep --jobs 4``
+.. list-table:: ``.venv/bin/python -m galena_tank.lcvco.timestep --jobs 4``
    :header-rows: 1
 
    * - Point
@@ -493,7 +493,7 @@ Every figure of the tuning bench therefore reads low, and the rows err in differ
 * code_overlap compares the two ends of neighbouring codes, which read low by nearly the same share (0.170% and 0.194% for code 7 at tt), so it is close to unchanged. We have not run the overlap itself at a finer step.
 * f_center reads about 0.18% low, so the 2.3558 GHz at tt is about 2.360 GHz step-free. code_spread is a ratio of the samples' spread to their mean, which the common error leaves unchanged to first order.
 
-The frequency against 1/(2 pi sqrt(L C)) at tt and VTUNE = 0 is worked by ``.venv/bin/python -m galena_tank.vco.frequency_hand --jobs 4`` (a step of ``make characterise``), whose run on commit 00f0963, on 2026-12-25, printed the table below. L is the model's 3.246 nH. C is Im(Y) / omega of an AC run at the oscillation frequency of the merged core at its operating point, with the spiral's shunt branches, its series capacitance and the 20 fF loads, and a 1 H inductor that holds OUTP and OUTN together at DC only. That sums every capacitance of the extraction with the devices' operating-point capacitances.
+The frequency against 1/(2 pi sqrt(L C)) at tt and VTUNE = 0 is worked by ``.venv/bin/python -m galena_tank.lcvco.frequency_hand --jobs 4`` (a step of ``make characterise``), whose run on commit 00f0963, on 2026-12-25, printed the table below. L is the model's 3.246 nH. C is Im(Y) / omega of an AC run at the oscillation frequency of the merged core at its operating point, with the spiral's shunt branches, its series capacitance and the 20 fF loads, and a 1 H inductor that holds OUTP and OUTN together at DC only. That sums every capacitance of the extraction with the devices' operating-point capacitances.
 
 .. list-table:: Transient frequency against 1/(2 pi sqrt(L C)), tt, VTUNE = 0
    :header-rows: 1

@@ -1,7 +1,7 @@
 Phase noise
 ===========
 
-The specification's stretch row asks for a phase noise of -110 dBc/Hz or better at 1 MHz offset, at tt. The ``pnoise`` bench gives it as ``pn_1mhz_dbc`` from a transient of our merged extraction of ``lcvco``, driven by noise sources sized from the devices' own noise. signoff runs it at tt in CI as a command (``.venv/bin/python -m galena_tank.vco.pnoise``) with its header and netlist, and ``make characterise`` runs it at every corner with Leeson's expression beside it.
+The specification's stretch row asks for a phase noise of -110 dBc/Hz or better at 1 MHz offset, at tt. The ``pnoise`` bench gives it as ``pn_1mhz_dbc`` from a transient of our merged extraction of ``lcvco``, driven by noise sources sized from the devices' own noise. signoff runs it at tt in CI as a command (``.venv/bin/python -m galena_tank.osc.pnoise --block lcvco``) with its header and netlist, and ``make characterise`` runs it at every corner with Leeson's expression beside it.
 
 How the bench works
 -------------------
@@ -23,7 +23,7 @@ The 10 ps steps leave a timing error in each crossing of their own. On a clean s
 Figures
 -------
 
-.. list-table:: ``.venv/bin/python -m galena_tank.vco.pnoise --study --jobs 4 --out build/characterise/pnoise_study`` on commit 00f0963, ngspice 45, 2026-12-25
+.. list-table:: ``.venv/bin/python -m galena_tank.lcvco.pnoise_study --jobs 4 --out build/characterise/pnoise_study`` on commit 00f0963, ngspice 45, 2026-12-25
    :header-rows: 1
 
    * - Corner

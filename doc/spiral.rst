@@ -475,7 +475,7 @@ For the ``spiral`` cell, ``build/pex/spiral.spice`` holds 9.2 fF of lead capacit
 Spiral bench
 ------------
 
-``bench/spiral.sp`` drives LA with LB and the substrate grounded and writes the input impedance from 0.1 to 10.1 GHz. Its post script, ``galena_tank.inductor.q_post``, builds a one-port network with scikit-rf and prints Q as Im/Re and L as Im/omega at 2.4 GHz. The figures below are printed by ``signoff sim signoff/lcvco.toml spiral``, which runs this bench alone on the extraction above, as ``signoff run signoff/lcvco.toml`` does among its rows. They are from a build of commit 22b4ae7, and the last column gives q_2g4 from the model before the filament split came from the skin depth (signoff's run of bca23d4).
+``bench/lcvco/spiral.sp`` drives LA with LB and the substrate grounded and writes the input impedance from 0.1 to 10.1 GHz. Its post script, ``galena_tank.inductor.q_post``, builds a one-port network with scikit-rf and prints Q as Im/Re and L as Im/omega at 2.4 GHz. The figures below are printed by ``signoff sim signoff/lcvco.toml spiral``, which runs this bench alone on the extraction above, as ``signoff run signoff/lcvco.toml`` does among its rows. They are from a build of commit 22b4ae7, and the last column gives q_2g4 from the model before the filament split came from the skin depth (signoff's run of bca23d4).
 
 .. list-table::
    :header-rows: 1

@@ -47,17 +47,17 @@ Characterisation
 
 The figures below come from::
 
-    .venv/bin/python -m galena_tank.vco.tail --out build/characterise/tail --jobs 2
+    .venv/bin/python -m galena_tank.lcvco.tail --out build/characterise/tail --jobs 2
 
 on the schematic netlist with ngspice 45, the same study that ``make characterise`` runs on the schematic. The tables hold the schematic figures only. ``make characterise`` then runs the same study on signoff's extraction of tail_mirror, where every finger is its own device::
 
     signoff extract signoff/lcvco.toml --to build/extracted tail_mirror
-    .venv/bin/python -m galena_tank.vco.tail --extracted build/extracted/tail_mirror.spice \
+    .venv/bin/python -m galena_tank.lcvco.tail --extracted build/extracted/tail_mirror.spice \
         --out build/characterise/extracted/tail --jobs 2
 
 On that extraction the tail current at 0.4 V is 1.512 mA at tt, 1.244 mA at ss_cold and 1.830 mA at ff_hot, about 1% under the schematic, the hand figure is 4.8% high, and the slowest settling is 2.91 ns at ss_hot. The full tables of that run are not copied here. The study writes its table to ``build/characterise/tail/tail.md``. Each corner has its own res and cap libraries (res_wcs at ss, res_bcs at ff), VDD is 1.2 V, and each ngspice run has its own folder with one thread. The whole study on the schematic took 1.6 to 1.9 s of wall time with two runs at a time.
 
-The DC bench (``bench/char_tail_dc.sp``) sweeps V(TAIL) from 0.2 to 0.6 V with EN high. A second copy of the cell sits in the same deck with EN at 0 and TAIL at 0.6 V for the leakage, and a lone rppd of the reference's size sits at 1 V for the hand check.
+The DC bench (``bench/lcvco/char_tail_dc.sp``) sweeps V(TAIL) from 0.2 to 0.6 V with EN high. A second copy of the cell sits in the same deck with EN at 0 and TAIL at 0.6 V for the leakage, and a lone rppd of the reference's size sits at 1 V for the hand check.
 
 .. list-table:: Tail current (mA) against V(TAIL), EN high, schematic
    :header-rows: 1
@@ -113,7 +113,7 @@ The DC bench (``bench/char_tail_dc.sp``) sweeps V(TAIL) from 0.2 to 0.6 V with E
 
 I(VDD) is the whole supply current of the cell, which with EN high is the reference branch. At 0.4 V the tail current runs from 1.259 mA at ss_cold to 1.850 mA at ff_hot, 16% under and 23% over the 1.5 mA aim. The reference moves with the rppd's sheet resistance and the diode's V(BIAS). From 0.2 to 0.6 V the tail current rises by 0.28 mA (ss_hot) to 0.39 mA (ff_cold).
 
-The enable bench (``bench/char_tail_enable.sp``) holds TAIL at 0.4 V and raises EN from 0 to 1.2 V at 1 ns with a 100 ps edge. It runs for 50 ns with a maximum step of 10 ps. Settling is measured in Python from the waveform, from EN crossing 0.6 V until V(BIAS) stays within 1% of its value at 50 ns. A waveform that is still outside the band in the last fifth of the run after EN is a failure, not a figure.
+The enable bench (``bench/lcvco/char_tail_enable.sp``) holds TAIL at 0.4 V and raises EN from 0 to 1.2 V at 1 ns with a 100 ps edge. It runs for 50 ns with a maximum step of 10 ps. Settling is measured in Python from the waveform, from EN crossing 0.6 V until V(BIAS) stays within 1% of its value at 50 ns. A waveform that is still outside the band in the last fifth of the run after EN is a failure, not a figure.
 
 .. list-table:: Disabled leakage at V(TAIL) = 0.6 V, and settling after EN, schematic
    :header-rows: 1

@@ -85,10 +85,10 @@ LVS reports 85 devices and 8 ports matched for cap_bank and 2 devices and 4 port
 Characterisation
 ----------------
 
-The benches are ``bench/char_*.sp``, run by::
+The benches are ``bench/lcvco/char_*.sp``, run by::
 
-    .venv/bin/python -m galena_tank.vco.characterise
-    .venv/bin/python -m galena_tank.vco.characterise --extracted build/extracted --out build/characterise/extracted
+    .venv/bin/python -m galena_tank.lcvco.characterise
+    .venv/bin/python -m galena_tank.lcvco.characterise --extracted build/extracted --out build/characterise/extracted
 
 The first runs on the schematic netlists and the second on ``signoff extract signoff/lcvco.toml cap_bank varactor``. The first took 36 s of wall time. On the extraction each bank transient took about 3 minutes, and the second command ran for about 40 minutes with two runs at a time. Each ngspice run has its own folder under ``build/characterise/runs`` with the kit's ``.spiceinit`` and one thread, and two runs go at a time. The corners are tt, ss_hot, ss_cold, ff_hot and ff_cold of the specification, with mos_tt, mos_ss or mos_ff, the corner's res library, and the cap library named in each table. The tables go to ``build/characterise/bank.csv``, ``varactor.csv`` and ``budget.txt``.
 
@@ -142,7 +142,7 @@ Capacitance is differential, Im(Y)/omega with OUTP and OUTN driven in antiphase 
 
 With the earlier sizes (4 um switch fingers, 6.6 um fixed halves) the same command gave an LSB of 8.6 / 68.4 fF, a unit Q of 43.3 at tt and 31.0 at ss_hot, and codes 0 and 15 at 261.5 and 1159.0 fF at tt. The 4.2 um fingers raise the unit Q to 32.7 at ss_hot for 0.3 fF more of off-state a unit.
 
-Every bit has the same unit Q, and the least is 32.7 at ss_hot against the limit of 30 (31.0 with the earlier 4 um fingers). The extracted figures in the rest of this section come from ``signoff extract signoff/lcvco.toml -D build=build --to build/extracted cap_bank varactor tail_mirror`` and the second command above with ``--jobs 8``, run on commit 39892fc on 2026-12-25 (8,808 CPU s, 20 minutes, on a host about three times slower than the earlier run's). On the extracted two-row cell, code 0 rises to 331.1 fF at tt (329.3 to 333.3 fF over the corners with typical MIM), from 208.5 fF on the schematic, and the LSB step falls to 54.1 fF at tt. The one-row cell with the 6.6 um halves gave 377.5 fF and 54.4 fF (commit bf370f4, 2026-12-24), a rise of 116.0 fF against the present 122.6 fF. In that earlier run most of the rise was wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. The split was not worked again for the two rows. Driven with 0.4 V peak a side at 2.4 GHz (``bench/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic (the first command above) and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss was 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell of the 7.0 um halves at tt (an older run that is not repeated here), against about 2.2 mS for a 450 ohm tank.
+Every bit has the same unit Q, and the least is 32.7 at ss_hot against the limit of 30 (31.0 with the earlier 4 um fingers). The extracted figures in the rest of this section come from ``signoff extract signoff/lcvco.toml -D build=build --to build/extracted cap_bank varactor tail_mirror`` and the second command above with ``--jobs 8``, run on commit 39892fc on 2026-12-25 (8,808 CPU s, 20 minutes, on a host about three times slower than the earlier run's). On the extracted two-row cell, code 0 rises to 331.1 fF at tt (329.3 to 333.3 fF over the corners with typical MIM), from 208.5 fF on the schematic, and the LSB step falls to 54.1 fF at tt. The one-row cell with the 6.6 um halves gave 377.5 fF and 54.4 fF (commit bf370f4, 2026-12-24), a rise of 116.0 fF against the present 122.6 fF. In that earlier run most of the rise was wiring that Magic finds from each switch node to ground and across the switch (about 4 fF each), which adds to the off state, and 47 fF from each tank node to ground, a good part of it the fringe of the TopMetal2 buses and straps. The split was not worked again for the two rows. Driven with 0.4 V peak a side at 2.4 GHz (``bench/lcvco/char_bank_tran.sp``, same fundamental method as the varactor below), the bank's capacitance at codes 0 and 15 stays within 0.2 fF of the small-signal figure at every corner, on the schematic (the first command above) and on the extraction, so no off switch turns on and no on switch lets go under the swing. The bank's differential loss was 0.18 mS at code 0 and 0.32 mS at code 15 on the extracted cell of the 7.0 um halves at tt (an older run that is not repeated here), against about 2.2 mS for a 450 ohm tank.
 
 .. list-table:: Varactor on the schematic, differential fF at 2.4 GHz, small signal / 0.4 V peak a side, from the first command above on commit 00f0963
    :header-rows: 1
@@ -180,7 +180,7 @@ Every bit has the same unit Q, and the least is 32.7 at ss_hot against the limit
 
 The large-signal figure is the fundamental of the OUTP current over the last eight of twelve cycles of a 2.4 GHz drive, divided by omega and the 0.8 V differential peak. The tt small-signal range is 213.3 fF on the schematic. For the 19-finger varactor it was 168.9 fF on the schematic and 159.7 fF on the extraction, which added 10.6 fF at 1.2 V but only 1.5 fF at 0 V. On the extraction the 24-finger varactor's tt range is 201.7 fF, and the extraction adds 13.7 fF at 1.2 V and 2.1 fF at 0 V (commit 39892fc).
 
-The cross-coupled pairs (150 um a side for both types, 30 fingers of 5 um, L = 0.13 um) were probed on the schematic by the same AC method at 0.6 V common mode with a 1.5 mA tail, ``bench/char_pairs.sp``. They give 392.8 fF at tt, 374.7 fF at ss_hot, 387.5 fF at ss_cold, 399.0 fF at ff_hot and 414.7 fF at ff_cold, in the present run and in the older one alike.
+The cross-coupled pairs (150 um a side for both types, 30 fingers of 5 um, L = 0.13 um) were probed on the schematic by the same AC method at 0.6 V common mode with a 1.5 mA tail, ``bench/lcvco/char_pairs.sp``. They give 392.8 fF at tt, 374.7 fF at ss_hot, 387.5 fF at ss_cold, 399.0 fF at ff_hot and 414.7 fF at ff_cold, in the present run and in the older one alike.
 
 A cmim of 9.5 x 9.5 um from the kit's cap_carea of 1.5 fF/um2 and its 0.04 fF/um of perimeter is 136.9 fF, and ``tests/test_bank.py`` checks that the simulated value at tt lies within 0.5% of it.
 

@@ -29,7 +29,7 @@ make check DESIGN=design/wide.yaml BUILD=build-wide
 
 Every size in a design file must be one the layout draws exactly, because the schematic carries it as written. Widths and lengths lie on the 10 nm grid (the spiral's on 5 nm), and an rppd is drawn as bars of at most 11 um in pairs, so its length must be a whole number of 10 nm for each bar (`bias_length: 66` is six bars of 11 um). The loader refuses any other size with one `error:` line naming the file and the field, and writes nothing. It also refuses a spiral with more filaments along one axis than the spiral model solves (2,400), which for the 15 um line means more than 9 turns on the single stack or 10 on the strapped one.
 
-Each Python step takes the folder as `--build` (`.venv/bin/python -m galena_tank.vco.tables --build build-wide`), and `signoff/lcvco.toml` names its files through the `build` entry of `[vars]`, so `make check` runs `signoff run signoff/lcvco.toml -D build=build-wide --out build-wide/signoff/lcvco`. The tests read the folder from `BUILD`, which the Makefile exports. `make characterise` runs every study into `build-wide/characterise` in the same way.
+Each Python step takes the folder as `--build` (`.venv/bin/python -m galena_tank.osc.tables --build build-wide`), and `signoff/lcvco.toml` names its files through the `build` entry of `[vars]`, so `make check` runs `signoff run signoff/lcvco.toml -D build=build-wide --out build-wide/signoff/lcvco`. The tests read the folder from `BUILD`, which the Makefile exports. `make characterise` runs every study into `build-wide/characterise` in the same way.
 
 ## Tools
 
@@ -85,6 +85,25 @@ Besides its GDS, schematic netlist and extraction, `lcvco` has the views a user 
 
 Every cell is built from laygo2 objects, and `src/galena_tank/tech/export.py` writes them to GDS through klayout.db, because laygo2's own GDS writer needs gdspy and drops instance transforms.
 
+## Adding an oscillator
+
+Every oscillator here has the ports VDD, VSS, EN, VTUNE, B0 to B3, OUTP and OUTN, and the code in `src/galena_tank/osc/` measures any of them. A block describes itself to that code in `src/galena_tank/NAME/description.py`, whose `BLOCK` holds these fields:
+
+| Field | Meaning | lcvco |
+|---|---|---|
+| `name` | cell and Verilog-A module | `lcvco` |
+| `limits` | specification with the corners | `signoff/lcvco.limits.toml` |
+| `netlist` | netlist run by our own benches, in the build folder | `merged/lcvco.spice` |
+| `includes` | model files the netlist needs, in the build folder | `model/inductor2.lib` |
+| `tank` | differential capacitance across OUTP and OUTN, which sizes the phase-noise bench's kick | 1.8 pF |
+| `benches` | folder of the block's benches | `bench/lcvco` |
+| `centre_code` | code of `f_center_ghz`, the calibration's VTUNE and the phase noise | 7 |
+| `target_hz` | calibration target and noise frequency | 2.4 GHz |
+
+A new block then needs its design file, its assembly and this description under `src/galena_tank/NAME/`, its benches in `bench/NAME/` and `signoff/NAME.toml`. Its `tune.sp` and `startup.sp` hold the sources, loads, kick and settings (`tune_tank`, `tune_floor`, `tune_rises`) and include the shared control sections of `bench/osc/` through `$ROOT`, which signoff and our own runs both resolve. Its `tune_table.sp` is filled in by `galena_tank.osc.tables`. The post scripts and the phase-noise command take `--block NAME`, as do the tables, the calibration, the Verilog-A writer and the model check:
+
+    .venv/bin/python -m galena_tank.osc.tables --block lcvco --jobs 2 --out build/calibration/tables
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -96,8 +115,11 @@ Every cell is built from laygo2 objects, and `src/galena_tank/tech/export.py` wr
 | `src/galena_tank/views/` | LEF, xschem symbol and datasheet writers |
 | `src/galena_tank/netlist.py` | schematic netlists, written apart from the layout generators |
 | `src/galena_tank/checks/` | own layout checks, in KLayout Python |
-| `src/galena_tank/vco/` | block assembly, start-up measurement and the characterisation studies |
+| `src/galena_tank/osc/` | what every oscillator shares: start-up and tuning post scripts, phase-noise bench, frequency tables, calibration, Verilog-A model and the ngspice runs behind them |
+| `src/galena_tank/lcvco/` | lcvco's description, its assembly and its own studies |
 | `src/galena_tank/merged.py` | our merged extraction, parallel fingers as one device |
+| `bench/osc/` | control sections shared by every oscillator's tuning and start-up benches |
+| `bench/lcvco/` | lcvco's benches |
 | `signoff/` | `lcvco.toml`, the locked `lcvco.limits.toml` and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
 | `doc/` | design notes |
