@@ -11,6 +11,7 @@ from .. import paths
 from ..osc import ngspice, tables
 from ..osc.ngspice import CharacteriseError
 from ..osc.startup import BenchError
+from . import block_study
 
 LIMITS = "signoff/lcvco.limits.toml"
 CORNERS = ("tt", "ff_cold")
@@ -194,7 +195,7 @@ def study(out, jobs=2, limits_path=LIMITS, netlist=None, corners=CORNERS, length
     lengths = lengths or study_lengths()
     found = ngspice.corners(limits_path)
     netlist = netlist or tables.netlist_path()
-    for path in (netlist, tables.block_study.model_path()):
+    for path in (netlist, block_study.model_path()):
         if not os.path.exists(path):
             raise StudyError(f"no {path}")
     for name in corners:

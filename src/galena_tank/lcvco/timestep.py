@@ -10,6 +10,7 @@ from .. import paths
 from ..osc import ngspice, tables
 from ..osc.ngspice import CharacteriseError
 from ..osc.startup import BenchError
+from . import block_study
 
 LIMITS = "signoff/lcvco.limits.toml"
 
@@ -104,7 +105,7 @@ def rows_from(found, points=POINTS, steps=STEPS_PS, bench_step=BENCH_STEP_PS):
 def study(out, jobs=2, limits_path=LIMITS, netlist=None, points=POINTS, steps=STEPS_PS):
     corners = ngspice.corners(limits_path)
     netlist = netlist or tables.netlist_path()
-    for path in (netlist, tables.block_study.model_path()):
+    for path in (netlist, block_study.model_path()):
         if not os.path.exists(path):
             raise StepError(f"no {path}")
     resolved = []
