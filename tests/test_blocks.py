@@ -8,7 +8,7 @@ from galena_tank.osc.blocks import Block, BlockError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "lcvco.limits.toml")
 
-# a second block as the ring will describe itself: no spiral model and a small tank
+# a second block, with no spiral model and a 40 fF tank
 RING = Block(name="ringvco", limits="signoff/ringvco.limits.toml", netlist=("merged", "ringvco.spice"), tank=40e-15)
 
 
@@ -42,7 +42,7 @@ def test_second_block_runs_through_the_shared_decks(tmp_path):
     model = veriloga.deck("ringvco.osdi", 0, 7, 0.6, block=RING)
     assert ".model vco ringvco corner=0" in model and "NVCO vdd 0 en vtune b0 b1 b2 b3 outp outn vco" in model
 
-    # the ring's own table bench, from its own folder
+    # its own table bench, from a folder of its own
     (tmp_path / "tune_table.sp").write_text("* ring table\n@MODELS@\n@INCLUDES@\nVDD vdd 0 @VDD@\n"
                                             "VTUNE vtune 0 @VTUNE_SOURCE@\n.control\n@RUNS@\n.endc\n.end\n")
     ring = Block(**{**RING.__dict__, "benches": str(tmp_path)})

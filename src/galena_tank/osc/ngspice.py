@@ -1,4 +1,4 @@
-"""ngspice runs of an oscillator's benches: corners from the specification, decks, one run per folder."""
+"""ngspice runs of the benches, each in its own folder, at the corners of the specification."""
 import os
 import re
 import shutil
