@@ -10,7 +10,7 @@ from .primitives.pair import PairError
 from .primitives.tail_mirror import MirrorError
 from .tech.export import Writer
 from .tech.templates import TemplateError
-from .vco.block import BlockError
+from .lcvco.block import BlockError
 
 # cell name, module with layout(design) and its schematic writer
 CELLS = {
@@ -25,8 +25,8 @@ CELLS = {
     "tail_mirror": "galena_tank.primitives.tail_mirror",
     "load": "galena_tank.primitives.load",
     "bias": "galena_tank.primitives.bias",
-    "lcvco_core": "galena_tank.vco.block",
-    "lcvco": "galena_tank.vco.block",
+    "lcvco_core": "galena_tank.lcvco.block",
+    "lcvco": "galena_tank.lcvco.block",
 }
 
 # cells drawn from a section of the same name that a design may leave out
