@@ -21,10 +21,23 @@ export OPENBLAS_NUM_THREADS := 1
 # own extractions: the spiral alone, and the block and its core with parallel fingers merged
 MERGED ?= lcvco_core lcvco
 
+# ringvco: its own design file and build folder, beside lcvco's
+RING_DESIGN = design/ringvco.yaml
+RING_BUILD = $(BUILD)/ringvco
+RING_CELLS = ring_sub ring_nwell pair_n pair_p varactor tail_mirror load bias ring_stage ringvco
+
+.PHONY: ringvco ring-checks
 .PHONY: all gds netlist model pex spiral-pex merged lef symbol test checks check characterise tables veriloga calibrate datasheet pending clean
 .DELETE_ON_ERROR:
 
-all: gds netlist model pex lef symbol
+all: gds netlist model pex lef symbol ringvco
+
+ringvco:
+	$(PYTHON) -m galena_tank.build gds --design $(RING_DESIGN) --out $(RING_BUILD)/gds $(RING_CELLS)
+	$(PYTHON) -m galena_tank.build netlist --design $(RING_DESIGN) --out $(RING_BUILD)/netlist $(RING_CELLS)
+
+ring-checks: ringvco
+	$(PYTHON) -m galena_tank.checks all --gds $(RING_BUILD)/gds $(RING_CELLS)
 
 pex: spiral-pex merged
 

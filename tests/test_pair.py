@@ -10,7 +10,7 @@ from galena_tank.primitives import pair
 from galena_tank.tech.export import Writer
 from galena_tank.tech.layers import gds_layer
 from galena_tank.tech.rules import CURRENT_DENSITY_MA_PER_UM, CURRENT_PER_VIA_MA, rule
-from galena_tank.vco import block
+from galena_tank.lcvco import block
 
 PORTS = {"pair_n": {"OUTP", "OUTN", "TAIL", "VSS"}, "pair_p": {"OUTP", "OUTN", "VDD"}}
 RING = {"pair_n": "ring_sub", "pair_p": "ring_nwell"}

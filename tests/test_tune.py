@@ -130,7 +130,7 @@ def test_read_back(tmp_path):
     ("short_no_limit.txt", "expected 8 words, got 7"),
     ("twice_short_first.txt", "appears twice"),
     ("twice_short_second.txt", "appears twice"),
-    ("short_point.txt", "code 0 at VTUNE = 1.2 V made 8 of the 9 rising crossings after 2 ns by the run limit of 13 ns, "
+    ("short_point.txt", "code 0 at VTUNE = 1.2 V made only 8 rising crossings after its settling time by the run limit of 13 ns, "
                         "and 1 more points fell short"),
 ])
 def test_bad_output_fails(name, words):
@@ -168,7 +168,7 @@ def test_post_script_fails_on_a_short_point(tmp_path):
                                  "PYTHONPATH": os.path.join(ROOT, "src")})
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "made 8 of the 9 rising crossings" in result.stderr
+    assert "made only 8 rising crossings" in result.stderr
 
 
 # the bench itself, on the stand-in oscillator
@@ -239,7 +239,7 @@ def test_a_tank_that_never_oscillates_fails(tmp_path, params):
     log = _run(tmp_path, params)
     assert _values(log, "tu_end") == [pytest.approx(LIMIT, abs=1e-15)] * 32
     assert not _values(log, "tu_last")
-    with pytest.raises(BenchError, match="code 0 at VTUNE = 0 V made 0 of the 9 rising crossings after 2 ns by the "
+    with pytest.raises(BenchError, match="code 0 at VTUNE = 0 V made only 0 rising crossings after its settling time by the "
                                          "run limit of 11 ns, and 31 more points fell short"):
         tune.read_points(str(tmp_path / "tune.txt"), VDD)
 
@@ -254,7 +254,7 @@ def test_limit_either_side_of_the_slowest_point(tmp_path, margin, holds):
     if holds:
         assert tune.read_points(path, VDD) == tune.read_points(str(tmp_path / "whole" / "tune.txt"), VDD)
     else:
-        with pytest.raises(BenchError, match="made 8 of the 9 rising crossings after 2 ns by the run limit of"):
+        with pytest.raises(BenchError, match="made only 8 rising crossings after its settling time by the run limit of"):
             tune.read_points(path, VDD)
 
 

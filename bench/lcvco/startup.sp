@@ -13,5 +13,10 @@ CLN outn 0 20f
 * 90 aC across the tank as EN crosses half supply, under 60 uV on the tank's 1.9 pF
 IKICK outn outp pulse(0 1u 5.05n 10p 10p 80p 1)
 
+* the early stop checks every 5 ns from 35 ns over the last 25 ns
+.param startup_first = 35n
+.param startup_window = 25n
+.param startup_step = 5n
+
 .include $ROOT/bench/osc/startup.ctl
 .end

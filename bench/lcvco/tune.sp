@@ -18,6 +18,7 @@ CLN outn 0 20f
 IKICK outn outp pulse(0 {0.5 * tune_tank / 90p} 100p 10p 10p 80p 1)
 
 * the first and the ninth rising crossing after 2 ns give 8 cycles
+.param tune_settle = 2n
 .param tune_rises = 9
 
 .include $ROOT/bench/osc/tune.ctl

@@ -5,7 +5,7 @@ import os
 import sys
 import tempfile
 
-from .design import SECTIONS, DesignError, load
+from .design import SECTIONS, DesignError, RingDesign, load
 from .primitives.pair import PairError
 from .primitives.tail_mirror import MirrorError
 from .tech.export import Writer
@@ -27,7 +27,13 @@ CELLS = {
     "bias": "galena_tank.primitives.bias",
     "lcvco_core": "galena_tank.lcvco.block",
     "lcvco": "galena_tank.lcvco.block",
+    "ring_stage": "galena_tank.ringvco.block",
+    "ringvco": "galena_tank.ringvco.block",
 }
+
+# the cells of a ringvco design, which has no spiral, bank or lcvco core
+RING_CELLS = ("ring_sub", "ring_nwell", "pair_n", "pair_p", "varactor", "tail_mirror", "load", "bias", "ring_stage",
+              "ringvco")
 
 # cells drawn from a section of the same name that a design may leave out
 OPTIONAL_CELLS = ("load", "bias")
@@ -77,10 +83,22 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    cells = args.cells or [cell for cell in CELLS if cell not in OPTIONAL_CELLS or getattr(design, cell) is not None]
+    ring = isinstance(design, RingDesign)
+    if ring:
+        default = list(RING_CELLS)
+    else:
+        default = [cell for cell in CELLS if cell not in RING_CELLS[-2:]
+                   and (cell not in OPTIONAL_CELLS or getattr(design, cell) is not None)]
+    cells = args.cells or default
     for cell in cells:
         if cell not in CELLS:
             print(f"error: unknown cell {cell}", file=sys.stderr)
+            return 2
+        if ring and cell not in RING_CELLS:
+            print(f"error: {args.design}: {cell}: a ringvco design has no {cell}", file=sys.stderr)
+            return 2
+        if not ring and cell in RING_CELLS[-2:]:
+            print(f"error: {args.design}: {cell}: the design is not a ringvco design", file=sys.stderr)
             return 2
         if cell in OPTIONAL_CELLS and getattr(design, cell) is None:
             print(f"error: {args.design}: {cell}: the design has no {cell} section", file=sys.stderr)

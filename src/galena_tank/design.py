@@ -224,6 +224,32 @@ class Design:
 
 SECTIONS = tuple(field.name for field in fields(Design))
 
+# a design file names its block, and lcvco's files may leave it out
+BLOCKS = ("lcvco", "ringvco")
+
+# a differential ring with its last stage crossed needs the phase of three stages or more
+RING_MIN_STAGES = 3
+
+
+@dataclass(frozen=True)
+class Ring:
+    stages: int
+
+
+@dataclass(frozen=True)
+class RingDesign:
+    ring: Ring
+    pair_n: Pair
+    pair_p: Pair
+    guard_ring: GuardRing
+    varactor: Varactor
+    tail_mirror: TailMirror
+    load: Load
+    bias: Bias
+
+
+RING_SECTIONS = tuple(field.name for field in fields(RingDesign))
+
 # sizes that the layout snaps to its grid, and rppd lengths that it splits into bars first
 GRID_SIZES = {
     "pair_n": ("finger_width", "length"),
@@ -359,6 +385,13 @@ def parse(data):
     if not isinstance(data, dict):
         kind = {list: "list", str: "string"}.get(type(data), type(data).__name__)
         raise DesignError(f"the file holds a {kind}, not a YAML mapping of sections")
+    if "block" in data:
+        block = data["block"]
+        if not isinstance(block, str) or block not in BLOCKS:
+            raise DesignError(f"block: unknown block {block!r}, expected one of {', '.join(BLOCKS)}")
+        data = {key: value for key, value in data.items() if key != "block"}
+        if block == "ringvco":
+            return _parse_ring(data)
     unknown = sorted(set(data) - set(SECTIONS), key=str)
     if unknown:
         raise DesignError(f"{unknown[0]}: unknown section, expected one of {', '.join(SECTIONS)}")
@@ -372,6 +405,30 @@ def parse(data):
     optional = {name: loader(data) for name, loader in (("load", _load), ("bias", _bias)) if name in data}
     design = Design(spiral=spiral, guard_ring=ring, cap_bank=bank, varactor=varactor, tail_mirror=mirror, **pairs,
                     **optional)
+    _layout_grid(design)
+    return design
+
+
+def _parse_ring(data):
+    unknown = sorted(set(data) - set(RING_SECTIONS), key=str)
+    if unknown:
+        raise DesignError(f"{unknown[0]}: unknown section of a ringvco design, expected one of "
+                          f"{', '.join(RING_SECTIONS)}")
+    ring = _section(data, "ring", Ring, whole=("stages",))
+    if ring.stages < RING_MIN_STAGES:
+        raise DesignError(f"ring.stages: {ring.stages} stages, a differential ring needs at least {RING_MIN_STAGES}")
+    pairs = {name: _pair(data, name) for name in ("pair_n", "pair_p")}
+    if pairs["pair_n"].wiring != "differential":
+        raise DesignError("pair_n.wiring: a ring stage drives its pair_n from the stage before, so it must be "
+                          "differential")
+    if pairs["pair_p"].wiring != "cross":
+        raise DesignError("pair_p.wiring: a ring stage's pair_p sits across its outputs, so it must be cross")
+    mirror = _tail_mirror(data)
+    if mirror.reference or len(mirror.slices) != LOAD_SLICES:
+        raise DesignError(f"tail_mirror: a ring stage's mirror is the array alone (reference: false) with all "
+                          f"{LOAD_SLICES} slices, which the bias cell switches")
+    design = RingDesign(ring=ring, guard_ring=_guard_ring(data), varactor=_varactor(data), tail_mirror=mirror,
+                        load=_load(data), bias=_bias(data), **pairs)
     _layout_grid(design)
     return design
 

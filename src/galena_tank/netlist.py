@@ -236,6 +236,42 @@ def lcvco(design):
     return "\n".join([lcvco_core(design), spiral(design), _subckt("lcvco", BLOCK_PORTS, body, "LC VCO")])
 
 
+RING_PORTS = BLOCK_PORTS
+STAGE_PORTS = ["INP", "INN", "OUTP", "OUTN", "VTUNE", "BIAS", "G0", "G1", "G2", "G3", "B0", "B1", "B2", "B3", "VDD",
+               "VSS"]
+GATES = "G0 G1 G2 G3"
+BITS = "B0 B1 B2 B3"
+
+
+def ring_stage(design):
+    """One stage: the differential pair on its switched loads, the narrow cross-coupled pair, the varactors and the
+    stage's own tail mirror."""
+    body = [
+        "XPN OUTP OUTN INP INN TAIL VSS pair_n",
+        "XPP OUTP OUTN VDD pair_p",
+        "XVAR OUTP OUTN VTUNE VSS varactor",
+        f"XLOAD OUTP OUTN {BITS} VDD VSS load",
+        f"XTM TAIL BIAS {GATES} VSS tail_mirror",
+    ]
+    parts = [pair(design, "pair_n"), pair(design, "pair_p"), varactor(design), load(design), tail_mirror(design)]
+    return "\n".join(parts + [_subckt("ring_stage", STAGE_PORTS, body, "ring stage")])
+
+
+def ring_outputs(stages):
+    """Each stage's output nets; the last stage drives the block's outputs."""
+    return [(f"P{index}", f"N{index}") for index in range(stages - 1)] + [("OUTP", "OUTN")]
+
+
+def ringvco(design):
+    """The stages in a ring, the last one's outputs crossed back into the first."""
+    outputs = ring_outputs(design.ring.stages)
+    inputs = [("OUTN", "OUTP")] + outputs[:-1]
+    body = [f"XBIAS BIAS {GATES} EN {BITS} VDD VSS bias"]
+    for index, ((inp, inn), (outp, outn)) in enumerate(zip(inputs, outputs)):
+        body.append(f"XS{index} {inp} {inn} {outp} {outn} VTUNE BIAS {GATES} {BITS} VDD VSS ring_stage")
+    return "\n".join([ring_stage(design), bias(design), _subckt("ringvco", RING_PORTS, body, "ring VCO")])
+
+
 def schematic(design, cell):
     if cell in ("spiral", "spiral_strapped"):
         return spiral(design, cell)
@@ -257,4 +293,8 @@ def schematic(design, cell):
         return lcvco_core(design)
     if cell == "lcvco":
         return lcvco(design)
+    if cell == "ring_stage":
+        return ring_stage(design)
+    if cell == "ringvco":
+        return ringvco(design)
     raise KeyError(f"no schematic for cell {cell}")

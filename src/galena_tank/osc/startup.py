@@ -1,4 +1,5 @@
 """Start-up figures of an oscillator from one transient: start-up time, swing, core current and frequency."""
+import argparse
 import os
 import sys
 
@@ -107,7 +108,7 @@ def enable_time(time, enable, vdd):
     return rising[0]
 
 
-def measure(data, vdd, run_ns=RUN_NS, window_ns=WINDOW_NS):
+def measure(data, vdd, run_ns=RUN_NS, window_ns=WINDOW_NS, least=LEAST_CYCLES):
     """startup_ns, swing_mv, i_core_ma and f_ghz from one run's columns."""
     time = data[:, 0]
     difference = data[:, 1] - data[:, 2]
@@ -124,13 +125,13 @@ def measure(data, vdd, run_ns=RUN_NS, window_ns=WINDOW_NS):
 
     # a run that never started, or that latched without oscillating, reads as the whole run
     cycles = len(crossings(time[last], difference[last], rising_only=True)) - 1
-    if swing < STARTED_MV or cycles < LEAST_CYCLES:
+    if swing < STARTED_MV or cycles < least:
         return figures
 
     peaks_t, peaks_v = envelope(time, difference)
     final = np.mean(peaks_v[peaks_t >= time[-1] - window])
     figures["startup_ns"] = (settling_time(peaks_t, peaks_v, SETTLED_SHARE * final, start) - start) * 1e9
-    figures["f_ghz"] = frequency(time[last], difference[last]) / 1e9
+    figures["f_ghz"] = frequency(time[last], difference[last], least) / 1e9
     return figures
 
 
@@ -150,10 +151,24 @@ def run_supply():
     return os.environ.get("SIGNOFF_DIR", "."), vdd
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m galena_tank.osc.startup")
+    parser.add_argument("--window", type=float, default=WINDOW_NS, help=f"final window in ns (default {WINDOW_NS:g})")
+    parser.add_argument("--cycles", type=int, default=LEAST_CYCLES,
+                        help=f"whole cycles the final window must hold (default {LEAST_CYCLES})")
+    parser.add_argument("--current", help="a second run's waveform in the run folder, whose final window gives the "
+                                          "current in place of the start-up run's")
+    args = parser.parse_args(argv)
     try:
         folder, vdd = run_supply()
-        figures = measure(read_waveform(os.path.join(folder, "startup.txt")), vdd)
+        figures = measure(read_waveform(os.path.join(folder, "startup.txt")), vdd, window_ns=args.window,
+                          least=args.cycles)
+        if args.current:
+            second = measure(read_waveform(os.path.join(folder, args.current)), vdd, window_ns=args.window,
+                             least=args.cycles)
+            if second["startup_ns"] >= RUN_NS:
+                raise BenchError(f"the run of {args.current} did not oscillate, so its current is no core current")
+            figures["i_core_ma"] = second["i_core_ma"]
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -50,8 +50,8 @@ def read_points(path, vdd):
     if short:
         code, vtune, rises, limit = short[0]
         more = f", and {len(short) - 1} more points fell short" if len(short) > 1 else ""
-        raise BenchError(f"code {code} at VTUNE = {vtune:g} V made {rises:g} of the {RISES} rising crossings after 2 ns "
-                         f"by the run limit of {limit * 1e9:.4g} ns{more}")
+        raise BenchError(f"code {code} at VTUNE = {vtune:g} V made only {rises:g} rising crossings after its settling "
+                         f"time by the run limit of {limit * 1e9:.4g} ns{more}")
     return points
 
 
