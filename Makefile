@@ -26,6 +26,9 @@ RING_DESIGN = design/ringvco.yaml
 RING_BUILD = $(BUILD)/ringvco
 RING_CELLS = ring_sub ring_nwell pair_n pair_p varactor tail_mirror load bias ring_stage ringvco
 
+# The ring's benches run outside CI for now (signoff run signoff/ringvco.toml), as the cost notes explain.
+RING_GROUPS = lock,drc,lvs,pex
+
 .PHONY: ringvco ring-checks
 .PHONY: all gds netlist model pex spiral-pex merged lef symbol test checks check characterise tables veriloga calibrate datasheet pending clean
 .DELETE_ON_ERROR:
@@ -149,6 +152,9 @@ check:
 	$(call TIMED,checks) $(SUBMAKE) checks || status=1; \
 	$(call TIMED,calibrate) $(SUBMAKE) calibrate || status=1; \
 	$(call TIMED,signoff) signoff run signoff/lcvco.toml $(SIGNOFF_FLAGS) --out $(BUILD)/signoff/lcvco || status=1; \
+	$(call TIMED,ring-checks) $(SUBMAKE) ring-checks || status=1; \
+	$(call TIMED,ringvco) signoff run signoff/ringvco.toml -D build=$(RING_BUILD) --only $(RING_GROUPS) \
+		--out $(BUILD)/signoff/ringvco || status=1; \
 	$(call TIMED,datasheet) $(SUBMAKE) datasheet || status=1; \
 	$(SUBMAKE) pending; \
 	exit $$status

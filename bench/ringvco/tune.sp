@@ -10,9 +10,9 @@ Xdut vdd 0 en vtune b0 b1 b2 b3 outp outn ringvco
 CLP outp 0 20f
 CLN outn 0 20f
 
-* block's own settings: about 40 fF across the outputs, and the lowest band near 1.3 GHz at the slow corners
+* block's own settings: about 40 fF across the outputs, and the lowest band near 0.95 GHz at the slow corners
 .param tune_tank = 40f
-.param tune_floor = 1.2g
+.param tune_floor = 0.85g
 
 * a charge of 0.5 V on tune_tank, over 90 ps of pulse area, near the final swing
 IKICK outn outp pulse(0 {0.5 * tune_tank / 90p} 100p 10p 10p 80p 1)

@@ -16,9 +16,13 @@ DEVICE_GAP = 3000
 # Metal4 lines between the device row and the load, one pitch each
 LINE_PITCH = 1000
 LINE_WIDTH = 400
-# each stage joins its own tank nodes on the first two, and the block's ring and VTUNE take the rest
-LINES = ("OWN_P", "OWN_N", "EVEN_P", "EVEN_N", "ODD_P", "ODD_N", "WRAP_P", "WRAP_N", "VTUNE")
+# Each stage joins its own tank nodes on the outer two lines, and the block's ring and VTUNE take the rest.
+# The P lines sit above VTUNE and the N lines below it, so that no P line runs beside the N line of its stage,
+# whose coupling the differential swing doubles.
+LINES = ("OWN_N", "EVEN_N", "ODD_N", "WRAP_N", "VTUNE", "WRAP_P", "ODD_P", "EVEN_P", "OWN_P")
 RISER_WIDTH = 300
+# the highest line that each riser of a stage may meet, in whichever place of the ring the stage sits
+RISER_TOPS = {"OUTN": "WRAP_N", "OUTP": "OWN_P", "INP": "EVEN_P", "INN": "WRAP_P", "VTUNE": "VTUNE"}
 # the NMOS pair's inputs and tail leave its bands sideways, to risers this far apart beyond its ring
 SIDE_PITCH = 1000
 STRAP_WIDTH = 1000
@@ -104,7 +108,6 @@ def stage(design, cell=STAGE):
     for name, item in placed.items():
         canvas.design.append(item.instance(f"X{name}"))
     ports = {}
-    risers_top = _line_y(devices_top, LINES[-1]) + LINE_WIDTH // 2
 
     # tank nodes: a Metal3 riser from each band up through the line channel
     pn, pp, var = placed["pair_n"], placed["pair_p"], placed["varactor"]
@@ -136,10 +139,11 @@ def stage(design, cell=STAGE):
         _stack(canvas, "Metal2", "Metal3", x, _centre(pin)[1])
         columns[net] = [(x, pin[0][1])]
     for net, spots in columns.items():
+        top = _line_y(devices_top, RISER_TOPS[net]) + LINE_WIDTH // 2
         for x, y in spots:
-            canvas.rect("Metal3", box(x - RISER_WIDTH // 2, y, x + RISER_WIDTH // 2, risers_top), net)
-        ports[net] = [("Metal3", box(x - RISER_WIDTH // 2, risers_top - RISER_WIDTH, x + RISER_WIDTH // 2,
-                                     risers_top)) for x, _ in spots]
+            canvas.rect("Metal3", box(x - RISER_WIDTH // 2, y, x + RISER_WIDTH // 2, top), net)
+        ports[net] = [("Metal3", box(x - RISER_WIDTH // 2, top - RISER_WIDTH, x + RISER_WIDTH // 2, top))
+                      for x, _ in spots]
 
     # the load's outputs down to the channel on Metal3, where the block's lines meet them
     load_place = placed["load"]
@@ -148,7 +152,7 @@ def stage(design, cell=STAGE):
         x = _free_x(load_place, ("Metal3",), track, RISER_WIDTH)
         y = _centre(track)[1]
         _stack(canvas, "Metal2", "Metal3", x, y)
-        low = _line_y(devices_top, LINES[0]) - LINE_WIDTH // 2
+        low = _line_y(devices_top, "OWN_N" if net == "OUTN" else "OWN_P") - LINE_WIDTH // 2
         canvas.rect("Metal3", box(x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, y + RISER_WIDTH // 2), net)
         ports[net].append(("Metal3", box(x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, low + RISER_WIDTH)))
 
