@@ -1,5 +1,6 @@
 """Start-up figures of an oscillator from one transient: start-up time, swing, core current and frequency."""
 import argparse
+import math
 import os
 import sys
 
@@ -160,6 +161,10 @@ def main(argv=None):
                                           "current in place of the start-up run's")
     args = parser.parse_args(argv)
     try:
+        if not (math.isfinite(args.window) and args.window > 0):
+            raise BenchError(f"--window {args.window:g} ns is no final window")
+        if args.cycles < 1:
+            raise BenchError(f"--cycles {args.cycles} counts no cycle")
         folder, vdd = run_supply()
         figures = measure(read_waveform(os.path.join(folder, "startup.txt")), vdd, window_ns=args.window,
                           least=args.cycles)
