@@ -13,7 +13,7 @@ CLN outn 0 20f
 * 9 aC across the outputs as EN crosses half supply, under the 0.45 mV of kT/C on the ring's 20 fF
 IKICK outn outp pulse(0 0.1u 5.05n 10p 10p 80p 1)
 
-* the ring settles within a few ns, so the early stop checks every 2 ns from 20 ns over the last 12 ns, ten cycles of the lowest band
+* the ring settles within a few ns, so the early stop checks every 2 ns from 20 ns over the last 12 ns, nine cycles of the lowest band under mismatch
 .param startup_first = 20n
 .param startup_window = 12n
 .param startup_step = 2n
