@@ -601,3 +601,10 @@ Each part is held where it is by a study or by the specification:
 * The phase-noise transient is as long as its 0.4 dB spread between runs allows against a tolerance of 0.5 dB.
 
 Even if the faults and the phase-noise run cost nothing, the rest would still be about 1,790 CPU s, over 1,500. The row ``plan:budget:ci_four_blocks`` therefore stays on the pending list with the measured figure.
+
+ringvco
+~~~~~~~
+
+``ringvco`` is signed off on signoff's own extraction, because our merged extraction reads its frequencies about 6% off (the ringvco notes, Extraction). That netlist keeps every finger a device of its own, 457 devices against about 110 merged, and one tuning run of 32 points costs about 125 CPU s, against 25 CPU s for the same bench on the schematic. The whole ``signoff run signoff/ringvco.toml -j 6`` on commit 001fe02 took FULL_CPU CPU s, read as the CPU of the signoff process's finished children, of which tuning (7 corners and 30 samples) took about 4,600 and start-up (7 corners and 30 samples at each slow corner, each with a second run at code 0 for the current row) about 5,400. That is more than ten times the plan's 700 CPU s for the block.
+
+CI therefore runs only the ring's lock, DRC, LVS and extraction groups and our own layout checks (``make check``), and the ring's rows stay on the pending list with the figures of the run outside CI. The levers we know of are a merged extraction that agrees with signoff's within the plan's tolerances, which would cut each run about five times, tuning points that start from the oscillating state of the previous point instead of a fresh operating point and kick, and a start-up bench that reads the code-0 current from a shorter second run.

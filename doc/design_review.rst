@@ -152,7 +152,7 @@ The third set of cases comes from hand calculations and small ngspice probes of 
 Later-release review
 --------------------
 
-The fourth set of cases comes from hand calculations and ngspice probes applied to the ring oscillator, the relaxation oscillator, the SKY130 port and the budget for four blocks. Only L2 and L3 touch ``lcvco`` today. The other two wait for their blocks, whose rows stand on the pending list.
+The fourth set of cases comes from hand calculations and ngspice probes applied to the ring oscillator, the relaxation oscillator, the SKY130 port and the budget for four blocks. L1 to L3 are answered by ``ringvco`` and the shared benches. L4 waits for its block, whose rows stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The fourth set of cases comes from hand calculations and ngspice probes applied 
      - A four-stage ring with diode-connected PMOS loads ran at 1.96 GHz at tt and 1.66 GHz at ss_hot (devices only, no bank or varactor), far under the 3.9 GHz and 2.7 GHz it needs, because the diode's Vgs sets 0.75 V of swing and the tail sits in triode.
      - serious
      - rppd loads with a narrow cross-coupled PMOS pair, load and current traded for 400 mV at ss_hot, and the band chosen by binary slices of tail current and load conductance instead of capacitor banks.
-     - Not built. ``plan:cell:ringvco`` and the ring's rows on the pending list.
+     - The probe table of the ringvco notes (First probe), which shows the top of the band at ss_hot with the varactors at their minimum and every slice device in place, and band_high and swing on signoff's extraction (ringvco notes, Sign-off). The extraction then moved the ring to three stages, as the same notes explain.
    * - L2
      - The budget for four blocks does not close. After the first cuts ``lcvco`` alone would take about 3,050 CPU s against 1,800, and four blocks about 7,980 CPU s, 66 minutes on 2 cores.
      - serious
@@ -177,12 +177,12 @@ The fourth set of cases comes from hand calculations and ngspice probes applied 
      - The same clean-clone run took 2,665 CPU s on one host and 3,663 on another, 1.37 times as much, so a budget that just fits on one host runs past 60 minutes on another.
      - serious
      - The budget is set on the developers' host with room for a host 1.35 times slower, 4,300 CPU s and 44 minutes pinned to two cores for four blocks, with 1,500 for ``lcvco``.
-     - A clean-clone ``.ci/run`` pinned to two cores, with its wall time and steps in the cost notes (Two cores and a slower host), and ``plan:budget:ci_four_blocks`` with its figure.
+     - A clean-clone ``.ci/run`` pinned to two cores, with its wall time and steps in the cost notes (Two cores and a slower host), and ``plan:budget:ci_four_blocks`` with its figure. ``ringvco``'s benches on signoff's extraction cost far more than its line, so CI runs only its layout checks for now (cost notes, ringvco).
    * - L3
      - The tuning bench read 10 cycles after 2 ns inside 8.5 ns, which holds only down to 1.8 GHz, and its 0.9 pC kick would put about 20 V on a ring's 40 fF.
      - serious
      - Each tuning point stops at its last needed crossing under a run limit set by the block's slowest frequency (``tune_floor``), and the kick is sized from the block's own capacitance (``tune_tank``).
-     - ``tests/test_tune.py`` on a stand-in tank at 1.45 to 1.65 GHz and at 2.9 to 3.3 GHz, and the kick test at two tank capacitances.
+     - ``tests/test_tune.py`` on a stand-in tank at 1.45 to 1.65 GHz and at 2.9 to 3.3 GHz, the kick test at two tank capacitances, ``tests/test_tune_settle.py`` with the ring's settings (0.6 ns of settling, three rises) on oscillators at 1.40 to 1.58 GHz, and the ring's tuning rows, whose lowest band reads 0.92 GHz at ss_hot (ringvco notes, Sign-off).
    * - L4
      - A comparator delay of 1% of the 50 ns half period needs more than 50 uA a comparator, and the spread of R_th C is +23.5% and -19.8% rather than 20%, which raises the largest trim step to 2.21 to 2.26% against the 2.5% row.
      - minor

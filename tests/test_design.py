@@ -133,7 +133,7 @@ def test_wiring_defaults_to_cross(data):
 
 
 def test_designs_without_wiring_load_as_cross():
-    # every design file of the project but ringvco's pair case, none of which gives the key
+    # every design file of the project but ringvco's pair case and ring designs, none of which gives the key
     paths = [DESIGN] + sorted(glob.glob(os.path.join(ROOT, "tests", "cases", "**", "*.yaml"), recursive=True))
     designs = []
     for path in paths:
@@ -142,7 +142,8 @@ def test_designs_without_wiring_load_as_cross():
                 data = yaml.safe_load(handle)
             except yaml.YAMLError:
                 continue
-        if isinstance(data, dict) and "pair_n" in data and not path.endswith(os.path.join("pair", "ringvco.yaml")):
+        if (isinstance(data, dict) and "pair_n" in data and data.get("block") != "ringvco"
+                and not path.endswith(os.path.join("pair", "ringvco.yaml"))):
             assert "wiring" not in data["pair_n"] and "wiring" not in data["pair_p"], path
             designs.append(load(path))
     assert len(designs) > 5

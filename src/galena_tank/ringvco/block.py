@@ -1,4 +1,4 @@
-"""ringvco laid out whole: four stage cells in a row beside the bias cell, with the ring's wiring above the stages."""
+"""ringvco laid out whole: the stage cells in a row beside the bias cell, wired on Metal4 lines in each stage."""
 import klayout.db as kdb
 
 from ..lcvco.block import BlockError, Cell, Placement
@@ -56,8 +56,8 @@ def _free_x(placed, layers, track, width, keep=500):
     y0, y1 = track[0][1] - placed.xy[1], track[1][1] - placed.xy[1]
     x = low
     while x <= high:
-        probe = kdb.Box(int(x - width // 2 - keep - placed.xy[0]), int(y0 - keep), int(x + width // 2 + keep - placed.xy[0]),
-                        int(y1 + keep))
+        probe = kdb.Box(int(x - width // 2 - keep - placed.xy[0]), int(y0 - keep),
+                        int(x + width // 2 + keep - placed.xy[0]), int(y1 + keep))
         if (region & kdb.Region(probe)).is_empty():
             return x
         x += 50

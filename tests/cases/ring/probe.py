@@ -5,7 +5,8 @@ Run from the project's root with PDK=ihp-sg13g2:
     .venv/bin/python tests/cases/ring/probe.py OUT [JOBS]
 
 Each ring is written here from the sizes below, apart from the design file and the netlister, and run
-from a 200 uA, 90 ps kick for 14 ns at a 2 ps step. The frequency comes from ten cycles after 6 ns and
+from a 200 uA, 90 ps kick for 14 ns at a 2 ps step. The rings with wiring carry the capacitance that signoff's
+extraction of the first layout found on each stage output. The frequency comes from five cycles after 6 ns and
 the swing and current from the last 4 ns. It prints the probe table of the ringvco notes and judges nothing.
 """
 import os
@@ -21,12 +22,19 @@ CORNERS = {
     "ff_hot": ("ff", 125, "bcs", "bcs"), "ff_cold": ("ff", -40, "bcs", "bcs"),
 }
 
-# sizes in um; a tail unit is two fingers of 2 um at L = 0.5 um, about 22 uA at tt
-SIZES = {
+# sizes in um of the first probe; a tail unit is two fingers of 2 um at L = 0.5 um, about 22 uA at tt
+FIRST = {
     "reference": (1.0, 15.0), "unit": 4.0, "unit_fingers": 2, "tail_length": 0.5,
     "fixed_units": 12, "diode_units": 2, "input": (10.0, 2), "cross": (4.0, 2),
     "varactor": (2.0, 0.5, 2), "load_width": 0.5, "fixed_length": 4.0, "slice_length": 40.0, "switch": 0.5,
 }
+
+# the sizes of design/ringvco.yaml, after signoff's extraction of the first layout
+FINAL = dict(FIRST, reference=(1.0, 10.6), varactor=(6.0, 0.5, 6), fixed_length=5.1, slice_length=41.6)
+
+# wiring that the first layout's extraction put on each stage output: to ground and from OUTP to OUTN
+WIRING = ("30f", "10f")
+
 
 # devices only: 800 ohm loads and a fixed tail, the first probe of the plan
 DEVICES_ONLY = {"load_length": 1.5, "load_width": 0.5, "tail_units": 24}
@@ -45,8 +53,7 @@ def rppd(name, one, two, width, length):
     return f"X{name} {one} {two} 0 rppd w={um(width)} l={um(length)} b=0"
 
 
-def stage(k, inputs, outputs, full, code):
-    size = SIZES
+def stage(k, inputs, outputs, full, code, size):
     (inp, inn), (outp, outn) = inputs, outputs
     unit, fingers, length = size["unit"], size["unit_fingers"], size["tail_length"]
     lines = [
@@ -82,17 +89,17 @@ def stage(k, inputs, outputs, full, code):
     return lines
 
 
-def deck(stages, full, corner, code, vtune):
+def deck(stages, full, corner, code, vtune, size=FIRST, wiring=None):
     process, temp, res, cap = CORNERS[corner]
     lines = ["ring probe", f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}",
              f".lib {MODELS}/models/cornerCAP.lib cap_{cap}", f".lib {MODELS}/models/cornerRES.lib res_{res}",
              f".temp {temp}", "VDD vdd 0 1.2", f"VTUNE vtune 0 {vtune}"]
-    resistor_width, resistor_length = SIZES["reference"]
+    resistor_width, resistor_length = size["reference"]
     lines.append(rppd("REF", "vdd", "bias", resistor_width, resistor_length))
     if not full:
         # the devices-only ring has one diode of 10 units for its reference
-        lines.append(mos("DIODE", "bias", "bias", "0", "n", SIZES["unit"] * 10, SIZES["tail_length"],
-                         SIZES["unit_fingers"] * 10))
+        lines.append(mos("DIODE", "bias", "bias", "0", "n", size["unit"] * 10, size["tail_length"],
+                         size["unit_fingers"] * 10))
     for bit in range(4):
         level = 1.2 if (code >> bit) & 1 else 0.0
         lines += [f"VB{bit} b{bit} 0 {level}", f"VNB{bit} nb{bit} 0 {1.2 - level}",
@@ -102,23 +109,26 @@ def deck(stages, full, corner, code, vtune):
     for k in range(stages):
         # the last stage's outputs come back crossed
         inputs = nodes[k - 1] if k else (nodes[-1][1], nodes[-1][0])
-        lines += stage(k, inputs, nodes[k], full, code)
+        lines += stage(k, inputs, nodes[k], full, code, size)
+        if wiring:
+            lines += [f"CWP{k} {nodes[k][0]} 0 {wiring[0]}", f"CWN{k} {nodes[k][1]} 0 {wiring[0]}",
+                      f"CPN{k} {nodes[k][0]} {nodes[k][1]} {wiring[1]}"]
     last = nodes[-1]
     lines += [f"CLP {last[0]} 0 20f", f"CLN {last[1]} 0 20f", "IKICK p0 n0 pulse(0 200u 50p 10p 10p 80p 1)",
               ".control", "set num_threads=1", "tran 2p 14n 0 2p", "let d = v(p0) - v(n0)",
-              "meas tran t1 when d=0 rise=2 td=6n", "meas tran t2 when d=0 rise=12 td=6n",
-              "let f = 10 / (t2 - t1)", "print f", "meas tran swing max d from=10n to=14n",
+              "meas tran t1 when d=0 rise=2 td=6n", "meas tran t2 when d=0 rise=7 td=6n",
+              "let f = 5 / (t2 - t1)", "print f", "meas tran swing max d from=10n to=14n",
               "meas tran ivdd avg i(vdd) from=10n to=14n", ".endc", ".end"]
     return "\n".join(lines)
 
 
 def run(out, case):
-    name, stages, full, corner, code, vtune = case
+    name, stages, full, corner, code, vtune, size, wiring = case
     folder = os.path.join(out, f"{name}_{corner}_{code}_{vtune}")
     os.makedirs(folder, exist_ok=True)
     shutil.copy(os.path.join(MODELS, ".spiceinit"), folder)
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(deck(stages, full, corner, code, vtune))
+        handle.write(deck(stages, full, corner, code, vtune, size, wiring))
     env = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True).stdout
 
@@ -132,18 +142,20 @@ def run(out, case):
 def main(out, jobs=8):
     cases = []
     for corner in ("tt", "ss_hot"):
-        cases.append(("devices_only", 4, False, corner, 0, 0.0))
-    for stages in (3, 4):
+        cases.append(("devices only", 4, False, corner, 0, 0.0, FIRST, None))
+    rings = [("first, 4 stages", 4, FIRST, None), ("first, 3 stages", 3, FIRST, None),
+             ("first, 4 stages, wiring", 4, FIRST, WIRING), ("final, 3 stages, wiring", 3, FINAL, WIRING)]
+    for name, stages, size, wiring in rings:
         for corner in CORNERS:
-            cases += [(f"stages_{stages}", stages, True, corner, 0, 1.2),
-                      (f"stages_{stages}", stages, True, corner, 15, 0.0)]
+            cases += [(name, stages, True, corner, 0, 1.2, size, wiring),
+                      (name, stages, True, corner, 15, 0.0, size, wiring)]
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda case: run(out, case), cases))
     print("| Ring | Corner | Code, VTUNE (V) | Frequency (GHz) | Swing (mV) | Supply current (mA) |")
     print("|---|---|---|---|---|---|")
-    for (name, _, full, corner, code, vtune), (frequency, swing, current) in zip(cases, results):
+    for (name, _, full, corner, code, vtune, _, _), (frequency, swing, current) in zip(cases, results):
         point = f"{code}, {vtune:g}" if full else "no slices, no varactor"
-        print(f"| {name.replace('_', ' ')} | {corner} | {point} | {frequency:.3f} | {swing:.0f} | {current:.2f} |")
+        print(f"| {name} | {corner} | {point} | {frequency:.3f} | {swing:.0f} | {current:.2f} |")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # galena-tank
 
-galena-tank is a Python library of laygo2 layout primitives for RF work on IHP SG13G2. Its proving block is `lcvco`, a trimmable 2.4 GHz cross-coupled LC VCO whose spiral inductor we draw and model ourselves. The only design input is `design/lcvco.yaml`, a file of primitive parameters, and `make` turns it into layouts, schematic netlists and the other views.
+galena-tank is a Python library of laygo2 layout primitives for RF work on IHP SG13G2. Its proving block is `lcvco`, a trimmable 2.4 GHz cross-coupled LC VCO whose spiral inductor we draw and model ourselves. The second block, `ringvco`, is a three-stage differential ring VCO for the same band, built from the same primitives (`doc/ringvco.rst`). Each block's only design input is its file of primitive parameters, `design/lcvco.yaml` and `design/ringvco.yaml`, and `make` turns them into layouts, schematic netlists and the other views.
 
 ## Set-up
 
@@ -67,7 +67,9 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `make test` | pytest (the model's test needs `make veriloga` first) |
 | `make checks` | our own layout checks (latch-up, wide-line spacing, guard rings) on every built GDS |
 | `make characterise` | the tank studies of `doc/tank.rst`, the tail study of `doc/tail.rst`, the cost study and the tuning window study of `doc/cost.rst`, the block study, hand figures and time-step study of `doc/lcvco.rst`, the ramp study of `doc/calibration.rst`, the corner crossings of `doc/crossings.rst` and the phase noise at every corner of `doc/pnoise.rst`, into `build/characterise/`, then `make veriloga calibrate` |
-| `make check` | `make veriloga`, `make test`, `make checks`, `make calibrate`, `signoff run signoff/lcvco.toml`, `make datasheet`, then the pending list |
+| `make ringvco` | `build/ringvco/gds/CELL.gds` and `build/ringvco/netlist/CELL.spice` for every cell of `design/ringvco.yaml` (part of `make`) |
+| `make ring-checks` | our own layout checks on every cell of ringvco |
+| `make check` | `make veriloga`, `make test`, `make checks`, `make calibrate`, `signoff run signoff/lcvco.toml`, `make ring-checks`, `signoff run signoff/ringvco.toml --only lock,drc,lvs,pex`, `make datasheet`, then the pending list |
 
 ## Cells
 
@@ -84,6 +86,8 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `bias` | the ring's rppd reference with its PMOS enable switch, EN inverter and pulldown, and for each bit an inverter, a pass switch from BIAS to its gate line and a pulldown | laygo2 |
 | `lcvco_core` | the pairs, tail mirror, varactor and bank placed on the spiral's axis, with the tank trunks, tail straps and supplies | laygo2 instances, wires as laygo2 rectangles placed by the generator (no laygo2 router) |
 | `lcvco` | the spiral beside `lcvco_core`, with the leads mirrored about the axis | laygo2 instances and rectangles |
+| `ring_stage` | one stage of ringvco: the differential NMOS pair, the narrow cross-coupled PMOS pair, the varactor pair, the switched loads and the stage's tail mirror, with its own tank nodes joined | laygo2 instances and rectangles |
+| `ringvco` | the bias cell beside three `ring_stage` cells in a row, with the ring's lines on Metal4 between the stages' device rows and loads | laygo2 instances and rectangles |
 
 Besides its GDS, schematic netlist and extraction, `lcvco` has the views a user of the block places and simulates it with: the LEF abstract (`make lef`), the xschem symbol (`make symbol`), the Verilog-A model compiled for ngspice (`make veriloga`) and the datasheet (`make datasheet`).
 
