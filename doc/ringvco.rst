@@ -64,7 +64,7 @@ A stage's frequency is set by how fast its tail current charges the output nodes
      - ``bias``
      - 4 fingers of 4 um, L = 0.13 um
 
-The diode units sit in each stage's own mirror, in the middle of its common-centroid row, so the three stages' diodes share the reference current. The bias cell holds the reference resistor, the EN switch, inverter and pulldown as ``lcvco``'s tail mirror does, and for each bit an inverter, a pass switch from BIAS to the slice gate line and a pulldown.
+The diode units sit in each stage's own mirror, placed about the middle of its common-centroid row, so the three stages' diodes share the reference current. The bias cell holds the reference resistor, the EN switch, inverter and pulldown as ``lcvco``'s tail mirror does, and for each bit an inverter, a pass switch from BIAS to the slice gate line and a pulldown.
 
 First probe
 -----------
@@ -373,7 +373,7 @@ Floorplan
 
 The bias cell sits at the left of the block and the three stage cells to its right in a row, 84 um apart. Inside a stage the tail mirror lies at the bottom, the PMOS pair, the varactors and the NMOS pair sit in a row above it, then comes a channel of nine Metal4 lines, and the load cell is on top. Each device band rises to the channel on a Metal3 riser. The NMOS pair's inputs and its tail leave its bands sideways on Metal2 to risers right of its ring, and the tail drops on Metal3 to the mirror's output band. Each stage joins its own OUTP and OUTN on the outermost lines of the channel. The block's lines take the rest: stage k's outputs to stage k+1's inputs, alternately on two pairs of lines, the last stage's outputs back to the first stage on their own pair, and VTUNE in the middle. The mirrors' slice gate tracks and the loads' bit tracks are joined on Metal2 from stage to stage, and the bit lines reach the bias cell on Metal4 over it. BIAS and the four slice gate lines leave the bias cell's right edge and step down on Metal3 to the first mirror's tracks. VSS runs on Metal1 along the mirrors' rings and VDD on Metal5 over the loads.
 
-The block measures 360.85 um by 68.59 um, which is 24,751 um2 in signoff's area figure (``signoff run signoff/ringvco.toml --only lock,drc,lvs,pex`` on commit efec4d1), against the 20,000 um2 stretch row. The stage cell is as wide as its load cell (82.25 um), whose switches and resistors are spread out in a row, and a compact load would take the most off the block's width.
+The block measures 360.85 um by 68.59 um, which is 24,751 um2 in signoff's area figure (``signoff run signoff/ringvco.toml -j 6`` on commit 001fe02), against the 20,000 um2 stretch row. The stage cell is as wide as its load cell (82.25 um), whose switches and resistors are spread out in a row, and a compact load would take the most off the block's width.
 
 Sign-off
 --------
@@ -421,7 +421,7 @@ Every binding row holds at every corner and sample on signoff's extraction, run 
      - ss_hot, sample 14 of 30 (ss_cold at most 3.68 ns)
    * - phase_noise (stretch)
      - at most -85 dBc/Hz
-     - PHASE_NOISE
+     - not measured
      - tt
    * - area (stretch)
      - at most 20,000 um2
@@ -430,9 +430,11 @@ Every binding row holds at every corner and sample on signoff's extraction, run 
 
 The band is wide. At tt it runs from 1.01 GHz (code 15, VTUNE = 0) to 3.31 GHz (code 0, VTUNE = 1.2 V), and 2.4 GHz lies inside it at every corner. The top keeps 7.7% over its row at ss_hot, and the current keeps 10.7% under its row at ff_hot. The swing at code 0, which no row reads because the bench measures swing at code 15, is at least 425 mV (ss_cold, the code-0 run of the start-up bench). Start-up takes only a few nanoseconds because each stage has gain well over what three stages need.
 
-These rows are not run in CI. The bench runs on signoff's extraction took about 10,000 CPU s, far over the block's line in the plan's budget (cost notes, ringvco), so CI checks the ring's layout only, and the rows stay on the pending list with the figures above.
+The phase-noise command had not finished after signoff's 30 minutes, because its 1,040 ns transient on signoff's extraction runs that long on one core while the other benches share the machine, so that stretch row got no figure. ``signoff/ringvco.toml`` now gives the command 120 minutes, and no run with that limit has been made yet. The area row is missed (Floorplan) and stands on the pending list as a missed stretch row.
+
+The binding rows are met and off the pending list, but CI does not run them. The bench runs on signoff's extraction took about 10,000 CPU s, far over the block's line in the plan's budget (cost notes, ringvco), so CI checks the ring's lock, DRC, LVS and extraction and our own layout checks only, and the budget row of the pending list says so.
 
 What is left
 ------------
 
-The views of ``lcvco`` (LEF, symbol, tables, Verilog-A model and datasheet), the calibration, the second opinions on frequency, swing and current, the crossings study and the second phase-noise method are the next issue's, and their rows stand on the pending list. The rows of this block run outside CI until the merged extraction above is in and the benches are cheaper (cost notes, ringvco). The area row wants a compact load cell. The probe's swing at code 15 is higher than the sign-off bench's, and that was not traced.
+The views of ``lcvco`` (LEF, symbol, tables, Verilog-A model and datasheet), the calibration, the second opinions on frequency, swing and current, the crossings study and the second phase-noise method are the next issue's, and their rows stand on the pending list. The rows of this block run outside CI until the merged extraction above is in and the benches are cheaper (cost notes, ringvco), and the phase-noise row still needs its first run with the longer limit. The area row wants a compact load cell. The probe's swing at code 15 is higher than the sign-off bench's, and that was not traced.

@@ -97,18 +97,18 @@ Every cell is built from laygo2 objects, and `src/galena_tank/tech/export.py` wr
 
 Every oscillator here has the ports VDD, VSS, EN, VTUNE, B0 to B3, OUTP and OUTN, and the code in `src/galena_tank/osc/` measures any of them. A block describes itself to that code in `src/galena_tank/NAME/description.py`, whose `BLOCK` holds these fields:
 
-| Field | Meaning | lcvco |
-|---|---|---|
-| `name` | cell and Verilog-A module | `lcvco` |
-| `limits` | specification with the corners | `signoff/lcvco.limits.toml` |
-| `netlist` | netlist run by our own benches, in the build folder | `merged/lcvco.spice` |
-| `includes` | model files the netlist needs, in the build folder | `model/inductor2.lib` |
-| `tank` | differential capacitance across OUTP and OUTN, which sizes the phase-noise bench's kick | 1.8 pF |
-| `benches` | folder of the block's benches | `bench/lcvco` |
-| `centre_code` | code of `f_center_ghz`, the calibration's VTUNE and the phase noise | 7 |
-| `target_hz` | calibration target and noise frequency | 2.4 GHz |
+| Field | Meaning | lcvco | ringvco |
+|---|---|---|---|
+| `name` | cell and Verilog-A module | `lcvco` | `ringvco` |
+| `limits` | specification with the corners | `signoff/lcvco.limits.toml` | `signoff/ringvco.limits.toml` |
+| `netlist` | netlist run by our own benches, in the build folder | `merged/lcvco.spice` | `signoff/ringvco/netlists/ringvco.spice`, signoff's extraction |
+| `includes` | model files the netlist needs, in the build folder | `model/inductor2.lib` | none |
+| `tank` | differential capacitance across OUTP and OUTN, which sizes the phase-noise bench's kick | 1.8 pF | 40 fF |
+| `benches` | folder of the block's benches | `bench/lcvco` | `bench/ringvco` |
+| `centre_code` | code of `f_center_ghz`, the calibration's VTUNE and the phase noise | 7 | 7 |
+| `target_hz` | calibration target and noise frequency | 2.4 GHz | 2.4 GHz |
 
-A new block then needs its design file, its assembly and this description under `src/galena_tank/NAME/`, its benches in `bench/NAME/` and `signoff/NAME.toml`. Its `tune.sp` and `startup.sp` hold the sources, loads, kick and settings (`tune_tank`, `tune_floor`, `tune_rises`) and include the shared control sections of `bench/osc/` through `$ROOT`, which signoff and our own runs both resolve. Its `tune_table.sp` is filled in by `galena_tank.osc.tables`. The post scripts and the phase-noise command take `--block NAME`, as do the tables, the calibration, the Verilog-A writer and the model check:
+A new block then needs its design file, its assembly and this description under `src/galena_tank/NAME/`, its benches in `bench/NAME/` and `signoff/NAME.toml`. Its `tune.sp` and `startup.sp` hold the sources, loads, kick and settings (`tune_tank`, `tune_floor`, `tune_settle`, `tune_rises`, and `startup_first`, `startup_window`, `startup_step` for the start-up bench's early stop) and include the shared control sections of `bench/osc/` through `$ROOT`, which signoff and our own runs both resolve. Its `tune_table.sp` is filled in by `galena_tank.osc.tables`. The post scripts and the phase-noise command take `--block NAME`, as do the tables, the calibration, the Verilog-A writer and the model check:
 
     .venv/bin/python -m galena_tank.osc.tables --block lcvco --jobs 2 --out build/calibration/tables
 
@@ -116,7 +116,7 @@ A new block then needs its design file, its assembly and this description under 
 
 | Path | Contents |
 |---|---|
-| `design/lcvco.yaml` | primitive parameters |
+| `design/lcvco.yaml`, `design/ringvco.yaml` | primitive parameters of each block |
 | `src/galena_tank/tech/` | SG13G2 layers, rules, laygo2 templates and grids, GDS writer |
 | `src/galena_tank/primitives/` | one generator for each primitive |
 | `src/galena_tank/inductor/` | spiral geometry, recognition and model |
@@ -125,9 +125,10 @@ A new block then needs its design file, its assembly and this description under 
 | `src/galena_tank/checks/` | own layout checks, in KLayout Python |
 | `src/galena_tank/osc/` | what every oscillator shares: start-up and tuning post scripts, phase-noise bench, frequency tables, calibration, Verilog-A model and the ngspice runs behind them |
 | `src/galena_tank/lcvco/` | lcvco's description, its assembly and its own studies |
+| `src/galena_tank/ringvco/` | ringvco's description and its assembly |
 | `src/galena_tank/merged.py` | our merged extraction, parallel fingers as one device |
 | `bench/osc/` | control sections shared by every oscillator's tuning and start-up benches |
-| `bench/lcvco/` | lcvco's benches |
-| `signoff/` | `lcvco.toml`, the locked `lcvco.limits.toml` and `pending` |
+| `bench/lcvco/`, `bench/ringvco/` | each block's benches |
+| `signoff/` | `lcvco.toml`, `ringvco.toml`, the locked `*.limits.toml` and `pending` |
 | `tests/` | pytest, with own inputs in `tests/cases/` and outside files in `tests/fixtures/` |
 | `doc/` | design notes |
