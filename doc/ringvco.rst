@@ -421,7 +421,7 @@ Every binding row holds at every corner and sample on signoff's extraction, run 
      - ss_hot, sample 14 of 30 (ss_cold at most 3.68 ns)
    * - phase_noise (stretch)
      - at most -85 dBc/Hz
-     - not measured
+     - -84.47 dBc/Hz, missed
      - tt
    * - area (stretch)
      - at most 20,000 um2
@@ -430,11 +430,11 @@ Every binding row holds at every corner and sample on signoff's extraction, run 
 
 The band is wide. At tt it runs from 1.01 GHz (code 15, VTUNE = 0) to 3.31 GHz (code 0, VTUNE = 1.2 V), and 2.4 GHz lies inside it at every corner. The top keeps 7.7% over its row at ss_hot, and the current keeps 10.7% under its row at ff_hot. The swing at code 0, which no row reads because the bench measures swing at code 15, is at least 425 mV (ss_cold, the code-0 run of the start-up bench). Start-up takes only a few nanoseconds because each stage has gain well over what three stages need.
 
-The phase-noise command had not finished after signoff's 30 minutes, because its 1,040 ns transient on signoff's extraction runs that long on one core while the other benches share the machine, so that stretch row got no figure. ``signoff/ringvco.toml`` now gives the command 120 minutes, and no run with that limit has been made yet. The area row is missed (Floorplan) and stands on the pending list as a missed stretch row.
+In the run of 001fe02 the phase-noise command had not finished after signoff's 30 minutes, because its 1,040 ns transient on signoff's extraction runs that long on one core while the other benches share the machine. ``signoff/ringvco.toml`` now gives the command 120 minutes, and ``signoff sim signoff/ringvco.toml pnoise --corner tt --samples 0`` on commit cca29a7 gave -84.47 dBc/Hz at 1 MHz, 0.53 dB short of the stretch row. The method is the one of the phase-noise notes, which holds each device group's noise at its operating-point value and leaves out flicker noise. The phase-noise and area rows are missed and stand on the pending list as missed stretch rows.
 
 The binding rows are met and off the pending list, but CI does not run them. The bench runs on signoff's extraction took about 10,000 CPU s, far over the block's line in the plan's budget (cost notes, ringvco), so CI checks the ring's lock, DRC, LVS and extraction and our own layout checks only, and the budget row of the pending list says so.
 
 What is left
 ------------
 
-The views of ``lcvco`` (LEF, symbol, tables, Verilog-A model and datasheet), the calibration, the second opinions on frequency, swing and current, the crossings study and the second phase-noise method are the next issue's, and their rows stand on the pending list. The rows of this block run outside CI until the merged extraction above is in and the benches are cheaper (cost notes, ringvco), and the phase-noise row still needs its first run with the longer limit. The area row wants a compact load cell. The probe's swing at code 15 is higher than the sign-off bench's, and that was not traced.
+The views of ``lcvco`` (LEF, symbol, tables, Verilog-A model and datasheet), the calibration, the second opinions on frequency, swing and current, the crossings study and the second phase-noise method are the next issue's, and their rows stand on the pending list. The rows of this block run outside CI until the merged extraction above is in and the benches are cheaper (cost notes, ringvco). The area row wants a compact load cell. The probe's swing at code 15 is higher than the sign-off bench's, and that was not traced.
