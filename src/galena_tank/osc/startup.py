@@ -12,6 +12,9 @@ STARTED_MV = 400.0
 SETTLED_SHARE = 0.9
 # frequency from whole cycles inside the last window
 LEAST_CYCLES = 20
+SETTING_WINDOW_NS = 2.0
+# a control column within a tenth of the supply of either rail holds its level
+RAIL_SHARE = 0.1
 
 COLUMNS = ("time", "v(outp)", "v(outn)", "i(vdd)", "v(en)")
 
@@ -21,7 +24,8 @@ class BenchError(RuntimeError):
 
 
 def read_waveform(path, columns=len(COLUMNS)):
-    """wrdata output with one time column: time and the vectors in COLUMNS' order."""
+    """wrdata output with one time column: time and the vectors in COLUMNS' order, or as many as the first row
+    holds where columns is None."""
     try:
         with open(path) as handle:
             rows = [line.split() for line in handle if line.strip()]
@@ -29,6 +33,8 @@ def read_waveform(path, columns=len(COLUMNS)):
         raise BenchError(f"cannot read {path}: {error.strerror}") from None
     if len(rows) < 2:
         raise BenchError(f"{path} holds no waveform")
+    if columns is None:
+        columns = len(rows[0])
     values = []
     for number, row in enumerate(rows, 1):
         if len(row) != columns:
@@ -143,6 +149,49 @@ def frequency(time, difference, least=LEAST_CYCLES):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
+def setting_swings(data, vdd, window_ns=SETTING_WINDOW_NS):
+    """Swing in mV at each band code and each end of VTUNE of a run that steps them.
+
+    The columns after OUTP and OUTN are VTUNE and then the code bits from the MSB. A stretch of the run holds a
+    setting while every control column stays near a rail, and its swing is read over the final window of that
+    stretch. A setting whose window holds no whole cycle reads 0, and one met twice keeps the lesser reading.
+    """
+    if data.shape[1] < 5:
+        raise BenchError(f"the swing run has {data.shape[1]} columns, not time, OUTP, OUTN, VTUNE and the code bits")
+    time = data[:, 0]
+    difference = data[:, 1] - data[:, 2]
+    control = data[:, 3:]
+    bits = control.shape[1] - 1
+    high = control > vdd * (1 - RAIL_SHARE)
+    steady = np.all(high | (control < vdd * RAIL_SHARE), axis=1)
+    code = high[:, 1:] @ (1 << np.arange(bits - 1, -1, -1))
+    key = np.where(steady, code * 2 + high[:, 0], -1)
+
+    window = window_ns * 1e-9
+    edges = np.nonzero(key[1:] != key[:-1])[0] + 1
+    swings = {}
+    for start, stop in zip(np.concatenate(([0], edges)), np.concatenate((edges, [len(key)]))):
+        if key[start] < 0:
+            continue
+        setting = (int(key[start]) // 2, bool(key[start] % 2))
+        held = time[stop - 1] - time[start]
+        if held < window:
+            raise BenchError(f"code {setting[0]} with VTUNE {'high' if setting[1] else 'low'} holds for "
+                             f"{held * 1e9:.3g} ns, under the {window_ns:g} ns window")
+        last = slice(start, stop)
+        inside = time[last] >= time[stop - 1] - window
+        part = difference[last][inside]
+        cycles = len(crossings(time[last][inside], part, rising_only=True)) - 1
+        swing = float(np.max(np.abs(part)) * 1e3) if cycles >= 1 else 0.0
+        swings[setting] = min(swing, swings.get(setting, swing))
+
+    for code in range(1 << bits):
+        for tuned in (False, True):
+            if (code, tuned) not in swings:
+                raise BenchError(f"the swing run never holds code {code} with VTUNE {'high' if tuned else 'low'}")
+    return swings
+
+
 def run_supply():
     """The folder and supply of the signoff run that called a post script."""
     try:
@@ -159,12 +208,18 @@ def main(argv=None):
                         help=f"whole cycles the final window must hold (default {LEAST_CYCLES})")
     parser.add_argument("--current", help="a second run's waveform in the run folder, whose final window gives the "
                                           "current in place of the start-up run's")
+    parser.add_argument("--swing", help="a run in the run folder that steps VTUNE and the band code, whose least "
+                                        "swing over its settings is given in place of the start-up run's")
+    parser.add_argument("--swing-window", type=float, default=SETTING_WINDOW_NS,
+                        help=f"window in ns at the end of each setting of the swing run (default {SETTING_WINDOW_NS:g})")
     args = parser.parse_args(argv)
     try:
         if not (math.isfinite(args.window) and args.window > 0):
             raise BenchError(f"--window {args.window:g} ns is no final window")
         if args.cycles < 1:
             raise BenchError(f"--cycles {args.cycles} counts no cycle")
+        if not (math.isfinite(args.swing_window) and args.swing_window > 0):
+            raise BenchError(f"--swing-window {args.swing_window:g} ns is no window")
         folder, vdd = run_supply()
         figures = measure(read_waveform(os.path.join(folder, "startup.txt")), vdd, window_ns=args.window,
                           least=args.cycles)
@@ -174,12 +229,21 @@ def main(argv=None):
             if second["startup_ns"] >= RUN_NS:
                 raise BenchError(f"the run of {args.current} did not oscillate, so its current is no core current")
             figures["i_core_ma"] = second["i_core_ma"]
+        least = None
+        if args.swing:
+            swings = setting_swings(read_waveform(os.path.join(folder, args.swing), columns=None), vdd,
+                                    args.swing_window)
+            least = min(swings, key=lambda setting: (swings[setting], setting))
+            figures["swing_mv"] = swings[least]
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"startup_ns = {figures['startup_ns']:.4f}")
     print(f"swing_mv = {figures['swing_mv']:.3f}")
     print(f"i_core_ma = {figures['i_core_ma']:.5f}")
+    if least is not None:
+        print(f"swing_code = {least[0]}")
+        print(f"swing_vtune_v = {vdd if least[1] else 0.0:g}")
     return 0
 
 
