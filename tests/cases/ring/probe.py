@@ -30,7 +30,7 @@ FIRST = {
 }
 
 # the sizes of design/ringvco.yaml, after signoff's extraction of the first layout
-FINAL = dict(FIRST, reference=(1.0, 10.6), varactor=(6.0, 0.5, 6), fixed_length=5.1, slice_length=41.6)
+FINAL = dict(FIRST, reference=(1.0, 9.6), varactor=(6.0, 0.5, 6), fixed_length=5.1, slice_length=41.6)
 
 # wiring that the first layout's extraction put on each stage output: to ground and from OUTP to OUTN
 WIRING = ("30f", "10f")
