@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from galena_tank.osc import startup
+from galena_tank.osc import ngspice, startup
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -21,7 +21,7 @@ def _controls(code, tuned, bits=4):
     return [VDD * tuned] + [VDD * ((code >> bit) & 1) for bit in range(bits - 1, -1, -1)]
 
 
-def _swing_run(amplitudes=None, settings=EVERY, hold=HOLD, bits=4, latched=()):
+def _swing_run(amplitudes=None, settings=EVERY, hold=HOLD, bits=4, latched=(), frequency=FREQUENCY, phase=0.0):
     """A run that holds each setting for hold with a differential amplitude in V (0.5 V unless given), the
     controls ramping over RAMP between settings."""
     amplitudes = amplitudes or {}
@@ -33,7 +33,7 @@ def _swing_run(amplitudes=None, settings=EVERY, hold=HOLD, bits=4, latched=()):
         if (code, tuned) in latched:
             difference = np.full(time.shape, amplitude)
         else:
-            difference = amplitude * np.sin(2 * np.pi * FREQUENCY * time)
+            difference = amplitude * np.sin(2 * np.pi * frequency * time + phase)
         now = np.array(_controls(code, tuned, bits))
         before = np.array(_controls(*settings[index - 1], bits)) if index else now
         share = np.clip((time - start) / RAMP, 0, 1)[:, None]
@@ -85,6 +85,20 @@ def test_a_setting_met_twice_keeps_the_lesser():
 def test_a_latched_setting_reads_zero():
     swings = startup.setting_swings(_swing_run({(7, False): 0.9}, latched={(7, False)}), VDD)
     assert swings[(7, False)] == 0.0
+
+
+@pytest.mark.parametrize("phase", np.linspace(0, 2 * np.pi, 8, endpoint=False))
+def test_three_ns_hold_a_whole_cycle_of_the_lowest_band(phase):
+    # 0.7 GHz, under the ring's lowest band: 2.1 periods in 3 ns and 1.4 in 2 ns
+    run = _swing_run(frequency=0.7e9, phase=phase)
+    swings = startup.setting_swings(run, VDD, window_ns=3)
+    assert min(swings.values()) > 490
+
+
+def test_two_ns_can_miss_a_whole_cycle_of_the_lowest_band():
+    phases = np.linspace(0, 2 * np.pi, 8, endpoint=False)
+    least = [min(startup.setting_swings(_swing_run(frequency=0.7e9, phase=phase), VDD).values()) for phase in phases]
+    assert min(least) == 0.0
 
 
 def test_a_missing_setting_fails():
@@ -176,3 +190,49 @@ def test_garbled_swing_window_fails(tmp_path, window):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "Traceback" not in result.stderr
+
+
+# the ring's deck on a stand-in whose amplitude goes as 1 + 0.02 |code - 3| + 0.03 while VTUNE is low
+
+RING_BENCH = os.path.join(ROOT, "bench", "ringvco", "startup.sp")
+RING_STANDIN = os.path.join(ROOT, "tests", "cases", "startup", "ring_standin.spice")
+RING_POST = ("--current", "current.txt", "--swing", "swing.txt")
+
+
+def _standin_share(code, tuned):
+    return 1 + 0.02 * abs(code - 3) + 0.03 * (not tuned)
+
+
+def _ring_deck(text):
+    title, body = text.split("\n", 1)
+    with open(RING_STANDIN) as handle:
+        standin = handle.read()
+    return "\n".join([title, standin, body.replace("{vdd}", str(VDD))])
+
+
+def _run_ring_deck(folder, text):
+    log, _ = ngspice.run_timed(str(folder), _ring_deck(text))
+    ngspice.check_log(log)
+    return startup.setting_swings(startup.read_waveform(folder / "swing.txt", columns=None), VDD)
+
+
+def test_ring_deck_holds_every_setting_long_enough(tmp_path):
+    swings = _run_ring_deck(tmp_path, ngspice.bench_text(RING_BENCH))
+    least = swings[(3, True)]
+    for (code, tuned), swing in swings.items():
+        assert swing / least == pytest.approx(_standin_share(code, tuned), rel=2e-3), (code, tuned)
+    result = _command(tmp_path, *RING_POST)
+    assert result.returncode == 0, result.stderr
+    figures = _figures(result)
+    assert figures["swing_code"] == 3
+    assert figures["swing_vtune_v"] == VDD
+    assert figures["swing_mv"] == pytest.approx(least, rel=1e-4)
+
+
+def test_ring_deck_writing_its_bits_from_the_lsb_reads_another_code(tmp_path):
+    # a copy of the deck that writes B0 first, so code 3 (0011) is read as code 12 (1100)
+    text = ngspice.bench_text(RING_BENCH)
+    written = "v(vtune) v(b3) v(b2) v(b1) v(b0)"
+    assert written in text
+    swings = _run_ring_deck(tmp_path, text.replace(written, "v(vtune) v(b0) v(b1) v(b2) v(b3)"))
+    assert min(swings, key=swings.get) == (12, True)

@@ -31,13 +31,14 @@ tran 10p 25n 0 10p
 wrdata current.txt v(outp) v(outn) i(vdd) v(en)
 .endc
 
-* The swing is least at some middle code with VTUNE high, so a third run reads every code at both ends of VTUNE.
-* The codes follow a Gray sequence from code 0, one slice moving at each step, and each code holds VTUNE low and
-* then high for the last swing_high of its swing_segment. The ring's swing takes about 20 ns to settle within
-* 1 mV after a code step and under 3 ns after a VTUNE step.
+* The swing is least at a middle code with VTUNE high, not at the start-up run's code, so a third run reads every
+* code at both ends of VTUNE. The codes follow a Gray sequence from code 0, one slice moving at each step, and each
+* code holds VTUNE low and then high for the last swing_high of its swing_segment. The post script reads the final
+* 3 ns of each setting, which holds a whole cycle down to 0.67 GHz, under the lowest band. The ring's swing settles
+* within about 1 mV in 24 ns after a code step and within 3 ns after a VTUNE step.
 .param swing_lead = 10n
-.param swing_segment = 28n
-.param swing_high = 4n
+.param swing_segment = 30n
+.param swing_high = 6n
 .csparam sw_lead = {swing_lead}
 .csparam sw_segment = {swing_segment}
 .csparam sw_high = {swing_high}
