@@ -605,6 +605,6 @@ Even if the faults and the phase-noise run cost nothing, the rest would still be
 ringvco
 ~~~~~~~
 
-``ringvco`` is signed off on signoff's own extraction, because our merged extraction reads its frequencies about 6% off (the ringvco notes, Extraction). That netlist keeps every finger a device of its own, 457 devices against about 110 merged, and one tuning run of 32 points costs about 125 CPU s, against 25 CPU s for the same bench on the schematic. The whole ``signoff run signoff/ringvco.toml -j 6`` on commit 001fe02 took 9,988 CPU s for its DRC, LVS, extraction, tuning and start-up, read as the CPU of the signoff process's finished children, and 3,448 s of wall time for the benches. Tuning (7 corners and 30 samples) took about 4,600 CPU s of it and start-up (7 corners and 30 samples at each slow corner, each with a second run at code 0 for the current row) about 5,400. The phase-noise command ran into signoff's 30-minute limit on top of that, and its CPU is not in the figure. That is more than ten times the plan's 700 CPU s for the block.
+``ringvco`` is signed off on signoff's own extraction, because our merged extraction reads its frequencies about 6% off (the ringvco notes, Extraction). That netlist keeps every finger a device of its own, 457 devices against about 110 merged, and one tuning run of 32 points costs about 125 CPU s, against 25 CPU s for the same bench on the schematic. The whole ``signoff run signoff/ringvco.toml -j 7`` on commit 615b561 took 31,507 CPU s for its DRC, LVS, extraction, tuning, start-up and phase noise, read by ``/usr/bin/time -v``, and 1 h 39 min of wall time. Its phase-noise command alone took about 2,000 CPU s (``signoff sim signoff/ringvco.toml pnoise --corner tt --samples 0`` on the same commit). The start-up bench runs 7 corners and 30 samples at each slow corner, and each run starts the ring, runs code 0 for the current and steps through all 32 settings for the swing, about 490 ns of simulated time in all. On commit f8e4b7a it took 26,435 CPU s alone (``signoff sim signoff/ringvco.toml startup -j 7``), about 395 CPU s a run, against about 80 CPU s before the swing run was added. That is about 45 times the plan's 700 CPU s for the block.
 
-CI therefore runs only the ring's lock, DRC, LVS and extraction groups and our own layout checks (``make check``). The ring's rows were met in the run outside CI (the ringvco notes, Sign-off), and ``plan:budget:ci_four_blocks`` records that CI does not run them. The levers we know of are a merged extraction that agrees with signoff's within the plan's tolerances, which would cut each run about five times, tuning points that start from the oscillating state of the previous point instead of a fresh operating point and kick, and a start-up bench that reads the code-0 current from a shorter second run.
+CI therefore runs only the ring's lock, DRC, LVS and extraction groups and our own layout checks (``make check``). The ring's rows were met in the run outside CI (the ringvco notes, Sign-off), and ``plan:budget:ci_four_blocks`` records that CI does not run them. The levers we know of are a merged extraction that agrees with signoff's within the plan's tolerances, which would cut each run about five times, tuning points that start from the oscillating state of the previous point instead of a fresh operating point and kick, and a start-up bench that reads the code-0 current from a shorter second run. Most of the start-up bench is now its swing run, whose length is set by how slowly the ring's swing settles after a code step (the ringvco notes, Sign-off).

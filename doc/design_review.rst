@@ -168,6 +168,11 @@ The fourth set of cases comes from hand calculations and ngspice probes applied 
      - serious
      - rppd loads with a narrow cross-coupled PMOS pair, load and current traded for 400 mV at ss_hot, and the band chosen by binary slices of tail current and load conductance instead of capacitor banks.
      - The probe table of the ringvco notes (First probe), which shows the top of the band at ss_hot with the varactors at their minimum and every slice device in place, and band_high and swing on signoff's extraction (ringvco notes, Sign-off). The extraction then moved the ring to three stages, as the same notes explain.
+   * - L1, again
+     - Swing was read only at code 15, VTUNE 0. Code 3 at VTUNE 1.2 V gave 397.6 mV at ss_cold.
+     - minor
+     - Every code read at both VTUNE ends. A 9.6 um reference.
+     - Swing row (ringvco notes, Sign-off).
    * - L2
      - The budget for four blocks does not close. After the first cuts ``lcvco`` alone would take about 3,050 CPU s against 1,800, and four blocks about 7,980 CPU s, 66 minutes on 2 cores.
      - serious

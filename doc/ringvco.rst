@@ -59,7 +59,7 @@ A stage's frequency is set by how fast its tail current charges the output nodes
      - units of 2 fingers of 2 um at L = 0.5 um: 12 fixed, 2 diode, slices of 1, 2, 4 and 8
    * - reference, rppd
      - ``bias``
-     - 1 um by 10.6 um from the EN switch to BIAS
+     - 1 um by 9.6 um from the EN switch to BIAS
    * - EN switch, sg13_lv_pmos
      - ``bias``
      - 4 fingers of 4 um, L = 0.13 um
@@ -275,65 +275,65 @@ The plan asked for the top of the band to be shown at ss_hot, with the varactors
    * - final, 3 stages, wiring
      - tt
      - 0, 1.2
-     - 2.691
-     - 690
-     - 3.09
+     - 2.633
+     - 747
+     - 3.24
    * - final, 3 stages, wiring
      - tt
      - 15, 0
      - n/a
-     - 863
-     - 1.62
+     - 920
+     - 1.72
    * - final, 3 stages, wiring
      - ss_hot
      - 0, 1.2
-     - 2.358
-     - 647
-     - 2.63
+     - 2.318
+     - 692
+     - 2.75
    * - final, 3 stages, wiring
      - ss_hot
      - 15, 0
      - n/a
-     - 826
-     - 1.41
+     - 878
+     - 1.49
    * - final, 3 stages, wiring
      - ss_cold
      - 0, 1.2
-     - 2.596
-     - 564
-     - 2.50
+     - 2.470
+     - 640
+     - 2.65
    * - final, 3 stages, wiring
      - ss_cold
      - 15, 0
-     - 0.810
-     - 738
-     - 1.31
+     - 0.785
+     - 837
+     - 1.40
    * - final, 3 stages, wiring
      - ff_hot
      - 0, 1.2
-     - 2.921
-     - 724
-     - 3.71
+     - 2.919
+     - 754
+     - 3.85
    * - final, 3 stages, wiring
      - ff_hot
      - 15, 0
-     - 0.917
-     - 896
-     - 1.98
+     - 0.935
+     - 928
+     - 2.08
    * - final, 3 stages, wiring
      - ff_cold
      - 0, 1.2
-     - 3.031
-     - 728
-     - 3.63
+     - 2.974
+     - 786
+     - 3.82
    * - final, 3 stages, wiring
      - ff_cold
      - 15, 0
-     - 0.914
-     - 910
-     - 1.89
+     - 0.920
+     - 963
+     - 2.00
 
-On devices alone four stages reach the top of the band with room to spare (3.63 GHz at ss_hot at code 0 with VTUNE at 1.2 V), and that is how the first layout was drawn. Three stages of the same sizes run faster, but their swing falls under 400 mV at ss_cold. With the wiring of the first layout both rings lose most of their speed, four stages to 1.84 GHz at ss_hot. The final three-stage ring reads 2.36 GHz there with that wiring, which is still under the row. Its own layout carries less wiring than the first one did, and signoff's extraction of it gives 2.91 GHz (Sign-off). Note that the probe's swing is higher than the sign-off bench's at code 15 (738 mV against 546 mV at ss_cold), and this difference was not traced.
+On devices alone four stages reach the top of the band with room to spare (3.63 GHz at ss_hot at code 0 with VTUNE at 1.2 V), and that is how the first layout was drawn. Three stages of the same sizes run faster, but their swing falls under 400 mV at ss_cold. With the wiring of the first layout both rings lose most of their speed, four stages to 1.84 GHz at ss_hot. The final three-stage ring reads 2.32 GHz there with that wiring, which is still under the row. Its own layout carries less wiring than the first one did, and signoff's extraction of it gives 2.91 GHz (Sign-off). Note that the probe's swing is higher than the sign-off bench's at code 15 (837 mV against 619 mV at ss_cold), and this difference was not traced.
 
 Extraction
 ----------
@@ -341,7 +341,7 @@ Extraction
 The first layout had four stages in a row with the ring's lines of each stage's OUTP and OUTN side by side on Metal4. signoff's extraction of it (``signoff run signoff/ringvco.toml --only drc,lvs,pex`` on the build of commit 7e11201) put 34 to 67 fF of wiring on each stage output, and 13 to 26 fF of it between a stage's OUTP and OUTN, where the differential swing counts it twice. At tt the top of the band fell from 4.04 GHz in the first probe to 1.93 GHz (``signoff sim signoff/ringvco.toml tune --corner tt`` on the same build), far under the 2.7 GHz row, and no trade of load against current within the 4 mA row could win it back. Five changes brought the band back. The last three were found on three-stage builds that were not committed, whose runs are quoted here:
 
 - the P lines of the channel were put above the VTUNE line and the N lines below it, so no stage's OUTP line runs beside its OUTN line, and each riser stops at the highest line it can meet. The coupling between a stage's outputs fell to 2.7 to 3.2 fF;
-- three stages instead of four, with the same total current shared among them, so each stage's tail current is larger (a 10.6 um reference instead of 15 um) and the ring has a third fewer delays and lines;
+- three stages instead of four, with the same total current shared among them, so each stage's tail current is larger (a 10.6 um reference instead of 15 um, since shortened to 9.6 um) and the ring has a third fewer delays and lines;
 - six varactor fingers instead of two, because with the wiring the two-finger varactor tuned only 11% at tt while the largest code steps were 10%, and adjacent codes no longer overlapped (-5.4% at tt, -9.2% at ss_hot);
 - a fixed load of 5.1 um instead of 4.0 um, because with a 3.9 um load the swing at code 15 was 322 mV at ss_cold;
 - slices of 41.6 um instead of 40 um, with the shorter reference, which brought the swing at code 0 at ss_cold from 387 mV to 425 mV and kept the current at ff_hot under 3.6 mA.
@@ -373,12 +373,14 @@ Floorplan
 
 The bias cell sits at the left of the block and the three stage cells to its right in a row, 84 um apart. Inside a stage the tail mirror lies at the bottom, the PMOS pair, the varactors and the NMOS pair sit in a row above it, then comes a channel of nine Metal4 lines, and the load cell is on top. Each device band rises to the channel on a Metal3 riser. The NMOS pair's inputs and its tail leave its bands sideways on Metal2 to risers right of its ring, and the tail drops on Metal3 to the mirror's output band. Each stage joins its own OUTP and OUTN on the outermost lines of the channel. The block's lines take the rest: stage k's outputs to stage k+1's inputs, alternately on two pairs of lines, the last stage's outputs back to the first stage on their own pair, and VTUNE in the middle. The mirrors' slice gate tracks and the loads' bit tracks are joined on Metal2 from stage to stage, and the bit lines reach the bias cell on Metal4 over it. BIAS and the four slice gate lines leave the bias cell's right edge and step down on Metal3 to the first mirror's tracks. VSS runs on Metal1 along the mirrors' rings and VDD on Metal5 over the loads.
 
-The block measures 360.85 um by 68.59 um, which is 24,751 um2 in signoff's area figure (``signoff run signoff/ringvco.toml -j 6`` on commit 001fe02), against the 20,000 um2 stretch row. The stage cell is as wide as its load cell (82.25 um), whose switches and resistors are spread out in a row, and a compact load would take the most off the block's width.
+The block measures 360.85 um by 68.59 um, which is 24,751 um2 in signoff's area figure (``signoff run signoff/ringvco.toml -j 7`` on commit 615b561), against the 20,000 um2 stretch row. The stage cell is as wide as its load cell (82.25 um), whose switches and resistors are spread out in a row, and a compact load would take the most off the block's width.
 
 Sign-off
 --------
 
-Every binding row holds at every corner and sample on signoff's extraction, run outside CI. The figures come from ``signoff run signoff/ringvco.toml -j 6`` on commit 001fe02, except start-up under mismatch. In that run three samples at ss_hot read 255 ns because a 12 ns window at code 15 held only nine whole cycles where the post script asked for ten, although each had started within 4 ns at about 640 mV. The start-up post now asks for eight cycles, and ``signoff sim signoff/ringvco.toml startup --corner ss_hot`` and ``--corner ss_cold`` on commit efec4d1 gave the mismatch figures below, with every corner figure as before.
+Every binding row holds at every corner and sample on signoff's extraction, run outside CI. The figures come from ``signoff run signoff/ringvco.toml -j 7`` on commit 615b561, and those of the start-up bench from ``signoff sim signoff/ringvco.toml startup -j 7`` on commit f8e4b7a, which reads the swing over a longer window than the bench of 615b561 did.
+
+The start-up bench (``bench/ringvco/startup.sp``) makes three runs. The first starts the ring at code 15 with VTUNE = 0 as EN rises and gives the start-up time. The second runs code 0, which draws most, for the core current. The third reads the swing at every code and both ends of VTUNE, and the swing row takes the least of those 32 readings. Its codes follow a Gray sequence from code 0, so one slice moves at each step. Each code holds VTUNE low for 24 ns and then high for 6 ns, and each setting is read over its final 3 ns, which holds a whole cycle down to 0.67 GHz. The ring's swing settles slowly after a code step and within 3 ns after a VTUNE step. At ss_cold, single 45 ns runs from EN at code 3 with VTUNE = 1.2 V, at code 6 with either end of VTUNE and at code 9 with VTUNE = 0 read within 1.4 mV of the stepped run, and at code 3 both read 447.0 mV.
 
 .. list-table:: Rows of the specification, worst case
    :header-rows: 1
@@ -389,50 +391,50 @@ Every binding row holds at every corner and sample on signoff's extraction, run 
      - Where
    * - band_low
      - at most 2.2 GHz
-     - 1.0853 GHz
-     - ff_cold
+     - 1.0912 GHz
+     - ff_hot
    * - band_high
      - at least 2.7 GHz
-     - 2.9072 GHz
+     - 2.8729 GHz
      - ss_hot
    * - code_overlap
      - at least 30%
-     - 55.9%
+     - 62.1%
      - ss_cold
    * - code_overlap_mc
      - at least 30%
-     - 64.3%
+     - 65.8%
      - tt, sample 14 of 30
    * - core_current
      - at most 4 mA
-     - 3.572 mA
+     - 3.711 mA
      - ff_hot, code 0
    * - swing
      - at least 400 mV
-     - 545.7 mV
-     - ss_cold, code 15
+     - 447.0 mV
+     - ss_cold, code 3, VTUNE = 1.2 V
    * - startup_time
      - at most 200 ns
-     - 3.45 ns
+     - 3.22 ns
      - ss_cold
    * - startup_time_mc
      - at most 200 ns
-     - 3.85 ns
-     - ss_hot, sample 14 of 30 (ss_cold at most 3.68 ns)
+     - 3.71 ns
+     - ss_hot, sample 14 of 30 (ss_cold at most 3.50 ns)
    * - phase_noise (stretch)
      - at most -85 dBc/Hz
-     - -84.47 dBc/Hz, missed
+     - -84.994 dBc/Hz, missed
      - tt
    * - area (stretch)
      - at most 20,000 um2
      - 24,751 um2
      - missed
 
-The band is wide. At tt it runs from 1.01 GHz (code 15, VTUNE = 0) to 3.31 GHz (code 0, VTUNE = 1.2 V), and 2.4 GHz lies inside it at every corner. The top keeps 7.7% over its row at ss_hot, and the current keeps 10.7% under its row at ff_hot. The swing at code 0, which no row reads because the bench measures swing at code 15, is at least 425 mV (ss_cold, the code-0 run of the start-up bench). Start-up takes only a few nanoseconds because each stage has gain well over what three stages need.
+The band is wide. At tt it runs from 1.00 GHz (code 15, VTUNE = 0) to 3.26 GHz (code 0, VTUNE = 1.2 V), and 2.4 GHz lies inside it at every corner. The top keeps 6.4% over its row at ss_hot, and the current keeps 7.2% under its row at ff_hot. The swing is least at code 3 with VTUNE = 1.2 V at every corner. Outside the specification's corners, the crossing of ss and -40 C with bcs resistors and capacitors reads 428.8 mV there. That run is the ss_cold start-up deck of the run of f8e4b7a with the kit's ``res_bcs`` and ``cap_bcs`` sections in place of ``res_wcs`` and ``cap_wcs``, run by ngspice on the same extraction and read by the same post script. Under mismatch, which the swing row does not ask for, the least swing is 430.2 mV (ss_cold, sample 21 of 30). Start-up takes only a few nanoseconds because each stage has gain well over what three stages need.
 
-In the run of 001fe02 the phase-noise command had not finished after signoff's 30 minutes, because its 1,040 ns transient on signoff's extraction runs that long on one core while the other benches share the machine. ``signoff/ringvco.toml`` now gives the command 120 minutes, and ``signoff sim signoff/ringvco.toml pnoise --corner tt --samples 0`` on commit cca29a7 gave -84.47 dBc/Hz at 1 MHz, 0.53 dB short of the stretch row. The method is the one of the phase-noise notes, which holds each device group's noise at its operating-point value and leaves out flicker noise. The phase-noise and area rows are missed and stand on the pending list as missed stretch rows.
+The phase-noise command runs a 1,040 ns transient on signoff's extraction, which can take longer than signoff's default 30 minutes while the other benches share the machine, so ``signoff/ringvco.toml`` gives it 120 minutes. It reads -84.994 dBc/Hz at 1 MHz at tt, 0.006 dB short of the stretch row. The method is the one of the phase-noise notes, which holds each device group's noise at its operating-point value and leaves out flicker noise. The phase-noise and area rows are missed and stand on the pending list as missed stretch rows.
 
-The binding rows are met and off the pending list, but CI does not run them. The bench runs on signoff's extraction took about 10,000 CPU s, far over the block's line in the plan's budget (cost notes, ringvco), so CI checks the ring's lock, DRC, LVS and extraction and our own layout checks only, and the budget row of the pending list says so.
+The binding rows are met and off the pending list, but CI does not run them. The bench runs on signoff's extraction took about 31,500 CPU s, far over the block's line in the plan's budget (cost notes, ringvco), so CI checks the ring's lock, DRC, LVS and extraction and our own layout checks only, and the budget row of the pending list says so.
 
 What is left
 ------------
