@@ -430,7 +430,7 @@ The start-up bench (``bench/ringvco/startup.sp``) makes three runs. The first st
      - 24,751 um2
      - missed
 
-The band is wide. At tt it runs from 1.00 GHz (code 15, VTUNE = 0) to 3.26 GHz (code 0, VTUNE = 1.2 V), and 2.4 GHz lies inside it at every corner. The top keeps 6.4% over its row at ss_hot, and the current keeps 7.2% under its row at ff_hot. The swing is least at code 3 with VTUNE = 1.2 V at every corner. Outside the specification's corners, the crossing of ss and -40 C with bcs resistors and capacitors reads 428.8 mV there. That run is the ss_cold start-up deck of the run of f8e4b7a with the kit's ``res_bcs`` and ``cap_bcs`` sections in place of ``res_wcs`` and ``cap_wcs``, run by ngspice on the same extraction and read by the same post script. Under mismatch, which the swing row does not ask for, the least swing is 430.2 mV (ss_cold, sample 21 of 30). Start-up takes only a few nanoseconds because each stage has gain well over what three stages need.
+The band is wide. At tt it runs from 1.00 GHz (code 15, VTUNE = 0) to 3.26 GHz (code 0, VTUNE = 1.2 V), and 2.4 GHz lies inside it at every corner. The ring's frequency moves with temperature far more than ``lcvco``'s, so its band code must be chosen again when the temperature moves. A code held from one end of the temperature range to the other can leave 2.4 GHz outside the VTUNE range. The top keeps 6.4% over its row at ss_hot, and the current keeps 7.2% under its row at ff_hot. The swing is least at code 3 with VTUNE = 1.2 V at every corner. Outside the specification's corners, the crossing of ss and -40 C with bcs resistors and capacitors reads 428.8 mV there. That run is the ss_cold start-up deck of the run of f8e4b7a with the kit's ``res_bcs`` and ``cap_bcs`` sections in place of ``res_wcs`` and ``cap_wcs``, run by ngspice on the same extraction and read by the same post script. Under mismatch, which the swing row does not ask for, the least swing is 430.2 mV (ss_cold, sample 21 of 30). Start-up takes only a few nanoseconds because each stage has gain well over what three stages need.
 
 The phase-noise command runs a 1,040 ns transient on signoff's extraction, which can take longer than signoff's default 30 minutes while the other benches share the machine, so ``signoff/ringvco.toml`` gives it 120 minutes. It reads -84.994 dBc/Hz at 1 MHz at tt, 0.006 dB short of the stretch row. The method is the one of the phase-noise notes, which holds each device group's noise at its operating-point value and leaves out flicker noise. The phase-noise and area rows are missed and stand on the pending list as missed stretch rows.
 

@@ -89,6 +89,8 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 | `ring_stage` | one stage of ringvco: the differential NMOS pair, the narrow cross-coupled PMOS pair, the varactor pair, the switched loads and the stage's tail mirror, with its own tank nodes joined | laygo2 instances and rectangles |
 | `ringvco` | the bias cell beside three `ring_stage` cells in a row, with the ring's lines on Metal4 between the stages' device rows and loads | laygo2 instances and rectangles |
 
+`lcvco` and `ringvco` build different cells under the same names (`pair_n`, `pair_p`, `varactor`, `tail_mirror`, `ring_sub` and `ring_nwell`, and in the GDS also `varactor_ring` and `tail_mirror_ring_array`). The ring's cells have other sizes, and its `ring_sub` is 8.9 um wide where `lcvco`'s is 38 um. The two blocks' builds therefore cannot be merged into one GDS library or one netlist as built.
+
 Besides its GDS, schematic netlist and extraction, `lcvco` has the views a user of the block places and simulates it with: the LEF abstract (`make lef`), the xschem symbol (`make symbol`), the Verilog-A model compiled for ngspice (`make veriloga`) and the datasheet (`make datasheet`).
 
 Every cell is built from laygo2 objects, and `src/galena_tank/tech/export.py` writes them to GDS through klayout.db, because laygo2's own GDS writer needs gdspy and drops instance transforms.
