@@ -64,7 +64,7 @@ def test_only_the_final_window_of_a_setting_is_read():
     time, within = run[:, 0], run[:, 0] % HOLD
     difference = np.where(within < HOLD - 2.5e-9, 0.8, 0.45) * np.sin(2 * np.pi * FREQUENCY * time)
     run[:, 1], run[:, 2] = 0.6 + difference / 2, 0.6 - difference / 2
-    swings = startup.setting_swings(run, VDD)
+    swings = startup.setting_swings(run, VDD, window_ns=2)
     assert max(swings.values()) == pytest.approx(450, rel=1e-3)
     widened = startup.setting_swings(run, VDD, window_ns=3)
     assert min(widened.values()) == pytest.approx(800, rel=1e-3)
@@ -97,7 +97,8 @@ def test_three_ns_hold_a_whole_cycle_of_the_lowest_band(phase):
 
 def test_two_ns_can_miss_a_whole_cycle_of_the_lowest_band():
     phases = np.linspace(0, 2 * np.pi, 8, endpoint=False)
-    least = [min(startup.setting_swings(_swing_run(frequency=0.7e9, phase=phase), VDD).values()) for phase in phases]
+    least = [min(startup.setting_swings(_swing_run(frequency=0.7e9, phase=phase), VDD, window_ns=2).values())
+             for phase in phases]
     assert min(least) == 0.0
 
 
@@ -108,8 +109,14 @@ def test_a_missing_setting_fails():
 
 def test_a_setting_shorter_than_the_window_fails():
     with pytest.raises(startup.BenchError, match="under the 2 ns window"):
-        startup.setting_swings(_swing_run(hold=1.9e-9), VDD)
-    startup.setting_swings(_swing_run(hold=2.2e-9), VDD)
+        startup.setting_swings(_swing_run(hold=1.9e-9), VDD, window_ns=2)
+    startup.setting_swings(_swing_run(hold=2.2e-9), VDD, window_ns=2)
+
+
+def test_default_window_is_three_ns():
+    with pytest.raises(startup.BenchError, match="under the 3 ns window"):
+        startup.setting_swings(_swing_run(hold=2.9e-9), VDD)
+    startup.setting_swings(_swing_run(hold=3.2e-9), VDD)
 
 
 def test_a_control_between_the_rails_holds_no_setting():

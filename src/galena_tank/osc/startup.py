@@ -12,7 +12,8 @@ STARTED_MV = 400.0
 SETTLED_SHARE = 0.9
 # frequency from whole cycles inside the last window
 LEAST_CYCLES = 20
-SETTING_WINDOW_NS = 2.0
+# a whole cycle down to 0.67 GHz, under the ring's lowest band
+SETTING_WINDOW_NS = 3.0
 # a control column within a tenth of the supply of either rail holds its level
 RAIL_SHARE = 0.1
 
