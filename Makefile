@@ -24,7 +24,8 @@ MERGED ?= lcvco_core lcvco
 # ringvco: its own design file and build folder, beside lcvco's
 RING_DESIGN = design/ringvco.yaml
 RING_BUILD = $(BUILD)/ringvco
-RING_CELLS = ring_sub ring_nwell pair_n pair_p varactor tail_mirror load bias ring_stage ringvco
+RING_CELLS = ringvco_ring_sub ringvco_ring_nwell ringvco_pair_n ringvco_pair_p ringvco_varactor ringvco_tail_mirror \
+	ringvco_load ringvco_bias ringvco_ring_stage ringvco
 
 # The ring's benches run outside CI for now (signoff run signoff/ringvco.toml), as the cost notes explain.
 RING_GROUPS = lock,drc,lvs,pex

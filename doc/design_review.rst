@@ -152,7 +152,7 @@ The third set of cases comes from hand calculations and small ngspice probes of 
 Later-release review
 --------------------
 
-The fourth set of cases comes from hand calculations and ngspice probes applied to the ring oscillator, the relaxation oscillator, the SKY130 port and the budget for four blocks. L1 to L3 are answered by ``ringvco`` and the shared benches. L4 waits for its block, whose rows stand on the pending list.
+The fourth set of cases comes from hand calculations and ngspice probes applied to the ring oscillator, the relaxation oscillator, the SKY130 port and the budget for four blocks. L1 to L3 and L5 are answered by ``ringvco`` and the shared benches. L4 waits for its block, whose rows stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +193,8 @@ The fourth set of cases comes from hand calculations and ngspice probes applied 
      - minor
      - The delay is budgeted by its spread over corners and temperature, since the trim absorbs a fixed delay, and the trim range is sized with the measured delay included.
      - Not built. ``plan:cell:relaxosc`` and the relaxation oscillator's rows on the pending list.
+   * - L5
+     - ``lcvco`` and ``ringvco`` drew different cells as ``pair_n``, ``tail_mirror`` and six more names, so one layout merged them.
+     - minor
+     - Every ring cell below its top takes the prefix ``ringvco_``.
+     - ``tests/test_cell_names.py``.

@@ -1,7 +1,7 @@
 ringvco
 =======
 
-``ringvco`` is a differential ring VCO for the same band as ``lcvco``, built from the same primitives and with the same ports and 20 fF loads. Three identical stages sit in a ring, each driving the next, and the last stage's outputs come back to the first crossed, which gives the ring its one inversion. Each stage is an NMOS differential pair on rppd loads, with a narrow cross-coupled PMOS pair across its outputs for gain and sharper edges, an NMOS varactor pair on its outputs, and a tail from a common-centroid mirror of its own. The bank code B0 to B3 picks the band by switching binary slices of load conductance and tail current together, and VTUNE tunes within the band. The design file is ``design/ringvco.yaml`` and everything is built into ``build/ringvco`` by ``make ringvco``.
+``ringvco`` is a differential ring VCO for the same band as ``lcvco``, built from the same primitives and with the same ports and 20 fF loads. Three identical stages sit in a ring, each driving the next, and the last stage's outputs come back to the first crossed, which gives the ring its one inversion. Each stage is an NMOS differential pair on rppd loads, with a narrow cross-coupled PMOS pair across its outputs for gain and sharper edges, an NMOS varactor pair on its outputs, and a tail from a common-centroid mirror of its own. The bank code B0 to B3 picks the band by switching binary slices of load conductance and tail current together, and VTUNE tunes within the band. The design file is ``design/ringvco.yaml`` and everything is built into ``build/ringvco`` by ``make ringvco``. Below the top cell ``ringvco``, each cell's name is its generator's name led by ``ringvco_`` (``ringvco_ring_stage``, ``ringvco_pair_n``, ``ringvco_varactor_ring``), so that one library holds the ring's cells beside ``lcvco``'s.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -371,7 +371,7 @@ Stage 2's outputs carry the line back to stage 0, which runs the length of the b
 Floorplan
 ---------
 
-The bias cell sits at the left of the block and the three stage cells to its right in a row, 84 um apart. Inside a stage the tail mirror lies at the bottom, the PMOS pair, the varactors and the NMOS pair sit in a row above it, then comes a channel of nine Metal4 lines, and the load cell is on top. Each device band rises to the channel on a Metal3 riser. The NMOS pair's inputs and its tail leave its bands sideways on Metal2 to risers right of its ring, and the tail drops on Metal3 to the mirror's output band. Each stage joins its own OUTP and OUTN on the outermost lines of the channel. The block's lines take the rest: stage k's outputs to stage k+1's inputs, alternately on two pairs of lines, the last stage's outputs back to the first stage on their own pair, and VTUNE in the middle. The mirrors' slice gate tracks and the loads' bit tracks are joined on Metal2 from stage to stage, and the bit lines reach the bias cell on Metal4 over it. BIAS and the four slice gate lines leave the bias cell's right edge and step down on Metal3 to the first mirror's tracks. VSS runs on Metal1 along the mirrors' rings and VDD on Metal5 over the loads.
+The bias cell (``ringvco_bias``) sits at the left of the block and the three stage cells (``ringvco_ring_stage``) to its right in a row, 84 um apart. Inside a stage the tail mirror lies at the bottom, the PMOS pair, the varactors and the NMOS pair sit in a row above it, then comes a channel of nine Metal4 lines, and the load cell is on top. Each device band rises to the channel on a Metal3 riser. The NMOS pair's inputs and its tail leave its bands sideways on Metal2 to risers right of its ring, and the tail drops on Metal3 to the mirror's output band. Each stage joins its own OUTP and OUTN on the outermost lines of the channel. The block's lines take the rest: stage k's outputs to stage k+1's inputs, alternately on two pairs of lines, the last stage's outputs back to the first stage on their own pair, and VTUNE in the middle. The mirrors' slice gate tracks and the loads' bit tracks are joined on Metal2 from stage to stage, and the bit lines reach the bias cell on Metal4 over it. BIAS and the four slice gate lines leave the bias cell's right edge and step down on Metal3 to the first mirror's tracks. VSS runs on Metal1 along the mirrors' rings and VDD on Metal5 over the loads.
 
 The block measures 360.85 um by 68.59 um, which is 24,751 um2 in signoff's area figure (``signoff run signoff/ringvco.toml -j 7`` on commit 615b561), against the 20,000 um2 stretch row. The stage cell is as wide as its load cell (82.25 um), whose switches and resistors are spread out in a row, and a compact load would take the most off the block's width.
 

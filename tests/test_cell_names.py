@@ -1,8 +1,4 @@
-"""lcvco's and ringvco's builds held in one library: a cell name that both write must be the same cell in both.
-
-A chip with both blocks reads every GDS file and every schematic netlist of the two build folders into one layout
-and one netlist, where a name stands for one cell only.
-"""
+"""lcvco's and ringvco's builds read into one library, as a chip with both blocks reads them."""
 import os
 import pathlib
 
@@ -89,6 +85,27 @@ def test_one_drawing_for_each_cell_name():
 def test_one_definition_for_each_subcircuit_name():
     found = clashes({block: folder / "netlist" for block, folder in FOLDERS.items()}, defined_cells, "*.spice")
     assert not found, sorted(found)
+
+
+def test_both_blocks_read_into_one_layout_keep_their_drawings():
+    """lcvco.gds and ringvco.gds read into one layout, each top cell the same, flat, as in its own file."""
+    files = {"lcvco": FOLDERS["lcvco"] / "gds" / "lcvco.gds", "ringvco": FOLDERS["ringvco"] / "gds" / "ringvco.gds"}
+    both = kdb.Layout()
+    for path in files.values():
+        if not path.is_file():
+            raise BuildReadError(f"{path}: no such file")
+        both.read(str(path))
+    changed = []
+    for top, path in files.items():
+        alone = kdb.Layout()
+        alone.read(str(path))
+        for index in alone.layer_indexes():
+            info = alone.get_info(index)
+            merged = both.find_layer(info)
+            shapes = kdb.Region(alone.cell(top).begin_shapes_rec(index))
+            if merged is None or not (shapes ^ kdb.Region(both.cell(top).begin_shapes_rec(merged))).is_empty():
+                changed.append(f"{top} {info}")
+    assert not changed, changed
 
 
 # the readers and the comparison

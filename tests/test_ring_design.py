@@ -181,7 +181,7 @@ def test_stages_at_the_limit_build(tmp_path, data):
     out = tmp_path / "out"
     assert build.main(["netlist", "--design", str(_write(tmp_path, data)), "--out", str(out), "ringvco"]) == 0
     text = (out / "ringvco.spice").read_text()
-    assert len(re.findall(r"(?m)^XS\d+ .* ring_stage$", text)) == RING_MIN_STAGES
+    assert len(re.findall(r"(?m)^XS\d+ .* ringvco_ring_stage$", text)) == RING_MIN_STAGES
 
 
 @pytest.mark.parametrize("key, value, lead", [

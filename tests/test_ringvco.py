@@ -11,13 +11,14 @@ from galena_tank.lcvco.block import BlockError, Placement
 from galena_tank.osc import blocks
 from galena_tank.primitives.cap_bank import box
 from galena_tank.ringvco import block
+from galena_tank.ringvco import cells as ring_cells
 from galena_tank.tech.layers import gds_layer
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RING = os.path.join(ROOT, "tests", "cases", "ring", "ringvco.yaml")
 PROJECT = os.path.join(ROOT, "design", "ringvco.yaml")
 LCVCO = os.path.join(ROOT, "design", "lcvco.yaml")
-GATES_AND_BITS = "VTUNE BIAS G0 G1 G2 G3 B0 B1 B2 B3 VDD VSS ring_stage"
+GATES_AND_BITS = "VTUNE BIAS G0 G1 G2 G3 B0 B1 B2 B3 VDD VSS ringvco_ring_stage"
 LCVCO_CELLS = ("spiral", "spiral_strapped", "cap_bank", "lcvco_core", "lcvco")
 
 
@@ -57,14 +58,14 @@ def test_ring_outputs(stages):
 @pytest.mark.parametrize("stages", [3, 4, 5])
 def test_stage_count_follows_the_design(stages):
     body = _subckts(netlist.ringvco(_ring(stages)))["ringvco"][1]
-    instances = [line for line in body if line.endswith(" ring_stage")]
+    instances = [line for line in body if line.endswith(" ringvco_ring_stage")]
     assert [line.split()[0] for line in instances] == [f"XS{index}" for index in range(stages)]
 
 
 def test_project_design_stage_count():
     design = load(PROJECT)
     body = _subckts(netlist.ringvco(design))["ringvco"][1]
-    assert len([line for line in body if line.endswith(" ring_stage")]) == design.ring.stages
+    assert len([line for line in body if line.endswith(" ringvco_ring_stage")]) == design.ring.stages
 
 
 @pytest.mark.parametrize("stages", [3, 4, 5])
@@ -80,13 +81,13 @@ def test_each_stage_drives_the_next(stages):
                     f"{GATES_AND_BITS}")
         assert lines[f"XS{index}"] == expected
     assert lines[f"XS{stages - 1}"].split()[3:5] == ["OUTP", "OUTN"]
-    assert lines["XBIAS"] == "XBIAS BIAS G0 G1 G2 G3 EN B0 B1 B2 B3 VDD VSS bias"
+    assert lines["XBIAS"] == "XBIAS BIAS G0 G1 G2 G3 EN B0 B1 B2 B3 VDD VSS ringvco_bias"
 
 
 @pytest.mark.parametrize("stages", [3, 5])
 def test_every_inner_net_has_one_driver_and_one_load(stages):
     body = _subckts(netlist.ringvco(_ring(stages)))["ringvco"][1]
-    stage_lines = [line.split() for line in body if line.endswith(" ring_stage")]
+    stage_lines = [line.split() for line in body if line.endswith(" ringvco_ring_stage")]
     for index in range(stages - 1):
         for net in (f"P{index}", f"N{index}"):
             places = [(words[0], words.index(net)) for words in stage_lines if net in words]
@@ -104,21 +105,22 @@ def test_block_ports_in_the_common_order():
 
 def test_stage_instances():
     subckts = _subckts(netlist.ring_stage(_ring(4)))
-    ports, body = subckts["ring_stage"]
+    ports, body = subckts["ringvco_ring_stage"]
     assert ports == netlist.STAGE_PORTS
     assert body == [
-        "XPN OUTP OUTN INP INN TAIL VSS pair_n",
-        "XPP OUTP OUTN VDD pair_p",
-        "XVAR OUTP OUTN VTUNE VSS varactor",
-        "XLOAD OUTP OUTN B0 B1 B2 B3 VDD VSS load",
-        "XTM TAIL BIAS G0 G1 G2 G3 VSS tail_mirror",
+        "XPN OUTP OUTN INP INN TAIL VSS ringvco_pair_n",
+        "XPP OUTP OUTN VDD ringvco_pair_p",
+        "XVAR OUTP OUTN VTUNE VSS ringvco_varactor",
+        "XLOAD OUTP OUTN B0 B1 B2 B3 VDD VSS ringvco_load",
+        "XTM TAIL BIAS G0 G1 G2 G3 VSS ringvco_tail_mirror",
     ]
 
 
 @pytest.mark.parametrize("stages", [3, 4])
 def test_every_instance_has_its_subcircuits_ports(stages):
     subckts = _subckts(netlist.ringvco(_ring(stages)))
-    assert set(subckts) == {"pair_n", "pair_p", "varactor", "load", "tail_mirror", "ring_stage", "bias", "ringvco"}
+    assert set(subckts) == {"ringvco_pair_n", "ringvco_pair_p", "ringvco_varactor", "ringvco_load",
+                            "ringvco_tail_mirror", "ringvco_ring_stage", "ringvco_bias", "ringvco"}
     for name, (_, body) in subckts.items():
         for line in body:
             words = line.split()
@@ -134,7 +136,7 @@ def test_each_subcircuit_written_once():
 
 def test_schematic_by_cell_name():
     design = _ring(4)
-    assert netlist.schematic(design, "ring_stage") == netlist.ring_stage(design)
+    assert netlist.schematic(design, "ringvco_ring_stage") == netlist.ring_stage(design)
     assert netlist.schematic(design, "ringvco") == netlist.ringvco(design)
 
 
@@ -151,13 +153,13 @@ def test_ring_design_builds_its_cells_by_default(tmp_path):
 
 def test_ring_cells_leave_out_the_lcvco_cells():
     assert not set(build.RING_CELLS) & set(LCVCO_CELLS)
-    assert {"ring_stage", "ringvco"} <= set(build.RING_CELLS)
+    assert {"ringvco_ring_stage", "ringvco"} <= set(build.RING_CELLS)
 
 
 def test_lcvco_design_builds_no_ring_cell_by_default(tmp_path):
     assert build.main(["netlist", "--design", LCVCO, "--out", str(tmp_path / "out")]) == 0
     written = _written(tmp_path / "out")
-    assert "ring_stage" not in written and "ringvco" not in written
+    assert not set(written) & {"ring_stage", *build.RING_CELLS}
     assert set(LCVCO_CELLS) <= set(written)
 
 
@@ -176,12 +178,27 @@ def test_ring_design_refuses_lcvco_cells(capsys, tmp_path, view, cell):
 
 
 @pytest.mark.parametrize("view", ["gds", "netlist"])
-@pytest.mark.parametrize("cell", ["ring_stage", "ringvco"])
+@pytest.mark.parametrize("cell", ["ring_stage", "ringvco", "ringvco_ring_stage", "ringvco_pair_n"])
 def test_lcvco_design_refuses_ring_cells(capsys, tmp_path, view, cell):
     _refused(capsys, LCVCO, tmp_path / "out", view, [cell], f"{cell}: the design is not a ringvco design")
 
 
-@pytest.mark.parametrize("cells", [["ring_stage", "cap_bank"], ["cap_bank", "ring_stage"]])
+@pytest.mark.parametrize("view", ["gds", "netlist"])
+@pytest.mark.parametrize("cell", ["pair_n", "ring_sub", "ring_stage"])
+def test_ring_design_names_its_cells_with_the_prefix(capsys, tmp_path, view, cell):
+    _refused(capsys, RING, tmp_path / "out", view, [cell], f"{cell}: a ringvco design names this cell ringvco_{cell}")
+
+
+def test_ring_cell_names_map_to_the_generators():
+    assert ring_cells.name("pair_n") == "ringvco_pair_n"
+    assert ring_cells.name("varactor_ring") == "ringvco_varactor_ring"
+    assert ring_cells.name("ringvco") == "ringvco"
+    assert [ring_cells.generated(cell) for cell in ring_cells.CELLS] == list(ring_cells.GENERATED)
+    assert ring_cells.generated("pair_n") is None
+    assert ring_cells.generated("ringvco_cap_bank") is None
+
+
+@pytest.mark.parametrize("cells", [["ringvco_ring_stage", "cap_bank"], ["cap_bank", "ringvco_ring_stage"]])
 def test_a_refused_cell_among_good_ones_writes_nothing(capsys, tmp_path, cells):
     _refused(capsys, RING, tmp_path / "out", "netlist", cells, "cap_bank: a ringvco design has no cap_bank")
 
@@ -196,9 +213,9 @@ def test_a_ring_cell_among_lcvco_cells_writes_nothing(capsys, tmp_path, cells):
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
     out = tmp_path_factory.mktemp("ringvco")
-    assert build.main(["gds", "--design", PROJECT, "--out", str(out), "ring_stage", "ringvco"]) == 0
+    assert build.main(["gds", "--design", PROJECT, "--out", str(out), "ringvco_ring_stage", "ringvco"]) == 0
     found = {}
-    for cell in ("ring_stage", "ringvco"):
+    for cell in ("ringvco_ring_stage", "ringvco"):
         layout = kdb.Layout()
         layout.read(str(out / f"{cell}.gds"))
         found[cell] = layout
@@ -242,6 +259,20 @@ def _labels_below(layout, cell, name):
     return found
 
 
+def test_every_cell_below_the_top_carries_the_prefix(layouts):
+    for top, layout in layouts.items():
+        names = {cell.name for cell in layout.each_cell()}
+        assert top in names
+        assert all(name == "ringvco" or name.startswith("ringvco_") for name in names), names
+    assert {"ringvco_ring_sub", "ringvco_varactor_ring", "ringvco_tail_mirror_ring_array"} <= {
+        cell.name for cell in layouts["ringvco"].each_cell()}
+
+
+def test_every_subcircuit_carries_the_prefix():
+    names = re.findall(r"(?m)^\.subckt (\S+)", netlist.ringvco(_ring(3)))
+    assert all(name == "ringvco" or name.startswith("ringvco_") for name in names), names
+
+
 def test_block_ports_labelled_on_metal(layouts):
     found = _top_labels(layouts["ringvco"], "ringvco")
     assert set(found) == set(blocks.PORTS)
@@ -249,7 +280,7 @@ def test_block_ports_labelled_on_metal(layouts):
 
 
 def test_stage_ports_labelled_on_metal(layouts):
-    found = _top_labels(layouts["ring_stage"], "ring_stage")
+    found = _top_labels(layouts["ringvco_ring_stage"], "ringvco_ring_stage")
     assert set(found) == set(netlist.STAGE_PORTS)
     assert all(len(marks) == 1 and marks[0] for marks in found.values()), found
 

@@ -11,6 +11,7 @@ from .primitives.tail_mirror import MirrorError
 from .tech.export import Writer
 from .tech.templates import TemplateError
 from .lcvco.block import BlockError
+from .ringvco import cells as ring_cells
 
 # cell name, module with layout(design) and its schematic writer
 CELLS = {
@@ -31,18 +32,22 @@ CELLS = {
     "ringvco": "galena_tank.ringvco.block",
 }
 
-# the cells of a ringvco design, which has no spiral, bank or lcvco core
-RING_CELLS = ("ring_sub", "ring_nwell", "pair_n", "pair_p", "varactor", "tail_mirror", "load", "bias", "ring_stage",
-              "ringvco")
+# the cells of a ringvco design, which has no spiral, bank or lcvco core, by the names the build writes
+RING_CELLS = ring_cells.CELLS
+
+# generated cells that only a ringvco design draws
+RING_ONLY = ("ring_stage", ring_cells.TOP)
 
 # cells drawn from a section of the same name that a design may leave out
 OPTIONAL_CELLS = ("load", "bias")
 
 
-def _layout(design, cell):
-    module = importlib.import_module(CELLS[cell])
-    designs = module.layout(design, cell)
-    writer = Writer()
+def _layout(design, cell, ring=False):
+    """The cell and its subcells in one layout. A ringvco design draws its cells by their generators' names."""
+    generated = ring_cells.generated(cell) if ring else cell
+    module = importlib.import_module(CELLS[generated])
+    designs = module.layout(design, generated)
+    writer = Writer(ring_cells.name if ring else None)
     for item in designs:
         writer.add_design(item)
     return writer
@@ -87,17 +92,21 @@ def main(argv=None):
     if ring:
         default = list(RING_CELLS)
     else:
-        default = [cell for cell in CELLS if cell not in RING_CELLS[-2:]
+        default = [cell for cell in CELLS if cell not in RING_ONLY
                    and (cell not in OPTIONAL_CELLS or getattr(design, cell) is not None)]
     cells = args.cells or default
     for cell in cells:
-        if cell not in CELLS:
+        if cell not in CELLS and cell not in RING_CELLS:
             print(f"error: unknown cell {cell}", file=sys.stderr)
             return 2
         if ring and cell not in RING_CELLS:
-            print(f"error: {args.design}: {cell}: a ringvco design has no {cell}", file=sys.stderr)
+            if ring_cells.name(cell) in RING_CELLS:
+                print(f"error: {args.design}: {cell}: a ringvco design names this cell {ring_cells.name(cell)}",
+                      file=sys.stderr)
+            else:
+                print(f"error: {args.design}: {cell}: a ringvco design has no {cell}", file=sys.stderr)
             return 2
-        if not ring and cell in RING_CELLS[-2:]:
+        if not ring and (cell in RING_ONLY or cell in RING_CELLS):
             print(f"error: {args.design}: {cell}: the design is not a ringvco design", file=sys.stderr)
             return 2
         if cell in OPTIONAL_CELLS and getattr(design, cell) is None:
@@ -109,7 +118,7 @@ def main(argv=None):
     for cell in cells:
         try:
             if args.view == "gds":
-                outputs[cell] = _layout(design, cell)
+                outputs[cell] = _layout(design, cell, ring)
             else:
                 from .netlist import schematic
                 outputs[cell] = schematic(design, cell)

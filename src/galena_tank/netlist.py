@@ -1,6 +1,7 @@
 """Schematic netlists of every cell, written from the design YAML apart from the layout generators."""
 from .design import (INVERTER_LENGTH_UM, INVERTER_N_WIDTH_UM, INVERTER_P_WIDTH_UM, LOAD_SLICES, PULLDOWN_LENGTH_UM,
-                     PULLDOWN_WIDTH_UM, SWITCH_LENGTH_UM, need_cross_coupled)
+                     PULLDOWN_WIDTH_UM, SWITCH_LENGTH_UM, RingDesign, need_cross_coupled)
+from .ringvco import cells as ring_cells
 
 
 def _um(value):
@@ -31,7 +32,8 @@ def spiral(design, cell="spiral"):
     return _subckt(cell, ["LA", "LB", "VSS"], [f"XL1 LA LB VSS inductor2 {sizes}"], title)
 
 
-def pair(design, cell):
+def pair(design, cell, name=None):
+    """The pair of design section cell, as subcircuit name (cell where it is None)."""
     params = getattr(design, cell)
     if params.type == "n":
         rails = ["TAIL", "VSS"]
@@ -53,12 +55,12 @@ def pair(design, cell):
         _mos("M1", "OUTP", gates[0], source, bulk, params, params.fingers),
         _mos("M2", "OUTN", gates[1], source, bulk, params, params.fingers),
     ]
-    return _subckt(cell, ports, body, title)
+    return _subckt(name or cell, ports, body, title)
 
 
-def ring(design, cell):
+def ring(design, cell, name=None):
     port = "VSS" if cell == "ring_sub" else "VDD"
-    return _subckt(cell, [port], [], "guard ring, a wire")
+    return _subckt(name or cell, [port], [], "guard ring, a wire")
 
 
 def _device(name, drain, gate, source, bulk, model, width, length, fingers):
@@ -114,7 +116,7 @@ def cap_bank(design, bits=None, fixed=True, cell="cap_bank"):
     return _subckt(cell, ports, body, "binary-weighted MIM bank")
 
 
-def varactor(design):
+def varactor(design, name="varactor"):
     params = design.varactor
     body = [
         _device("V1", "VTUNE", "OUTP", "VTUNE", "VSS", "sg13_lv_nmos",
@@ -122,10 +124,10 @@ def varactor(design):
         _device("V2", "VTUNE", "OUTN", "VTUNE", "VSS", "sg13_lv_nmos",
                 params.total_width, params.length, params.fingers),
     ]
-    return _subckt("varactor", ["OUTP", "OUTN", "VTUNE", "VSS"], body, "NMOS varactor pair")
+    return _subckt(name, ["OUTP", "OUTN", "VTUNE", "VSS"], body, "NMOS varactor pair")
 
 
-def tail_mirror(design):
+def tail_mirror(design, name="tail_mirror"):
     """Tail mirror with its rppd reference. EN high closes the switch, EN low pulls the mirror gate to VSS.
 
     Slice j's units have their gates on Gj, which is tied to BIAS to turn the slice on and to VSS to turn it off.
@@ -144,7 +146,7 @@ def tail_mirror(design):
     gates = [f"G{bit}" for bit in mirror.slices]
     if not mirror.reference:
         title = "tail mirror with binary slices" if gates else "tail mirror array"
-        return _subckt("tail_mirror", ["TAIL", "BIAS", *gates, "VSS"], body, title)
+        return _subckt(name, ["TAIL", "BIAS", *gates, "VSS"], body, title)
 
     body += [
         _device("SW", "TOP", "ENB", "VDD", "VDD", "sg13_lv_pmos",
@@ -155,7 +157,7 @@ def tail_mirror(design):
         _device("IP", "ENB", "EN", "VDD", "VDD", "sg13_lv_pmos", INVERTER_P_WIDTH_UM, INVERTER_LENGTH_UM, 1),
     ]
     title = "tail mirror with binary slices, reference and enable" if gates else "tail mirror with reference and enable"
-    return _subckt("tail_mirror", ["TAIL", "EN", *gates, "VDD", "VSS"], body, title)
+    return _subckt(name, ["TAIL", "EN", *gates, "VDD", "VSS"], body, title)
 
 
 def _resistor(name, one, two, width, length):
@@ -165,7 +167,7 @@ def _resistor(name, one, two, width, length):
 LOAD_PORTS = ["OUTP", "OUTN"] + [f"B{bit}" for bit in range(LOAD_SLICES)] + ["VDD", "VSS"]
 
 
-def load(design):
+def load(design, name="load"):
     """One stage's loads. A set bit turns its PMOS off, so the slice leaves the output and the load rises."""
     params = design.load
     body = []
@@ -178,14 +180,14 @@ def load(design):
             body.append(_device(f"S{side}{bit}", node, f"B{bit}", "VDD", "VDD", "sg13_lv_pmos",
                                 params.switch_finger_width * fingers, params.switch_length, fingers))
             body.append(_resistor(f"R{side}{bit}", node, output, params.resistor_width, params.slice(bit)))
-    return _subckt("load", LOAD_PORTS, body, "switched rppd loads")
+    return _subckt(name, LOAD_PORTS, body, "switched rppd loads")
 
 
 BIAS_PORTS = (["BIAS"] + [f"G{bit}" for bit in range(LOAD_SLICES)] + ["EN"] + [f"B{bit}" for bit in range(LOAD_SLICES)]
               + ["VDD", "VSS"])
 
 
-def bias(design):
+def bias(design, name="bias"):
     """The ring's reference with its enable, and a gate line for each slice, held at BIAS while its bit is clear."""
     params = design.bias
     body = [
@@ -207,7 +209,7 @@ def bias(design):
             _device(f"Q{bit}", f"G{bit}", f"B{bit}", "VSS", "VSS", "sg13_lv_nmos",
                     PULLDOWN_WIDTH_UM, PULLDOWN_LENGTH_UM, 1),
         ]
-    return _subckt("bias", BIAS_PORTS, body, "ring bias with enable and slice gates")
+    return _subckt(name, BIAS_PORTS, body, "ring bias with enable and slice gates")
 
 
 CORE_PORTS = ["OUTP", "OUTN", "VTUNE", "EN", "B0", "B1", "B2", "B3", "VDD", "VSS"]
@@ -245,16 +247,18 @@ BITS = "B0 B1 B2 B3"
 
 def ring_stage(design):
     """One stage: the differential pair on its switched loads, the narrow cross-coupled pair, the varactors and the
-    stage's own tail mirror."""
+    stage's own tail mirror, each under the ring's own name."""
+    name = ring_cells.name
     body = [
-        "XPN OUTP OUTN INP INN TAIL VSS pair_n",
-        "XPP OUTP OUTN VDD pair_p",
-        "XVAR OUTP OUTN VTUNE VSS varactor",
-        f"XLOAD OUTP OUTN {BITS} VDD VSS load",
-        f"XTM TAIL BIAS {GATES} VSS tail_mirror",
+        f"XPN OUTP OUTN INP INN TAIL VSS {name('pair_n')}",
+        f"XPP OUTP OUTN VDD {name('pair_p')}",
+        f"XVAR OUTP OUTN VTUNE VSS {name('varactor')}",
+        f"XLOAD OUTP OUTN {BITS} VDD VSS {name('load')}",
+        f"XTM TAIL BIAS {GATES} VSS {name('tail_mirror')}",
     ]
-    parts = [pair(design, "pair_n"), pair(design, "pair_p"), varactor(design), load(design), tail_mirror(design)]
-    return "\n".join(parts + [_subckt("ring_stage", STAGE_PORTS, body, "ring stage")])
+    parts = [pair(design, "pair_n", name("pair_n")), pair(design, "pair_p", name("pair_p")),
+             varactor(design, name("varactor")), load(design, name("load")), tail_mirror(design, name("tail_mirror"))]
+    return "\n".join(parts + [_subckt(name("ring_stage"), STAGE_PORTS, body, "ring stage")])
 
 
 def ring_outputs(stages):
@@ -266,13 +270,18 @@ def ringvco(design):
     """The stages in a ring, the last one's outputs crossed back into the first."""
     outputs = ring_outputs(design.ring.stages)
     inputs = [("OUTN", "OUTP")] + outputs[:-1]
-    body = [f"XBIAS BIAS {GATES} EN {BITS} VDD VSS bias"]
+    name = ring_cells.name
+    body = [f"XBIAS BIAS {GATES} EN {BITS} VDD VSS {name('bias')}"]
     for index, ((inp, inn), (outp, outn)) in enumerate(zip(inputs, outputs)):
-        body.append(f"XS{index} {inp} {inn} {outp} {outn} VTUNE BIAS {GATES} {BITS} VDD VSS ring_stage")
-    return "\n".join([ring_stage(design), bias(design), _subckt("ringvco", RING_PORTS, body, "ring VCO")])
+        body.append(f"XS{index} {inp} {inn} {outp} {outn} VTUNE BIAS {GATES} {BITS} VDD VSS {name('ring_stage')}")
+    return "\n".join([ring_stage(design), bias(design, name("bias")),
+                      _subckt(name("ringvco"), RING_PORTS, body, "ring VCO")])
 
 
 def schematic(design, cell):
+    """The netlist of a cell by the name the build writes. A ringvco design's cells carry the ring's names."""
+    if isinstance(design, RingDesign):
+        return _ring_schematic(design, cell)
     if cell in ("spiral", "spiral_strapped"):
         return spiral(design, cell)
     if cell in ("pair_n", "pair_p"):
@@ -293,8 +302,25 @@ def schematic(design, cell):
         return lcvco_core(design)
     if cell == "lcvco":
         return lcvco(design)
-    if cell == "ring_stage":
-        return ring_stage(design)
-    if cell == "ringvco":
-        return ringvco(design)
     raise KeyError(f"no schematic for cell {cell}")
+
+
+def _ring_schematic(design, cell):
+    generated = ring_cells.generated(cell)
+    if generated in ("pair_n", "pair_p"):
+        return pair(design, generated, cell)
+    if generated in ("ring_sub", "ring_nwell"):
+        return ring(design, generated, cell)
+    if generated == "varactor":
+        return varactor(design, cell)
+    if generated == "tail_mirror":
+        return tail_mirror(design, cell)
+    if generated == "load":
+        return load(design, cell)
+    if generated == "bias":
+        return bias(design, cell)
+    if generated == "ring_stage":
+        return ring_stage(design)
+    if generated == "ringvco":
+        return ringvco(design)
+    raise KeyError(f"no schematic for ringvco cell {cell}")

@@ -43,12 +43,16 @@ def _box(xy, origin, transform):
 
 
 class Writer:
-    """Collects laygo2 designs into one klayout.db layout."""
+    """Collects laygo2 designs into one klayout.db layout.
 
-    def __init__(self):
+    names maps a design's cell name, and every cell name its instances refer to, to the name written.
+    """
+
+    def __init__(self, names=None):
         self.layout = kdb.Layout()
         self.layout.dbu = DBU_UM
         self._layers = {}
+        self._names = names or (lambda cell: cell)
 
     def layer(self, name):
         if name not in self._layers:
@@ -61,7 +65,7 @@ class Writer:
         return found if found is not None else self.layout.create_cell(name)
 
     def add_design(self, design, name=None):
-        cell = self.cell(name or design.cellname)
+        cell = self.cell(self._names(name or design.cellname))
         for element in design.elements.values():
             self._add(cell, element, np.array([0, 0]), "R0")
         self.layout.update()
@@ -78,7 +82,7 @@ class Writer:
             for item in element.native_elements.values():
                 self._add(cell, item, inner_origin, inner)
         elif isinstance(element, lo.Instance):
-            child = self.layout.cell(element.cellname)
+            child = self.layout.cell(self._names(element.cellname))
             if child is None:
                 raise ValueError(f"instance {element.name} refers to unknown cell {element.cellname}")
             xy = origin + np.dot(element.xy, _matrix(transform).T)

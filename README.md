@@ -73,23 +73,23 @@ Only a run of `signoff run signoff/lcvco.toml` whose last line is `SIGNOFF PASS`
 
 ## Cells
 
-| Cell | Primitive | Drawn with |
-|---|---|---|
-| `spiral` | spiral inductor | laygo2 |
-| `spiral_strapped` | the same spiral with TopMetal1 strapped under its turns and a TopMetal1 underpass, signed off for comparison and used by no block | laygo2 |
-| `ring_sub`, `ring_nwell` | guard rings | laygo2 |
-| `pair_n`, `pair_p` | cross-coupled pairs, or differential pairs with `wiring: differential` | laygo2 |
-| `cap_bank` | 4-bit binary-weighted cap_cmim bank with NMOS switches, rppd bias and bit inverters, in one row or in two with the lower turned over | laygo2 |
-| `varactor` | sg13_lv_nmos varactor pair | laygo2 |
-| `tail_mirror` | common-centroid NMOS tail mirror with its rppd reference, PMOS switch, EN inverter and gate pulldown, or with binary-weighted output slices and without the reference (Tail mirror, Binary slices) | laygo2 |
-| `load` | a ring stage's rppd loads, a fixed one and four binary slices on each side, each slice switched off at its VDD end by a PMOS when its bit is set | laygo2 |
-| `bias` | the ring's rppd reference with its PMOS enable switch, EN inverter and pulldown, and for each bit an inverter, a pass switch from BIAS to its gate line and a pulldown | laygo2 |
-| `lcvco_core` | the pairs, tail mirror, varactor and bank placed on the spiral's axis, with the tank trunks, tail straps and supplies | laygo2 instances, wires as laygo2 rectangles placed by the generator (no laygo2 router) |
-| `lcvco` | the spiral beside `lcvco_core`, with the leads mirrored about the axis | laygo2 instances and rectangles |
-| `ring_stage` | one stage of ringvco: the differential NMOS pair, the narrow cross-coupled PMOS pair, the varactor pair, the switched loads and the stage's tail mirror, with its own tank nodes joined | laygo2 instances and rectangles |
-| `ringvco` | the bias cell beside three `ring_stage` cells in a row, with the ring's lines on Metal4 between the stages' device rows and loads | laygo2 instances and rectangles |
+| lcvco's cell | ringvco's cell | Primitive | Drawn with |
+|---|---|---|---|
+| `spiral` | none | spiral inductor | laygo2 |
+| `spiral_strapped` | none | the same spiral with TopMetal1 strapped under its turns and a TopMetal1 underpass, signed off for comparison and used by no block | laygo2 |
+| `ring_sub`, `ring_nwell` | `ringvco_ring_sub`, `ringvco_ring_nwell` | guard rings | laygo2 |
+| `pair_n`, `pair_p` | `ringvco_pair_n`, `ringvco_pair_p` | cross-coupled pairs, or differential pairs with `wiring: differential` | laygo2 |
+| `cap_bank` | none | 4-bit binary-weighted cap_cmim bank with NMOS switches, rppd bias and bit inverters, in one row or in two with the lower turned over | laygo2 |
+| `varactor` | `ringvco_varactor` | sg13_lv_nmos varactor pair | laygo2 |
+| `tail_mirror` | `ringvco_tail_mirror` | common-centroid NMOS tail mirror with its rppd reference, PMOS switch, EN inverter and gate pulldown, or with binary-weighted output slices and without the reference (Tail mirror, Binary slices) | laygo2 |
+| none | `ringvco_load` | a ring stage's rppd loads, a fixed one and four binary slices on each side, each slice switched off at its VDD end by a PMOS when its bit is set | laygo2 |
+| none | `ringvco_bias` | the ring's rppd reference with its PMOS enable switch, EN inverter and pulldown, and for each bit an inverter, a pass switch from BIAS to its gate line and a pulldown | laygo2 |
+| `lcvco_core` | none | the pairs, tail mirror, varactor and bank placed on the spiral's axis, with the tank trunks, tail straps and supplies | laygo2 instances, wires as laygo2 rectangles placed by the generator (no laygo2 router) |
+| `lcvco` | none | the spiral beside `lcvco_core`, with the leads mirrored about the axis | laygo2 instances and rectangles |
+| none | `ringvco_ring_stage` | one stage of ringvco: the differential NMOS pair, the narrow cross-coupled PMOS pair, the varactor pair, the switched loads and the stage's tail mirror, with its own tank nodes joined | laygo2 instances and rectangles |
+| none | `ringvco` | the bias cell beside three `ringvco_ring_stage` cells in a row, with the ring's lines on Metal4 between the stages' device rows and loads | laygo2 instances and rectangles |
 
-`lcvco` and `ringvco` build different cells under the same names (`pair_n`, `pair_p`, `varactor`, `tail_mirror`, `ring_sub` and `ring_nwell`, and in the GDS also `varactor_ring` and `tail_mirror_ring_array`). The ring's cells have other sizes, and its `ring_sub` is 8.9 um wide where `lcvco`'s is 38 um. The two blocks' builds therefore cannot be merged into one GDS library or one netlist as built.
+Every cell of ringvco below its top, in the GDS and in the schematic netlists, is named `ringvco_` followed by the name its generator gives it, subcells included (`ringvco_varactor_ring`, `ringvco_tail_mirror_ring_array`, `ringvco_bias_ring_n` and the rest). The names come from `src/galena_tank/ringvco/cells.py`, which the GDS writer and the netlister both apply, and `make ringvco` and `python -m galena_tank.build` take the ring's cells by these names. The two builds therefore read into one GDS library or one netlist, each block with its own drawing of a primitive. `tests/test_cell_names.py` fails when a name is drawn or defined differently by any two files of the two build folders, and when a block's top cell changes on being read into one layout with the other's.
 
 Besides its GDS, schematic netlist and extraction, `lcvco` has the views a user of the block places and simulates it with: the LEF abstract (`make lef`), the xschem symbol (`make symbol`), the Verilog-A model compiled for ngspice (`make veriloga`) and the datasheet (`make datasheet`).
 
@@ -127,7 +127,7 @@ A new block then needs its design file, its assembly and this description under 
 | `src/galena_tank/checks/` | own layout checks, in KLayout Python |
 | `src/galena_tank/osc/` | what every oscillator shares: start-up and tuning post scripts, phase-noise bench, frequency tables, calibration, Verilog-A model and the ngspice runs behind them |
 | `src/galena_tank/lcvco/` | lcvco's description, its assembly and its own studies |
-| `src/galena_tank/ringvco/` | ringvco's description and its assembly |
+| `src/galena_tank/ringvco/` | ringvco's description, its assembly and its cell names |
 | `src/galena_tank/merged.py` | our merged extraction, parallel fingers as one device |
 | `bench/osc/` | control sections shared by every oscillator's tuning and start-up benches |
 | `bench/lcvco/`, `bench/ringvco/` | each block's benches |
