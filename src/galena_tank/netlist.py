@@ -280,37 +280,16 @@ def ringvco(design):
 
 def schematic(design, cell):
     """The netlist of a cell by the name the build writes. A ringvco design's cells carry the ring's names."""
-    if isinstance(design, RingDesign):
-        return _ring_schematic(design, cell)
-    if cell in ("spiral", "spiral_strapped"):
+    ring_design = isinstance(design, RingDesign)
+    generated = ring_cells.generated(cell) if ring_design else cell
+    if generated in ("spiral", "spiral_strapped"):
         return spiral(design, cell)
-    if cell in ("pair_n", "pair_p"):
-        return pair(design, cell)
-    if cell in ("ring_sub", "ring_nwell"):
-        return ring(design, cell)
-    if cell == "cap_bank":
-        return cap_bank(design)
-    if cell == "varactor":
-        return varactor(design)
-    if cell == "tail_mirror":
-        return tail_mirror(design)
-    if cell == "load":
-        return load(design)
-    if cell == "bias":
-        return bias(design)
-    if cell == "lcvco_core":
-        return lcvco_core(design)
-    if cell == "lcvco":
-        return lcvco(design)
-    raise KeyError(f"no schematic for cell {cell}")
-
-
-def _ring_schematic(design, cell):
-    generated = ring_cells.generated(cell)
     if generated in ("pair_n", "pair_p"):
         return pair(design, generated, cell)
     if generated in ("ring_sub", "ring_nwell"):
         return ring(design, generated, cell)
+    if generated == "cap_bank":
+        return cap_bank(design)
     if generated == "varactor":
         return varactor(design, cell)
     if generated == "tail_mirror":
@@ -319,8 +298,12 @@ def _ring_schematic(design, cell):
         return load(design, cell)
     if generated == "bias":
         return bias(design, cell)
-    if generated == "ring_stage":
+    if generated == "lcvco_core":
+        return lcvco_core(design)
+    if generated == "lcvco":
+        return lcvco(design)
+    if ring_design and generated == "ring_stage":
         return ring_stage(design)
-    if generated == "ringvco":
+    if ring_design and generated == "ringvco":
         return ringvco(design)
-    raise KeyError(f"no schematic for ringvco cell {cell}")
+    raise KeyError(f"no schematic for cell {cell}")

@@ -20,7 +20,4 @@ CELLS = tuple(name(cell) for cell in GENERATED)
 
 def generated(cell):
     """The generator's name of one of the ring's cells, or None for a name that is not one of them."""
-    for item in GENERATED:
-        if name(item) == cell:
-            return item
-    return None
+    return dict(zip(CELLS, GENERATED)).get(cell)
